@@ -1,0 +1,75 @@
+from dataclasses import dataclass, field
+
+PREFIX = "sky130_fd_sc_hd__"
+
+
+@dataclass(frozen=True)
+class State:
+    """Levels of the side inputs while the related pin switches."""
+    levels: tuple  # ((pin, 0 or 1), ...)
+
+    @property
+    def tag(self):
+        return "".join(f"{pin.lower()}{level}" for pin, level in self.levels) or "none"
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.levels)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    sense: str  # negative_unate or positive_unate
+    states: tuple
+
+    @property
+    def has_side_states(self):
+        return len(self.states) > 1
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    arcs: tuple = field(default_factory=tuple)
+
+    @property
+    def full_name(self):
+        return PREFIX + self.name
+
+    def ports(self):
+        return list(self.inputs) + ["VGND", "VNB", "VPB", "VPWR", self.output]
+
+
+def _state(**levels):
+    return State(tuple(sorted(levels.items())))
+
+
+CELLS = {
+    "inv_1": Cell("inv_1", ("A",), "Y", "(!A)",
+                  (Arc("A", "negative_unate", (_state(),)),)),
+    "inv_4": Cell("inv_4", ("A",), "Y", "(!A)",
+                  (Arc("A", "negative_unate", (_state(),)),)),
+    "nand2_1": Cell("nand2_1", ("A", "B"), "Y", "(!A) | (!B)",
+                    (Arc("A", "negative_unate", (_state(B=1),)),
+                     Arc("B", "negative_unate", (_state(A=1),)))),
+    "nor2_1": Cell("nor2_1", ("A", "B"), "Y", "(!A&!B)",
+                   (Arc("A", "negative_unate", (_state(B=0),)),
+                    Arc("B", "negative_unate", (_state(A=0),)))),
+    "a21oi_1": Cell("a21oi_1", ("A1", "A2", "B1"), "Y", "(!A1&!B1) | (!A2&!B1)",
+                    (Arc("A1", "negative_unate", (_state(A2=1, B1=0),)),
+                     Arc("A2", "negative_unate", (_state(A1=1, B1=0),)),
+                     Arc("B1", "negative_unate", (_state(A1=0, A2=0),
+                                                  _state(A1=0, A2=1),
+                                                  _state(A1=1, A2=0))))),
+}
+
+
+def cell(name):
+    short = name[len(PREFIX):] if name.startswith(PREFIX) else name
+    if short not in CELLS:
+        raise KeyError(f"unknown cell {name}")
+    return CELLS[short]

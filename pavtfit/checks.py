@@ -1,0 +1,50 @@
+import math
+
+import numpy as np
+
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+
+
+class CheckError(Exception):
+    pass
+
+
+def entry_errors(predicted, direct, pct=BOUND_PCT, ps=BOUND_PS):
+    """Error of each entry as a share of its bound (1.0 is at the bound), and in ps and %."""
+    predicted = np.asarray(predicted, dtype=float)
+    direct = np.asarray(direct, dtype=float)
+    if predicted.shape != direct.shape:
+        raise CheckError(f"shapes differ: {predicted.shape} and {direct.shape}")
+    if not (np.isfinite(predicted).all() and np.isfinite(direct).all()):
+        raise CheckError("a value is missing or not finite")
+    error = np.abs(predicted - direct)
+    bound = np.maximum(pct / 100.0 * np.abs(direct), ps * 1e-3)
+    return error / bound, error * 1e3, 100.0 * error / np.maximum(np.abs(direct), 1e-12)
+
+
+def worst(predicted, direct, pct=BOUND_PCT, ps=BOUND_PS):
+    ratio, error_ps, error_pct = entry_errors(predicted, direct, pct, ps)
+    flat = int(np.argmax(ratio))
+    index = np.unravel_index(flat, ratio.shape)
+    return {"ratio": float(ratio[index]), "error_ps": float(error_ps[index]),
+            "error_pct": float(error_pct[index]), "entry": [int(k) for k in index],
+            "predicted": float(np.asarray(predicted)[index]), "direct": float(np.asarray(direct)[index]),
+            "passed": bool(ratio[index] <= 1.0)}
+
+
+def capacitance_worst(predicted, direct, pct=BOUND_PCT):
+    """Pin capacitance has a relative bound only."""
+    if direct is None or predicted is None or not all(map(math.isfinite, (predicted, direct))):
+        raise CheckError("capacitance missing")
+    error_pct = 100.0 * abs(predicted - direct) / abs(direct)
+    return {"ratio": error_pct / pct, "error_pct": error_pct, "error_ps": 0.0, "entry": [],
+            "predicted": predicted, "direct": direct, "passed": error_pct <= pct}
+
+
+def merge(records):
+    """The worst record of several, by share of the bound."""
+    records = list(records)
+    if not records:
+        raise CheckError("nothing to compare")
+    return max(records, key=lambda r: r["ratio"])

@@ -1,0 +1,199 @@
+import argparse
+import json
+import sys
+
+from . import checks, liberty
+from .deck import Point, corner_name
+from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
+                   load_config)
+from .kit import KitError, cell_area
+
+
+def point_set(project, name):
+    sets = {"training": project.training_points, "held_out": project.held_out_points,
+            "kit": project.kit_corner_points}
+    if name == "all":
+        seen = []
+        for get in sets.values():
+            seen += [p for p in get() if p not in seen]
+        return seen
+    if name not in sets:
+        raise FlowError(f"unknown point set {name}")
+    return sets[name]()
+
+
+def cmd_characterize(project, args):
+    cells = project.cells(args.cells)
+    points = []
+    for name in args.points:
+        points += [p for p in point_set(project, name) if p not in points]
+    count, failed = project.characterize(cells, points, limit=args.limit, quiet=args.quiet)
+    print(f"characterize: {len(cells)} cells at {len(points)} points, {count} runs simulated")
+    for label, missing, errors in failed:
+        print(f"  failed run: {label}, {missing} measures missing {'; '.join(errors)}")
+    return 1 if failed else 0
+
+
+def cmd_fit(project, args):
+    status = 0
+    for cell in project.cells(args.cells):
+        try:
+            path = project.fit_cell(cell)
+            print(f"fit: {cell.name} -> {path}")
+        except RunFailed as error:
+            print(f"fit: {cell.name} not fitted: {error}")
+            status = 1
+    return status
+
+
+def validate(project, cells):
+    report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
+              "points": [[p.vdd, p.temp] for p in project.held_out_points()], "cells": {}}
+    for cell in cells:
+        entry = {"passed": True, "tables": {}, "failed": []}
+        try:
+            model, digest = project.model(cell)
+            entry["model_sha256"] = digest
+        except FlowError as error:
+            entry.update(passed=False, failed=[str(error)])
+            report["cells"][cell.full_name] = entry
+            continue
+        per_table = {}
+        for point in project.held_out_points():
+            try:
+                direct_tables, direct_caps = project.measured(cell, point)
+            except RunFailed as error:
+                entry["passed"] = False
+                entry["failed"].append(str(error))
+                continue
+            tables, caps = project.predicted(cell, point, model)
+            direct_arcs = {a["key"]: a for a in arc_tables(cell, direct_tables)}
+            for arc in arc_tables(cell, tables):
+                for table, values in arc["tables"].items():
+                    record = checks.worst(values, direct_arcs[arc["key"]]["tables"][table])
+                    record["point"] = [point.vdd, point.temp]
+                    per_table.setdefault(f"{arc['key']}/{table}", []).append(record)
+            for pin in cell.inputs:
+                for edge, column in (("rise", 0), ("fall", 1)):
+                    record = checks.capacitance_worst(caps[pin][column], direct_caps[pin][column])
+                    record["point"] = [point.vdd, point.temp]
+                    per_table.setdefault(f"{pin}/{edge}_capacitance", []).append(record)
+        for key, records in per_table.items():
+            entry["tables"][key] = checks.merge(records)
+            if not entry["tables"][key]["passed"]:
+                entry["passed"] = False
+                entry["failed"].append(f"{key}: {entry['tables'][key]['error_pct']:.2f}% "
+                                       f"({entry['tables'][key]['error_ps']:.2f} ps) at "
+                                       f"{entry['tables'][key]['point']}")
+        report["cells"][cell.full_name] = entry
+    return report
+
+
+def write_held_out(project, report):
+    folder = project.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held_out.json").write_text(json.dumps(report, indent=1))
+    lines = ["# Held-out nominal check", "",
+             f"Bound: {report['bound']}, at every entry of every table, at the points {report['points']}.", "",
+             "| cell | table | worst % | worst ps | at (V, C) | share of bound | result |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name, entry in report["cells"].items():
+        for key, record in sorted(entry["tables"].items()):
+            lines.append(f"| {name} | {key} | {record['error_pct']:.2f} | {record['error_ps']:.2f} | "
+                         f"{record['point']} | {record['ratio']:.2f} | {'pass' if record['passed'] else 'MISS'} |")
+        for failure in entry["failed"]:
+            lines.append(f"| {name} | miss | | | | | {failure} |")
+    (folder / "held_out.md").write_text("\n".join(lines) + "\n")
+
+
+def cmd_validate(project, args):
+    report = validate(project, project.cells(args.cells))
+    write_held_out(project, report)
+    status = 0
+    for name, entry in report["cells"].items():
+        if entry["tables"]:
+            top = checks.merge(entry["tables"].values())
+            summary = f"worst {top['error_pct']:.2f}% ({top['error_ps']:.2f} ps)"
+        else:
+            summary = "nothing compared"
+        print(f"held-out: {name} {'pass' if entry['passed'] else 'MISS'} {summary}")
+        for failure in entry["failed"]:
+            print(f"  {failure}")
+        if not entry["passed"]:
+            status = 1
+    return status
+
+
+def cmd_predict(project, args):
+    point = Point(args.vdd, args.temp)
+    report_path = project.build / "reports" / "held_out.json"
+    if not report_path.is_file():
+        raise FlowError(f"{report_path} is missing: run pavtfit validate before predict")
+    report = json.loads(report_path.read_text())
+    notes = extrapolated(project, point)
+    for note in notes:
+        print(f"predict: extrapolated, {note}")
+    comments = [f"Generated by pavtfit predict --vdd {args.vdd} --temp {args.temp} from pavtfit's own "
+                "ngspice runs; no table of the kit is read.",
+                f"Models fitted on {len(project.training_points())} training points of {project.config['kit']} "
+                f"{project.config.get('process', 'tt')}, with the kit header {project.config['header_corner']}.",
+                "Extrapolated: " + ("; ".join(notes) if notes else "no, the point is inside the fit domain.")]
+    cells, left_out = [], []
+    for cell in project.cells(args.cells):
+        checked = report["cells"].get(cell.full_name)
+        try:
+            model, digest = project.model(cell)
+        except FlowError as error:
+            left_out.append(f"{cell.full_name}: {error}")
+            continue
+        if checked is None or checked.get("model_sha256") != digest:
+            left_out.append(f"{cell.full_name}: the held-out check has not judged this model")
+            continue
+        if not checked["passed"]:
+            left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
+            continue
+        tables, caps = project.predicted(cell, point, model)
+        cells.append({"cell": cell, "area": cell_area(project.config["kit"], cell.full_name),
+                      "grid": (model["grid"]["slews"], model["grid"]["loads"]),
+                      "capacitance": caps, "arcs": arc_tables(cell, tables)})
+    comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
+    path = library_path(project, point) if args.out is None else args.out
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(path, point, project.header, cells, comments)
+    for line in left_out:
+        print(f"predict: left out {line}")
+    print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells)")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pavtfit")
+    parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
+    sub = parser.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
+    p.add_argument("--points", nargs="+", default=["all"], help="training, held_out, kit or all")
+    p.add_argument("--cells", nargs="+")
+    p.add_argument("--limit", type=int, help="stop after this many new runs")
+    p.add_argument("--quiet", action="store_true")
+    p = sub.add_parser("fit", help="fit every table entry over the training points")
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("predict", help="write a Liberty file at one point")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--cells", nargs="+")
+    p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
+    p = sub.add_parser("validate", help="held-out nominal check against direct runs")
+    p.add_argument("--cells", nargs="+")
+    args = parser.parse_args(argv)
+    commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
+                "validate": cmd_validate}
+    try:
+        project = Project(load_config(args.config))
+        return commands[args.command](project, args)
+    except (FlowError, KitError) as error:
+        print(f"pavtfit: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

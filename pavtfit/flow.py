@@ -1,0 +1,228 @@
+import hashlib
+import json
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, kit, liberty, measure, pool
+from .cells import cell as find_cell
+from .deck import Point, corner_name, ramp_ns, render
+
+PACKAGE_ROOT = Path(__file__).resolve().parent.parent
+TABLES = measure.TABLES
+TABLE_KIND = {"cell_rise": "delay", "cell_fall": "delay",
+              "rise_transition": "positive", "fall_transition": "positive"}
+
+
+class FlowError(Exception):
+    pass
+
+
+class RunFailed(FlowError):
+    pass
+
+
+def load_config(path=None):
+    if path is None:
+        local = Path("pavtfit.toml")
+        path = local if local.is_file() else PACKAGE_ROOT / "pavtfit.toml"
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    for key in ("kit", "cells", "points", "simulation", "domain"):
+        if key not in config:
+            raise FlowError(f"{path}: no '{key}'")
+    return config
+
+
+def parse_corner(name):
+    match = re.fullmatch(r"(\w\w)_(n?)(\d+)C_(\d)v(\d\d)", name)
+    if not match:
+        raise FlowError(f"corner name {name} is not of the form tt_025C_1v80")
+    temp = float(match.group(3)) * (-1 if match.group(2) else 1)
+    return Point(float(f"{match.group(4)}.{match.group(5)}"), temp)
+
+
+class Project:
+    def __init__(self, config=None, root="."):
+        self.config = config or load_config()
+        self.root = Path(root)
+        self.build = self.root / "build"
+        self.header = kit.read_header(self.config["kit"], self.config["header_corner"])
+        self._grids = {}
+
+    # POINT SETS
+    def training_points(self):
+        p = self.config["points"]
+        return [Point(v, t) for v in p["training_vdd"] for t in p["training_temp"]]
+
+    def held_out_points(self):
+        return [Point(v, t) for v, t in self.config["points"]["held_out"]]
+
+    def kit_corner_points(self):
+        return [parse_corner(name) for name in self.config["points"]["kit_corners"]]
+
+    def cells(self, names=None):
+        return [find_cell(name) for name in (names or self.config["cells"])]
+
+    # INPUTS
+    def grid(self, cell):
+        if cell.name not in self._grids:
+            self._grids[cell.name] = kit.cell_axes(self.config["kit"], self.config["header_corner"],
+                                                   cell.full_name)
+        return self._grids[cell.name]
+
+    def netlist(self, cell):
+        path = self.build / "extracted" / f"{cell.full_name}.spice"
+        if not path.is_file():
+            raise FlowError(f"{path} is missing: run 'signoff extract signoff/pavtfit-library.toml'")
+        return path.read_text()
+
+    def jobs(self, cell, point):
+        """One run per arc, side state and slew row."""
+        slews, _ = self.grid(cell)
+        netlist = self.netlist(cell)
+        out = []
+        for arc in cell.arcs:
+            for state in arc.states:
+                for row in range(len(slews)):
+                    deck = render(cell, point, self.grid(cell), netlist, self.header, self.config,
+                                  arc, state, row)
+                    meta = {"cell": cell.name, "arc": arc_key(arc, state), "row": row,
+                            "vdd": point.vdd, "temp": point.temp, "sample": 0}
+                    out.append(pool.Job(f"{cell.name} {arc_key(arc, state)} row {row} {point.tag}", deck, meta))
+        return out
+
+    def workers(self):
+        count = self.config.get("workers", 0)
+        return count if count > 0 else (os.cpu_count() or 1)
+
+    # SIMULATE
+    def characterize(self, cells, points, limit=None, quiet=False):
+        jobs = [job for c in cells for p in points for job in self.jobs(c, p)]
+        count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
+                              workers=self.workers(), limit=limit, quiet=quiet)
+        failed = []
+        for job in jobs:
+            result = pool.load_result(self.build / "runs", job)
+            if result is not None and not result["ok"]:
+                failed.append((job.label, result["missing_count"], result["errors"][:3]))
+        return count, failed
+
+    # MEASURE
+    def measured(self, cell, point):
+        """Tables by arc key, and pin capacitance, from the stored run of this point."""
+        values = {}
+        for job in self.jobs(cell, point):
+            result = pool.load_result(self.build / "runs", job)
+            if result is None:
+                raise RunFailed(f"{job.label}: no run stored (run pavtfit characterize)")
+            if not result["ok"]:
+                raise RunFailed(f"{job.label}: run failed, {result['missing_count']} measures "
+                                f"missing ({', '.join(result['missing'][:3])})")
+            values.update(result["values"])
+        grid = self.grid(cell)
+        sim = self.config["simulation"]
+        tables, caps = {}, {}
+        for arc in cell.arcs:
+            for state in arc.states:
+                tables[arc_key(arc, state)] = measure.entry_tables(values, cell, arc, state, point, grid,
+                                                                   self.header, sim)
+            caps[arc.pin] = measure.pin_capacitance(values, cell, arc, grid, point)
+        return tables, caps
+
+    def ramp_half(self, cell):
+        slews, loads = self.grid(cell)
+        return np.repeat([ramp_ns(s, self.header) / 2 for s in slews], len(loads))
+
+    # FIT
+    def fit_cell(self, cell):
+        points = self.training_points()
+        measured = [self.measured(cell, p) for p in points]
+        slews, loads = self.grid(cell)
+        model = {"cell": cell.full_name, "kit": self.config["kit"],
+                 "form": "ln(d + t_ramp/2) = a(V) + tc1(V)(T-25) + tc2(V)(T-25)^2; V, T scaled as "
+                         f"x = (V - {fit.V_MID})/{fit.V_SPAN}, t = (T - {fit.T_REF})/{fit.T_SPAN}",
+                 "grid": {"slews": slews, "loads": loads},
+                 "training_points": [[p.vdd, p.temp] for p in points],
+                 "tables": {}, "capacitance": {}}
+        half = self.ramp_half(cell)
+        for key in measured[0][0]:
+            for table in TABLES:
+                values = np.array([m[0][key][table].ravel() for m in measured])
+                kind = TABLE_KIND[table]
+                model["tables"][f"{key}/{table}"] = fit.fit_entries(
+                    [(p.vdd, p.temp) for p in points], values, kind, half if kind == "delay" else None)
+        for pin in cell.inputs:
+            for edge, column in (("rise", 0), ("fall", 1)):
+                values = np.array([[m[1][pin][column]] for m in measured])
+                model["capacitance"][f"{pin}/{edge}"] = fit.fit_entries(
+                    [(p.vdd, p.temp) for p in points], values, "linear")
+        path = self.build / "model" / f"{cell.full_name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(model, indent=1))
+        return path
+
+    def model(self, cell):
+        path = self.build / "model" / f"{cell.full_name}.json"
+        if not path.is_file():
+            raise FlowError(f"{path} is missing: run pavtfit fit")
+        return json.loads(path.read_text()), hashlib.sha256(path.read_bytes()).hexdigest()
+
+    # EVALUATE
+    def predicted(self, cell, point, model=None):
+        model = model or self.model(cell)[0]
+        slews, loads = model["grid"]["slews"], model["grid"]["loads"]
+        shape = (len(slews), len(loads))
+        half = self.ramp_half(cell)
+        tables = {}
+        for name, entries in model["tables"].items():
+            key, table = name.rsplit("/", 1)
+            kind = TABLE_KIND[table]
+            values = fit.evaluate(entries, point.vdd, point.temp, kind, half if kind == "delay" else None)
+            tables.setdefault(key, {})[table] = values.reshape(shape)
+        caps = {pin: (float(fit.evaluate(model["capacitance"][f"{pin}/rise"], point.vdd, point.temp, "linear")[0]),
+                      float(fit.evaluate(model["capacitance"][f"{pin}/fall"], point.vdd, point.temp, "linear")[0]))
+                for pin in cell.inputs}
+        return tables, caps
+
+
+def arc_key(arc, state):
+    return f"{arc.pin}/{state.tag}"
+
+
+def slowest(tables_by_state):
+    """Per entry and per table, the slowest (largest) value over the side states."""
+    states = list(tables_by_state.values())
+    return {table: np.maximum.reduce([s[table] for s in states]) for table in TABLES}
+
+
+def arc_tables(cell, tables):
+    """Written arcs: the default arc of each pin, and one arc per side state where there are several."""
+    written = []
+    for arc in cell.arcs:
+        by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
+        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": f"{arc.pin}/default",
+                        "tables": slowest({s.tag: t for s, t in by_state.items()})})
+        if arc.has_side_states:
+            for state, state_tables in by_state.items():
+                written.append({"pin": arc.pin, "sense": arc.sense, "when": state.when,
+                                "key": arc_key(arc, state), "tables": state_tables})
+    return written
+
+
+def extrapolated(project, point):
+    low_v, high_v = project.config["domain"]["vdd"]
+    low_t, high_t = project.config["domain"]["temp"]
+    notes = []
+    if not low_v <= point.vdd <= high_v:
+        notes.append(f"vdd {point.vdd} V is outside {low_v} V to {high_v} V")
+    if not low_t <= point.temp <= high_t:
+        notes.append(f"temperature {point.temp} C is outside {low_t} C to {high_t} C")
+    return notes
+
+
+def library_path(project, point):
+    return project.build / "lib" / f"pavtfit_sky130hd__{corner_name(point.vdd, point.temp)}.lib"

@@ -1,0 +1,114 @@
+from .deck import corner_name
+
+DIGITS = 7
+
+
+def number(value):
+    return f"{value:.{DIGITS}g}" if value != 0 else "0"
+
+
+def index_line(name, values):
+    return f'{name}("{", ".join(number(v) for v in values)}");'
+
+
+def table_block(kind, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = [", ".join(number(v) for v in row) for row in values]
+    body = (", \\\n" + pad + "    ").join(f'"{row}"' for row in rows)
+    return [f"{pad}{kind} (\"{template}\") {{",
+            f"{pad}  {index_line('index_1', slews)}",
+            f"{pad}  {index_line('index_2', loads)}",
+            f"{pad}  values({body});",
+            f"{pad}}}"]
+
+
+def template_name(cell):
+    return f"pavtfit_{cell.name}_delay"
+
+
+def write_library(path, point, header, cells, comments):
+    """cells: list of dicts with cell, area, grid, capacitance and arcs (see predict)."""
+    name = f"pavtfit_sky130hd__{corner_name(point.vdd, point.temp)}"
+    corner = corner_name(point.vdd, point.temp)
+    t = header.thresholds
+    out = [f'library ("{name}") {{']
+    out.append("  /*")
+    for line in comments:
+        out.append(f"   * {line}")
+    out.append("   */")
+    out += ['  technology ("cmos");', '  delay_model : "table_lookup";']
+    for key, value in header.units.items():
+        out.append(f'  {key} : "{value}";')
+    scale, unit = header.capacitive_load_unit
+    out.append(f'  capacitive_load_unit ({number(scale)}, "{unit}");')
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library"):
+        out.append(f"  {key} : {number(t[key])};")
+    out += ["  nom_process : 1;", f"  nom_voltage : {number(point.vdd)};",
+            f"  nom_temperature : {number(point.temp)};",
+            f'  operating_conditions ("{corner}") {{',
+            "    process : 1;", f"    voltage : {number(point.vdd)};",
+            f"    temperature : {number(point.temp)};", '    tree_type : "balanced_tree";', "  }",
+            f'  default_operating_conditions : "{corner}";']
+    for supply, kit_value in header.voltage_names:
+        if supply in ("VPWR", "VGND", "VPB", "VNB"):
+            value = 0.0 if kit_value == 0 else point.vdd
+            out.append(f'  voltage_map ("{supply}", {number(value)});')
+    for line in header.driver_waveform.splitlines():
+        out.append("  " + line.strip() if line.strip() else "")
+    for entry in cells:
+        cell = entry["cell"]
+        slews, loads = entry["grid"]
+        out += [f'  lu_table_template ("{template_name(cell)}") {{',
+                '    variable_1 : "input_net_transition";',
+                '    variable_2 : "total_output_net_capacitance";',
+                f"    {index_line('index_1', slews)}",
+                f"    {index_line('index_2', loads)}", "  }"]
+    for entry in cells:
+        out += cell_group(entry)
+    out.append("}")
+    text = "\n".join(out) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+    return text
+
+
+def cell_group(entry):
+    cell = entry["cell"]
+    slews, loads = entry["grid"]
+    out = [f'  cell ("{cell.full_name}") {{', f"    area : {number(entry['area'])};",
+           '    driver_waveform_rise : "ramp";', '    driver_waveform_fall : "ramp";']
+    for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                         ("VPWR", "primary_power")):
+        out.append(f'    pg_pin ("{supply}") {{')
+        out.append(f'      pg_type : "{kind}";')
+        out.append(f'      voltage_name : "{supply}";')
+        if kind in ("pwell", "nwell"):
+            out.append('      physical_connection : "device_layer";')
+        else:
+            out.append(f'      related_bias_pin : "{"VNB" if supply == "VGND" else "VPB"}";')
+        out.append("    }")
+    for pin in cell.inputs:
+        rise, fall = entry["capacitance"][pin]
+        out += [f'    pin ("{pin}") {{', '      direction : "input";',
+                f"      capacitance : {number((rise + fall) / 2)};",
+                f"      rise_capacitance : {number(rise)};",
+                f"      fall_capacitance : {number(fall)};",
+                '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+    out += [f'    pin ("{cell.output}") {{', '      direction : "output";',
+            f'      function : "{cell.function}";',
+            '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+    for timing in entry["arcs"]:
+        out.append("      timing () {")
+        out.append(f'        related_pin : "{timing["pin"]}";')
+        out.append(f'        timing_sense : "{timing["sense"]}";')
+        if timing.get("when"):
+            out.append(f'        when : "{timing["when"]}";')
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            out += table_block(kind, template_name(cell), slews, loads, timing["tables"][kind], 8)
+        out.append("      }")
+    out += ["    }", "  }"]
+    return out
