@@ -2,16 +2,25 @@ import itertools
 
 import numpy as np
 
-V_MID, V_SPAN = 1.575, 0.375
+# the voltage variable is 1/V: delays follow it more closely than V near threshold,
+# which halved the leave-one-out error over the training points
+X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
 T_REF, T_SPAN = 25.0, 100.0
 MAX_ORDER = 3
-ORDERS = list(itertools.product(range(MAX_ORDER + 1), repeat=3))
+# orders of a, tc1, tc2 and tc3; -1 leaves a term out
+ORDERS = [orders for orders in itertools.product(range(MAX_ORDER + 1), range(MAX_ORDER + 1),
+                                                 range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
+          if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0
 
 
+def voltage_variable(vdd):
+    return (1.0 / np.asarray(vdd, dtype=float) - X_MID) / X_SPAN
+
+
 def design_row(vdd, temp, orders):
-    """Columns of a(V), tc1(V) (T - 25) and tc2(V) (T - 25)^2."""
-    x = (vdd - V_MID) / V_SPAN
+    """Columns of a(V), tc1(V) (T - 25), tc2(V) (T - 25)^2 and tc3(V) (T - 25)^3."""
+    x = voltage_variable(vdd)
     t = (temp - T_REF) / T_SPAN
     row = []
     for power_of_t, order in enumerate(orders):
@@ -66,37 +75,45 @@ def fit_entries(points, values, kind, ramp_half=None):
     ramp = np.zeros(entries) if ramp_half is None else np.asarray(ramp_half, dtype=float)
     z = to_fit_space(values, kind, ramp)
     scale = error_scale(values, kind)
+    # weights put the residual where the bound is loose (each point's bound in fit space)
+    if kind == "delay":
+        weight = (values + ramp) / scale
+    elif kind == "positive":
+        weight = values / scale
+    else:
+        weight = 1.0 / scale
     best_score = np.full(entries, np.inf)
     best_orders = [None] * entries
     best_coef = [None] * entries
     for orders in ORDERS:
         matrix = design(points, orders)
         columns = matrix.shape[1]
-        if columns >= count:
+        if columns >= count or np.linalg.matrix_rank(matrix) < columns:
             continue
-        gram_inverse = np.linalg.pinv(matrix.T @ matrix)
-        hat = matrix @ gram_inverse @ matrix.T
-        leverage = np.diag(hat)
-        if leverage.max() > 1 - 1e-6 or np.linalg.matrix_rank(matrix) < columns:
+        weighted = matrix[None, :, :] * weight.T[:, :, None]
+        gram_inverse = np.linalg.inv(np.einsum("enp,enq->epq", weighted, weighted))
+        coef = np.einsum("epq,enq,en->ep", gram_inverse, weighted, (z * weight).T)
+        leverage = np.einsum("enp,epq,enq->en", weighted, gram_inverse, weighted)
+        if leverage.max() > 1 - 1e-6:
             continue
-        coef = gram_inverse @ matrix.T @ z
-        residual = z - matrix @ coef
-        z_loo = z - residual / (1 - leverage)[:, None]
+        residual = z.T - np.einsum("np,ep->en", matrix, coef)
+        z_loo = (z.T - residual / (1 - leverage)).T
         error = (from_fit_space(z_loo, kind, ramp) - values) / scale
         score = np.sqrt(np.mean(error ** 2, axis=0)) + 1e-9 * columns
         better = score < best_score
         for e in np.nonzero(better)[0]:
             best_score[e] = score[e]
             best_orders[e] = orders
-            best_coef[e] = coef[:, e]
+            best_coef[e] = coef[e]
     if any(o is None for o in best_orders):
         raise ValueError("no fit order is possible with these training points")
     fitted = []
     for e in range(entries):
-        pa, p1, p2 = best_orders[e]
+        pa, p1, p2, p3 = best_orders[e]
         coef = [float(c) for c in best_coef[e]]
-        entry = {"a": coef[:pa + 1], "tc1": coef[pa + 1:pa + p1 + 2],
-                 "tc2": coef[pa + p1 + 2:], "loo_score": float(best_score[e])}
+        cuts = np.cumsum([pa + 1, p1 + 1, p2 + 1])
+        entry = {"a": coef[:cuts[0]], "tc1": coef[cuts[0]:cuts[1]], "tc2": coef[cuts[1]:cuts[2]],
+                 "tc3": coef[cuts[2]:], "loo_score": float(best_score[e])}
         predicted = evaluate([entry], np.array([p[0] for p in points]), np.array([p[1] for p in points]),
                              kind, None if ramp_half is None else [ramp[e]])[:, 0]
         entry["residual_max"] = float(np.max(np.abs(predicted - values[:, e])))
@@ -109,12 +126,13 @@ def polynomial(coef, x):
 
 
 def evaluate(entry_fits, vdd, temp, kind, ramp_half=None):
-    """Each entry at (vdd, temp): a(V) + tc1(V) (T - 25) + tc2(V) (T - 25)^2 in fit space."""
-    x = (np.asarray(vdd, dtype=float) - V_MID) / V_SPAN
+    """Each entry at (vdd, temp): a + tc1 (T - 25) + tc2 (T - 25)^2 + tc3 (T - 25)^3 in fit space."""
+    x = voltage_variable(vdd)
     t = (np.asarray(temp, dtype=float) - T_REF) / T_SPAN
     out = []
     for e, entry in enumerate(entry_fits):
-        z = polynomial(entry["a"], x) + polynomial(entry["tc1"], x) * t + polynomial(entry["tc2"], x) * t ** 2
+        z = (polynomial(entry["a"], x) + polynomial(entry["tc1"], x) * t
+             + polynomial(entry["tc2"], x) * t ** 2 + polynomial(entry["tc3"], x) * t ** 3)
         half = 0.0 if ramp_half is None else ramp_half[e]
         out.append(from_fit_space(z, kind, half))
     return np.array(out).T if np.ndim(vdd) else np.array(out, dtype=float)

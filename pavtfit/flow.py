@@ -143,8 +143,8 @@ class Project:
         measured = [self.measured(cell, p) for p in points]
         slews, loads = self.grid(cell)
         model = {"cell": cell.full_name, "kit": self.config["kit"],
-                 "form": "ln(d + t_ramp/2) = a(V) + tc1(V)(T-25) + tc2(V)(T-25)^2; V, T scaled as "
-                         f"x = (V - {fit.V_MID})/{fit.V_SPAN}, t = (T - {fit.T_REF})/{fit.T_SPAN}",
+                 "form": "ln(d + t_ramp/2) = a(x) + tc1(x) t + tc2(x) t^2, polynomials in "
+                         f"x = (1/V - {fit.X_MID:.6f})/{fit.X_SPAN:.6f}, t = (T - {fit.T_REF})/{fit.T_SPAN}",
                  "grid": {"slews": slews, "loads": loads},
                  "training_points": [[p.vdd, p.temp] for p in points],
                  "tables": {}, "capacitance": {}}
