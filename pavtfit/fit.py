@@ -114,8 +114,7 @@ def fit_entries(points, values, kind, ramp_half=None):
         cuts = np.cumsum([pa + 1, p1 + 1, p2 + 1])
         entry = {"a": coef[:cuts[0]], "tc1": coef[cuts[0]:cuts[1]], "tc2": coef[cuts[1]:cuts[2]],
                  "tc3": coef[cuts[2]:], "loo_score": float(best_score[e])}
-        predicted = evaluate([entry], np.array([p[0] for p in points]), np.array([p[1] for p in points]),
-                             kind, None if ramp_half is None else [ramp[e]])[:, 0]
+        predicted = from_fit_space(design(points, best_orders[e]) @ best_coef[e], kind, ramp[e])
         entry["residual_max"] = float(np.max(np.abs(predicted - values[:, e])))
         fitted.append(entry)
     return fitted

@@ -69,9 +69,16 @@ class Project:
 
     # INPUTS
     def grid(self, cell):
+        """The kit's axes, with the points that interpolation between entries needs."""
         if cell.name not in self._grids:
-            self._grids[cell.name] = kit.cell_axes(self.config["kit"], self.config["header_corner"],
-                                                   cell.full_name)
+            slews, loads = kit.cell_axes(self.config["kit"], self.config["header_corner"], cell.full_name)
+            refine = self.config.get("grid", {})
+            if refine.get("geometric_midpoints", False):
+                slews = slews + [(a * b) ** 0.5 for a, b in zip(slews, slews[1:])]
+                loads = loads + [(a * b) ** 0.5 for a, b in zip(loads, loads[1:])]
+            slews = sorted(set(round(s, 7) for s in slews + refine.get("extra_slews", [])))
+            loads = sorted(set(round(c, 9) for c in loads))
+            self._grids[cell.name] = (slews, loads)
         return self._grids[cell.name]
 
     def netlist(self, cell):

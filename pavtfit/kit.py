@@ -90,7 +90,8 @@ def parse_header(text, source="<text>"):
     if not re.search(r"^\s*library\s*\(", text, re.M):
         raise KitError(f"{source}: not a Liberty library (no library group)")
     header = _header_text(text)
-    if header.count("{") < header.count("}"):
+    # only the library group may stay open where the first cell starts
+    if header.count("{") - header.count("}") not in (0, 1):
         raise KitError(f"{source}: garbled header (unbalanced braces)")
 
     thresholds = {}

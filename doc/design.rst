@@ -1,0 +1,85 @@
+pavtfit design as built
+=======================
+
+pavtfit follows the architecture of the project (extract, simulate, fit, write, verify) for
+nominal timing of inv_1, inv_4, nand2_1 and a21oi_1. This note gives what the built flow does
+where it differs from that plan or where the plan left a choice open, with the runs that led to
+each choice. LVF sigma, rings, mapping and the peer studies are not built yet and stand in
+``signoff/pending`` under ``plan``.
+
+Runs and decks
+--------------
+
+One ngspice run holds one arc, one side state and one slew row of a cell at one point: the
+row's load instances, each with its own source and load, in a single transient. A cell at a
+point is therefore 14 runs per arc and state (inv_1 14, nand2_1 28, a21oi_1 70).
+
+- ngspice time grows faster than the instance count. At 1.80 V and 25 C, the 245 instances of
+  a21oi_1 in one circuit took 56 s, the 49 instances of its A1 arc 3.5 s, and one row of 7
+  instances 0.17 s. One deck per cell with one transient per slew row would have cost about
+  seven times one window, so that plan was dropped.
+- Each run is one transient with a fixed window (100 ns per input edge). The step is set by
+  ngspice's error control (``reltol=1e-4``, ``trtol=1``, ``chgtol=1e-16``, at most 0.5 ns),
+  not by a fixed 10 ps maximum. With the default ``chgtol`` of 1e-14 C and a 10 ps step, fast
+  rows were 1.3 ps (5%) off a 1 ps step at 1.20 V and -40 C. With these settings the worst
+  difference against a 1 ps step was 0.07%, and the flat tail of a long window costs little.
+- The output must lie within 2% of its rail before the next edge, or the run fails.
+- Pin capacitance is the charge drawn from the input source over one edge, divided by the
+  swing. The charge is integrated on a node of its own (a current-controlled source into
+  1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C.
+
+Grid
+----
+
+The kit's 7 by 7 axes of each cell gain the geometric middle of every interval, and the last
+slew interval is split once more at 1.244 ns, giving 14 slews by 13 loads. On the kit's axes,
+linear interpolation missed the 5% or 2 ps bound at interval middles by up to 2.7 times
+(cell_fall at slow slews and small loads, where the delay is near zero and strongly curved in
+both slew and load). On the refined grid the worst was 0.86 of the bound, before the last
+slew split.
+
+Fit
+---
+
+Each table entry is fitted on its own over the training points:
+
+    ln(d + t_ramp/2) = a(x) + tc1(x) (T - 25) + tc2(x) (T - 25)^2 + tc3(x) (T - 25)^3
+
+with x a scaled 1/V, and ln of the value for transitions. The changes from the plan are:
+
+- The polynomials are in 1/V, not V. Over the same training points this halved the
+  leave-one-out error (mean normalised score 0.44 to 0.21 for inv_1).
+- A cubic temperature term. At 1.80 V, inv_4 cell_fall at 1.5 ns and 0.5 fF is -51.3, -57.7,
+  -49.5, -35.6 and -25.5 ps at -40, 25, 60, 100 and 125 C. A quadratic through three
+  temperatures is 2.7 ps off at 60 C and 100 C, and a least-squares quadratic over five is
+  still 1.5 ps off, against a 2 ps bound. A cubic is within 0.2 ps.
+- Orders of a, tc1, tc2 and tc3 (at most cubic, tc2 and tc3 may be absent) are chosen per
+  entry by leave-one-out over the training points, scored as the RMS of the error over each
+  point's own bound (5% or 2 ps). Least squares is weighted by the same bound in fit space.
+- Training points are 1.20, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, 25, 75 and
+  125 C (28 points). The 75 C points carry the cubic. The 1.275 V points halve the first
+  voltage interval, where the output transition of slow inputs into small loads changes
+  regime (inv_1 rise_transition at 0.65 ns and 1.3 fF, -40 C: 182 ps at 1.20 V and 129 ps at
+  1.35 V). Note that the held-out point (1.28 V, 0 C) lies 5 mV from these points, so it tests
+  the temperature direction there more than the voltage direction.
+
+Liberty
+-------
+
+- Every pin with several side states gets a default arc with the slowest state at every
+  entry, and one arc per side state with its own ``when``. OpenSTA then takes the fastest
+  state for minimum delay, so hold paths see it.
+- A cell whose model misses any part of the held-out check, or whose runs failed, is left out
+  of the library as a whole and listed in its header with the measured error. A cell with an
+  input that has no arc would leave paths through that pin untimed.
+- ``pavtfit predict`` writes only cells that the held-out report judged, by the SHA-256 of
+  the model file. Without a report it stops.
+
+Verification
+------------
+
+The held-out nominal check compares every entry of every written arc (default and per-state)
+and the pin capacitance at the seven held-out points with direct runs. Its bound is 5% or
+2 ps, whichever is larger (5% for capacitance), and no wider bound is used for any class of
+arcs. signoff judges the libraries at the CI corners and at every held-out point and kit
+corner.

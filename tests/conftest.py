@@ -1,0 +1,155 @@
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from pavtfit import deck, flow, kit, measure, pool
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+NOMINAL_VDD = [1.20, 1.35, 1.50, 1.65, 1.80, 1.95]
+NOMINAL_TEMP = [-40.0, 25.0, 125.0]
+
+
+def case(name, **fields):
+    return Template((CASES / name).read_text()).substitute(fields)
+
+
+@pytest.fixture(scope="session")
+def config():
+    return flow.load_config(REPO / "pavtfit.toml")
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    # inv_1 is extracted afresh into a folder of our own, so that no test leans on build/
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    root = tmp_path_factory.mktemp("extract")
+    target = root / "build" / "extracted"
+    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", INVERTER,
+                           "--to", str(target), "--out", str(root / "signoff"), "-j", "1"],
+                          cwd=REPO, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert (target / f"{INVERTER}.spice").is_file(), f"signoff extract wrote no {INVERTER}.spice"
+    return root
+
+
+@pytest.fixture(scope="session")
+def project(config, extracted):
+    return flow.Project(config, root=extracted)
+
+
+@pytest.fixture
+def simulate(tmp_path):
+    """Run one deck through pool.simulate and give back the stored result."""
+    def run(text, label="test"):
+        job = pool.Job(label, text, {})
+        runs = tmp_path / "runs"
+        runs.mkdir(exist_ok=True)
+        pool.simulate(job, runs, tmp_path / "work")
+        return pool.load_result(runs, job)
+    return run
+
+
+class Bench:
+    """inv_1 decks of the product over a grid of our choosing, one slew row at a time."""
+
+    def __init__(self, project):
+        self.project = project
+        self.cell = project.cells(["inv_1"])[0]
+        self.arc = self.cell.arcs[0]
+        self.state = self.arc.states[0]
+        self.kit_grid = kit.cell_axes(project.config["kit"], project.config["header_corner"],
+                                      self.cell.full_name)
+
+    def deck(self, point, slews, loads):
+        return deck.render(self.cell, point, (slews, loads), self.project.netlist(self.cell),
+                           self.project.header, self.project.config, self.arc, self.state, 0)
+
+    def tables(self, values, point, slews, loads):
+        return measure.entry_tables(values, self.cell, self.arc, self.state, point, (slews, loads),
+                                    self.project.header, self.project.config["simulation"])
+
+    def capacitance(self, values, point, slews, loads):
+        return measure.pin_capacitance(values, self.cell, self.arc, (slews, loads), point)
+
+
+@pytest.fixture(scope="session")
+def bench(project):
+    return Bench(project)
+
+
+# SYNTHETIC RUN STORE
+def synthetic_surface(vdd, temp, slew, load):
+    """Fall and rise delay, fall and rise transition in ns, and pin capacitance in pF."""
+    drive = vdd / (vdd - 0.45 + 0.0012 * (temp - 25.0)) ** 1.3 * ((temp + 273.15) / 298.15) ** 1.3
+    fall = 0.01 + 0.3 * slew / vdd + 4.0 * load * drive
+    rise = 0.02 + 0.35 * slew / vdd + 6.0 * load * drive
+    fall_transition = 0.01 + 0.2 * slew + 6.0 * load * drive
+    rise_transition = 0.015 + 0.25 * slew + 9.0 * load * drive
+    capacitance = 0.0024 * (1.0 + 0.03 * (vdd - 1.8) + 2e-5 * (temp - 25.0))
+    return fall, rise, fall_transition, rise_transition, capacitance
+
+
+def synthetic_values(project, cell, point, row, shift_ns=0.0):
+    """Measure values that entry_tables and pin_capacitance read back as the surface above."""
+    slews, loads = project.grid(cell)
+    arc = cell.arcs[0]
+    state = arc.states[0]
+    first, second, _ = deck.edge_times(project.config["simulation"])
+    slew = slews[row]
+    values = {}
+    for j, load in enumerate(loads):
+        fall, rise, fall_transition, rise_transition, capacitance = synthetic_surface(
+            point.vdd, point.temp, slew, load)
+        name = deck.entry_name(arc, state, row, j)
+        fall_mid = deck.input_cross_ns(first, slew, project.header, True) + fall + shift_ns
+        rise_mid = deck.input_cross_ns(second, slew, project.header, False) + rise + shift_ns
+        values.update({
+            f"fmid_{name}": fall_mid * 1e-9,
+            f"flow_{name}": (fall_mid + fall_transition / 2) * 1e-9,
+            f"fhigh_{name}": (fall_mid - fall_transition / 2) * 1e-9,
+            f"fend_{name}": 0.0,
+            f"rmid_{name}": rise_mid * 1e-9,
+            f"rlow_{name}": (rise_mid - rise_transition / 2) * 1e-9,
+            f"rhigh_{name}": (rise_mid + rise_transition / 2) * 1e-9,
+            f"rend_{name}": point.vdd,
+        })
+        if j == 0 and row == deck.capacitance_row(slews):
+            values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
+                           f"q2_{name}": 0.0})
+    return values
+
+
+def write_result(project, job, values, ok=True, missing=()):
+    result = {"key": job.key, "label": job.label, "meta": job.meta, "ok": ok, "returncode": 0,
+              "missing": list(missing), "missing_count": len(missing), "errors": [], "values": values}
+    path = pool.result_path(project.build / "runs", job)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+
+
+def store_point(project, cell, point, shift_ns=0.0):
+    for job in project.jobs(cell, point):
+        write_result(project, job, synthetic_values(project, cell, point, job.meta["row"], shift_ns))
+
+
+@pytest.fixture
+def synthetic_store(config, extracted, tmp_path):
+    """A Project in tmp_path on the nominal training grid, with made-up runs for inv_1."""
+    local = copy.deepcopy(config)
+    local["points"]["training_vdd"] = NOMINAL_VDD
+    local["points"]["training_temp"] = NOMINAL_TEMP
+    local.pop("grid", None)
+    shutil.copytree(extracted / "build" / "extracted", tmp_path / "build" / "extracted")
+    project = flow.Project(local, root=tmp_path)
+    cell = project.cells(["inv_1"])[0]
+    for point in project.training_points() + project.held_out_points():
+        store_point(project, cell, point)
+    return project, cell

@@ -1,0 +1,81 @@
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import case, synthetic_values, write_result
+from pavtfit import measure, pool
+from pavtfit.flow import RunFailed
+
+
+def ngspice_log(text, folder):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(pool.SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    proc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return proc.stdout + proc.stderr
+
+
+@pytest.fixture(scope="module")
+def crossing(tmp_path_factory):
+    text = case("rc_step.sp", resistance="1k", threshold="0.5")
+    return text, ngspice_log(text, tmp_path_factory.mktemp("crossing"))
+
+
+# LOG
+def test_complete_log(crossing):
+    values, missing = measure.check_run(*crossing)
+    assert missing == []
+    # RC ln 2 after the middle of the 0.1 ns ramp
+    assert values["tcross"] == pytest.approx(0.05e-9 + 0.693e-9, rel=0.02)
+
+
+def test_measure_line_removed(crossing):
+    text, log = crossing
+    cut = "\n".join(line for line in log.splitlines() if not line.startswith("tcross"))
+    values, missing = measure.check_run(text, cut)
+    assert missing == ["tcross"]
+    assert "tcross" not in values
+
+
+@pytest.mark.parametrize("printed", ["nan", "inf", "1e999"])
+def test_measure_not_finite(crossing, printed):
+    text, log = crossing
+    lines = [f"tcross = {printed}" if line.startswith("tcross") else line for line in log.splitlines()]
+    assert measure.check_run(text, "\n".join(lines))[1] == ["tcross"]
+
+
+# POOL
+def test_never_crossing_deck(simulate):
+    result = simulate(case("rc_step.sp", resistance="1k", threshold="2"))
+    assert result["ok"] is False
+    assert result["missing"] == ["tcross"]
+    assert "tcross" not in result["values"]
+    assert "vend" in result["values"]
+
+
+# PROJECT
+def test_measured_refuses_a_failed_run(synthetic_store):
+    project, cell = synthetic_store
+    point = project.training_points()[0]
+    job = project.jobs(cell, point)[0]
+    values = synthetic_values(project, cell, point, job.meta["row"])
+    lost = sorted(values)[0]
+    del values[lost]
+    write_result(project, job, values, ok=False, missing=[lost])
+    with pytest.raises(RunFailed, match="failed"):
+        project.measured(cell, point)
+    with pytest.raises(RunFailed):
+        project.fit_cell(cell)
+
+
+def test_measured_refuses_a_missing_run(synthetic_store):
+    project, cell = synthetic_store
+    point = project.held_out_points()[0]
+    pool.result_path(project.build / "runs", project.jobs(cell, point)[-1]).unlink()
+    with pytest.raises(RunFailed, match="no run stored"):
+        project.measured(cell, point)

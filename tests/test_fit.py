@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from conftest import NOMINAL_TEMP, NOMINAL_VDD, store_point, synthetic_values, write_result
+from pavtfit import fit
+
+TRAINING = [(vdd, temp) for vdd in NOMINAL_VDD for temp in NOMINAL_TEMP]
+# off the grid in both axes, (1.88, 110) in the last interval of each
+OFF_GRID = [(1.88, 110.0), (1.28, 0.0), (1.57, -20.0), (1.24, 40.0), (1.72, 85.0)]
+# a quarter of the held-out bound: 1.25% or 0.5 ps for times, 1.25% for capacitance
+SHARE_OF_BOUND = 0.25
+SLOW_RAMP_HALF = 1.25  # 1.5 ns slew over 20-80%
+
+
+# SURFACES
+def threshold(temp):
+    return 0.45 - 0.0012 * (temp - 25.0)
+
+
+def drive(vdd, temp, power):
+    return vdd / (vdd - threshold(temp)) ** power * ((temp + 273.15) / 298.15) ** 1.3
+
+
+def fast_delay(vdd, temp):
+    return 0.08 * drive(vdd, temp, 1.3) + 0.3
+
+
+def early_delay(vdd, temp):
+    # the output crosses before the slow input reaches its 50%, from +0.30 ns at 1.2 V to -0.17 ns
+    share = (threshold(temp) + 0.3 * (vdd - threshold(temp))) / vdd
+    return 2 * SLOW_RAMP_HALF * share - SLOW_RAMP_HALF + 0.02 * drive(vdd, temp, 1.3)
+
+
+def negative_delay(vdd, temp):
+    return early_delay(vdd, temp) - 0.35
+
+
+def small_delay(vdd, temp):
+    return 0.004 * drive(vdd, temp, 1.2) + 0.006
+
+
+def transition(vdd, temp):
+    return 0.03 * drive(vdd, temp, 1.5)
+
+
+def capacitance(vdd, temp):
+    return 0.0024 * (1.0 + 0.03 * (vdd - 1.8) + 2e-5 * (temp - 25.0) + 1e-7 * (temp - 25.0) ** 2)
+
+
+CASES = {
+    "delay": ([fast_delay, early_delay, negative_delay, small_delay], [0.05, SLOW_RAMP_HALF, SLOW_RAMP_HALF, 0.005]),
+    "positive": ([transition], None),
+    "linear": ([capacitance], None),
+}
+
+
+def values_at(surfaces, points):
+    return np.array([[surface(vdd, temp) for surface in surfaces] for vdd, temp in points])
+
+
+# INTERPOLATION OFF THE GRID
+@pytest.mark.parametrize("kind", CASES)
+def test_fit_off_grid(kind):
+    surfaces, ramp_half = CASES[kind]
+    corners = values_at(surfaces, [(v, t) for v in (1.20, 1.95) for t in (-40.0, 125.0)])
+    for column in corners.T:
+        assert len(set(np.round(column, 9))) == 4, "corner values must all differ"
+    entries = fit.fit_entries(TRAINING, values_at(surfaces, TRAINING), kind, ramp_half)
+
+    for vdd, temp in OFF_GRID:
+        predicted = fit.evaluate(entries, vdd, temp, kind, ramp_half)
+        direct = values_at(surfaces, [(vdd, temp)])[0]
+        bound = 0.05 * np.abs(direct) if kind == "linear" else np.maximum(0.05 * np.abs(direct), 0.002)
+        share = np.abs(predicted - direct) / bound
+        assert (share <= SHARE_OF_BOUND).all(), f"({vdd} V, {temp} C): {share} of the bound"
+
+
+def test_negative_delay_entry_is_negative():
+    values = values_at([negative_delay], TRAINING + OFF_GRID)[:, 0]
+    assert (values < 0).all() and (values + SLOW_RAMP_HALF > 0).all()
+    assert early_delay(1.88, 110.0) < 0 < early_delay(1.28, 0.0)
+
+
+# HELD-OUT DATA
+def test_fit_cell_ignores_held_out_runs(synthetic_store):
+    project, cell = synthetic_store
+    training = project.training_points()
+    held_out = project.held_out_points()
+    assert not set(training) & set(held_out)
+    first = project.fit_cell(cell).read_bytes()
+
+    for point in held_out:
+        store_point(project, cell, point, shift_ns=0.05)
+    assert project.fit_cell(cell).read_bytes() == first
+
+    # a training run that changes must move the model, or the comparison above proves nothing
+    job = project.jobs(cell, training[0])[0]
+    write_result(project, job, synthetic_values(project, cell, training[0], job.meta["row"], 0.05))
+    assert project.fit_cell(cell).read_bytes() != first
