@@ -46,19 +46,24 @@ def edge_times(sim):
     return START_NS, START_NS + half, START_NS + 2 * half
 
 
-def measures_for(name, output_rises_first, vdd, header, sim):
-    """Output crossings for both edges, and the settle probes before each edge."""
+def measures_for(name, output_rises_first, vdd, slew, header, sim):
+    """Delay from the input's threshold crossing, transition, and the settle probe before each edge."""
     first, second, stop = edge_times(sim)
     lines = []
     edges = (("r", "rise"), ("f", "fall"))
     order = edges if output_rises_first else edges[::-1]
+    node = f"v(y_{name})"
     for edge_index, (tag, word) in enumerate(order):
-        mid = header.fraction(f"output_threshold_pct_{word}")
-        low = header.fraction(f"slew_lower_threshold_pct_{word}")
-        high = header.fraction(f"slew_upper_threshold_pct_{word}")
-        node = f"v(y_{name})"
-        for label, share in (("mid", mid), ("low", low), ("high", high)):
-            lines.append(f"meas tran {tag}{label}_{name} when {node}={share * vdd:.6g} {word}=1")
+        start = first if edge_index == 0 else second
+        input_rises = edge_index == 0
+        cross = input_cross_ns(start, slew, header, input_rises)
+        mid = header.fraction(f"output_threshold_pct_{word}") * vdd
+        low = header.fraction(f"slew_lower_threshold_pct_{word}") * vdd
+        high = header.fraction(f"slew_upper_threshold_pct_{word}") * vdd
+        begin, end = (low, high) if word == "rise" else (high, low)
+        lines.append(f"meas tran {tag}delay_{name} trig at={cross:.6f}n targ {node} val={mid:.6g} {word}=1")
+        lines.append(f"meas tran {tag}slew_{name} trig {node} val={begin:.6g} {word}=1 "
+                     f"targ {node} val={end:.6g} {word}=1")
         probe = (second if edge_index == 0 else stop) - 1e-3
         lines.append(f"meas tran {tag}end_{name} find {node} at={probe:.6f}n")
     return lines
@@ -99,7 +104,7 @@ def render(cell, point, grid, netlist_text, header, config, arc, state, row, sam
         instances.append(f"va_{name} a_{name} 0 pwl(0 0 {first:.6f}n 0 {first + ramp:.6f}n {vdd} "
                          f"{second:.6f}n {vdd} {second + ramp:.6f}n 0)")
         instances.append(f"cl_{name} y_{name} 0 {load:.9g}p")
-        measures += measures_for(name, rises_first, vdd, header, sim)
+        measures += measures_for(name, rises_first, vdd, slew, header, sim)
         if j == 0 and i == capacitance_row(slew_axis) and state == arc.states[0]:
             # the source's charge is integrated on a node of its own, so that the step control
             # keeps it accurate; integ over the stored points was 5% off at 1.2 V and -40 C

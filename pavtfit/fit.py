@@ -6,6 +6,8 @@ import numpy as np
 # which halved the leave-one-out error over the training points
 X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
 T_REF, T_SPAN = 25.0, 100.0
+FORM = ("ln(d + t_ramp/2), ln(value) or value = a(x) + tc1(x) t + tc2(x) t^2 + tc3(x) t^3, "
+        f"polynomials in x = (1/V - {X_MID:.6f})/{X_SPAN:.6f}, t = (T - {T_REF})/{T_SPAN}")
 MAX_ORDER = 3
 # orders of a, tc1, tc2 and tc3; -1 leaves a term out
 ORDERS = [orders for orders in itertools.product(range(MAX_ORDER + 1), range(MAX_ORDER + 1),

@@ -149,9 +149,7 @@ class Project:
         points = self.training_points()
         measured = [self.measured(cell, p) for p in points]
         slews, loads = self.grid(cell)
-        model = {"cell": cell.full_name, "kit": self.config["kit"],
-                 "form": "ln(d + t_ramp/2) = a(x) + tc1(x) t + tc2(x) t^2, polynomials in "
-                         f"x = (1/V - {fit.X_MID:.6f})/{fit.X_SPAN:.6f}, t = (T - {fit.T_REF})/{fit.T_SPAN}",
+        model = {"cell": cell.full_name, "kit": self.config["kit"], "form": fit.FORM,
                  "grid": {"slews": slews, "loads": loads},
                  "training_points": [[p.vdd, p.temp] for p in points],
                  "tables": {}, "capacitance": {}}
@@ -176,7 +174,10 @@ class Project:
         path = self.build / "model" / f"{cell.full_name}.json"
         if not path.is_file():
             raise FlowError(f"{path} is missing: run pavtfit fit")
-        return json.loads(path.read_text()), hashlib.sha256(path.read_bytes()).hexdigest()
+        model = json.loads(path.read_text())
+        if model.get("form") != fit.FORM:
+            raise FlowError(f"{path} was fitted in another form: run pavtfit fit")
+        return model, hashlib.sha256(path.read_bytes()).hexdigest()
 
     # EVALUATE
     def predicted(self, cell, point, model=None):

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from .deck import capacitance_row, edge_times, entry_name, input_cross_ns
+from .deck import capacitance_row, entry_name
 
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -38,35 +38,25 @@ def check_run(deck_text, log_text):
 def entry_tables(values, cell, arc, state, point, grid, header, sim):
     """cell_rise, cell_fall, rise_transition, fall_transition in ns for one arc and state."""
     slews, loads = grid
-    first, second, _ = edge_times(sim)
     derate = header.thresholds["slew_derate_from_library"]
     vdd = point.vdd
     limit = sim["settle_pct"] / 100.0 * vdd
-    rises_first = arc.sense == "positive_unate"
     out = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
-    for i, slew in enumerate(slews):
+    for i, _ in enumerate(slews):
         for j, _ in enumerate(loads):
             name = entry_name(arc, state, i, j)
             try:
-                rmid, rlow, rhigh, rend = (values[f"r{k}_{name}"] for k in ("mid", "low", "high", "end"))
-                fmid, flow, fhigh, fend = (values[f"f{k}_{name}"] for k in ("mid", "low", "high", "end"))
+                rise_delay, rise_slew, rise_end = (values[f"r{k}_{name}"] for k in ("delay", "slew", "end"))
+                fall_delay, fall_slew, fall_end = (values[f"f{k}_{name}"] for k in ("delay", "slew", "end"))
             except KeyError as missing:
                 raise MeasureError(f"{cell.name} {name}: measure {missing} missing")
-            if rises_first:
-                rise_edge, fall_edge = first, second
-                rise_input, fall_input = True, False
-                settled = abs(rend - vdd) <= limit and abs(fend) <= limit
-            else:
-                rise_edge, fall_edge = second, first
-                rise_input, fall_input = False, True
-                settled = abs(rend - vdd) <= limit and abs(fend) <= limit
-            if not settled:
+            if abs(rise_end - vdd) > limit or abs(fall_end) > limit:
                 raise MeasureError(f"{cell.name} {name}: output not settled before the next edge "
-                                   f"({fend:.4g} V, {rend:.4g} V)")
-            out["cell_rise"][i, j] = rmid - input_cross_ns(rise_edge, slew, header, rise_input) * 1e-9
-            out["cell_fall"][i, j] = fmid - input_cross_ns(fall_edge, slew, header, fall_input) * 1e-9
-            out["rise_transition"][i, j] = (rhigh - rlow) / derate
-            out["fall_transition"][i, j] = (flow - fhigh) / derate
+                                   f"({fall_end:.4g} V, {rise_end:.4g} V)")
+            out["cell_rise"][i, j] = rise_delay
+            out["cell_fall"][i, j] = fall_delay
+            out["rise_transition"][i, j] = rise_slew / derate
+            out["fall_transition"][i, j] = fall_slew / derate
     for name in TABLES:
         out[name] *= 1e9
         if name.endswith("transition") and (out[name] <= 0).any():

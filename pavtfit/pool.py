@@ -59,6 +59,7 @@ def simulate(job, runs_dir, work_root):
               "returncode": proc.returncode, "missing": missing[:50],
               "missing_count": len(missing), "errors": errors[:20], "values": values}
     path = result_path(runs_dir, job)
+    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(result))
     tmp.replace(path)

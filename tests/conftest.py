@@ -102,23 +102,18 @@ def synthetic_values(project, cell, point, row, shift_ns=0.0):
     slews, loads = project.grid(cell)
     arc = cell.arcs[0]
     state = arc.states[0]
-    first, second, _ = deck.edge_times(project.config["simulation"])
     slew = slews[row]
     values = {}
     for j, load in enumerate(loads):
         fall, rise, fall_transition, rise_transition, capacitance = synthetic_surface(
             point.vdd, point.temp, slew, load)
         name = deck.entry_name(arc, state, row, j)
-        fall_mid = deck.input_cross_ns(first, slew, project.header, True) + fall + shift_ns
-        rise_mid = deck.input_cross_ns(second, slew, project.header, False) + rise + shift_ns
         values.update({
-            f"fmid_{name}": fall_mid * 1e-9,
-            f"flow_{name}": (fall_mid + fall_transition / 2) * 1e-9,
-            f"fhigh_{name}": (fall_mid - fall_transition / 2) * 1e-9,
+            f"fdelay_{name}": (fall + shift_ns) * 1e-9,
+            f"fslew_{name}": fall_transition * 1e-9,
             f"fend_{name}": 0.0,
-            f"rmid_{name}": rise_mid * 1e-9,
-            f"rlow_{name}": (rise_mid - rise_transition / 2) * 1e-9,
-            f"rhigh_{name}": (rise_mid + rise_transition / 2) * 1e-9,
+            f"rdelay_{name}": (rise + shift_ns) * 1e-9,
+            f"rslew_{name}": rise_transition * 1e-9,
             f"rend_{name}": point.vdd,
         })
         if j == 0 and row == deck.capacitance_row(slews):
