@@ -166,6 +166,20 @@ def cmd_predict(project, args):
     return 0
 
 
+def cmd_report(project, args):
+    import subprocess
+    from . import report
+    held_out = json.loads((project.build / "reports" / "held_out.json").read_text())
+    signoff_report = json.loads(open(args.signoff).read())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    wall = [item.split("=", 1) for item in args.wall]
+    folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
+                                  args.command_line, commit, wall)
+    print(f"report: {folder}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pavtfit")
     parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
@@ -184,9 +198,14 @@ def main(argv=None):
     p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("report", help="short result notes for doc/results")
+    p.add_argument("--signoff", required=True, help="signoff's report.json of the same build")
+    p.add_argument("--command-line", required=True, help="the command that made the build")
+    p.add_argument("--wall", nargs="*", default=[], help="label=value pairs of measured times")
+    p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
-                "validate": cmd_validate}
+                "validate": cmd_validate, "report": cmd_report}
     try:
         project = Project(load_config(args.config))
         return commands[args.command](project, args)

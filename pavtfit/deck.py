@@ -19,9 +19,11 @@ class Point:
 
 
 def corner_name(vdd, temp, process="tt"):
-    sign = "n" if temp < 0 else ""
-    volts = f"{vdd:.2f}".replace(".", "v")
-    return f"{process}_{sign}{abs(temp):03.0f}C_{volts}"
+    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+    volts = f"{vdd:.3f}".rstrip("0").replace(".", "v")
+    if len(volts.split("v")[1]) < 2:
+        volts += "0"
+    return f"{process}_{degrees}C_{volts}"
 
 
 def entry_name(arc, state, i, j):

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -49,15 +50,19 @@ def simulate(job, runs_dir, work_root):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RuntimeError("ngspice is not on PATH")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     proc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = proc.stdout + proc.stderr
     values, missing = check_run(job.deck, log)
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     ok = proc.returncode == 0 and not missing
     result = {"key": job.key, "label": job.label, "meta": job.meta, "ok": ok,
               "returncode": proc.returncode, "missing": missing[:50],
-              "missing_count": len(missing), "errors": errors[:20], "values": values}
+              "missing_count": len(missing), "errors": errors[:20], "cpu_s": round(cpu, 3),
+              "values": values}
     path = result_path(runs_dir, job)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
@@ -67,6 +72,12 @@ def simulate(job, runs_dir, work_root):
 
 
 def progress(done, total, label, stream=sys.stderr):
+    if not stream.isatty():
+        # a log gets a line every tenth of the job, not a redrawn bar
+        if done == total or done * 10 // total != (done - 1) * 10 // total:
+            stream.write(f"{done}/{total} runs done\n")
+            stream.flush()
+        return
     width = 30
     filled = width * done // total if total else width
     stream.write(f"\r[{'#' * filled}{'.' * (width - filled)}] {done}/{total} {label[:40]:40s}")

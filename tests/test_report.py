@@ -1,0 +1,51 @@
+import json
+
+import pytest
+
+from pavtfit import checks, report
+
+
+def record(ratio, point):
+    return {"ratio": ratio, "error_pct": 5 * ratio, "error_ps": 2 * ratio, "point": point,
+            "entry": [0, 0], "predicted": 0.0, "direct": 0.0, "passed": ratio <= 1}
+
+
+def held_out(first, second):
+    tables = {f"A/default/{t}": record(0.1, [1.8, 25]) for t in report.TABLE_TYPES}
+    tables["A/default/cell_rise"] = record(first, [1.24, 40])
+    tables["A/a11/cell_rise"] = record(second, [1.88, 110])
+    return {"points": [], "bound": "", "cells": {"cell": {"tables": tables, "failed": [], "passed": True}}}
+
+
+@pytest.mark.parametrize("first, second, point", [(0.3, 0.6, [1.88, 110]), (0.6, 0.3, [1.24, 40])])
+def test_worst_over_arcs_in_both_orders(first, second, point):
+    rows = {table: top for _, table, top in report.held_out_rows(held_out(first, second))}
+    assert rows["cell_rise"]["point"] == point
+    assert rows["cell_rise"]["ratio"] == 0.6
+
+
+def test_missing_table_fails():
+    data = held_out(0.1, 0.2)
+    del data["cells"]["cell"]["tables"]["A/default/capacitance"]
+    with pytest.raises(checks.CheckError, match="no capacitance"):
+        report.held_out_rows(data)
+
+
+def test_kit_median_read_and_missing():
+    found = report.kit_medians({"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 6.2,
+                                            "other": 1.0}})
+    assert found == {"tt_025C_1v80": 6.2}
+    with pytest.raises(checks.CheckError):
+        report.kit_medians({"figures": {}})
+
+
+def test_budget_needs_cpu_of_every_run(tmp_path):
+    values = {f"rdelay_a_none_0_{j}": 1e-11 for j in range(4)}
+    (tmp_path / "a.json").write_text(json.dumps({"cpu_s": 0.4, "meta": {"vdd": 1.8}, "values": values}))
+    (tmp_path / "b.json").write_text(json.dumps({"cpu_s": 0.8, "meta": {"vdd": 1.2}, "values": values}))
+    runs, cpu, per_point = report.run_budget(tmp_path)
+    assert (runs, cpu) == (2, pytest.approx(1.2))
+    assert per_point == {1.8: pytest.approx(0.1), 1.2: pytest.approx(0.2)}
+    (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
+    with pytest.raises(checks.CheckError, match="no CPU time"):
+        report.run_budget(tmp_path)
