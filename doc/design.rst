@@ -63,6 +63,17 @@ with x a scaled 1/V, and ln of the value for transitions. The changes from the p
   1.35 V). Note that the held-out point (1.28 V, 0 C) lies 5 mV from these points, so it tests
   the temperature direction there more than the voltage direction.
 
+How the held-out points were used
+---------------------------------
+
+The first fits (polynomials in V, three temperatures, six voltages) missed the held-out bound
+at (1.28 V, 0 C), (1.72 V, 85 C) and (1.80 V, 100 C). Those misses, and direct runs at
+further points near them, led to the cubic temperature term and to the 1.275 V and 75 C
+training points. The held-out set therefore took part in choosing the form of the fit, though
+its runs are never fitted and never choose an order. A second held-out set of five points
+(``points.fresh`` in ``pavtfit.toml``) was chosen after the form was settled and was first
+simulated with the form as it stands. ``pavtfit validate`` judges both sets with the same bound.
+
 Liberty
 -------
 

@@ -11,6 +11,7 @@ from .kit import KitError, cell_area
 
 def point_set(project, name):
     sets = {"training": project.training_points, "held_out": project.held_out_points,
+            "fresh": project.fresh_points,
             "kit": project.kit_corner_points}
     if name == "all":
         seen = []
@@ -41,6 +42,9 @@ def cmd_fit(project, args):
             path = project.fit_cell(cell)
             print(f"fit: {cell.name} -> {path}")
         except RunFailed as error:
+            # an older model of this cell must not outlive the runs that failed
+            stale = project.build / "model" / f"{cell.full_name}.json"
+            stale.unlink(missing_ok=True)
             print(f"fit: {cell.name} not fitted: {error}")
             status = 1
     return status
@@ -48,7 +52,8 @@ def cmd_fit(project, args):
 
 def validate(project, cells):
     report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
-              "points": [[p.vdd, p.temp] for p in project.held_out_points()], "cells": {}}
+              "points": [[p.vdd, p.temp] for p in project.held_out_points()],
+              "fresh": [[p.vdd, p.temp] for p in project.fresh_points()], "cells": {}}
     for cell in cells:
         entry = {"passed": True, "tables": {}, "failed": []}
         try:
@@ -59,7 +64,7 @@ def validate(project, cells):
             report["cells"][cell.full_name] = entry
             continue
         per_table = {}
-        for point in project.held_out_points():
+        for point in project.held_out_points() + project.fresh_points():
             try:
                 direct_tables, direct_caps = project.measured(cell, point)
             except RunFailed as error:
@@ -94,7 +99,8 @@ def write_held_out(project, report):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "held_out.json").write_text(json.dumps(report, indent=1))
     lines = ["# Held-out nominal check", "",
-             f"Bound: {report['bound']}, at every entry of every table, at the points {report['points']}.", "",
+             f"Bound: {report['bound']}, at every entry of every table, at the held-out points "
+             f"{report['points']} and the fresh points {report['fresh']}.", "",
              "| cell | table | worst % | worst ps | at (V, C) | share of bound | result |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
     for name, entry in report["cells"].items():

@@ -61,6 +61,9 @@ class Project:
     def held_out_points(self):
         return [Point(v, t) for v, t in self.config["points"]["held_out"]]
 
+    def fresh_points(self):
+        return [Point(v, t) for v, t in self.config["points"].get("fresh", [])]
+
     def kit_corner_points(self):
         return [parse_corner(name) for name in self.config["points"]["kit_corners"]]
 

@@ -56,7 +56,8 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
 
     lines = ["# Held-out nominal error", ""] + header + [
         f"Every entry of every written arc (default and per side state) at the held-out points "
-        f"{held_out['points']} against direct nominal runs. Bound: {held_out['bound']} "
+        f"{held_out['points']} and the fresh points {held_out.get('fresh', [])} against direct "
+        f"nominal runs. Bound: {held_out['bound']} "
         "(5% for capacitance).", "",
         "| cell | table | worst % | worst ps | at (V, C) | share of bound |",
         "| --- | --- | --- | --- | --- | --- |"]

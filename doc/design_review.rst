@@ -1,0 +1,255 @@
+pavtfit design review
+=====================
+
+The plan went through a first review before any design work and was changed for each of its
+findings. A second review of the plan raised five more cases, which have their own table below
+with the result of each. A third review covers the built design in
+``doc/design.rst``, and its findings go under their own heading at the end.
+
+Each row gives the failing case, the severity (high, medium or low), the fix or the reason
+there is none, and the test or run that covers it. A part that is not built yet stands in
+``signoff/pending`` under the ``plan:`` row named in the table. Two notes on the tables:
+
+- The held-out points are the seven points of ``points.held_out`` in ``pavtfit.toml``. The fit
+  does not read their runs, and ``pavtfit validate`` compares the written tables with direct
+  runs there.
+- Tests marked ``build`` read ``build/`` and run after the build in ``./run tests``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The log fit of delay cannot hold negative or sign-changing delays.
+     - inv_1 cell_fall at 1.5 ns and 0.5 fF is +472 ps at 1.20 V and -40 C and -110 ps at
+       1.95 V and -40 C. ln d is undefined at every training voltage from 1.65 V up, and at
+       (1.72 V, 85 C) an always-positive model misses the direct -25.6 ps by more than 25 ps.
+     - high
+     - Built. Each delay entry is fitted as ``ln(d + t_ramp/2)``, the time from the start of
+       the input ramp to the output's 50% crossing, which stays positive. The built fit keeps
+       this form with its polynomials in 1/V and a cubic temperature term
+       (``doc/design.rst``).
+     - - ``tests/test_negative_delay.py::test_measured_negative`` (-22.5 ps on our
+         extracted inv_1 at 1.80 V and 25 C)
+       - ``tests/test_negative_delay.py::test_negative_delay_predicted_at_held_out_point``
+         (the same entry at each held-out point against its direct run)
+       - ``tests/test_fit.py::test_fit_off_grid`` and
+         ``tests/test_fit.py::test_negative_delay_entry_is_negative`` (synthetic entries that
+         stay negative or change sign)
+   * - 2
+     - Sigma trained at two temperatures cannot follow its curvature in T.
+     - inv_1 cell_rise (0.12 ns, 9.5 fF) at 1.20 V has a sigma of 57.0, 28.4, 20.2 and
+       13.6 ps at -40, 0, 25 and 60 C. A two-temperature fit is 20% high at (1.28 V, 0 C).
+     - high
+     - Not built yet (``plan:lvf_sigma``). The 12 sigma training points (-40, 25 and 125 C at
+       four voltages) are set in the ``[sigma]`` table of ``pavtfit.toml``, but no mismatch
+       run exists. The added held-out point (1.24 V, 40 C) is built and is used for the nominal
+       tables.
+     - No test of sigma yet. ``pavtfit validate`` judges the nominal tables at (1.24 V, 40 C),
+       and ``signoff/pavtfit.toml`` signs that point off as ``tt_040C_1v24``.
+   * - 3
+     - Per-entry sigma is sampling noise, and common seeds hide it.
+     - Two independent 50-sample sets of inv_1 at 1.80 V and 25 C differ by more than 15% or
+       1 ps at 45 of 196 entries (worst 67%). At N = 100 a one-sided sigma carries about 11%
+       standard error, which a same-seed check cannot see.
+     - high
+     - Not built yet. The smoothing of ln sigma over ln slew and ln load, the stated sampling
+       error and the gate of the second review's case 3 are in ``plan:lvf_sigma``. The
+       200-sample check on other seeds is ``plan:sigma_sampling``.
+     - Nothing yet (``plan:lvf_sigma``, ``plan:sigma_sampling``).
+   * - 4
+     - The sigma estimator as worded can be 1.41 times too large and pass every check.
+     - For inv_1 fall at 1.80 V and 25 C, the RMS of the upper deviations is 5.98 ps against
+       a standard deviation of 4.17 ps. Same-seed checks, same-estimator checks and the
+       K-sigma arithmetic all pass.
+     - medium
+     - Not built yet. Sigma late is ``sqrt((2/N) * sum((x - m)**2 for x > m))`` and sigma
+       early the same below m, with a test that holds both to the standard deviation within
+       1% on a symmetric sample (``plan:lvf_sigma``). The second-seed check that catches a
+       factor of 1.4 is ``plan:sigma_sampling``.
+     - Nothing yet (``plan:lvf_sigma``, ``plan:sigma_sampling``).
+   * - 5
+     - Early and late differ by less than their noise at nominal supply, so an entry-by-entry
+       order check tests noise.
+     - At N = 100, late over early for inv_1 fall at 1.80 V is +1.7% with a spread of 7.8%
+       across entries, and only 56% of entries have late above early.
+     - medium
+     - Not built yet (``plan:early_late_order``). The asymmetry is to be pooled per arc, edge
+       and point, and the order checked on other seeds only where the pooled asymmetry is
+       significant. The planted fault that swaps early and late waits with it
+       (``plan:fault_sigma_swapped``).
+     - Nothing yet (``plan:early_late_order``).
+   * - 6
+     - Temperature-inversion flags were not checked, and near the zero-temperature-coefficient
+       voltage the fit error decides them.
+     - inv_1 cell_fall at 1.20 V rises 11% from -40 to 125 C at 0.01 ns and 0.5 fF but falls
+       44% at 1.5 ns and 0.5 fF. At 1.5 ns and 181 fF its whole swing (1.6%) is inside the fit
+       error. The plan called the table inverted.
+     - medium
+     - Not built yet (``plan:temperature_inversion``). Flags are to be inverted, mixed or
+       normal per table, an entry whose swing is below the measured check error decides
+       nothing, and the flags are compared with direct runs at -40 C and 125 C at the
+       training voltages. ``pavtfit predict`` writes no inversion flag today.
+     - Nothing yet (``plan:temperature_inversion``).
+   * - 7
+     - The CI sample had no cell with side states, and its kit median sat at the bound.
+     - inv_1 and nand2_1 have no side state, so a picker that keeps a21oi_1 B1 state 01 (6 to
+       7% fast) passes CI. Their median against the kit is 9.7% against 10% at both tt
+       corners.
+     - medium
+     - Built. CI signs off inv_1, inv_4, nand2_1 and a21oi_1 (``[library]`` of
+       ``signoff/pavtfit.toml``, ``[ci]`` of ``pavtfit.toml``).
+       ``signoff/pavtfit-library.toml`` takes all held-out points and kit corners, with the same
+       four cells until nor2_1 and mux2_1 are built (``plan:nor2_1``, ``plan:mux2_1``).
+     - - ``signoff run signoff/pavtfit.toml`` from ``./run tests``. Its arcs check judges the
+         B1 default arc and each ``when`` arc of a21oi_1, and its kit reference gave a median
+         of 6.2% at tt_025C_1v80 and 5.4% at tt_100C_1v80 over the four cells.
+       - ``tests/test_side_states.py::test_slowest_per_entry``,
+         ``tests/test_side_states.py::test_slowest_swapped`` and
+         ``tests/test_side_states.py::test_default_arc_of_a21oi_b1`` (the default arc takes
+         the slowest state at every entry)
+   * - 8
+     - Choosing the fit order on the held-out points makes them fitted.
+     - Up to 64 order combinations per entry were to be chosen by the same six points that
+       then prove the 5% bound.
+     - medium
+     - Built. The orders of a, tc1, tc2 and tc3 are chosen per entry by leave-one-out over
+       the 28 training points (``fit_entries`` in ``pavtfit/fit.py``), and the held-out points
+       only judge. Note that the cubic temperature term itself was chosen from inv_4 runs at
+       1.80 V that include 100 C, which is the held-out point tt_100C_1v80.
+     - ``tests/test_fit.py::test_fit_cell_ignores_held_out_runs`` (the model file stays the
+       same when the held-out runs change, and changes when a training run does)
+   * - 9
+     - Rings held in one side state are compared with tables of the slowest state.
+     - a21oi_1 through B1 gives a Y rise of 88.8, 109.7 and 132.4 ps for A1 A2 = 00, 01 and
+       10, so a ring at 00 runs 34% faster than OpenSTA's period. Holding A1 = A2 = 1 stops
+       the ring. mux2_1 through A0 with A1 = 0 is 9% faster than its table (A1 = 1).
+     - high
+     - Partly built. Side states are written as ``when`` arcs next to the default arc, so a
+       ring held in one state can be timed from the arc of that state. The rings are not
+       built yet (``plan:rings``), and mux2_1 is not characterised (``plan:mux2_1``).
+     - - ``tests/test_side_states.py::test_default_arc_of_a21oi_b1``
+       - ``tests/test_sta_side_states.py::test_min_delay_takes_fastest_side_state``
+       - The ring period gate has nothing yet (``plan:rings``).
+   * - 10
+     - The full-build CPU budget was low by about two times.
+     - Windows at 1.20 V and -40 C are three times longer (65 ms per grid point), and eight
+       concurrent runs give 4.5 times one core, so the full build is about 11 CPU hours, not
+       5.6.
+     - medium
+     - Superseded by the second review's case 5. The build runs one transient per arc, side
+       state and slew row, each in a separate run. The sigma runs, which held most of that
+       budget, are not built (``plan:lvf_sigma``), so their cost is not measured.
+     - - The measured nominal build under case 5 of the second review
+       - ``tests/test_deck_settings.py::test_step_settings_against_1ps`` (one slew-row run
+         within 1% of a 1 ps step)
+   * - 11
+     - CI's signoff time was understated.
+     - Every signoff run loads the whole tt section (6 to 8 s), about 5 to 8 runs per cell
+       and corner, and each fault reruns checks in copies. CI came to 35 to 45 minutes on
+       2 cores.
+     - low
+     - Built. CI signs off the CI sample at four corners (tt_025C_1v80, tt_100C_1v80,
+       tt_110C_1v88 and tt_040C_1v24). The tc1 fault names one arcs item at one corner
+       (``arcs:sky130_fd_sc_hd__inv_1/tt_100C_1v80/delay/A-Y/fall``).
+     - ``./run tests``, which ``.ci/run`` calls. In the last ``signoff run
+       signoff/pavtfit.toml`` here the checks took 65 s in all, 53 s of it on the two
+       faults, and the tc1 fault was caught on its item. The CI build is the nominal build of
+       case 5. No time of the whole ``./run tests`` on 2 cores is recorded yet.
+   * - 12
+     - OpenSTA 3.1.0 crashes when the POCV mode is set after a report.
+     - ``sta::set_pocv_mode normal`` after a report aborted with a malloc error. Set before
+       ``read_liberty``, it gave 0.1 + 3 times 0.00368 ns as expected.
+     - low
+     - Not built yet. No LVF table is written, so no script of ours sets a POCV mode
+       (``pavtfit/sta/side_states.tcl`` times the nominal tables only). The rule goes with
+       the K-sigma test (``plan:k_sigma``) and the ring scripts (``plan:rings``).
+     - Nothing yet (``plan:k_sigma``, ``plan:rings``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 22 7 30 24
+
+   * - Case
+     - Finding
+     - Failing case
+     - Severity
+     - Result
+     - Covered by
+   * - 1
+     - Hold timing used the slowest side state, so early delays were too long.
+     - a21oi_1 B1 to Y. With only the default arc written, OpenSTA's minimum delay through B1
+       is the slowest state's.
+     - high
+     - Fixed. Every pin with several side states has a default arc (the slowest state per
+       entry) and one ``when`` arc per state. At 1.80 V and 25 C, slew 0.1225 ns and load
+       6.09 fF, OpenSTA gives B1 to Y rise a minimum of 149.5 ps (A1 = A2 = 0) and a maximum
+       of 201.7 ps (A1 = 1, A2 = 0). Per-state sigma is not built yet (``plan:lvf_sigma``).
+     - - ``tests/test_sta_side_states.py::test_min_delay_takes_fastest_side_state``
+       - signoff's arcs check, which judges each ``when`` arc against ngspice in its own
+         state (items such as ``delay/B1-Y@!A1&!A2/rise``)
+   * - 2
+     - One failed arc left a usable cell with an untimed input.
+     - A cell written without its missed arc (a21oi_1 without B1, say) reads and maps
+       cleanly, and the paths through that input go untimed.
+     - high
+     - Fixed. A cell with any missed table or failed run is left out of the library as a
+       whole and named in the library header with its measured error. ``pavtfit predict``
+       also leaves out a model whose SHA-256 the check did not judge. Note that ``./run``
+       stops at ``pavtfit characterize`` when any run fails, so in that case no library is
+       written unless the steps are run one by one.
+     - - ``tests/test_whole_cell_left_out.py::test_missed_arc_leaves_whole_cell_out``
+       - ``tests/test_whole_cell_left_out.py::test_unjudged_model_is_left_out``
+       - ``tests/test_failed_runs.py::test_measured_refuses_a_failed_run`` (a failed run
+         stops the fit of its cell)
+   * - 3
+     - The sigma check smooths both sides alike.
+     - The direct run is reduced by the same smoothing as the library, so an error of the
+       smoothing surface cancels and the sigma check passes.
+     - medium
+     - Not built yet. The rule is in ``plan:lvf_sigma``. Per row and per column of each
+       table, the mean of raw over smoothed sigma must equal 1 within its sampling error, or
+       the order is raised or the table left out.
+     - Nothing yet (``plan:lvf_sigma``).
+   * - 4
+     - The plan let a missed bound be doubled.
+     - The plan allowed one wider bound for a class of arcs, up to twice the specification's,
+       so a miss could be turned into a pass.
+     - medium
+     - Fixed in our plan. No wider bound is used for any class of arcs (``doc/design.rst``,
+       Verification), and a miss leaves the cell out. The bound is 5% or 2 ps, whichever is
+       larger, and 5% for pin capacitance.
+     - - ``tests/test_checks.py::test_bound`` and
+         ``tests/test_checks.py::test_capacitance_bound``
+       - the signoff fault ``temperature_coefficient_sign_held_out`` (with the tc1 patch,
+         ``pavtfit validate`` exits with 1 and prints MISS)
+       - ``tests/test_whole_cell_left_out.py::test_missed_arc_leaves_whole_cell_out``
+   * - 5
+     - One transient per slew row multiplies run time.
+     - One deck per cell and point holding all arcs, side states and grid points, with one
+       transient per slew row.
+     - medium
+     - The finding holds. At 1.80 V and 25 C, 245 a21oi_1 instances in one circuit took
+       56 s, 49 took 3.5 s and one row of 7 took 0.17 s, so ngspice time grows faster than
+       the instance count. Fixed with one run per arc, side state and slew row, one transient
+       each.
+     - The whole nominal build (``pavtfit characterize --points all``, 4 cells, 35 points,
+       4410 runs) took 34 CPU minutes on this machine, 4 min 23 s wall on 8 workers.
+
+Review of the built design
+--------------------------
+
+The third review takes the built design in ``doc/design.rst``. Its rows follow, with the same
+columns as the tables above.
