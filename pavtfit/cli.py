@@ -186,9 +186,16 @@ def cmd_report(project, args):
     return 0
 
 
+def cmd_cells(project, args):
+    print(" ".join(cell.full_name for cell in project.cells()))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pavtfit")
     parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
+    parser.add_argument("--sample", choices=("library", "ci"), default="library",
+                        help="the cells of the whole library or of the CI sample")
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"], help="training, held_out, kit or all")
@@ -204,6 +211,7 @@ def main(argv=None):
     p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
+    sub.add_parser("cells", help="print the full names of the sample's cells")
     p = sub.add_parser("report", help="short result notes for doc/results")
     p.add_argument("--signoff", required=True, help="signoff's report.json of the same build")
     p.add_argument("--command-line", required=True, help="the command that made the build")
@@ -211,9 +219,13 @@ def main(argv=None):
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
-                "validate": cmd_validate, "report": cmd_report}
+                "validate": cmd_validate, "report": cmd_report,
+                "cells": cmd_cells}
     try:
-        project = Project(load_config(args.config))
+        config = load_config(args.config)
+        if args.sample == "ci":
+            config["cells"] = config["ci"]["cells"]
+        project = Project(config)
         return commands[args.command](project, args)
     except (FlowError, KitError) as error:
         print(f"pavtfit: {error}", file=sys.stderr)

@@ -8,7 +8,8 @@ asked for. Every number in a written library comes from our own ngspice runs on 
 that `signoff extract` gives. The kit's shipped tables serve only as a reference.
 
 Built now: nominal cell_rise, cell_fall, rise_transition and fall_transition and pin
-capacitance for inv_1, inv_4, nand2_1 and a21oi_1. What is not built yet is listed in
+capacitance for inv_1, inv_4, nand2_1, nor2_1 and a21oi_1. The CI sample is inv_1, inv_4,
+nand2_1 and a21oi_1 (`[ci]` in `pavtfit.toml`). What is not built yet is listed in
 `signoff/pending`.
 
 ## Commands
@@ -18,7 +19,7 @@ Both commands set up a fresh machine themselves (a venv in `.venv` with numpy an
 | command | what it does |
 | --- | --- |
 | `./run library` | extracts the cells, runs every training, held-out and kit-corner point, fits, runs the held-out check, writes a library at each held-out point and kit corner, and signs them off with `signoff run signoff/pavtfit-library.toml` |
-| `./run tests` | builds the CI sample afresh (the same cells and point sets), runs the tests and the held-out check, writes the four CI corners, runs `signoff run signoff/pavtfit.toml` and prints `signoff/pending` |
+| `./run tests` | builds the CI sample afresh (every point set), runs the tests and the held-out check, writes the four CI corners, runs `signoff run signoff/pavtfit.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `./run tests`.
 
