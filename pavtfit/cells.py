@@ -65,6 +65,11 @@ CELLS = {
                      Arc("B1", "negative_unate", (_state(A1=0, A2=0),
                                                   _state(A1=0, A2=1),
                                                   _state(A1=1, A2=0))))),
+    "mux2_1": Cell("mux2_1", ("A0", "A1", "S"), "X", "(A0&!S) | (A1&S)",
+                   (Arc("A0", "positive_unate", (_state(A1=0, S=0), _state(A1=1, S=0))),
+                    Arc("A1", "positive_unate", (_state(A0=0, S=1), _state(A0=1, S=1))),
+                    Arc("S", "positive_unate", (_state(A0=0, A1=1),)),
+                    Arc("S", "negative_unate", (_state(A0=1, A1=0),)))),
 }
 
 

@@ -71,6 +71,17 @@ def measures_for(name, output_rises_first, vdd, slew, header, sim):
     return lines
 
 
+def subckt_ports(netlist_text, cell):
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell.full_name:
+            ports = words[2:]
+            if sorted(ports) != sorted(cell.ports()):
+                raise ValueError(f"{cell.full_name}: netlist ports {ports} differ from {cell.ports()}")
+            return ports
+    raise ValueError(f"no .subckt {cell.full_name} in the netlist")
+
+
 def capacitance_row(slew_axis):
     return len(slew_axis) // 2
 
@@ -88,7 +99,7 @@ def render(cell, point, grid, netlist_text, header, config, arc, state, row, sam
     for j, load in enumerate(load_axis):
         name = entry_name(arc, state, i, j)
         pins = []
-        for port in cell.ports():
+        for port in subckt_ports(netlist_text, cell):
             if port == arc.pin:
                 pins.append(f"a_{name}")
             elif port in levels:

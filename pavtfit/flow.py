@@ -215,7 +215,9 @@ def arc_tables(cell, tables):
     written = []
     for arc in cell.arcs:
         by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
-        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": f"{arc.pin}/default",
+        shared = sum(other.pin == arc.pin for other in cell.arcs) > 1
+        default = f"{arc.pin}/{arc.sense.split('_')[0]}/default" if shared else f"{arc.pin}/default"
+        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default,
                         "tables": slowest({s.tag: t for s, t in by_state.items()})})
         if arc.has_side_states:
             for state, state_tables in by_state.items():
