@@ -123,7 +123,7 @@ First review of the plan
        then prove the 5% bound.
      - medium
      - Built. The orders of a, tc1, tc2 and tc3 are chosen per entry by leave-one-out over
-       the 28 training points (``fit_entries`` in ``pavtfit/fit.py``), and the held-out points
+       the 35 training points (``fit_entries`` in ``pavtfit/fit.py``), and the held-out points
        only judge. Note that the cubic temperature term itself was chosen from inv_4 runs at
        1.80 V that include 100 C, which is the held-out point tt_100C_1v80.
      - ``tests/test_fit.py::test_fit_cell_ignores_held_out_runs`` (the model file stays the
@@ -253,3 +253,91 @@ Review of the built design
 
 The third review takes the built design in ``doc/design.rst``. Its rows follow, with the same
 columns as the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The CI budget was not recomputed, and it breaks once LVF sigma enters CI.
+     - A cell at a point is 126 runs (inv_1 0.26 s, a21oi_1 0.68 s CPU a run), so nominal
+       alone is about 43 CPU minutes for the CI sample, and inv_1 sigma at 50 samples would add
+       about 70.
+     - high
+     - The nominal budget is measured and given in ``doc/design.rst`` and
+       ``doc/results/budget.md``. The plan:lvf_sigma row says the CI budget must be measured
+       again before sigma enters CI. No gate is eased.
+     - ``./run tests`` timed on a clean clone (37 CPU minutes, 7 min 14 s wall on 8 cores).
+   * - 2
+     - No held-out point lies in the cold end of the first voltage interval.
+     - (1.28 V, 0 C) is 5 mV from the 1.275 V training points. The review's own fit was 5.05%
+       off at (1.20 V, -20 C) for inv_1 rise_transition at 0.65 ns and 0.5 fF.
+     - high
+     - (1.22 V, -20 C) and (1.31 V, -30 C) are added to the fresh held-out points and judged
+       with the same bound. The finding held: inv_4 and nand2_1 rise_transition missed at
+       (1.22 V, -20 C) by 1.07 and 1.04 of the bound. Training points at -7.5 C were added,
+       after which every built cell but mux2_1 passed at every held-out and fresh point.
+     - ``pavtfit validate`` in ``./run tests`` and ``./run library``.
+   * - 3
+     - Held-out points took part in choosing the form of the fit.
+     - The cubic temperature term and the 1.275 V and 75 C training points were added after
+       misses at (1.28 V, 0 C), (1.72 V, 85 C) and (1.80 V, 100 C).
+     - medium
+     - Written plainly in ``doc/design.rst``. A fresh held-out set, chosen after the form was
+       settled, is judged too.
+     - ``pavtfit validate`` (held-out and fresh points).
+   * - 4
+     - The model-hash gate and the tc1 fault could not both work.
+     - If the fault build reran validate, inv_1 would be left out and the named arcs item
+       would not exist.
+     - medium
+     - The fault build is ``pavtfit fit`` then ``pavtfit predict`` on the copied runs and
+       report, model files are written from the runs alone and deck text has no project path.
+       ``doc/design.rst`` states that the hash guards stale models and CI's validate guards the
+       code.
+     - signoff faults in ``signoff/pavtfit.toml`` (both entries caught).
+   * - 5
+     - The tc1 fault named an inv_1 cell_fall item, where a band of entries barely moves.
+     - With tc1 flipped, 39 of 182 cell_fall entries at tt_100C_1v80 stayed within the bound,
+       and the earlier catch was at +6.9% against 5%.
+     - medium
+     - The fault names ``arcs:sky130_fd_sc_hd__inv_1/tt_100C_1v80/delay/A-Y/rise``, which moves
+       by 2.5 times the bound or more at every entry.
+     - signoff faults in ``signoff/pavtfit.toml``.
+   * - 6
+     - The charge integrator does not start at zero.
+     - The 1 pF node starts at 2.343 mV, so an end value alone would give 1.23 fF against
+       2.42 fF.
+     - medium
+     - None needed. The measure takes the difference across each edge (``q1 - q0`` and
+       ``q2 - q1`` in ``pavtfit/measure.py``).
+     - ``tests/test_pin_capacitance.py`` (charge over swing against an AC analysis).
+   * - 7
+     - Per-state ``when`` arcs might raise the kit median.
+     - The kit's a21oi_1 B1 arc has no ``when``, and our fastest state is 40% below it.
+     - medium
+     - None needed. signoff's reference check on libraries with the ``when`` arcs gave
+       6.2% at tt_025C_1v80 and 5.4% at tt_100C_1v80.
+     - ``signoff run signoff/pavtfit.toml``, reference check.
+   * - 8
+     - The step accuracy was overstated.
+     - inv_1 fall_transition at 1.5 ns and 0.5 fF, 1.20 V and -40 C: 179.04 ps against
+       177.76 ps with a 1 ps step (0.72%).
+     - low
+     - The figure in ``doc/design.rst`` is corrected, and the step test runs at 1.20 V and
+       -40 C on the slowest row as well as at 1.80 V and 25 C.
+     - ``tests/test_deck_settings.py::test_step_settings_against_1ps``.
+   * - 9
+     - Nothing of ours checks between grid points.
+     - inv_4 cell_fall near 0.8 ns and 12.5 fF at (1.95 V, -40 C): interpolation of direct
+       values alone is 0.92 of the bound.
+     - low
+     - Not built. It stands in ``signoff/pending`` as plan:between_points. signoff judges one
+       point between grid points per table at each corner it signs off.
+     - none yet

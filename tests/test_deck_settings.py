@@ -42,11 +42,20 @@ def test_model_subset_matches_full_library(bench, simulate, reference, row):
         np.testing.assert_allclose(subset[table], full[table], rtol=1e-3, err_msg=table)
 
 
-def test_step_settings_against_1ps(bench, simulate, reference, row):
-    fine, count = re.subn(r"^(tran \S+ \S+ 0 )\S+$", r"\g<1>1p", reference, flags=re.M)
+@pytest.mark.parametrize("point, slew_index", [(POINT, ROW), (Point(1.20, -40.0), -1)])
+def test_step_settings_against_1ps(bench, simulate, point, slew_index):
+    # the slowest row at 1.20 V and -40 C was 0.72% off in fall_transition
+    slews, loads = bench.kit_grid
+    row = ([slews[slew_index]], loads)
+    text = bench.deck(point, *row)
+    fine, count = re.subn(r"^(tran \S+ \S+ 0 )\S+$", r"\g<1>1p", text, flags=re.M)
     assert count == 1, "no tran line with a maximum step in the deck"
 
-    usual = tables(bench, simulate, reference, row)
-    forced = tables(bench, simulate, fine, row)
+    def measured(deck_text):
+        result = simulate(deck_text)
+        assert result["ok"], result["missing"][:5] + result["errors"]
+        return bench.tables(result["values"], point, *row)
+
+    usual, forced = measured(text), measured(fine)
     for table in TABLES:
         np.testing.assert_allclose(usual[table], forced[table], rtol=1e-2, err_msg=table)
