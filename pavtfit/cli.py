@@ -181,7 +181,7 @@ def cmd_report(project, args):
                             text=True).stdout.strip() or "unknown"
     wall = [item.split("=", 1) for item in args.wall]
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
-                                  args.command_line, commit, wall)
+                                  args.command_line, commit, wall, project.config["ci"]["cells"])
     print(f"report: {folder}")
     return 0
 

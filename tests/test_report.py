@@ -43,9 +43,10 @@ def test_budget_needs_cpu_of_every_run(tmp_path):
     values = {f"rdelay_a_none_0_{j}": 1e-11 for j in range(4)}
     (tmp_path / "a.json").write_text(json.dumps({"cpu_s": 0.4, "meta": {"vdd": 1.8}, "values": values}))
     (tmp_path / "b.json").write_text(json.dumps({"cpu_s": 0.8, "meta": {"vdd": 1.2}, "values": values}))
-    runs, cpu, per_point = report.run_budget(tmp_path)
+    runs, cpu, per_point, per_cell = report.run_budget(tmp_path)
     assert (runs, cpu) == (2, pytest.approx(1.2))
     assert per_point == {1.8: pytest.approx(0.1), 1.2: pytest.approx(0.2)}
+    assert per_cell == {"": (2, pytest.approx(1.2))}
     (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
     with pytest.raises(checks.CheckError, match="no CPU time"):
         report.run_budget(tmp_path)
