@@ -31,7 +31,9 @@ The steps can be run one by one:
     .venv/bin/pavtfit validate
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
 
-`predict` writes `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to
+`validate` judges every entry of every written arc at the held-out points and at a second,
+fresh set (`points.fresh`), against direct runs, with a bound of 5% or 2 ps, whichever is
+larger. `predict` writes `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to
 1.95 V or -40 C to 125 C is written but reported as extrapolated, on the terminal and in the
 header comment. Only cells that passed the held-out check are written. A cell that missed is
 left out whole and named in the header with its measured error.
@@ -54,5 +56,5 @@ signed off.
 | `pavtfit.toml` | cells, point sets, grid refinement, simulation settings, CI sample |
 | `signoff/` | signoff configurations, their locked limits, `pending` |
 | `tests/` | pytest suite, `cases/` inputs, `faults/` planted patches |
-| `doc/` | design notes, `design_review.rst`, `results/` |
+| `doc/` | design notes (`design.rst`), `design_review.rst`, `results/` (written by `pavtfit report` after a build) |
 | `lib/` | the committed sample library |
