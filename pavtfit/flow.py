@@ -136,11 +136,14 @@ class Project:
         grid = self.grid(cell)
         sim = self.config["simulation"]
         tables, caps = {}, {}
-        for arc in cell.arcs:
-            for state in arc.states:
-                tables[arc_key(arc, state)] = measure.entry_tables(values, cell, arc, state, point, grid,
-                                                                   self.header, sim)
-            caps[arc.pin] = measure.pin_capacitance(values, cell, arc, grid, point)
+        try:
+            for arc in cell.arcs:
+                for state in arc.states:
+                    tables[arc_key(arc, state)] = measure.entry_tables(values, cell, arc, state, point,
+                                                                       grid, self.header, sim)
+                caps[arc.pin] = measure.pin_capacitance(values, cell, arc, grid, point)
+        except measure.MeasureError as error:
+            raise RunFailed(f"{cell.name} {point.tag}: {error}")
         return tables, caps
 
     def ramp_half(self, cell):

@@ -79,3 +79,16 @@ def test_measured_refuses_a_missing_run(synthetic_store):
     pool.result_path(project.build / "runs", project.jobs(cell, point)[-1]).unlink()
     with pytest.raises(RunFailed, match="no run stored"):
         project.measured(cell, point)
+
+
+def test_unsettled_output_fails_the_run(synthetic_store):
+    # an output still 10% from its rail before the next edge is a failed run, not a value
+    project, cell = synthetic_store
+    point = project.training_points()[0]
+    job = project.jobs(cell, point)[0]
+    values = synthetic_values(project, cell, point, job.meta["row"])
+    name = next(key for key in values if key.startswith("rend_"))
+    values[name] = 0.9 * point.vdd
+    write_result(project, job, values)
+    with pytest.raises(RunFailed, match="not settled"):
+        project.measured(cell, point)
