@@ -99,11 +99,12 @@ Liberty
 Budget
 ------
 
-Measured on this machine (8 cores) with 28 training points and no fresh points: the CI sample
-build (4 cells, 35 points, 4410 runs) took 37 CPU minutes and 7 min 14 s wall for the whole
-``.ci/run``, sign-off included. On 2 cores that is about 20 minutes of simulation. The runs of
-mux2_1 cost about 55 CPU minutes (40 points), and that cell is in the library build only.
-``doc/results/budget.md`` gives the figures of the last full build.
+Measured on this machine (8 cores): the CI sample (4 cells, 49 points, 6174 runs) costs
+48.5 CPU minutes of ngspice, and a whole ``.ci/run`` on a clean clone took 8 min 27 s wall and
+51 CPU minutes. On 2 cores the simulation alone is about 25 minutes. The whole library (6 cells,
+11662 runs) took 133.5 CPU minutes of ngspice and 19 min 13 s wall; mux2_1 alone is about 55 of
+those CPU minutes. CPU per grid point is about 53 ms at both 1.20 V and 1.80 V, because the step
+is set by error control and not by the window. ``doc/results/budget.md`` gives the figures of the last full build.
 
 Verification
 ------------

@@ -245,8 +245,9 @@ Second review of the plan
        56 s, 49 took 3.5 s and one row of 7 took 0.17 s, so ngspice time grows faster than
        the instance count. Fixed with one run per arc, side state and slew row, one transient
        each.
-     - The whole nominal build (``pavtfit characterize --points all``, 4 cells, 35 points,
-       4410 runs) took 34 CPU minutes on this machine, 4 min 23 s wall on 8 workers.
+     - ``doc/results/budget.md``: the CI sample (4 cells, 49 points, 6174 runs) costs
+       48.5 CPU minutes of ngspice, and a whole ``.ci/run`` on a clean clone took 8 min 27 s
+       wall on 8 cores.
 
 Review of the built design
 --------------------------
@@ -267,13 +268,13 @@ columns as the tables above.
    * - 1
      - The CI budget was not recomputed, and it breaks once LVF sigma enters CI.
      - A cell at a point is 126 runs (inv_1 0.26 s, a21oi_1 0.68 s CPU a run), so nominal
-       alone is about 43 CPU minutes for the CI sample, and inv_1 sigma at 50 samples would add
+       alone is about 43 CPU minutes for the CI sample (48.5 measured), and inv_1 sigma at 50 samples would add
        about 70.
      - high
      - The nominal budget is measured and given in ``doc/design.rst`` and
        ``doc/results/budget.md``. The plan:lvf_sigma row says the CI budget must be measured
        again before sigma enters CI. No gate is eased.
-     - ``./run tests`` timed on a clean clone (37 CPU minutes, 7 min 14 s wall on 8 cores).
+     - ``./run tests`` timed on a clean clone (51 CPU minutes, 8 min 27 s wall on 8 cores).
    * - 2
      - No held-out point lies in the cold end of the first voltage interval.
      - (1.28 V, 0 C) is 5 mV from the 1.275 V training points. The review's own fit was 5.05%
