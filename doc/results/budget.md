@@ -12,7 +12,7 @@ CPU is the ngspice time of every stored run, summed from the pool's records. Wal
 | ngspice CPU of the CI sample | 48.5 min |
 | wall time of ./run library, 8 cores | 19 min 13 s |
 | CPU of ./run library (user and system, ngspice, fit and signoff) | 137 min |
-| wall time of .ci/run on a clean clone (at commit b7c6f03), 8 cores | 8 min 27 s |
+| wall time of .ci/run on a clean clone (at commit 3dbeac3, whose fault commands missed the --sample ci option), 8 cores | 8 min 27 s |
 | CPU of .ci/run on a clean clone | 51 min |
 | CPU per grid point at 1.20 V | 52.8 ms |
 | CPU per grid point at 1.80 V | 53.0 ms |
