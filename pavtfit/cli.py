@@ -191,6 +191,19 @@ def cmd_cells(project, args):
     return 0
 
 
+def cmd_corners(project, args):
+    """Corners the sample's libraries are written at, as vdd:temp."""
+    if args.sample == "ci":
+        points = [Point(v, t) for v, t in project.config["ci"]["corners"]]
+    else:
+        points = []
+        for point in project.held_out_points() + project.kit_corner_points():
+            if point not in points:
+                points.append(point)
+    print(" ".join(f"{p.vdd:g}:{p.temp:g}" for p in points))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pavtfit")
     parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
@@ -212,6 +225,7 @@ def main(argv=None):
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
     sub.add_parser("cells", help="print the full names of the sample's cells")
+    sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
     p = sub.add_parser("report", help="short result notes for doc/results")
     p.add_argument("--signoff", required=True, help="signoff's report.json of the same build")
     p.add_argument("--command-line", required=True, help="the command that made the build")
@@ -220,7 +234,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
                 "validate": cmd_validate, "report": cmd_report,
-                "cells": cmd_cells}
+                "cells": cmd_cells, "corners": cmd_corners}
     try:
         config = load_config(args.config)
         if args.sample == "ci":
