@@ -1,6 +1,5 @@
 import hashlib
 import json
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -107,7 +106,7 @@ class Project:
 
     def workers(self):
         count = self.config.get("workers", 0)
-        return count if count > 0 else (os.cpu_count() or 1)
+        return count if count > 0 else pool.usable_cores()
 
     # SIMULATE
     def characterize(self, cells, points, limit=None, quiet=False):

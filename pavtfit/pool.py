@@ -28,6 +28,14 @@ class Job:
         return hashlib.sha256(self.deck.encode()).hexdigest()[:24]
 
 
+def usable_cores():
+    """Cores this process may run on, so that taskset or a container's cpuset is honoured."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def result_path(runs_dir, job):
     return Path(runs_dir) / f"{job.key}.json"
 

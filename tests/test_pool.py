@@ -1,5 +1,8 @@
-from conftest import case
-from pavtfit import pool
+import subprocess
+import sys
+
+from conftest import REPO, case
+from pavtfit import flow, pool
 
 
 def test_resume_after_limit(tmp_path):
@@ -22,3 +25,18 @@ def test_resume_after_limit(tmp_path):
     # the same deck text is one run, whatever its label
     twin = pool.Job("rc 1k again", jobs[1].deck, {})
     assert pool.run_jobs([twin], runs, work, workers=1, quiet=True) == 0
+
+
+def test_workers_follow_affinity():
+    # a child pinned to two cores must get two workers from workers = 0
+    script = ("from pavtfit import flow; "
+              "print(flow.Project.workers(type('P', (), {'config': {'workers': 0}})()))")
+    proc = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c", script],
+                          capture_output=True, text=True, cwd=REPO)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout.strip() == "2"
+
+
+def test_workers_set_in_configuration():
+    fake = type("P", (), {"config": {"workers": 3}})()
+    assert flow.Project.workers(fake) == 3
