@@ -85,6 +85,11 @@ Liberty
 - Every pin with several side states gets a default arc with the slowest state at every
   entry, and one arc per side state with its own ``when``. OpenSTA then takes the fastest
   state for minimum delay, so hold paths see it.
+- The header's ``normalized_driver_waveform`` is the ramp that the decks apply, written on the
+  refined slew axis at 0, 20, 50, 80 and 100% of the swing. Its 0 to 100% time is the slew
+  times ``slew_derate_from_library`` over the 20% to 80% share (slew / 0.6 here). The kit's
+  own waveform table is not read. ``tests/test_driver_waveform.py`` holds the written table to
+  the pwl edge of a rendered deck at 0.081 ns.
 - A cell whose model misses any part of the held-out check, or whose runs failed, is left out
   of the library as a whole and listed in its header with the measured error. A cell with an
   input that has no arc would leave paths through that pin untimed.

@@ -165,7 +165,7 @@ def cmd_predict(project, args):
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
     path = library_path(project, point) if args.out is None else args.out
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, point, project.header, cells, comments)
+    liberty.write_library(path, point, project.header, cells, comments, project.waveform_slews())
     for line in left_out:
         print(f"predict: left out {line}")
     print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells)")

@@ -83,6 +83,10 @@ class Project:
             self._grids[cell.name] = (slews, loads)
         return self._grids[cell.name]
 
+    def waveform_slews(self):
+        """Every slew of the configured cells' grids, for the driver waveform."""
+        return sorted(set(s for cell in self.cells() for s in self.grid(cell)[0]))
+
     def netlist(self, cell):
         path = self.build / "extracted" / f"{cell.full_name}.spice"
         if not path.is_file():

@@ -56,7 +56,6 @@ class Header:
     thresholds: dict          # HEADER_KEYS to float
     units: dict               # time_unit etc. to the string as written
     capacitive_load_unit: tuple  # (1.0, "pf")
-    driver_waveform: str      # the normalized_driver_waveform group as written
     voltage_names: list       # voltage_map names with their kit value
     text_source: str
 
@@ -124,15 +123,8 @@ def parse_header(text, source="<text>"):
     if cap_unit != (1.0, "pf"):
         raise KitError(f"{source}: capacitive_load_unit {cap_unit} is not 1 pf")
 
-    waveform = _group(header, "normalized_driver_waveform")
-    if waveform is None:
-        raise KitError(f"{source}: header lacks normalized_driver_waveform")
-    template = _group(header, 'lu_table_template ("driver_waveform_template")')
-    if template is None:
-        raise KitError(f"{source}: header lacks driver_waveform_template")
-
     voltages = re.findall(r"voltage_map\s*\(\s*\"?(\w+)\"?\s*,\s*([0-9.eE+-]+)\s*\)", header)
-    return Header(thresholds, units, cap_unit, template + "\n" + waveform,
+    return Header(thresholds, units, cap_unit,
                   [(name, float(value)) for name, value in voltages], source)
 
 

@@ -1,4 +1,4 @@
-from .deck import corner_name
+from .deck import corner_name, ramp_ns
 
 DIGITS = 7
 
@@ -22,18 +22,39 @@ def table_block(kind, template, slews, loads, values, indent):
             f"{pad}}}"]
 
 
+WAVEFORM_VOLTAGES = (0.0, 0.2, 0.5, 0.8, 1.0)
+WAVEFORM_NOTE = ("Driver waveform: the linear ramp that the decks apply, 0 to 100% of the swing in "
+                 "slew * slew_derate_from_library / (slew_upper_threshold - slew_lower_threshold).")
+
+
+def driver_waveform(header, slews):
+    """The decks' input ramp as a normalized_driver_waveform on our slew axis."""
+    rows = [[v * ramp_ns(slew, header) for v in WAVEFORM_VOLTAGES] for slew in slews]
+    body = ", \\\n      ".join(f'"{", ".join(number(t) for t in row)}"' for row in rows)
+    return ['  lu_table_template ("driver_waveform_template") {',
+            '    variable_1 : "input_net_transition";',
+            '    variable_2 : "normalized_voltage";',
+            f"    {index_line('index_1', slews)}",
+            f"    {index_line('index_2', WAVEFORM_VOLTAGES)}", "  }",
+            '  normalized_driver_waveform ("driver_waveform_template") {',
+            '    driver_waveform_name : "ramp";',
+            f"    {index_line('index_1', slews)}",
+            f"    {index_line('index_2', WAVEFORM_VOLTAGES)}",
+            f"    values({body});", "  }"]
+
+
 def template_name(cell):
     return f"pavtfit_{cell.name}_delay"
 
 
-def write_library(path, point, header, cells, comments):
+def write_library(path, point, header, cells, comments, waveform_slews):
     """cells: list of dicts with cell, area, grid, capacitance and arcs (see predict)."""
     name = f"pavtfit_sky130hd__{corner_name(point.vdd, point.temp)}"
     corner = corner_name(point.vdd, point.temp)
     t = header.thresholds
     out = [f'library ("{name}") {{']
     out.append("  /*")
-    for line in comments:
+    for line in list(comments) + [WAVEFORM_NOTE]:
         out.append(f"   * {line}")
     out.append("   */")
     out += ['  technology ("cmos");', '  delay_model : "table_lookup";']
@@ -57,8 +78,7 @@ def write_library(path, point, header, cells, comments):
         if supply in ("VPWR", "VGND", "VPB", "VNB"):
             value = 0.0 if kit_value == 0 else point.vdd
             out.append(f'  voltage_map ("{supply}", {number(value)});')
-    for line in header.driver_waveform.splitlines():
-        out.append("  " + line.strip() if line.strip() else "")
+    out += driver_waveform(header, waveform_slews)
     for entry in cells:
         cell = entry["cell"]
         slews, loads = entry["grid"]
