@@ -11,7 +11,7 @@ from .kit import KitError, cell_area
 
 def point_set(project, name):
     sets = {"training": project.training_points, "held_out": project.held_out_points,
-            "fresh": project.fresh_points,
+            "fresh": project.fresh_points, "third": project.third_points,
             "kit": project.kit_corner_points}
     if name == "all":
         seen = []
@@ -51,11 +51,12 @@ def cmd_fit(project, args):
 
 
 def validate(project, cells):
+    sets = project.judged_sets()
     report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
-              "points": [[p.vdd, p.temp] for p in project.held_out_points()],
-              "fresh": [[p.vdd, p.temp] for p in project.fresh_points()], "cells": {}}
+              "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
+              "cells": {}}
     for cell in cells:
-        entry = {"passed": True, "tables": {}, "failed": []}
+        entry = {"passed": True, "tables": {}, "by_set": {}, "failed": []}
         try:
             model, digest = project.model(cell)
             entry["model_sha256"] = digest
@@ -64,27 +65,34 @@ def validate(project, cells):
             report["cells"][cell.full_name] = entry
             continue
         per_table = {}
-        for point in project.held_out_points() + project.fresh_points():
-            try:
-                direct_tables, direct_caps = project.measured(cell, point)
-            except RunFailed as error:
-                entry["passed"] = False
-                entry["failed"].append(str(error))
-                continue
-            tables, caps = project.predicted(cell, point, model)
-            direct_arcs = {a["key"]: a for a in arc_tables(cell, direct_tables)}
-            for arc in arc_tables(cell, tables):
-                for table, values in arc["tables"].items():
-                    record = checks.worst(values, direct_arcs[arc["key"]]["tables"][table])
-                    record["point"] = [point.vdd, point.temp]
-                    per_table.setdefault(f"{arc['key']}/{table}", []).append(record)
-            for pin in cell.inputs:
-                for edge, column in (("rise", 0), ("fall", 1)):
-                    record = checks.capacitance_worst(caps[pin][column], direct_caps[pin][column])
-                    record["point"] = [point.vdd, point.temp]
-                    per_table.setdefault(f"{pin}/{edge}_capacitance", []).append(record)
+        for set_name, points in sets.items():
+            for point in points:
+                try:
+                    direct_tables, direct_caps = project.measured(cell, point)
+                except RunFailed as error:
+                    entry["passed"] = False
+                    entry["failed"].append(str(error))
+                    continue
+                tables, caps = project.predicted(cell, point, model)
+                direct_arcs = {a["key"]: a for a in arc_tables(cell, direct_tables)}
+                records = []
+                for arc in arc_tables(cell, tables):
+                    for table, values in arc["tables"].items():
+                        record = checks.worst(values, direct_arcs[arc["key"]]["tables"][table])
+                        records.append((f"{arc['key']}/{table}", record))
+                for pin in cell.inputs:
+                    for edge, column in (("rise", 0), ("fall", 1)):
+                        record = checks.capacitance_worst(caps[pin][column], direct_caps[pin][column])
+                        records.append((f"{pin}/{edge}_capacitance", record))
+                for key, record in records:
+                    record.update(point=[point.vdd, point.temp], set=set_name)
+                    per_table.setdefault(key, []).append(record)
         for key, records in per_table.items():
             entry["tables"][key] = checks.merge(records)
+            for set_name in sets:
+                in_set = [r for r in records if r["set"] == set_name]
+                if in_set:
+                    entry["by_set"].setdefault(set_name, {})[key] = checks.merge(in_set)
             if not entry["tables"][key]["passed"]:
                 entry["passed"] = False
                 entry["failed"].append(f"{key}: {entry['tables'][key]['error_pct']:.2f}% "
@@ -98,17 +106,22 @@ def write_held_out(project, report):
     folder = project.build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "held_out.json").write_text(json.dumps(report, indent=1))
+    names = list(report["sets"])
     lines = ["# Held-out nominal check", "",
-             f"Bound: {report['bound']}, at every entry of every table, at the held-out points "
-             f"{report['points']} and the fresh points {report['fresh']}.", "",
-             "| cell | table | worst % | worst ps | at (V, C) | share of bound | result |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+             f"Bound: {report['bound']}, at every entry of every table, at the points of each set: "
+             + "; ".join(f"{name} {points}" for name, points in report["sets"].items()) + ".", "",
+             "| cell | table | worst % | worst ps | at (V, C) | share of bound | "
+             + " | ".join(f"share, {name}" for name in names) + " | result |",
+             "| --- " * (7 + len(names)) + "|"]
     for name, entry in report["cells"].items():
         for key, record in sorted(entry["tables"].items()):
+            shares = [entry["by_set"].get(s, {}).get(key) for s in names]
             lines.append(f"| {name} | {key} | {record['error_pct']:.2f} | {record['error_ps']:.2f} | "
-                         f"{record['point']} | {record['ratio']:.2f} | {'pass' if record['passed'] else 'MISS'} |")
+                         f"{record['point']} | {record['ratio']:.2f} | "
+                         + " | ".join(f"{r['ratio']:.2f}" if r else "none" for r in shares)
+                         + f" | {'pass' if record['passed'] else 'MISS'} |")
         for failure in entry["failed"]:
-            lines.append(f"| {name} | miss | | | | | {failure} |")
+            lines.append(f"| {name} | miss | " + "| " * (5 + len(names)) + f"{failure} |")
     (folder / "held_out.md").write_text("\n".join(lines) + "\n")
 
 

@@ -7,10 +7,15 @@ import numpy as np
 X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
 T_REF, T_SPAN = 25.0, 100.0
 FORM = ("ln(d + t_ramp/2), ln(value) or value = a(x) + tc1(x) t + tc2(x) t^2 + tc3(x) t^3, "
-        f"polynomials in x = (1/V - {X_MID:.6f})/{X_SPAN:.6f}, t = (T - {T_REF})/{T_SPAN}")
+        f"polynomials in x = (1/V - {X_MID:.6f})/{X_SPAN:.6f}, t = (T - {T_REF})/{T_SPAN}, "
+        "a and tc1 up to x^5, tc2 and tc3 up to x^3")
+# a(x) and tc1(x) may reach quintic in x, because slow-input transitions of mux2_1 bend
+# sharply between 1.35 V and 1.50 V at cold, which a cubic in 1/V misses by up to 1.3 times
+# the bound along a 25 mV sweep; tc2 and tc3 stay at most cubic
+MAX_VOLTAGE_ORDER = 5
 MAX_ORDER = 3
 # orders of a, tc1, tc2 and tc3; -1 leaves a term out
-ORDERS = [orders for orders in itertools.product(range(MAX_ORDER + 1), range(MAX_ORDER + 1),
+ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), range(MAX_VOLTAGE_ORDER + 1),
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0

@@ -63,6 +63,14 @@ class Project:
     def fresh_points(self):
         return [Point(v, t) for v, t in self.config["points"].get("fresh", [])]
 
+    def third_points(self):
+        return [Point(v, t) for v, t in self.config["points"].get("third", [])]
+
+    def judged_sets(self):
+        """Every point set that validate judges, in the order the sets were chosen."""
+        return {"held_out": self.held_out_points(), "fresh": self.fresh_points(),
+                "third": self.third_points()}
+
     def kit_corner_points(self):
         return [parse_corner(name) for name in self.config["points"]["kit_corners"]]
 

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from conftest import NOMINAL_TEMP, NOMINAL_VDD, store_point, synthetic_values, write_result
+from conftest import REPO, NOMINAL_TEMP, NOMINAL_VDD, store_point, synthetic_values, write_result
 from pavtfit import fit
 
 TRAINING = [(vdd, temp) for vdd in NOMINAL_VDD for temp in NOMINAL_TEMP]
@@ -97,3 +99,52 @@ def test_fit_cell_ignores_held_out_runs(synthetic_store):
     job = project.jobs(cell, training[0])[0]
     write_result(project, job, synthetic_values(project, cell, training[0], job.meta["row"], 0.05))
     assert project.fit_cell(cell).read_bytes() != first
+
+
+# A BEND IN VOLTAGE
+BUILT_TRAINING = [(vdd, temp) for vdd in (1.20, 1.275, 1.35, 1.50, 1.65, 1.80, 1.95)
+                  for temp in (-40.0, -7.5, 25.0, 75.0, 125.0)]
+SWEEP = [(round(1.20 + 0.025 * k, 3), temp) for k in range(31) for temp in (-30.0, -7.5, 50.0)]
+
+
+@pytest.fixture(scope="module")
+def bend():
+    # our own runs of mux2_1 A0 fall_transition at 1.5 ns and 0.5 fF on a 25 mV by six-temperature
+    # sweep (tests/cases/mux2_1_bend.py), both side states as two entries
+    records = json.loads((REPO / "tests" / "cases" / "mux2_1_bend.json").read_text())["records"]
+    table = {}
+    for record in records:
+        table.setdefault((record["vdd"], record["temp"]), {})[record["state"]] = record["fall_transition_ns"]
+    return table
+
+
+def bend_share(bend, orders):
+    points = [p for p in bend if p in BUILT_TRAINING]
+    assert len(points) == len(BUILT_TRAINING)
+    values = np.array([[bend[p]["a10s0"], bend[p]["a11s0"]] for p in points])
+    saved = fit.ORDERS
+    fit.ORDERS = orders
+    try:
+        entries = fit.fit_entries(points, values, "positive")
+    finally:
+        fit.ORDERS = saved
+    worst = 0.0
+    for point, direct in bend.items():
+        predicted = fit.evaluate(entries, *point, "positive")
+        direct = np.array([direct["a10s0"], direct["a11s0"]])
+        worst = max(worst, float(np.max(np.abs(predicted - direct) / np.maximum(0.05 * direct, 0.002))))
+    return worst
+
+
+def test_bend_needs_higher_voltage_order(bend):
+    cubic = [o for o in fit.ORDERS if max(o) <= 3]
+    assert bend_share(bend, cubic) > 1.0
+    assert bend_share(bend, fit.ORDERS) <= 1.0
+
+
+def test_smooth_entry_between_voltages():
+    entries = fit.fit_entries(BUILT_TRAINING, values_at([transition], BUILT_TRAINING), "positive")
+    for vdd, temp in SWEEP:
+        predicted = fit.evaluate(entries, vdd, temp, "positive")[0]
+        direct = transition(vdd, temp)
+        assert abs(predicted - direct) <= SHARE_OF_BOUND * max(0.05 * direct, 0.002), (vdd, temp)

@@ -14,7 +14,8 @@ def held_out(first, second):
     tables = {f"A/default/{t}": record(0.1, [1.8, 25]) for t in report.TABLE_TYPES}
     tables["A/default/cell_rise"] = record(first, [1.24, 40])
     tables["A/a11/cell_rise"] = record(second, [1.88, 110])
-    return {"points": [], "bound": "", "cells": {"cell": {"tables": tables, "failed": [], "passed": True}}}
+    return {"sets": {"held_out": []}, "bound": "",
+            "cells": {"cell": {"tables": tables, "by_set": {"held_out": tables}, "failed": [], "passed": True}}}
 
 
 @pytest.mark.parametrize("first, second, point", [(0.3, 0.6, [1.88, 110]), (0.6, 0.3, [1.24, 40])])
@@ -22,6 +23,15 @@ def test_worst_over_arcs_in_both_orders(first, second, point):
     rows = {table: top for _, table, top in report.held_out_rows(held_out(first, second))}
     assert rows["cell_rise"]["point"] == point
     assert rows["cell_rise"]["ratio"] == 0.6
+
+
+def test_worst_of_one_set():
+    data = held_out(0.3, 0.6)
+    data["cells"]["cell"]["by_set"]["third"] = {"A/a11/cell_rise": record(0.9, [1.93, 115])}
+    rows = {table: top for _, table, top in report.held_out_rows(data, "held_out")}
+    assert rows["cell_rise"]["ratio"] == 0.6
+    with pytest.raises(checks.CheckError, match="no cell_fall record .* third"):
+        report.held_out_rows(data, "third")
 
 
 def test_missing_table_fails():
