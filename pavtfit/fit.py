@@ -97,13 +97,15 @@ def fit_entries(points, values, kind, ramp_half=None):
         columns = matrix.shape[1]
         if columns >= count or np.linalg.matrix_rank(matrix) < columns:
             continue
+        # batched products, one weighted least squares per entry
         weighted = matrix[None, :, :] * weight.T[:, :, None]
-        gram_inverse = np.linalg.inv(np.einsum("enp,enq->epq", weighted, weighted))
-        coef = np.einsum("epq,enq,en->ep", gram_inverse, weighted, (z * weight).T)
-        leverage = np.einsum("enp,epq,enq->en", weighted, gram_inverse, weighted)
+        transposed = weighted.transpose(0, 2, 1)
+        gram_inverse = np.linalg.inv(transposed @ weighted)
+        coef = (gram_inverse @ (transposed @ (z * weight).T[:, :, None]))[:, :, 0]
+        leverage = np.sum((weighted @ gram_inverse) * weighted, axis=2)
         if leverage.max() > 1 - 1e-6:
             continue
-        residual = z.T - np.einsum("np,ep->en", matrix, coef)
+        residual = z.T - coef @ matrix.T
         z_loo = (z.T - residual / (1 - leverage)).T
         error = (from_fit_space(z_loo, kind, ramp) - values) / scale
         score = np.sqrt(np.mean(error ** 2, axis=0)) + 1e-9 * columns
