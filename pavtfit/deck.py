@@ -26,8 +26,12 @@ def corner_name(vdd, temp, process="tt"):
     return f"{process}_{degrees}C_{volts}"
 
 
+def instance_name(arc, state):
+    return f"{arc.pin.lower()}_{state.tag}"
+
+
 def entry_name(arc, state, i, j):
-    return f"{arc.pin.lower()}_{state.tag}_{i}_{j}"
+    return f"{instance_name(arc, state)}_{i}_{j}"
 
 
 def ramp_ns(slew, header):
@@ -48,13 +52,12 @@ def edge_times(sim):
     return START_NS, START_NS + half, START_NS + 2 * half
 
 
-def measures_for(name, output_rises_first, vdd, slew, header, sim):
+def measures_for(name, node, output_rises_first, vdd, slew, header, sim):
     """Delay from the input's threshold crossing, transition, and the settle probe before each edge."""
     first, second, stop = edge_times(sim)
     lines = []
     edges = (("r", "rise"), ("f", "fall"))
     order = edges if output_rises_first else edges[::-1]
-    node = f"v(y_{name})"
     for edge_index, (tag, word) in enumerate(order):
         start = first if edge_index == 0 else second
         input_rises = edge_index == 0
@@ -69,6 +72,14 @@ def measures_for(name, output_rises_first, vdd, slew, header, sim):
         probe = (second if edge_index == 0 else stop) - 1e-3
         lines.append(f"meas tran {tag}end_{name} find {node} at={probe:.6f}n")
     return lines
+
+
+def pwl_points(slew, vdd, header, sim):
+    """Input rises at the first edge and falls at the second."""
+    first, second, _ = edge_times(sim)
+    ramp = ramp_ns(slew, header)
+    return (f"0 0 {first:.6f}n 0 {first + ramp:.6f}n {vdd} "
+            f"{second:.6f}n {vdd} {second + ramp:.6f}n 0")
 
 
 def subckt_ports(netlist_text, cell):
@@ -86,52 +97,80 @@ def capacitance_row(slew_axis):
     return len(slew_axis) // 2
 
 
-def render(cell, point, grid, netlist_text, header, config, arc, state, row, sample=0, seed=None):
-    """One deck for one arc, side state and slew row of a cell at one point."""
+def instance_lines(cell, ports, arc, state, vdd, pwl, load):
+    name = instance_name(arc, state)
+    levels = dict(state.levels)
+    pins = []
+    for port in ports:
+        if port == arc.pin:
+            pins.append(f"a_{name}")
+        elif port in levels:
+            pins.append("vpwr" if levels[port] else "0")
+        elif port in ("VGND", "VNB"):
+            pins.append("0")
+        elif port in ("VPWR", "VPB"):
+            pins.append("vpwr")
+        elif port == cell.output:
+            pins.append(f"y_{name}")
+        else:
+            raise ValueError(f"{cell.name}: port {port} has no level")
+    lines = [f"x_{name} {' '.join(pins)} {cell.full_name}",
+             f"va_{name} a_{name} 0 pwl({pwl})",
+             f"cl_{name} y_{name} 0 {load:.9g}p"]
+    if state == arc.states[0]:
+        # the source's charge is integrated on a node of its own, so that the step control
+        # keeps it accurate; integ over the stored points was 5% off at 1.2 V and -40 C
+        lines += [f"fq_{name} 0 q_{name} va_{name} 1",
+                  f"cq_{name} q_{name} 0 1p",
+                  f"rq_{name} q_{name} 0 1e15"]
+    return lines
+
+
+def render(cell, point, grid, netlist_text, header, config, pairs, sample=0, seed=None):
+    """One deck of a cell at one point, one instance per (arc, state) pair and one transient per entry."""
     sim = config["simulation"]
     slew_axis, load_axis = grid
     first, second, stop = edge_times(sim)
-    instances, measures = [], []
-    rises_first = arc.sense == "positive_unate"
-    levels = dict(state.levels)
-    i, slew = row, slew_axis[row]
-    ramp = ramp_ns(slew, header)
-    for j, load in enumerate(load_axis):
-        name = entry_name(arc, state, i, j)
-        pins = []
-        for port in subckt_ports(netlist_text, cell):
-            if port == arc.pin:
-                pins.append(f"a_{name}")
-            elif port in levels:
-                pins.append("vpwr" if levels[port] else "0")
-            elif port in ("VGND", "VNB"):
-                pins.append("0")
-            elif port in ("VPWR", "VPB"):
-                pins.append("vpwr")
-            elif port == cell.output:
-                pins.append(f"y_{name}")
-            else:
-                raise ValueError(f"{cell.name}: port {port} has no level")
-        vdd = point.vdd
-        instances.append(f"x_{name} {' '.join(pins)} {cell.full_name}")
-        instances.append(f"va_{name} a_{name} 0 pwl(0 0 {first:.6f}n 0 {first + ramp:.6f}n {vdd} "
-                         f"{second:.6f}n {vdd} {second + ramp:.6f}n 0)")
-        instances.append(f"cl_{name} y_{name} 0 {load:.9g}p")
-        measures += measures_for(name, rises_first, vdd, slew, header, sim)
-        if j == 0 and i == capacitance_row(slew_axis) and state == arc.states[0]:
-            # the source's charge is integrated on a node of its own, so that the step control
-            # keeps it accurate; integ over the stored points was 5% off at 1.2 V and -40 C
-            instances.append(f"fq_{name} 0 q_{name} va_{name} 1")
-            instances.append(f"cq_{name} q_{name} 0 1p")
-            instances.append(f"rq_{name} q_{name} 0 1e15")
-            for tag, at in (("q0", first - 0.05), ("q1", second - 0.05), ("q2", stop - 0.05)):
-                measures.append(f"meas tran {tag}_{name} find v(q_{name}) at={at:.6f}n")
+    vdd = point.vdd
+    ports = subckt_ports(netlist_text, cell)
+    names = [instance_name(arc, state) for arc, state in pairs]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{cell.name}: an (arc, state) pair is given twice")
+
+    # one instance per pair
+    instances = []
+    for arc, state in pairs:
+        instances += instance_lines(cell, ports, arc, state, vdd,
+                                    pwl_points(slew_axis[0], vdd, header, sim), load_axis[0])
+
+    # one transient per entry
+    tran = f"tran {sim['print_step_ns']}n {stop:.6f}n 0 {sim['max_step_ns']}n"
+    steps = []
+    for i, slew in enumerate(slew_axis):
+        pwl = pwl_points(slew, vdd, header, sim)
+        for j, load in enumerate(load_axis):
+            if j == 0:
+                steps += [f"alter @va_{name}[pwl] = [ {pwl} ]" for name in names]
+            steps += [f"alter cl_{name} = {load:.9g}p" for name in names]
+            steps.append(tran)
+            for arc, state in pairs:
+                name = entry_name(arc, state, i, j)
+                steps += measures_for(name, f"v(y_{instance_name(arc, state)})",
+                                      arc.sense == "positive_unate", vdd, slew, header, sim)
+                if j == 0 and i == capacitance_row(slew_axis) and state == arc.states[0]:
+                    for tag, at in (("q0", first - 0.05), ("q1", second - 0.05), ("q2", stop - 0.05)):
+                        steps.append(f"meas tran {tag}_{name} find v(q_{instance_name(arc, state)}) "
+                                     f"at={at:.6f}n")
+            # destroy all keeps memory flat and also drops this entry's plot. Without it, the
+            # measures after a transient that ngspice refused read the entry before and pass.
+            steps.append("destroy all")
+
     template = Template((DECKS / "arcs.sp").read_text())
     seed_option = f"seed={seed}" if seed is not None else ""
     return template.substitute(
-        cell=cell.full_name, arc=f"{arc.pin} {state.tag}", row=row, vdd=f"{point.vdd:.4g}", temp=f"{point.temp:.4g}", sample=sample,
+        cell=cell.full_name, arcs=", ".join(f"{arc.pin} {state.tag}" for arc, state in pairs),
+        vdd=f"{vdd:.4g}", temp=f"{point.temp:.4g}", sample=sample,
         mismatch=1 if seed is not None else 0, process=config.get("process", "tt"),
         models=str(kitmod.models_dir(config["kit"])), reltol=sim["reltol"], trtol=sim["trtol"],
         chgtol=sim["chgtol"], seed_option=seed_option, netlist=netlist_text.strip(),
-        instances="\n".join(instances), measures="\n".join(measures),
-        print_step=f"{sim['print_step_ns']}n", stop=f"{stop:.6f}n", max_step=f"{sim['max_step_ns']}n")
+        instances="\n".join(instances), steps="\n".join(steps))

@@ -94,18 +94,16 @@ class Project:
         return path.read_text()
 
     def jobs(self, cell, point):
-        """One run per arc, side state and slew row."""
-        slews, _ = self.grid(cell)
+        """One run per arc and side state, holding its whole grid."""
+        grid = self.grid(cell)
         netlist = self.netlist(cell)
         out = []
         for arc in cell.arcs:
             for state in arc.states:
-                for row in range(len(slews)):
-                    deck = render(cell, point, self.grid(cell), netlist, self.header, self.config,
-                                  arc, state, row)
-                    meta = {"cell": cell.name, "arc": arc_key(arc, state), "row": row,
-                            "vdd": point.vdd, "temp": point.temp, "sample": 0}
-                    out.append(pool.Job(f"{cell.name} {arc_key(arc, state)} row {row} {point.tag}", deck, meta))
+                deck = render(cell, point, grid, netlist, self.header, self.config, [(arc, state)])
+                meta = {"cell": cell.name, "arc": arc_key(arc, state),
+                        "vdd": point.vdd, "temp": point.temp, "sample": 0}
+                out.append(pool.Job(f"{cell.name} {arc_key(arc, state)} {point.tag}", deck, meta))
         return out
 
     def workers(self):
@@ -126,7 +124,7 @@ class Project:
 
     # MEASURE
     def measured(self, cell, point):
-        """Tables by arc key, and pin capacitance, from the stored run of this point."""
+        """Tables by arc key, and pin capacitance, from the stored runs of this point."""
         values = {}
         for job in self.jobs(cell, point):
             result = pool.load_result(self.build / "runs", job)
@@ -135,16 +133,19 @@ class Project:
             if not result["ok"]:
                 raise RunFailed(f"{job.label}: run failed, {result['missing_count']} measures "
                                 f"missing ({', '.join(result['missing'][:3])})")
-            values.update(result["values"])
+            values[job.meta["arc"]] = result["values"]
         grid = self.grid(cell)
         sim = self.config["simulation"]
         tables, caps = {}, {}
         try:
             for arc in cell.arcs:
                 for state in arc.states:
-                    tables[arc_key(arc, state)] = measure.entry_tables(values, cell, arc, state, point,
-                                                                       grid, self.header, sim)
-                caps[arc.pin] = measure.pin_capacitance(values, cell, arc, grid, point)
+                    key = arc_key(arc, state)
+                    tables[key] = measure.entry_tables(values[key], cell, arc, state, point,
+                                                       grid, self.header, sim)
+                # the charge is measured in the run of the arc's first state
+                caps[arc.pin] = measure.pin_capacitance(values[arc_key(arc, arc.states[0])], cell, arc,
+                                                        grid, point)
         except measure.MeasureError as error:
             raise RunFailed(f"{cell.name} {point.tag}: {error}")
         return tables, caps

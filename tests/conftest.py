@@ -58,7 +58,7 @@ def simulate(tmp_path):
 
 
 class Bench:
-    """inv_1 decks of the product over a grid of our choosing, one slew row at a time."""
+    """inv_1 decks of the product over a grid of our choosing."""
 
     def __init__(self, project):
         self.project = project
@@ -70,7 +70,7 @@ class Bench:
 
     def deck(self, point, slews, loads):
         return deck.render(self.cell, point, (slews, loads), self.project.netlist(self.cell),
-                           self.project.header, self.project.config, self.arc, self.state, 0)
+                           self.project.header, self.project.config, [(self.arc, self.state)])
 
     def tables(self, values, point, slews, loads):
         return measure.entry_tables(values, self.cell, self.arc, self.state, point, (slews, loads),
@@ -97,28 +97,36 @@ def synthetic_surface(vdd, temp, slew, load):
     return fall, rise, fall_transition, rise_transition, capacitance
 
 
-def synthetic_values(project, cell, point, row, shift_ns=0.0):
-    """Measure values that entry_tables and pin_capacitance read back as the surface above."""
+def job_pair(cell, job):
+    """The arc and side state that a job of Project.jobs simulates."""
+    for arc in cell.arcs:
+        for state in arc.states:
+            if flow.arc_key(arc, state) == job.meta["arc"]:
+                return arc, state
+    raise KeyError(f"{cell.name} has no arc {job.meta['arc']}")
+
+
+def synthetic_values(project, cell, point, job, shift_ns=0.0):
+    """Measures of every entry of a job, which entry_tables and pin_capacitance read back as the surface above."""
     slews, loads = project.grid(cell)
-    arc = cell.arcs[0]
-    state = arc.states[0]
-    slew = slews[row]
+    arc, state = job_pair(cell, job)
     values = {}
-    for j, load in enumerate(loads):
-        fall, rise, fall_transition, rise_transition, capacitance = synthetic_surface(
-            point.vdd, point.temp, slew, load)
-        name = deck.entry_name(arc, state, row, j)
-        values.update({
-            f"fdelay_{name}": (fall + shift_ns) * 1e-9,
-            f"fslew_{name}": fall_transition * 1e-9,
-            f"fend_{name}": 0.0,
-            f"rdelay_{name}": (rise + shift_ns) * 1e-9,
-            f"rslew_{name}": rise_transition * 1e-9,
-            f"rend_{name}": point.vdd,
-        })
-        if j == 0 and row == deck.capacitance_row(slews):
-            values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
-                           f"q2_{name}": 0.0})
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            fall, rise, fall_transition, rise_transition, capacitance = synthetic_surface(
+                point.vdd, point.temp, slew, load)
+            name = deck.entry_name(arc, state, i, j)
+            values.update({
+                f"fdelay_{name}": (fall + shift_ns) * 1e-9,
+                f"fslew_{name}": fall_transition * 1e-9,
+                f"fend_{name}": 0.0,
+                f"rdelay_{name}": (rise + shift_ns) * 1e-9,
+                f"rslew_{name}": rise_transition * 1e-9,
+                f"rend_{name}": point.vdd,
+            })
+            if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
+                values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
+                               f"q2_{name}": 0.0})
     return values
 
 
@@ -132,7 +140,7 @@ def write_result(project, job, values, ok=True, missing=()):
 
 def store_point(project, cell, point, shift_ns=0.0):
     for job in project.jobs(cell, point):
-        write_result(project, job, synthetic_values(project, cell, point, job.meta["row"], shift_ns))
+        write_result(project, job, synthetic_values(project, cell, point, job, shift_ns))
 
 
 @pytest.fixture

@@ -49,7 +49,9 @@ def test_step_settings_against_1ps(bench, simulate, point, slew_index):
     row = ([slews[slew_index]], loads)
     text = bench.deck(point, *row)
     fine, count = re.subn(r"^(tran \S+ \S+ 0 )\S+$", r"\g<1>1p", text, flags=re.M)
-    assert count == 1, "no tran line with a maximum step in the deck"
+    transients = sum(line.startswith("tran ") for line in text.splitlines())
+    assert count == transients, f"{transients - count} tran lines without a maximum step"
+    assert count == len(row[0]) * len(row[1]), f"{count} transients for {len(row[0]) * len(row[1])} entries"
 
     def measured(deck_text):
         result = simulate(deck_text)

@@ -63,7 +63,7 @@ def test_measured_refuses_a_failed_run(synthetic_store):
     project, cell = synthetic_store
     point = project.training_points()[0]
     job = project.jobs(cell, point)[0]
-    values = synthetic_values(project, cell, point, job.meta["row"])
+    values = synthetic_values(project, cell, point, job)
     lost = sorted(values)[0]
     del values[lost]
     write_result(project, job, values, ok=False, missing=[lost])
@@ -86,7 +86,7 @@ def test_unsettled_output_fails_the_run(synthetic_store):
     project, cell = synthetic_store
     point = project.training_points()[0]
     job = project.jobs(cell, point)[0]
-    values = synthetic_values(project, cell, point, job.meta["row"])
+    values = synthetic_values(project, cell, point, job)
     name = next(key for key in values if key.startswith("rend_"))
     values[name] = 0.9 * point.vdd
     write_result(project, job, values)

@@ -95,5 +95,5 @@ def test_fit_cell_ignores_held_out_runs(synthetic_store):
 
     # a training run that changes must move the model, or the comparison above proves nothing
     job = project.jobs(cell, training[0])[0]
-    write_result(project, job, synthetic_values(project, cell, training[0], job.meta["row"], 0.05))
+    write_result(project, job, synthetic_values(project, cell, training[0], job, 0.05))
     assert project.fit_cell(cell).read_bytes() != first

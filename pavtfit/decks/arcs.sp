@@ -1,4 +1,4 @@
-* pavtfit ${cell} arc ${arc} slew row ${row} at ${vdd} V and ${temp} C, sample ${sample}
+* pavtfit ${cell} arcs ${arcs} at ${vdd} V and ${temp} C, sample ${sample}
 
 * MODELS
 .param MC_MM_SWITCH=${mismatch} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
@@ -16,12 +16,11 @@ ${netlist}
 * SUPPLY
 vpwr vpwr 0 ${vdd}
 
-* STIMULUS AND LOADS
+* INSTANCES, STIMULUS AND LOADS
 ${instances}
 
-* MEASURES
+* ENTRIES
 .control
-tran ${print_step} ${stop} 0 ${max_step}
-${measures}
+${steps}
 .endc
 .end
