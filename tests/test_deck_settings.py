@@ -44,7 +44,7 @@ def test_model_subset_matches_full_library(bench, simulate, reference, row):
 
 @pytest.mark.parametrize("point, slew_index", [(POINT, ROW), (Point(1.20, -40.0), -1)])
 def test_step_settings_against_1ps(bench, simulate, point, slew_index):
-    # the slowest row at 1.20 V and -40 C was 0.72% off in fall_transition
+    # the slowest row at 1.20 V and -40 C was 0.24% off in fall_transition (0.98% at reltol 1e-4)
     slews, loads = bench.kit_grid
     row = ([slews[slew_index]], loads)
     text = bench.deck(point, *row)

@@ -17,7 +17,7 @@ def test_measured_negative(bench, simulate):
     assert result["ok"], result["missing"]
     delay = bench.tables(result["values"], point, [SLEW], [LOAD])["cell_fall"][0, 0]
 
-    # -22.5 ps when measured in the full slew row
+    # -22.4 ps when measured in the deck of the whole grid
     assert delay < 0
     assert delay == pytest.approx(-0.0225, abs=0.003)
 
