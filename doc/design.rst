@@ -10,25 +10,79 @@ each choice. LVF sigma, rings, mapping and the peer studies are not built yet an
 Runs and decks
 --------------
 
-One ngspice run holds one arc, one side state and one slew row of a cell at one point: the
-row's load instances, each with its own source and load, in a single transient. A cell at a
-point is therefore 14 runs per arc and state (inv_1 14, nand2_1 28, a21oi_1 70).
+One ngspice run holds one arc and one side state of a cell at one point (inv_1 1 run per
+point, nand2_1 2, a21oi_1 5). The deck contains one instance of the cell with its input source
+and load. Its ``.control`` block is written out by Python, with no ngspice loop, and runs one
+transient per table entry (182 on the 14 by 13 grid). Before each transient the load is changed
+with ``alter``, and at the start of each slew row the input ramp with ``alter @va_...[pwl]``.
+Each transient is followed by the measures of its entry and by ``destroy all``.
 
-- ngspice time grows faster than the instance count. At 1.80 V and 25 C, the 245 instances of
-  a21oi_1 in one circuit took 56 s, the 49 instances of its A1 arc 3.5 s, and one row of 7
-  instances 0.17 s. One deck per cell with one transient per slew row would have cost about
-  seven times one window, so that plan was dropped.
-- Each run is one transient with a fixed window (100 ns per input edge). The step is set by
-  ngspice's error control (``reltol=1e-4``, ``trtol=1``, ``chgtol=1e-16``, at most 0.5 ns),
-  not by a fixed 10 ps maximum. With the default ``chgtol`` of 1e-14 C and a 10 ps step, fast
-  rows were 1.3 ps (5%) off a 1 ps step at 1.20 V and -40 C. With these settings the worst
-  delay difference against a 1 ps step was 0.07% on inv_1's 7 by 7 grid there, and the
-  slowest row's fall_transition differed by 0.72%. The flat tail of a long window costs little.
-  ``tests/test_deck_settings.py`` holds both points to 1%.
+- Measure names are those of the earlier row runs (``rdelay_a_none_3_5`` and so on), so the log
+  readers did not change. Node and instance names carry the arc and state (``y_b1_a10a20``).
+- ``destroy all`` keeps memory flat, and failed runs depend on it too. When ngspice refuses a
+  transient it goes on with the next line, and without ``destroy all`` the measures read the
+  entry before and the run passes. ``tests/test_alter_deck.py`` breaks one transient and
+  requires its measures to be missing.
+- The template takes a list of (arc, state) pairs, so that a statistical sample can hold every
+  arc and state of a cell in one deck with ``seed`` and ``MC_MM_SWITCH=1``. The nominal flow
+  gives one pair per deck.
+- Each transient keeps a window of 100 ns per input edge. The step is set by ngspice's error
+  control (``reltol=1e-5``, ``trtol=1``, ``chgtol=1e-16``, at most 2 ns). With the default
+  ``chgtol`` of 1e-14 C, fast rows were 5% off a 1 ps step at 1.20 V and -40 C.
 - The output must lie within 2% of its rail before the next edge, or the run fails.
 - Pin capacitance is the charge drawn from the input source over one edge, divided by the
   swing. The charge is integrated on a node of its own (a current-controlled source into
-  1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C.
+  1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C. It
+  is measured in the transient of the first load of the middle slew row, in the run of the
+  arc's first state.
+
+Until this form, one run held one slew row, with an instance, source and load for each of the
+13 loads in a single transient (14 runs per arc and state). ngspice time grows faster than the
+instance count, because every instance shares the time step. At 1.80 V and 25 C, the 245
+instances of a21oi_1 in one circuit took 56 s, the 49 instances of its A1 arc 3.5 s, and one
+row of 7 instances 0.17 s.
+
+Step settings of the stepped deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A lone instance takes longer steps than a row of 13, where the fastest instance sets the step
+for all. At the row runs' ``reltol=1e-4`` the stepped deck was therefore less accurate than the
+rows, so we tightened ``reltol`` to 1e-5. We ran both forms on the full grid of inv_1 (A) and
+a21oi_1 (B1 with A1 A2 = 00) at 1.80 V and 25 C and at 1.20 V and -40 C, and the same entries
+with a 1 ps maximum step (20 ns per edge, enough for every first edge to settle). The worst
+entry is given as a share of 0.5% or 0.1 ps, whichever is larger.
+
+========  =================================  ===================  ================
+deck      settings                           worst against 1 ps   worst transition
+========  =================================  ===================  ================
+rows      ``reltol=1e-4``, at most 0.5 ns    2.6 of the bound     0.90%
+stepped   ``reltol=1e-4``, at most 0.5 ns    3.2 of the bound     1.27%
+stepped   ``reltol=1e-5``, at most 2 ns      0.54 of the bound    0.27%
+========  =================================  ===================  ================
+
+With the first two settings the worst share is cell_fall at slow slews, where the delay is
+near zero (0.26 ps for the row runs). The worst transitions are fall_transition at 1.20 V and
+-40 C. The 2 ns limit moved no value by more than 0.09% against 0.5 ns at ``reltol=1e-5``, and
+``tests/test_deck_settings.py`` holds the product's own deck to a 1 ps step within 1% at two
+points (the slowest row at 1.20 V and -40 C was 0.24% off).
+
+Against the row runs themselves, the stepped deck agreed within 0.5% or 0.1 ps in 12 of the 16
+tables. The misses are cell_fall at 1.80 V and 25 C (0.14 ps for inv_1 and 0.25 ps for
+a21oi_1, at 1.5 ns) and fall_transition at 1.20 V and -40 C (0.76% and 0.73%). At each of
+these entries the row run lies further from the 1 ps run than the stepped deck. Pin
+capacitance agreed within 0.001%.
+
+CPU seconds of ngspice, the median of five runs on two cores while the other six cores of the
+host were busy (single runs lay up to 51% from the median):
+
+==========  ==============  ============  =============
+cell        point           14 row runs   stepped deck
+==========  ==============  ============  =============
+inv_1       1.80 V, 25 C    5.2           2.6
+inv_1       1.20 V, -40 C   4.9           1.7
+a21oi_1 B1  1.80 V, 25 C    11.3          4.8
+a21oi_1 B1  1.20 V, -40 C   11.9          5.7
+==========  ==============  ============  =============
 
 Grid
 ----
@@ -110,6 +164,7 @@ Measured on this machine (8 cores): the CI sample (4 cells, 49 points, 6174 runs
 11662 runs) took 133.5 CPU minutes of ngspice and 19 min 13 s wall; mux2_1 alone is about 55 of
 those CPU minutes. CPU per grid point is about 53 ms at both 1.20 V and 1.80 V, because the step
 is set by error control and not by the window. ``doc/results/budget.md`` gives the figures of the last full build.
+These figures are of the row runs. The stepped decks have not been timed over a whole build.
 
 Verification
 ------------
