@@ -97,7 +97,7 @@ def capacitance_row(slew_axis):
     return len(slew_axis) // 2
 
 
-def instance_lines(cell, ports, arc, state, vdd, pwl, load):
+def instance_lines(cell, ports, arc, state, pwl, load):
     name = instance_name(arc, state)
     levels = dict(state.levels)
     pins = []
@@ -140,8 +140,8 @@ def render(cell, point, grid, netlist_text, header, config, pairs, sample=0, see
     # one instance per pair
     instances = []
     for arc, state in pairs:
-        instances += instance_lines(cell, ports, arc, state, vdd,
-                                    pwl_points(slew_axis[0], vdd, header, sim), load_axis[0])
+        instances += instance_lines(cell, ports, arc, state, pwl_points(slew_axis[0], vdd, header, sim),
+                                    load_axis[0])
 
     # one transient per entry
     tran = f"tran {sim['print_step_ns']}n {stop:.6f}n 0 {sim['max_step_ns']}n"

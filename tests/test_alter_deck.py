@@ -1,6 +1,5 @@
 import re
 
-import numpy as np
 import pytest
 
 from pavtfit import cells, deck
@@ -45,6 +44,15 @@ def test_one_transient_per_entry(bench, corner_grid):
     assert not re.search(r"^x\S*\s.*\bm\s*=", text, flags=re.M | re.I), "an m= on a subcircuit instance"
 
 
+def test_one_job_per_arc_and_state(project):
+    cell = project.cells(["inv_1"])[0]
+    slews, loads = project.grid(cell)
+    jobs = project.jobs(cell, POINT)
+    assert len(jobs) == 1
+    assert jobs[0].meta["arc"] == "A/none" and "row" not in jobs[0].meta
+    assert sum(line.startswith("tran ") for line in jobs[0].deck.splitlines()) == len(slews) * len(loads)
+
+
 def test_several_pairs_in_one_deck(bench):
     # the three B1 states of a21oi_1 in one deck, as a statistical sample holds them
     cell = cells.cell("a21oi_1")
@@ -76,8 +84,8 @@ def test_several_pairs_in_one_deck(bench):
 
 # A FAILED TRANSIENT
 def test_failed_transient_leaves_its_entry_missing(bench, simulate, corner_grid):
-    # ngspice refuses a negative stop time and runs the next lines; the entry's measures must then
-    # be missing, never read from the waveforms of the entry before
+    # ngspice refuses a negative stop time and goes on with the next lines. The entry's measures
+    # must then be missing, not read from the waveforms of the entry before.
     slews, loads = corner_grid
     lines = bench.deck(POINT, slews, loads).splitlines()
     third = [k for k, line in enumerate(lines) if line.startswith("tran ")][2]
