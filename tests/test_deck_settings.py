@@ -44,12 +44,14 @@ def test_model_subset_matches_full_library(bench, simulate, reference, row):
 
 @pytest.mark.parametrize("point, slew_index", [(POINT, ROW), (Point(1.20, -40.0), -1)])
 def test_step_settings_against_1ps(bench, simulate, point, slew_index):
-    # the slowest row at 1.20 V and -40 C was 0.72% off in fall_transition
+    # the slowest row at 1.20 V and -40 C was 0.24% off in fall_transition (0.98% at reltol 1e-4)
     slews, loads = bench.kit_grid
     row = ([slews[slew_index]], loads)
     text = bench.deck(point, *row)
     fine, count = re.subn(r"^(tran \S+ \S+ 0 )\S+$", r"\g<1>1p", text, flags=re.M)
-    assert count == 1, "no tran line with a maximum step in the deck"
+    transients = sum(line.startswith("tran ") for line in text.splitlines())
+    assert count == transients, f"{transients - count} tran lines without a maximum step"
+    assert count == len(row[0]) * len(row[1]), f"{count} transients for {len(row[0]) * len(row[1])} entries"
 
     def measured(deck_text):
         result = simulate(deck_text)
