@@ -110,9 +110,10 @@ with x a scaled 1/V, and ln of the value for transitions. The changes from the p
   -49.5, -35.6 and -25.5 ps at -40, 25, 60, 100 and 125 C. A quadratic through three
   temperatures is 2.7 ps off at 60 C and 100 C, and a least-squares quadratic over five is
   still 1.5 ps off, against a 2 ps bound. A cubic is within 0.2 ps.
-- Orders of a, tc1, tc2 and tc3 (at most cubic, tc2 and tc3 may be absent) are chosen per
-  entry by leave-one-out over the training points, scored as the RMS of the error over each
-  point's own bound (5% or 2 ps). Least squares is weighted by the same bound in fit space.
+- Orders of a, tc1, tc2 and tc3 are chosen per entry by leave-one-out over the training
+  points, scored as the RMS of the error over each point's own bound (5% or 2 ps). a and tc1
+  may reach x^5, tc2 and tc3 x^3, and tc2 and tc3 may be absent. Least squares is weighted by
+  the same bound in fit space. The quintic terms came with the mux2_1 fix below.
 - Training points are 1.20, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, -7.5, 25, 75 and
   125 C (35 points). The 75 C points carry the cubic. The -7.5 C points (the middle of -40 C
   and 25 C) were added after the fresh point (1.22 V, -20 C) missed for inv_4 and nand2_1
@@ -123,6 +124,42 @@ with x a scaled 1/V, and ln of the value for transitions. The changes from the p
   1.35 V). Note that the held-out point (1.28 V, 0 C) lies 5 mV from these points, so it tests
   the temperature direction there more than the voltage direction.
 
+mux2_1 at slow inputs
+~~~~~~~~~~~~~~~~~~~~~
+
+mux2_1 was left out after A0 and A1 fall_transition missed at the fresh point (1.42 V, -30 C)
+by 5.53% (4.37 ps), at 1.5 ns and 0.5 fF. Two sweeps of that slew row (arc A0, both side
+states, 13 loads, row runs) show the cause:
+
+- At 1.42 V, from -40 C to 125 C in 5 C steps, the entry with A1 = 0 falls from 79.7 ps to
+  78.6 ps near -17 C and then rises to 98.1 ps. At 1.35 V the minimum lies near 25 C, and at
+  1.50 V the entry rises with temperature throughout.
+- At -30 C, from 1.20 V to 1.95 V in 25 mV steps, it falls steeply up to about 1.45 V (183.8,
+  96.7 and 78.0 ps at 1.20, 1.35 and 1.425 V) and is nearly flat above (72.5 ps at 1.50 V,
+  62.8 ps at 1.95 V). The same shape holds at -40 C and -7.5 C and fades by 75 C.
+
+The output edge changes regime between 1.35 V and 1.50 V when cold. Below the bend it follows
+the slow internal node, above it the output stage sets the edge. A cubic in 1/V cannot follow
+a bend that sharp. We fitted the training grid (7 voltages by 5 temperatures) taken from the
+25 mV sweep at -40, -7.5, 25, 75 and 125 C and compared the fit with the whole sweep, which
+also runs at -30 C:
+
+============================================  ==============================
+fit                                            worst over the sweep
+============================================  ==============================
+cubic cap, 7 training voltages                 1.32 of the bound
+cubic cap, 1.425 V added                       1.05 of the bound
+a and tc1 up to x^5, 7 training voltages       0.80 of the bound
+============================================  ==============================
+
+A training point at 1.425 V alone does not fix the form, so we raised the order of a(x) and
+tc1(x) instead, still chosen by leave-one-out over the training points alone. Over mux2_1's 35
+training points (row runs), the worst leave-one-out score of fall_transition fell from 0.59 to
+0.41 and that of cell_rise from 0.20 to 0.09. ``tests/test_fit.py`` holds both figures of the
+sweep (``tests/cases/mux2_1_bend.json``, written by ``tests/cases/mux2_1_bend.py``). Note
+that the -30 C line was swept because the fresh point lies on it, and (1.425 V, -30 C) lies
+5 mV from that point. The fresh set had already shaped the training set (see below).
+
 How the held-out points were used
 ---------------------------------
 
@@ -130,9 +167,17 @@ The first fits (polynomials in V, three temperatures, six voltages) missed the h
 at (1.28 V, 0 C), (1.72 V, 85 C) and (1.80 V, 100 C). Those misses, and direct runs at
 further points near them, led to the cubic temperature term and to the 1.275 V and 75 C
 training points. The held-out set therefore took part in choosing the form of the fit, though
-its runs are never fitted and never choose an order. A second held-out set of five points
+its runs are never fitted and never choose an order. A second set of seven points
 (``points.fresh`` in ``pavtfit.toml``) was chosen after the form was settled and was first
-simulated with the form as it stands. ``pavtfit validate`` judges both sets with the same bound.
+simulated with the form as it stood. Its cold low-voltage point (1.22 V, -20 C) then led to
+the -7.5 C training points, and its miss at (1.42 V, -30 C) to the quintic voltage terms, so
+it has shaped choices too.
+
+A third set of seven points (``points.third``) was chosen after the quintic terms were taken.
+Every coordinate lies at least 10 mV from a training voltage and 5 C from a training
+temperature, and four points lie in the last interval of an axis. It was first simulated with
+the method as it now stands. ``pavtfit validate`` judges all three sets with the same bound,
+and ``doc/results/held_out.md`` gives the worst share of each set apart.
 
 Liberty
 -------

@@ -74,6 +74,13 @@ def measures_for(name, node, output_rises_first, vdd, slew, header, sim):
     return lines
 
 
+def input_measures(name, node, vdd, header, sim):
+    """The input's own 20% to 80% time on its rising edge."""
+    low = header.fraction("slew_lower_threshold_pct_rise") * vdd
+    high = header.fraction("slew_upper_threshold_pct_rise") * vdd
+    return [f"meas tran islew_{name} trig {node} val={low:.6g} rise=1 targ {node} val={high:.6g} rise=1"]
+
+
 def pwl_points(slew, vdd, header, sim):
     """Input rises at the first edge and falls at the second."""
     first, second, _ = edge_times(sim)
@@ -155,8 +162,13 @@ def render(cell, point, grid, netlist_text, header, config, pairs, sample=0, see
             steps.append(tran)
             for arc, state in pairs:
                 name = entry_name(arc, state, i, j)
-                steps += measures_for(name, f"v(y_{instance_name(arc, state)})",
+                instance = instance_name(arc, state)
+                steps += measures_for(name, f"v(y_{instance})",
                                       arc.sense == "positive_unate", vdd, slew, header, sim)
+                # an alter that ngspice refused leaves the entry before in the circuit, so each
+                # entry reads back the ramp and the load it was simulated with
+                steps += input_measures(name, f"v(a_{instance})", vdd, header, sim)
+                steps += [f"let cload_{name} = @cl_{instance}[capacitance]", f"print cload_{name}"]
                 if j == 0 and i == capacitance_row(slew_axis) and state == arc.states[0]:
                     for tag, at in (("q0", first - 0.05), ("q1", second - 0.05), ("q2", stop - 0.05)):
                         steps.append(f"meas tran {tag}_{name} find v(q_{instance_name(arc, state)}) "

@@ -8,7 +8,7 @@ X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
 T_REF, T_SPAN = 25.0, 100.0
 FORM = ("ln(d + t_ramp/2), ln(value) or value = a(x) + tc1(x) t + tc2(x) t^2 + tc3(x) t^3, "
         f"polynomials in x = (1/V - {X_MID:.6f})/{X_SPAN:.6f}, t = (T - {T_REF})/{T_SPAN}, "
-        "a and tc1 up to x^5, tc2 and tc3 up to x^3")
+        "a and tc1 up to x^5, tc2 and tc3 up to x^3, orders by interior lines left out")
 # a(x) and tc1(x) may reach quintic in x, because slow-input transitions of mux2_1 bend
 # sharply between 1.35 V and 1.50 V at cold, which a cubic in 1/V misses by up to 1.3 times
 # the bound along a 25 mV sweep; tc2 and tc3 stay at most cubic
@@ -70,11 +70,52 @@ def error_scale(values, kind):
     return np.maximum(DELAY_PCT / 100.0 * np.abs(values), DELAY_PS * 1e-3)
 
 
+def held_back_groups(points):
+    """Every interior voltage column and temperature row of the training points.
+
+    Leaving a whole line out makes the fit bridge the two intervals beside it, which a single
+    left-out point does not test: the other points at its voltage stay in and hold the fit.
+    The first and last line of each axis would test extrapolation, so they are not left out,
+    and an axis of three levels keeps all of them, or nothing but a line would remain.
+    """
+    groups = []
+    for axis in (0, 1):
+        levels = sorted(set(p[axis] for p in points))
+        if len(levels) < 4:
+            continue
+        for level in levels[1:-1]:
+            groups.append(np.array([k for k, p in enumerate(points) if p[axis] == level]))
+    return groups
+
+
+def held_back_fit(matrix, weight, z, groups):
+    """Weighted least squares of every entry, and its fit-space value at each group left out.
+
+    z and weight are (points, entries). A group's prediction without it follows from the full
+    fit: its residual grows to (I - H_gg)^-1 times the residual there.
+    """
+    weighted = matrix[None, :, :] * weight.T[:, :, None]
+    transposed = weighted.transpose(0, 2, 1)
+    gram_inverse = np.linalg.inv(transposed @ weighted)
+    coef = (gram_inverse @ (transposed @ (z * weight).T[:, :, None]))[:, :, 0]
+    hat = weighted @ gram_inverse @ transposed
+    residual = (z.T - coef @ matrix.T) * weight.T
+    z_out = []
+    for group in groups:
+        block = np.eye(len(group)) - hat[:, group][:, :, group]
+        if np.linalg.svd(block, compute_uv=False).min() < 1e-8:
+            raise np.linalg.LinAlgError("the fit is not determined without this line")
+        deleted = np.linalg.solve(block, residual[:, group][:, :, None])[:, :, 0]
+        z_out.append(z.T[:, group] - deleted / weight.T[:, group])
+    return coef, np.concatenate(z_out, axis=1)
+
+
 def fit_entries(points, values, kind, ramp_half=None):
     """Fit every entry (columns of values) over the training points.
 
-    Orders are chosen per entry by the leave-one-out error over these points alone,
-    measured against the held-out bound so that the criterion is the one judged later.
+    Orders are chosen per entry by the error at each interior voltage column and temperature
+    row when that line is left out, over these points alone, measured against the held-out
+    bound so that the criterion is the one judged later.
     """
     points = [tuple(p) for p in points]
     values = np.asarray(values, dtype=float)
@@ -89,6 +130,10 @@ def fit_entries(points, values, kind, ramp_half=None):
         weight = values / scale
     else:
         weight = 1.0 / scale
+    groups = held_back_groups(points)
+    if not groups:
+        raise ValueError("the training points need at least four levels on one axis")
+    held_back = np.concatenate(groups)
     best_score = np.full(entries, np.inf)
     best_orders = [None] * entries
     best_coef = [None] * entries
@@ -97,17 +142,11 @@ def fit_entries(points, values, kind, ramp_half=None):
         columns = matrix.shape[1]
         if columns >= count or np.linalg.matrix_rank(matrix) < columns:
             continue
-        # batched products, one weighted least squares per entry
-        weighted = matrix[None, :, :] * weight.T[:, :, None]
-        transposed = weighted.transpose(0, 2, 1)
-        gram_inverse = np.linalg.inv(transposed @ weighted)
-        coef = (gram_inverse @ (transposed @ (z * weight).T[:, :, None]))[:, :, 0]
-        leverage = np.sum((weighted @ gram_inverse) * weighted, axis=2)
-        if leverage.max() > 1 - 1e-6:
+        try:
+            coef, z_out = held_back_fit(matrix, weight, z, groups)
+        except np.linalg.LinAlgError:
             continue
-        residual = z.T - coef @ matrix.T
-        z_loo = (z.T - residual / (1 - leverage)).T
-        error = (from_fit_space(z_loo, kind, ramp) - values) / scale
+        error = (from_fit_space(z_out.T, kind, ramp) - values[held_back]) / scale[held_back]
         score = np.sqrt(np.mean(error ** 2, axis=0)) + 1e-9 * columns
         better = score < best_score
         for e in np.nonzero(better)[0]:
@@ -122,7 +161,7 @@ def fit_entries(points, values, kind, ramp_half=None):
         coef = [float(c) for c in best_coef[e]]
         cuts = np.cumsum([pa + 1, p1 + 1, p2 + 1])
         entry = {"a": coef[:cuts[0]], "tc1": coef[cuts[0]:cuts[1]], "tc2": coef[cuts[1]:cuts[2]],
-                 "tc3": coef[cuts[2]:], "loo_score": float(best_score[e])}
+                 "tc3": coef[cuts[2]:], "line_out_score": float(best_score[e])}
         predicted = from_fit_space(design(points, best_orders[e]) @ best_coef[e], kind, ramp[e])
         entry["residual_max"] = float(np.max(np.abs(predicted - values[:, e])))
         fitted.append(entry)

@@ -23,8 +23,22 @@ def parse_log(text):
     return values
 
 
+PROBLEM = re.compile(r"^\s*(error|warning)\b|\baborted\b|timestep too small", re.I)
+
+
 def expected_names(deck_text):
-    return [line.split()[2] for line in deck_text.splitlines() if line.startswith("meas tran ")]
+    names = []
+    for line in deck_text.splitlines():
+        if line.startswith("meas tran "):
+            names.append(line.split()[2])
+        elif line.startswith("print "):
+            names.append(line.split()[1])
+    return names
+
+
+def problems(log_text):
+    """Lines where ngspice reports an error, a warning or an aborted analysis."""
+    return [line.strip() for line in log_text.splitlines() if PROBLEM.search(line)]
 
 
 def check_run(deck_text, log_text):
@@ -42,14 +56,24 @@ def entry_tables(values, cell, arc, state, point, grid, header, sim):
     vdd = point.vdd
     limit = sim["settle_pct"] / 100.0 * vdd
     out = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
-    for i, _ in enumerate(slews):
-        for j, _ in enumerate(loads):
+    for i in range(len(slews)):
+        for j in range(len(loads)):
             name = entry_name(arc, state, i, j)
             try:
                 rise_delay, rise_slew, rise_end = (values[f"r{k}_{name}"] for k in ("delay", "slew", "end"))
                 fall_delay, fall_slew, fall_end = (values[f"f{k}_{name}"] for k in ("delay", "slew", "end"))
             except KeyError as missing:
                 raise MeasureError(f"{cell.name} {name}: measure {missing} missing")
+            try:
+                input_slew, load_pf = values[f"islew_{name}"] * 1e9, values[f"cload_{name}"] * 1e12
+            except KeyError as missing:
+                raise MeasureError(f"{cell.name} {name}: measure {missing} missing")
+            if abs(input_slew - slews[i] * derate) > 1e-3 * slews[i] * derate + 1e-6:
+                raise MeasureError(f"{cell.name} {name}: input slew {input_slew:.6g} ns where the "
+                                   f"grid has {slews[i]:.6g} ns")
+            if abs(load_pf - loads[j]) > 1e-5 * loads[j]:
+                raise MeasureError(f"{cell.name} {name}: load {load_pf:.6g} pF where the grid has "
+                                   f"{loads[j]:.6g} pF")
             if abs(rise_end - vdd) > limit or abs(fall_end) > limit:
                 raise MeasureError(f"{cell.name} {name}: output not settled before the next edge "
                                    f"({fall_end:.4g} V, {rise_end:.4g} V)")

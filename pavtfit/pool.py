@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .measure import check_run
+from .measure import check_run, problems
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -65,8 +65,8 @@ def simulate(job, runs_dir, work_root):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = proc.stdout + proc.stderr
     values, missing = check_run(job.deck, log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    ok = proc.returncode == 0 and not missing
+    errors = problems(log)
+    ok = proc.returncode == 0 and not missing and not errors
     result = {"key": job.key, "label": job.label, "meta": job.meta, "ok": ok,
               "returncode": proc.returncode, "missing": missing[:50],
               "missing_count": len(missing), "errors": errors[:20], "cpu_s": round(cpu, 3),

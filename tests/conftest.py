@@ -123,6 +123,8 @@ def synthetic_values(project, cell, point, job, shift_ns=0.0):
                 f"rdelay_{name}": (rise + shift_ns) * 1e-9,
                 f"rslew_{name}": rise_transition * 1e-9,
                 f"rend_{name}": point.vdd,
+                f"islew_{name}": slew * 1e-9,
+                f"cload_{name}": load * 1e-12,
             })
             if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
                 values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,

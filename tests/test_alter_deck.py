@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from pavtfit import cells, deck
+from pavtfit import cells, deck, measure
 from pavtfit.deck import Point
 from pavtfit.measure import TABLES
 
@@ -98,3 +98,28 @@ def test_failed_transient_leaves_its_entry_missing(bench, simulate, corner_grid)
     assert any("TSTOP" in line for line in result["errors"])
     for name in ("rdelay_a_none_0_1", "fslew_a_none_1_1", "rend_a_none_1_1"):
         assert name in result["values"]
+
+
+# A REFUSED ALTER
+@pytest.mark.parametrize("target", ["alter cl_", "alter @va_"])
+def test_refused_alter_fails_the_run(bench, simulate, corner_grid, target):
+    # ngspice answers an alter of an unknown device with an error line and simulates the entry
+    # before again; the run must fail, and the read-back must not pass that entry either
+    slews, loads = corner_grid
+    lines = bench.deck(POINT, slews, loads).splitlines()
+    last = [k for k, line in enumerate(lines) if line.startswith(target)][-1]
+    lines[last] = lines[last].replace("_a_none", "_nothing", 1)
+    result = simulate("\n".join(lines) + "\n")
+
+    assert result["ok"] is False
+    assert result["errors"], "no error line was kept"
+    with pytest.raises(measure.MeasureError, match="input slew|load"):
+        bench.tables(result["values"], POINT, slews, loads)
+
+
+def test_problem_lines():
+    log = "\n".join(["Note: no compatibility mode selected", "Warning: singular matrix",
+                     "Error: no such device", "doAnalyses: TRAN:  Timestep too small",
+                     "tran simulation(s) aborted", "fdelay_a = 1e-11"])
+    assert measure.problems(log) == log.splitlines()[1:5]
+    assert measure.problems("fdelay_a = 1e-11\nerrors_x = 2") == []

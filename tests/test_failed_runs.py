@@ -92,3 +92,26 @@ def test_unsettled_output_fails_the_run(synthetic_store):
     write_result(project, job, values)
     with pytest.raises(RunFailed, match="not settled"):
         project.measured(cell, point)
+
+
+# READ-BACK OF RAMP AND LOAD
+@pytest.mark.parametrize("key, factor, passes", [
+    ("islew", 1.0009, True), ("islew", 1.0011, False), ("islew", 0.9989, False),
+    ("cload", 1.000009, True), ("cload", 1.000011, False), ("cload", 0.999989, False)])
+def test_entry_reads_back_its_ramp_and_load(synthetic_store, key, factor, passes):
+    project, cell = synthetic_store
+    point = project.training_points()[0]
+    job = project.jobs(cell, point)[0]
+    values = synthetic_values(project, cell, point, job)
+    name = next(n for n in values if n.startswith(f"{key}_") and n.endswith("_3_4"))
+    values[name] *= factor
+    arc, state = cell.arcs[0], cell.arcs[0].states[0]
+    header, sim = project.header, project.config["simulation"]
+    if passes:
+        measure.entry_tables(values, cell, arc, state, point, project.grid(cell), header, sim)
+    else:
+        with pytest.raises(measure.MeasureError, match="input slew|load"):
+            measure.entry_tables(values, cell, arc, state, point, project.grid(cell), header, sim)
+    del values[name]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.entry_tables(values, cell, arc, state, point, project.grid(cell), header, sim)

@@ -148,3 +148,37 @@ def test_smooth_entry_between_voltages():
         predicted = fit.evaluate(entries, vdd, temp, "positive")[0]
         direct = transition(vdd, temp)
         assert abs(predicted - direct) <= SHARE_OF_BOUND * max(0.05 * direct, 0.002), (vdd, temp)
+
+
+# LINES LEFT OUT
+def test_held_back_groups():
+    groups = fit.held_back_groups(BUILT_TRAINING)
+    levels = [sorted({BUILT_TRAINING[k][axis] for k in group} ) for group in groups
+              for axis in (0, 1)]
+    # five interior voltages of seven, three interior temperatures of five
+    assert len(groups) == 8
+    assert [BUILT_TRAINING[g[0]][0] for g in groups[:5]] == [1.275, 1.35, 1.50, 1.65, 1.80]
+    assert [BUILT_TRAINING[g[0]][1] for g in groups[5:]] == [-7.5, 25.0, 75.0]
+    assert all(len(level) == 1 for level in levels[0::2][:5])
+    # three temperatures stay whole, so only voltage columns are left out
+    assert len(fit.held_back_groups(TRAINING)) == len(NOMINAL_VDD) - 2
+    with pytest.raises(ValueError, match="four levels"):
+        fit.fit_entries([(v, t) for v in (1.2, 1.5, 1.8) for t in (-40.0, 25.0, 125.0)],
+                        np.ones((9, 1)), "linear")
+
+
+def test_line_out_matches_a_refit():
+    # the score's deleted residuals against a plain refit without the 1.50 V column
+    values = values_at([transition], BUILT_TRAINING)[:, 0]
+    orders = (2, 1, 1, -1)
+    column = [k for k, p in enumerate(BUILT_TRAINING) if p[0] == 1.50]
+    kept = [k for k in range(len(BUILT_TRAINING)) if k not in column]
+    z = np.log(values)
+    weight = values / fit.error_scale(values, "positive")
+    matrix = fit.design(BUILT_TRAINING, orders)
+    refit = np.linalg.lstsq(matrix[kept] * weight[kept, None], z[kept] * weight[kept], rcond=None)[0]
+    expected = matrix[column] @ refit
+
+    groups = [np.array(column)]
+    _, z_out = fit.held_back_fit(matrix, weight[:, None], z[:, None], groups)
+    np.testing.assert_allclose(z_out[0], expected, rtol=1e-10)
