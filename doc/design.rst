@@ -31,6 +31,11 @@ Each transient is followed by the measures of its entry and by ``destroy all``.
   control (``reltol=1e-5``, ``trtol=1``, ``chgtol=1e-16``, at most 2 ns). With the default
   ``chgtol`` of 1e-14 C, fast rows were 5% off a 1 ps step at 1.20 V and -40 C.
 - The output must lie within 2% of its rail before the next edge, or the run fails.
+- ngspice goes on after an ``alter`` of a device it does not know, with an error line, and
+  then simulates the entry before again. Every entry therefore reads back its own input
+  20% to 80% time (within 0.1% of the table slew) and its load capacitor (within 0.001%),
+  and a run whose log holds an error or warning line, an aborted analysis or a time step too
+  small fails. No run of the current decks prints such a line.
 - Pin capacitance is the charge drawn from the input source over one edge, divided by the
   swing. The charge is integrated on a node of its own (a current-controlled source into
   1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C. It
@@ -110,10 +115,12 @@ with x a scaled 1/V, and ln of the value for transitions. The changes from the p
   -49.5, -35.6 and -25.5 ps at -40, 25, 60, 100 and 125 C. A quadratic through three
   temperatures is 2.7 ps off at 60 C and 100 C, and a least-squares quadratic over five is
   still 1.5 ps off, against a 2 ps bound. A cubic is within 0.2 ps.
-- Orders of a, tc1, tc2 and tc3 are chosen per entry by leave-one-out over the training
-  points, scored as the RMS of the error over each point's own bound (5% or 2 ps). a and tc1
-  may reach x^5, tc2 and tc3 x^3, and tc2 and tc3 may be absent. Least squares is weighted by
-  the same bound in fit space. The quintic terms came with the mux2_1 fix below.
+- Orders of a, tc1, tc2 and tc3 are chosen per entry over the training points alone. Each
+  interior voltage column (1.275 V to 1.80 V) and each interior temperature row (-7.5, 25 and
+  75 C) is left out in turn, and the score is the RMS of the error at the left-out points over
+  each point's own bound (5% or 2 ps). a and tc1 may reach x^5, tc2 and tc3 x^3, and tc2 and
+  tc3 may be absent. Least squares is weighted by the same bound in fit space. The quintic
+  terms and the lines left out came with the mux2_1 fix below.
 - Training points are 1.20, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, -7.5, 25, 75 and
   125 C (35 points). The 75 C points carry the cubic. The -7.5 C points (the middle of -40 C
   and 25 C) were added after the fresh point (1.22 V, -20 C) missed for inv_4 and nand2_1
@@ -153,12 +160,16 @@ a and tc1 up to x^5, 7 training voltages       0.80 of the bound
 ============================================  ==============================
 
 A training point at 1.425 V alone does not fix the form, so we raised the order of a(x) and
-tc1(x) instead, still chosen by leave-one-out over the training points alone. Over mux2_1's 35
-training points (row runs), the worst leave-one-out score of fall_transition fell from 0.59 to
-0.41 and that of cell_rise from 0.20 to 0.09. ``tests/test_fit.py`` holds both figures of the
-sweep (``tests/cases/mux2_1_bend.json``, written by ``tests/cases/mux2_1_bend.py``). Note
-that the -30 C line was swept because the fresh point lies on it, and (1.425 V, -30 C) lies
-5 mV from that point. The fresh set had already shaped the training set (see below).
+tc1(x) instead. With orders chosen by leaving out one point at a time, the worst score of
+mux2_1 fall_transition over its 35 training points (row runs) fell from 0.59 to 0.41 and that
+of cell_rise from 0.20 to 0.09. These scores read about half the error between training
+voltages (0.59 against 1.32, 0.41 against 0.80), because a point left out still has four
+neighbours at its own voltage. The orders are therefore chosen by leaving out whole interior
+lines, which makes the fit bridge two intervals. On the sweep this gives 0.73 of the bound
+with the quintic terms and 1.35 with the cubic cap. ``tests/test_fit.py`` holds both figures
+(``tests/cases/mux2_1_bend.json``, written by ``tests/cases/mux2_1_bend.py``). Note that the
+-30 C line was swept because the fresh point lies on it, and (1.425 V, -30 C) lies 5 mV from
+that point. The fresh set had already shaped the training set (see below).
 
 How the held-out points were used
 ---------------------------------
@@ -173,10 +184,15 @@ simulated with the form as it stood. Its cold low-voltage point (1.22 V, -20 C) 
 the -7.5 C training points, and its miss at (1.42 V, -30 C) to the quintic voltage terms, so
 it has shaped choices too.
 
-A third set of seven points (``points.third``) was chosen after the quintic terms were taken.
-Every coordinate lies at least 10 mV from a training voltage and 5 C from a training
-temperature, and four points lie in the last interval of an axis. It was first simulated with
-the method as it now stands. ``pavtfit validate`` judges all three sets with the same bound,
+A third set of seven points (``points.third``) was chosen after the quintic terms and the
+choice of orders by left-out lines were taken. Every coordinate lies at least 10 mV from a
+training voltage and 5 C from a training temperature, no point lies within both 10 mV and
+5 C of a sweep run that shaped the method, and three points lie in the last interval of an
+axis. Two points sit where the method was repaired: (1.26 V, -20 C) in the cold end of the
+first voltage interval and (1.45 V, -22 C) on the mux2_1 bend. A first choice of the set had
+none there, and it was replaced before any prediction was compared with a run at its points.
+The set was first judged with the method as it now stands. ``pavtfit validate`` judges all
+three sets with the same bound,
 and ``doc/results/held_out.md`` gives the worst share of each set apart.
 
 Liberty

@@ -4,7 +4,9 @@ pavtfit design review
 The plan went through a first review before any design work and was changed for each of its
 findings. A second review of the plan raised five more cases, which have their own table below
 with the result of each. A third review covers the built design in
-``doc/design.rst``, and its findings go under their own heading at the end.
+``doc/design.rst``, and its findings go under their own heading. A fourth review covers the
+repairs of the stepped decks, the voltage order of the fit, the driver waveform and the third
+point set, and comes last.
 
 Each row gives the failing case, the severity (high, medium or low), the fix or the reason
 there is none, and the test or run that covers it. A part that is not built yet stands in
@@ -342,3 +344,130 @@ columns as the tables above.
      - Not built. It stands in ``signoff/pending`` as plan:between_points. signoff judges one
        point between grid points per table at each corner it signs off.
      - none yet
+
+Review of the repairs
+---------------------
+
+The fourth review had only the requirements and ``doc/design.rst`` with ``pavtfit.toml``, as
+they stood after the quintic voltage terms and the stepped decks were taken. It worked cases
+with numpy and with short ngspice runs on an RC circuit and a sky130 inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Orders chosen by leaving out one point cannot see errors between training voltages.
+     - A synthetic mux2_1 A0 fall_transition entry that follows the 25 mV sweep within 0.1%:
+       one-point scores picked orders (3, 2, 3) with 1.36 of the bound at (1.445 V, -40 C)
+       over (5, 5, 3) with 0.71. Our own pairs agree (score 0.59 against 1.32 between
+       voltages, 0.41 against 0.80).
+     - high
+     - Fixed. Orders are chosen by leaving out each interior voltage column and temperature
+       row. The deleted residuals come from the full fit, (I - H_gg)^-1 times its residual.
+       No training point was added, because the bend is met without one (0.73 of the bound).
+     - - ``tests/test_fit.py::test_bend_needs_higher_voltage_order`` (our sweep: 0.73 with
+         the product's orders, 1.35 with a cubic cap)
+       - ``tests/test_fit.py::test_line_out_matches_a_refit`` and
+         ``tests/test_fit.py::test_held_back_groups``
+       - ``pavtfit validate`` on the third point set
+   * - 2
+     - Quintic voltage terms can swing between training voltages.
+     - Noise alone stays small (0.1% noise gave at most 0.065 of the bound, a gain of 3.3).
+       The shape matters: a quintic through seven voltages at -40 C is 0.53 of the bound at
+       1.435 V, and 1.14 for a bend twice as sharp as mux2_1's.
+     - medium
+     - Fixed as far as the training points can show it, by the lines left out (row 1). A bend
+       sharper than any we have run would still show only at a judged point.
+     - As row 1.
+   * - 3
+     - The third set had no point where the method was repaired.
+     - Below 1.30 V when cold and 1.35 V to 1.50 V below 15 C, the first choice of the set had
+       no point, so a miss of 1.36 there would pass the set at 0.45.
+     - medium
+     - Fixed. The set was chosen again, with (1.26 V, -20 C) and (1.45 V, -22 C), before any
+       prediction was compared with a run at its points.
+     - ``pavtfit validate``, third set, in ``./run library`` and ``./run tests``.
+   * - 4
+     - No judged set is wholly unseen.
+     - The 25 mV sweep that chose the fit form runs at -30 C, 3 C from the first choice's
+       (1.70 V, -33 C). (1.28 V, 0 C) lies 5 mV from 1.275 V, and (1.92 V, -10 C) 2.5 C
+       from -7.5 C.
+     - low
+     - The third set keeps clear of every sweep run that shaped the method (never within both
+       10 mV and 5 C). The first two sets are stated in ``doc/design.rst`` as having shaped
+       choices. Their points are not reported apart beyond the per-set columns.
+     - ``pavtfit.toml`` (``points.third`` and its comment).
+   * - 5
+     - A refused ``alter`` makes an entry report the entry before.
+     - An ``alter`` of an unknown device prints an error line and the next transient repeats
+       the previous ramp and load under the new names. ``destroy all`` cannot help.
+     - high
+     - Fixed. Every entry reads back its input 20% to 80% time and its load capacitor, and a
+       run whose log holds an error or warning line fails.
+     - - ``tests/test_alter_deck.py::test_refused_alter_fails_the_run`` (load and ramp)
+       - ``tests/test_failed_runs.py::test_entry_reads_back_its_ramp_and_load`` (just inside
+         and just past each limit, both directions, and a missing read-back)
+   * - 6
+     - A transient that ngspice aborted can still give every measure.
+     - "Timestep too small" at 90 ns of a 150 ns window left a partial plot, and the measures
+       before the abort were reported.
+     - medium
+     - Fixed. A log with an aborted analysis or a time step too small fails the run. The settle
+       probe 1 ps before each stop must also be present.
+     - ``tests/test_alter_deck.py::test_problem_lines``
+   * - 7
+     - The budget was stale and the stepped decks untimed on two cores.
+     - The plan's 8 min 27 s and 51 CPU minutes predate the issue's 103.9 CPU minutes, and the
+       third set raises CI to 56 points.
+     - high
+     - A clean clone is timed with ``taskset -c 0,1 bash .ci/run`` and the figures go in
+       ``doc/results/budget.md``.
+     - ``doc/results/budget.md``
+   * - 8
+     - The sigma training voltages in ``pavtfit.toml`` did not match the plan.
+     - ``[sigma] training_vdd`` held four voltages, where the plan has six (1.275 V and
+       1.35 V missing), and no sigma held-out list.
+     - medium
+     - Fixed in ``pavtfit.toml``. Nothing reads these lists until LVF sigma is built
+       (``plan:lvf_sigma``).
+     - none yet (``plan:lvf_sigma``)
+   * - 9
+     - The driver waveform test might not catch an error shared by table and deck.
+     - With 10% and 90% thresholds both would use slew / 0.8.
+     - low
+     - None needed for that case, because the test compares the written 20% to 80% time with
+       the table slew itself, which 10% and 90% make 0.75 times too short. Hand-worked
+       numbers at 0.0806684 ns were added (0.1344473 ns to the rail).
+     - ``tests/test_driver_waveform.py::test_waveform_is_the_deck_ramp``
+   * - 10
+     - The step test's 1% is loose at slow rows and strict at near-zero delays.
+     - Going back to ``reltol=1e-4`` moved the slowest row by 0.91% on a plain inverter, which
+       1% passes. A near-zero cell_fall moved 5.8% (0.12 ps).
+     - low
+     - Not changed. The test holds the product's deck to a 1 ps step within 1% at two points
+       and passes with ``reltol=1e-5`` (0.24% at the slowest row). A bound of 0.5% or 0.1 ps
+       over the whole grid is not built.
+     - ``tests/test_deck_settings.py::test_step_settings_against_1ps``
+   * - 11
+     - The default arc of mux2_1 S could merge states of opposite sense.
+     - S is positive unate with A0 A1 = 01 and negative unate with 10.
+     - low
+     - None needed. S has two timing groups, one per sense, each with its single state, and no
+       default is formed across them (``pavtfit/cells.py``, ``flow.arc_tables``).
+     - signoff's liberty and arcs checks of mux2_1 in ``./run library``
+   * - 12
+     - Quintic terms extrapolate worse outside the domain.
+     - On the synthetic bend at 1.10 V the quintic is -52, -29 and +37% off at -40, 25 and
+       125 C, where the cubic was +64, +24 and -14%, so a temperature trend flips.
+     - low
+     - Not changed. A point outside the domain is written and reported as extrapolated.
+       Temperature inversion flags are not built, and ``plan:temperature_inversion`` now says
+       that they must not be printed outside the domain.
+     - ``pavtfit predict`` output and header comment

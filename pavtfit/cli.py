@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 from . import checks, liberty
 from .deck import Point, corner_name
@@ -35,19 +36,23 @@ def cmd_characterize(project, args):
     return 1 if failed else 0
 
 
+def fit_one(project, cell):
+    try:
+        return f"fit: {cell.name} -> {project.fit_cell(cell)}", 0
+    except RunFailed as error:
+        # an older model of this cell must not outlive the runs that failed
+        stale = project.build / "model" / f"{cell.full_name}.json"
+        stale.unlink(missing_ok=True)
+        return f"fit: {cell.name} not fitted: {error}", 1
+
+
 def cmd_fit(project, args):
-    status = 0
-    for cell in project.cells(args.cells):
-        try:
-            path = project.fit_cell(cell)
-            print(f"fit: {cell.name} -> {path}")
-        except RunFailed as error:
-            # an older model of this cell must not outlive the runs that failed
-            stale = project.build / "model" / f"{cell.full_name}.json"
-            stale.unlink(missing_ok=True)
-            print(f"fit: {cell.name} not fitted: {error}")
-            status = 1
-    return status
+    cells = project.cells(args.cells)
+    with ProcessPoolExecutor(max_workers=max(1, min(project.workers(), len(cells)))) as executor:
+        results = list(executor.map(fit_one, [project] * len(cells), cells))
+    for line, _ in results:
+        print(line)
+    return max(status for _, status in results)
 
 
 def validate(project, cells):

@@ -94,6 +94,11 @@ def held_back_fit(matrix, weight, z, groups):
     z and weight are (points, entries). A group's prediction without it follows from the full
     fit: its residual grows to (I - H_gg)^-1 times the residual there.
     """
+    columns = matrix.shape[1]
+    for group in groups:
+        rest = np.setdiff1d(np.arange(len(matrix)), group)
+        if np.linalg.matrix_rank(matrix[rest]) < columns:
+            raise np.linalg.LinAlgError("the fit is not determined without this line")
     weighted = matrix[None, :, :] * weight.T[:, :, None]
     transposed = weighted.transpose(0, 2, 1)
     gram_inverse = np.linalg.inv(transposed @ weighted)
@@ -103,8 +108,6 @@ def held_back_fit(matrix, weight, z, groups):
     z_out = []
     for group in groups:
         block = np.eye(len(group)) - hat[:, group][:, :, group]
-        if np.linalg.svd(block, compute_uv=False).min() < 1e-8:
-            raise np.linalg.LinAlgError("the fit is not determined without this line")
         deleted = np.linalg.solve(block, residual[:, group][:, :, None])[:, :, 0]
         z_out.append(z.T[:, group] - deleted / weight.T[:, group])
     return coef, np.concatenate(z_out, axis=1)

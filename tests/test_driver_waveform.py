@@ -50,6 +50,9 @@ def test_waveform_is_the_deck_ramp(project, bench, library):
     assert np.interp(1.0, index_2, row) - np.interp(0.0, index_2, row) == pytest.approx(ramp, rel=1e-5)
     # and 20% to 80% is the table slew itself, so 10% to 90% or a factor of 2 shows here
     assert np.interp(0.8, index_2, row) - np.interp(0.2, index_2, row) == pytest.approx(SLEW, rel=1e-5)
+    # by hand: 0.0806684 / 0.6 = 0.1344473 ns to the rail, 20% at 0.0268895 ns
+    assert np.interp(1.0, index_2, row) == pytest.approx(0.1344473, rel=1e-6)
+    assert np.interp(0.2, index_2, row) == pytest.approx(0.0268895, rel=1e-5)
 
 
 def test_no_kit_waveform(library):

@@ -15,6 +15,8 @@ nand2_1 and a21oi_1 (`[ci]` in `pavtfit.toml`). What is not built yet is listed 
 ## Commands
 
 Both commands set up a fresh machine themselves (a venv in `.venv` with numpy and pytest).
+ngspice runs one worker per core that the process may use, so `taskset -c 0,1 ./run tests`
+runs two.
 
 | command | what it does |
 | --- | --- |
@@ -31,9 +33,9 @@ The steps can be run one by one:
     .venv/bin/pavtfit validate
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
 
-`validate` judges every entry of every written arc at the held-out points and at a second,
-fresh set (`points.fresh`), against direct runs, with a bound of 5% or 2 ps, whichever is
-larger. `predict` writes `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to
+`validate` judges every entry of every written arc at three point sets (`points.held_out`,
+`points.fresh` and `points.third`), against direct runs, with a bound of 5% or 2 ps, whichever
+is larger, and reports each set's worst apart. `predict` writes `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to
 1.95 V or -40 C to 125 C is written but reported as extrapolated, on the terminal and in the
 header comment. Only cells that passed the held-out check are written. A cell that missed is
 left out whole and named in the header with its measured error.
