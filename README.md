@@ -8,7 +8,7 @@ asked for. Every number in a written library comes from our own ngspice runs on 
 that `signoff extract` gives. The kit's shipped tables serve only as a reference.
 
 Built now: nominal cell_rise, cell_fall, rise_transition and fall_transition and pin
-capacitance for inv_1, inv_4, nand2_1, nor2_1 and a21oi_1. The CI sample is inv_1, inv_4,
+capacitance for inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1. The CI sample is inv_1, inv_4,
 nand2_1 and a21oi_1 (`[ci]` in `pavtfit.toml`). What is not built yet is listed in
 `signoff/pending`.
 
