@@ -2,7 +2,7 @@ pavtfit design as built
 =======================
 
 pavtfit follows the architecture of the project (extract, simulate, fit, write, verify) for
-nominal timing of inv_1, inv_4, nand2_1 and a21oi_1. This note gives what the built flow does
+nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1. This note gives what the built flow does
 where it differs from that plan or where the plan left a choice open, with the runs that led to
 each choice. LVF sigma, rings, mapping and the peer studies are not built yet and stand in
 ``signoff/pending`` under ``plan``.
@@ -220,19 +220,25 @@ Liberty
 Budget
 ------
 
-Measured on this machine (8 cores): the CI sample (4 cells, 49 points, 6174 runs) costs
-48.5 CPU minutes of ngspice, and a whole ``.ci/run`` on a clean clone took 8 min 27 s wall and
-51 CPU minutes. On 2 cores the simulation alone is about 25 minutes. The whole library (6 cells,
-11662 runs) took 133.5 CPU minutes of ngspice and 19 min 13 s wall; mux2_1 alone is about 55 of
-those CPU minutes. CPU per grid point is about 53 ms at both 1.20 V and 1.80 V, because the step
-is set by error control and not by the window. ``doc/results/budget.md`` gives the figures of the last full build.
-These figures are of the row runs. The stepped decks have not been timed over a whole build.
+The library (6 cells, 56 points, 952 runs) costs 99.0 CPU minutes of ngspice, of which mux2_1
+takes 61.3 and the CI sample (inv_1, inv_4, nand2_1 and a21oi_1, 504 runs) 32.4. From an
+empty run store ``./run library`` took 23 min 58 s on 8 cores. CPU per grid point is about
+33 ms at 1.20 V and 36 ms at 1.80 V. The fit of the CI sample takes about a minute of CPU,
+and its cells are fitted in parallel. ``doc/results/budget.md`` gives these figures with the
+runs that made them, and the two-core CI timings.
+
+CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
+clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
+cores of the process's affinity, so such a run uses two workers. At commit 20a6384 it took
+20 min 26 s with 29.5 CPU minutes of ngspice and ended SIGNOFF PASS. With the row runs and 49
+points (commit 7cae791, the other six cores busy) it had taken 38 min 51 s and 67.0 CPU
+minutes.
 
 Verification
 ------------
 
 The held-out nominal check compares every entry of every written arc (default and per-state)
-and the pin capacitance at the seven held-out points with direct runs. Its bound is 5% or
+and the pin capacitance at the three judged point sets (21 points) with direct runs. Its bound is 5% or
 2 ps, whichever is larger (5% for capacitance), and no wider bound is used for any class of
 arcs. signoff judges the libraries at the CI corners and at every held-out point and kit
 corner.
