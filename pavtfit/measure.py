@@ -62,9 +62,6 @@ def entry_tables(values, cell, arc, state, point, grid, header, sim):
             try:
                 rise_delay, rise_slew, rise_end = (values[f"r{k}_{name}"] for k in ("delay", "slew", "end"))
                 fall_delay, fall_slew, fall_end = (values[f"f{k}_{name}"] for k in ("delay", "slew", "end"))
-            except KeyError as missing:
-                raise MeasureError(f"{cell.name} {name}: measure {missing} missing")
-            try:
                 input_slew, load_pf = values[f"islew_{name}"] * 1e9, values[f"cload_{name}"] * 1e12
             except KeyError as missing:
                 raise MeasureError(f"{cell.name} {name}: measure {missing} missing")
