@@ -229,7 +229,7 @@ def main(argv=None):
                         help="the cells of the whole library or of the CI sample")
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
-    p.add_argument("--points", nargs="+", default=["all"], help="training, held_out, kit or all")
+    p.add_argument("--points", nargs="+", default=["all"], help="training, held_out, fresh, third, kit or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--quiet", action="store_true")
