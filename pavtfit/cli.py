@@ -1,36 +1,54 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
 
-from . import checks, liberty
+import numpy as np
+
+from . import checks, liberty, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
 from .kit import KitError, cell_area
 
 
+NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit")
+SIGMA_SETS = ("sigma_training", "sigma_held_out")
+
+
 def point_set(project, name):
     sets = {"training": project.training_points, "held_out": project.held_out_points,
             "fresh": project.fresh_points, "third": project.third_points,
-            "kit": project.kit_corner_points}
-    if name == "all":
-        seen = []
-        for get in sets.values():
-            seen += [p for p in get() if p not in seen]
-        return seen
+            "kit": project.kit_corner_points, "sigma_training": project.sigma_training_points,
+            "sigma_held_out": project.sigma_held_out_points}
     if name not in sets:
         raise FlowError(f"unknown point set {name}")
     return sets[name]()
 
 
+def expand_sets(names):
+    """Set names, with all for every set and sigma for both sigma sets."""
+    out = []
+    for name in names:
+        group = {"all": NOMINAL_SETS + SIGMA_SETS, "sigma": SIGMA_SETS}.get(name, (name,))
+        out += [n for n in group if n not in out]
+    return out
+
+
 def cmd_characterize(project, args):
+    nominal, sampled = [], []
+    for name in expand_sets(args.points):
+        target = sampled if name in SIGMA_SETS else nominal
+        target += [p for p in point_set(project, name) if p not in target]
     cells = project.cells(args.cells)
-    points = []
-    for name in args.points:
-        points += [p for p in point_set(project, name) if p not in points]
-    count, failed = project.characterize(cells, points, limit=args.limit, quiet=args.quiet)
-    print(f"characterize: {len(cells)} cells at {len(points)} points, {count} runs simulated")
+    sigma_cells = [c for c in project.sigma_cells() if args.cells is None or c in cells]
+    count, failed = project.characterize(cells, nominal, limit=args.limit, quiet=args.quiet,
+                                         sigma_cells=sigma_cells if sampled else [],
+                                         sigma_points=sampled)
+    print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
+          f"{len(sigma_cells) if sampled else 0} cells by {project.sample_count()} samples at "
+          f"{len(sampled)} sigma points, {count} runs simulated")
     for label, missing, errors in failed:
         print(f"  failed run: {label}, {missing} measures missing {'; '.join(errors)}")
     return 1 if failed else 0
@@ -148,6 +166,115 @@ def cmd_validate(project, args):
     return status
 
 
+SURFACE_ROW = "plan:sigma_surface:"
+
+
+def surface_rows(path):
+    """Tables listed in the pending file as failing the sigma surface gate, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(SURFACE_ROW):
+            rows[words[0][len(SURFACE_ROW):]] = words[1].strip() if len(words) > 1 else ""
+    return rows
+
+
+def surface_misses(results, listed):
+    """Tables whose gate failed at some point, the unlisted ones, and listed ones that passed everywhere.
+
+    A table is named cell/arc/state/table/nN over all the sigma points of one sample count.
+    """
+    failed, judged = {}, set()
+    for result in results:
+        for point, entry in result["points"].items():
+            for key, record in entry["tables"].items():
+                name = f"{result['cell']}/{key}/n{result['samples']}"
+                judged.add(name)
+                if not record["passed"]:
+                    failed.setdefault(name, []).append((point, record["worst"]))
+    described = {}
+    for name, misses in failed.items():
+        point, worst = max(misses, key=lambda m: abs(m[1]["mean_ratio"] - 1.0) / m[1]["band"])
+        described[name] = (f"surface gate failed at {len(misses)} sigma points; worst {worst['side']} "
+                           f"{worst['line']} at {point}, mean raw over smoothed {worst['mean_ratio']:.3f} "
+                           f"against a band of {worst['band']:.3f}")
+    unlisted = {name: why for name, why in described.items() if name not in listed}
+    stale = sorted(name for name in listed if name in judged and name not in failed)
+    return described, unlisted, stale
+
+
+def write_sigma_report(project, results):
+    folder = project.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sigma.json").write_text(json.dumps(results, indent=1))
+    count = project.sample_count()
+    seeds = project.seeds()
+    lines = ["# Sigma on the sigma grid", "",
+             f"{count} samples a point (seeds {seeds[0]} to {seeds[-1]}), one deck a sample with every arc "
+             "and side state, and a deck with mismatch off for the mean shift. Sigma early and late are "
+             "one-sided about the sample mean, and values are medians over the sigma grid in ps. The "
+             "surface gate asks each row and column of the sigma grid, on each side, for a mean raw over "
+             "smoothed sigma within the sampling error of sigma (the median over the line of each "
+             "entry's relative standard error by the delta method, "
+             f"{100 * sigma.SE_NORMAL / count ** 0.5:.1f}% for normal samples). The worst line is given "
+             "with that band and with the standard error of its own mean ratio.", "",
+             "| cell | arc | table | point | set | early raw | early smoothed | late raw | late smoothed "
+             "| worst mean shift | worst residual % | surface | worst line: ratio, band, own error | gate "
+             "| sampling error % |",
+             "| --- " * 15 + "|"]
+    for result in results:
+        for point, entry in result["points"].items():
+            if entry.get("failed"):
+                lines.append(f"| {result['cell']} | | | {point} | {entry['set']} | " + "| " * 8
+                             + f"no sigma: {entry['failed']} | FAIL | |")
+                continue
+            for key, record in entry["tables"].items():
+                arc, table = key.rsplit("/", 1)
+                median = lambda name: 1e3 * float(np.median(record[name]))
+                shift = np.asarray(record["mean_shift"])
+                worst = record["worst"]
+                error = np.median(record["relative_error_early"] + record["relative_error_late"])
+                lines.append(
+                    f"| {result['cell']} | {arc} | {table} | {point} | {entry['set']} | "
+                    f"{median('raw_early'):.3f} | {median('smoothed_early'):.3f} | {median('raw_late'):.3f} | "
+                    f"{median('smoothed_late'):.3f} | {1e3 * shift.flat[np.argmax(np.abs(shift))]:.3f} | "
+                    f"{record['residual_pct']:.1f} | {' + '.join(record['form'])} | "
+                    f"{worst['side']} {worst['line']}: {worst['mean_ratio']:.3f}, {worst['band']:.3f}, "
+                    f"{worst['line_error']:.3f} | {'pass' if record['passed'] else 'FAIL'} | "
+                    f"{100 * error:.1f} |")
+    (folder / "sigma.md").write_text("\n".join(lines) + "\n")
+
+
+def cmd_sigma(project, args):
+    listed = surface_rows(args.pending)
+    results = []
+    status = 0
+    for cell in project.sigma_cells():
+        if args.cells and cell.name not in args.cells and cell.full_name not in args.cells:
+            continue
+        result = project.sigma_cell(cell)
+        results.append(result)
+        for point, entry in result["points"].items():
+            if entry.get("failed"):
+                print(f"sigma: {cell.name} {point} no sigma, {entry['failed']}")
+                status = 1
+    write_sigma_report(project, results)
+    failed, unlisted, stale = surface_misses(results, listed)
+    judged = sum(len(entry["tables"]) for r in results for entry in r["points"].values())
+    print(f"sigma: {judged} tables by point, {len(failed)} tables failed the surface gate somewhere "
+          f"({len(failed) - len(unlisted)} of them listed in {args.pending})")
+    for name, why in sorted(unlisted.items()):
+        print(f"  not listed: {SURFACE_ROW}{name}  {why}")
+        status = 1
+    for name in stale:
+        print(f"  listed in {args.pending} but the gate passed at every point: {SURFACE_ROW}{name}")
+        status = 1
+    return status
+
+
 def cmd_predict(project, args):
     point = Point(args.vdd, args.temp)
     report_path = project.build / "reports" / "held_out.json"
@@ -229,7 +356,8 @@ def main(argv=None):
                         help="the cells of the whole library or of the CI sample")
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
-    p.add_argument("--points", nargs="+", default=["all"], help="training, held_out, fresh, third, kit or all")
+    p.add_argument("--points", nargs="+", default=["all"],
+                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--quiet", action="store_true")
@@ -242,6 +370,9 @@ def main(argv=None):
     p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("sigma", help="sigma early and late of the sample decks, smoothed and gated")
+    p.add_argument("--cells", nargs="+")
+    p.add_argument("--pending", default="signoff/pending", help="the list of unmet figures")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
     p = sub.add_parser("report", help="short result notes for doc/results")
@@ -251,12 +382,14 @@ def main(argv=None):
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
-                "validate": cmd_validate, "report": cmd_report,
+                "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma,
                 "cells": cmd_cells, "corners": cmd_corners}
     try:
         config = load_config(args.config)
         if args.sample == "ci":
             config["cells"] = config["ci"]["cells"]
+            config["sigma"]["cells"] = config["ci"]["sigma_cells"]
+            config["sigma"]["samples"] = config["ci"]["sigma_samples"]
         project = Project(config)
         return commands[args.command](project, args)
     except (FlowError, KitError) as error:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, liberty, measure, pool
+from . import fit, kit, liberty, measure, pool, sigma
 from .cells import cell as find_cell
 from .deck import Point, corner_name, ramp_ns, render
 
@@ -114,13 +114,139 @@ class Project:
                 out.append(pool.Job(f"{cell.name} {arc_key(arc, state)} {point.tag}", deck, meta))
         return out
 
+    # STATISTICAL RUNS
+    def sigma_training_points(self):
+        s = self.config["sigma"]
+        return [Point(v, t) for v in s["training_vdd"] for t in s["training_temp"]]
+
+    def sigma_held_out_points(self):
+        return [Point(v, t) for v, t in self.config["sigma"]["held_out"]]
+
+    def sigma_cells(self):
+        return self.cells(self.config["sigma"].get("cells") or self.config["cells"])
+
+    def sample_count(self):
+        return int(self.config["sigma"]["samples"])
+
+    def seeds(self):
+        base = int(self.config["sigma"]["seed_base"])
+        return [base + k for k in range(self.sample_count())]
+
+    def sigma_grid(self, cell):
+        """Indices into the delay grid: both ends of each axis and the entries nearest to even steps in ln between."""
+        slews, loads = self.grid(cell)
+        counts = self.config["sigma"]["grid"]
+        picked = []
+        for axis, count in zip((slews, loads), counts):
+            logs = np.log(axis)
+            targets = np.linspace(logs[0], logs[-1], count)
+            chosen = sorted(set(int(np.argmin(np.abs(logs - t))) for t in targets))
+            if len(chosen) != count:
+                raise FlowError(f"{cell.name}: the delay grid has too few entries for a sigma grid of {counts}")
+            picked.append(chosen)
+        return picked
+
+    def pairs(self, cell):
+        return [(arc, state) for arc in cell.arcs for state in arc.states]
+
+    def sample_jobs(self, cell, point):
+        """The mismatch-free deck and one deck per sample, each with every arc and state on the sigma grid."""
+        slews, loads = self.grid(cell)
+        rows, columns = self.sigma_grid(cell)
+        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        netlist = self.netlist(cell)
+        pairs = self.pairs(cell)
+        out = []
+        for k, seed in [(None, None)] + list(enumerate(self.seeds())):
+            sample = "nominal" if seed is None else k
+            deck = render(cell, point, grid, netlist, self.header, self.config, pairs,
+                          sample=sample, seed=seed)
+            meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp, "sample": sample,
+                    "seed": seed, "sigma_grid": [rows, columns]}
+            out.append(pool.Job(f"{cell.name} {point.tag} sample {sample}", deck, meta))
+        return out
+
+    def sampled(self, cell, point):
+        """Nominal tables and the tables of every sample by arc key, on the sigma grid.
+
+        A sample run that is missing or failed raises RunFailed, so no sigma is taken from
+        fewer samples than were asked for.
+        """
+        slews, loads = self.grid(cell)
+        rows, columns = self.sigma_grid(cell)
+        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        sim = self.config["simulation"]
+        nominal, samples = None, []
+        for job in self.sample_jobs(cell, point):
+            result = pool.load_result(self.build / "runs", job)
+            if result is None:
+                raise RunFailed(f"{job.label}: no run stored (run pavtfit characterize)")
+            if not result["ok"]:
+                raise RunFailed(f"{job.label}: run failed, {result['missing_count']} measures "
+                                f"missing ({', '.join(result['missing'][:3] + result['errors'][:2])})")
+            try:
+                tables = {arc_key(arc, state): measure.entry_tables(result["values"], cell, arc, state,
+                                                                    point, grid, self.header, sim)
+                          for arc, state in self.pairs(cell)}
+            except measure.MeasureError as error:
+                raise RunFailed(f"{job.label}: {error}")
+            if job.meta["seed"] is None:
+                nominal = tables
+            else:
+                samples.append(tables)
+        stacked = {key: {table: np.array([s[key][table] for s in samples]) for table in TABLES}
+                   for key in nominal}
+        return nominal, stacked, grid
+
+    def sigma_cell(self, cell):
+        """Raw and smoothed sigma of every table at every sigma point, as stored in build/sigma."""
+        slews, loads = self.grid(cell)
+        rows, columns = self.sigma_grid(cell)
+        count = self.sample_count()
+        out = {"cell": cell.full_name, "samples": count, "seeds": self.seeds(),
+               "sigma_grid": {"rows": rows, "columns": columns, "slews": [slews[i] for i in rows],
+                              "loads": [loads[j] for j in columns]},
+               "grid": {"slews": slews, "loads": loads}, "points": {}}
+        sets = [("training", p) for p in self.sigma_training_points()]
+        sets += [("held_out", p) for p in self.sigma_held_out_points()]
+        for set_name, point in sets:
+            entry = {"vdd": point.vdd, "temp": point.temp, "set": set_name, "tables": {}}
+            out["points"][point.tag] = entry
+            try:
+                nominal, samples, grid = self.sampled(cell, point)
+                for key in nominal:
+                    for table in TABLES:
+                        result = sigma.smooth(*grid, samples[key][table], count)
+                        early, late = result["surface"].evaluate(slews, loads)
+                        smooth_early, smooth_late = result["surface"].evaluate(*grid)
+                        error_early, error_late = result["relative_error"]
+                        entry["tables"][f"{key}/{table}"] = {
+                            "nominal": nominal[key][table].tolist(),
+                            "mean_shift": (result["mean"] - nominal[key][table]).tolist(),
+                            "raw_early": result["raw_early"].tolist(),
+                            "raw_late": result["raw_late"].tolist(),
+                            "smoothed_early": smooth_early.tolist(),
+                            "smoothed_late": smooth_late.tolist(),
+                            "early": early.tolist(), "late": late.tolist(),
+                            "relative_error_early": error_early.tolist(),
+                            "relative_error_late": error_late.tolist(),
+                            **result["verdict"]}
+            except (RunFailed, sigma.SigmaError) as error:
+                entry["failed"] = str(error)
+                entry["tables"] = {}
+        path = self.build / "sigma" / f"{cell.full_name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(out, indent=1))
+        return out
+
     def workers(self):
         count = self.config.get("workers", 0)
         return count if count > 0 else pool.usable_cores()
 
     # SIMULATE
-    def characterize(self, cells, points, limit=None, quiet=False):
+    def characterize(self, cells, points, limit=None, quiet=False, sigma_cells=(), sigma_points=()):
         jobs = [job for c in cells for p in points for job in self.jobs(c, p)]
+        jobs += [job for p in sigma_points for c in sigma_cells for job in self.sample_jobs(c, p)]
         count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
                               workers=self.workers(), limit=limit, quiet=quiet)
         failed = []
