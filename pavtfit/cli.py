@@ -194,13 +194,19 @@ def surface_misses(results, listed):
                 name = f"{result['cell']}/{key}/n{result['samples']}"
                 judged.add(name)
                 if not record["passed"]:
-                    failed.setdefault(name, []).append((point, record["worst"]))
+                    failed.setdefault(name, []).append((point, record))
     described = {}
     for name, misses in failed.items():
-        point, worst = max(misses, key=lambda m: abs(m[1]["mean_ratio"] - 1.0) / m[1]["band"])
-        described[name] = (f"surface gate failed at {len(misses)} sigma points; worst {worst['side']} "
-                           f"{worst['line']} at {point}, mean raw over smoothed {worst['mean_ratio']:.3f} "
-                           f"against a band of {worst['band']:.3f}")
+        broken = [(point, record["failed"]) for point, record in misses if "failed" in record]
+        if broken:
+            described[name] = f"no sigma at {len(broken)} sigma points, first {broken[0][0]}: {broken[0][1]}"
+            continue
+        point, record = max(misses, key=lambda m: abs(m[1]["worst"]["mean_ratio"] - 1.0) / m[1]["worst"]["band"])
+        worst, entry = record["worst"], record["worst_entry"]
+        described[name] = (f"surface gate failed at {len(misses)} sigma points; worst at {point}, "
+                           f"{worst['side']} {worst['line']} mean raw over smoothed {worst['mean_ratio']:.3f} "
+                           f"against a band of {worst['band']:.3f}, {entry['side']} entry {entry['entry']} "
+                           f"{entry['ratio']:.3f} against {entry['band']:.3f}")
     unlisted = {name: why for name, why in described.items() if name not in listed}
     stale = sorted(name for name in listed if name in judged and name not in failed)
     return described, unlisted, stale
@@ -222,28 +228,37 @@ def write_sigma_report(project, results):
              f"{100 * sigma.SE_NORMAL / count ** 0.5:.1f}% for normal samples). The worst line is given "
              "with that band and with the standard error of its own mean ratio.", "",
              "| cell | arc | table | point | set | early raw | early smoothed | late raw | late smoothed "
-             "| worst mean shift | worst residual % | surface | worst line: ratio, band, own error | gate "
+             "| worst mean shift (sigma / sqrt N) | worst residual %, ps | surface | worst line: ratio, band, own error "
+             "| worst entry: ratio, band | gate "
              "| sampling error % |",
-             "| --- " * 15 + "|"]
+             "| --- " * 16 + "|"]
     for result in results:
         for point, entry in result["points"].items():
             if entry.get("failed"):
-                lines.append(f"| {result['cell']} | | | {point} | {entry['set']} | " + "| " * 8
+                lines.append(f"| {result['cell']} | | | {point} | {entry['set']} | " + "| " * 9
                              + f"no sigma: {entry['failed']} | FAIL | |")
                 continue
             for key, record in entry["tables"].items():
                 arc, table = key.rsplit("/", 1)
+                if "failed" in record:
+                    lines.append(f"| {result['cell']} | {arc} | {table} | {point} | {entry['set']} | "
+                                 + "| " * 9 + f"no sigma: {record['failed']} | FAIL | |")
+                    continue
                 median = lambda name: 1e3 * float(np.median(record[name]))
                 shift = np.asarray(record["mean_shift"])
-                worst = record["worst"]
+                worst, entry_worst = record["worst"], record["worst_entry"]
+                at = int(np.argmax(np.abs(shift)))
+                spread = 1e3 * float(np.hypot(np.ravel(record["raw_early"])[at], np.ravel(record["raw_late"])[at])
+                                     / np.sqrt(2 * result["samples"]))
                 error = np.median(record["relative_error_early"] + record["relative_error_late"])
                 lines.append(
                     f"| {result['cell']} | {arc} | {table} | {point} | {entry['set']} | "
                     f"{median('raw_early'):.3f} | {median('smoothed_early'):.3f} | {median('raw_late'):.3f} | "
-                    f"{median('smoothed_late'):.3f} | {1e3 * shift.flat[np.argmax(np.abs(shift))]:.3f} | "
-                    f"{record['residual_pct']:.1f} | {' + '.join(record['form'])} | "
+                    f"{median('smoothed_late'):.3f} | {1e3 * shift.flat[at]:.3f} ({spread:.3f}) | "
+                    f"{record['residual_pct']:.1f}, {record['residual_ps']:.3f} | {' + '.join(record['form'])} | "
                     f"{worst['side']} {worst['line']}: {worst['mean_ratio']:.3f}, {worst['band']:.3f}, "
-                    f"{worst['line_error']:.3f} | {'pass' if record['passed'] else 'FAIL'} | "
+                    f"{worst['line_error']:.3f} | {entry_worst['side']} {entry_worst['entry']}: "
+                    f"{entry_worst['ratio']:.3f}, {entry_worst['band']:.3f} | {'pass' if record['passed'] else 'FAIL'} | "
                     f"{100 * error:.1f} |")
     (folder / "sigma.md").write_text("\n".join(lines) + "\n")
 

@@ -216,11 +216,19 @@ class Project:
                 nominal, samples, grid = self.sampled(cell, point)
                 for key in nominal:
                     for table in TABLES:
-                        result = sigma.smooth(*grid, samples[key][table], count)
+                        try:
+                            result = sigma.smooth(*grid, samples[key][table], count, (slews, loads))
+                        except sigma.SigmaError as error:
+                            # one table without sigma leaves the others of the point standing
+                            entry["tables"][f"{key}/{table}"] = {"passed": False, "failed": str(error)}
+                            continue
                         early, late = result["surface"].evaluate(slews, loads)
                         smooth_early, smooth_late = result["surface"].evaluate(*grid)
                         error_early, error_late = result["relative_error"]
+                        misfit = np.abs(np.concatenate([(result["raw_early"] - smooth_early).ravel(),
+                                                        (result["raw_late"] - smooth_late).ravel()]))
                         entry["tables"][f"{key}/{table}"] = {
+                            "residual_ps": float(1e3 * misfit.max()),
                             "nominal": nominal[key][table].tolist(),
                             "mean_shift": (result["mean"] - nominal[key][table]).tolist(),
                             "raw_early": result["raw_early"].tolist(),
@@ -231,7 +239,7 @@ class Project:
                             "relative_error_early": error_early.tolist(),
                             "relative_error_late": error_late.tolist(),
                             **result["verdict"]}
-            except (RunFailed, sigma.SigmaError) as error:
+            except RunFailed as error:
                 entry["failed"] = str(error)
                 entry["tables"] = {}
         path = self.build / "sigma" / f"{cell.full_name}.json"

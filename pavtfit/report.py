@@ -37,7 +37,7 @@ def kit_medians(signoff_report):
 def run_budget(runs_dir):
     """Runs and ngspice CPU seconds from the stored results, with CPU per grid point by voltage."""
     total_runs, total_cpu = 0, 0.0
-    per_point, per_cell = {}, {}
+    per_point, per_cell, per_sample = {}, {}, {}
     for path in Path(runs_dir).glob("*.json"):
         result = json.loads(path.read_text())
         if "cpu_s" not in result:
@@ -47,11 +47,16 @@ def run_budget(runs_dir):
         cell = result["meta"].get("cell", "")
         runs, cpu = per_cell.get(cell, (0, 0.0))
         per_cell[cell] = (runs + 1, cpu + result["cpu_s"])
+        if "seed" in result["meta"]:
+            if result["meta"]["seed"] is not None:
+                per_sample.setdefault(cell, []).append(result["cpu_s"])
+            continue
         loads = sum(1 for name in result["values"] if name.startswith("rdelay_"))
         vdd = result["meta"].get("vdd")
         if loads and vdd in (1.2, 1.8):
             per_point.setdefault(vdd, []).append(result["cpu_s"] / loads)
-    return total_runs, total_cpu, {v: sum(x) / len(x) for v, x in per_point.items()}, per_cell
+    return (total_runs, total_cpu, {v: sum(x) / len(x) for v, x in per_point.items()}, per_cell,
+            {cell: (len(x), sum(x)) for cell, x in per_sample.items()})
 
 
 def write_results(folder, held_out, signoff_report, runs_dir, command, commit, wall, ci_cells=()):
@@ -83,7 +88,7 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
     lines += [f"| {corner} | {value:.2f} |" for corner, value in sorted(medians.items())]
     (folder / "kit_reference.md").write_text("\n".join(lines) + "\n")
 
-    runs, cpu, per_point, per_cell = run_budget(runs_dir)
+    runs, cpu, per_point, per_cell, per_sample = run_budget(runs_dir)
     lines = ["# Budget", ""] + header + [
         "CPU is the ngspice time of every stored run, summed from the pool's records. Wall "
         "times are those of the whole command on this machine.", "",
@@ -97,6 +102,10 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
     for label, value in wall:
         lines.append(f"| {label} | {value} |")
     for vdd in sorted(per_point):
-        lines.append(f"| CPU per grid point at {vdd:.2f} V | {1e3 * per_point[vdd]:.1f} ms |")
+        lines.append(f"| CPU per grid point at {vdd:.2f} V (nominal runs) | {1e3 * per_point[vdd]:.1f} ms |")
+    for cell in sorted(per_sample):
+        count, seconds = per_sample[cell]
+        lines.append(f"| {cell} sample decks: runs, CPU, CPU per sample | {count}, {seconds / 60:.1f} min, "
+                     f"{seconds / count:.2f} s |")
     (folder / "budget.md").write_text("\n".join(lines) + "\n")
     return folder

@@ -13,9 +13,10 @@ TERMS = {
     "biquadratic": ((0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (2, 1), (1, 2), (2, 2)),
 }
 
-# ln sigma surface and ln(late/early) surface, tried in this order. No form goes past
+# level and ln(late / early) surfaces, tried in this order. The ln forms go no further than
 # quadratic in either axis, so that a bend of one row or column of four stays visible.
-FORMS = (("plane", "constant"), ("quadratic", "constant"), ("biquadratic", "constant"),
+FORMS = (("variance", "constant"), ("variance", "plane"),
+         ("plane", "constant"), ("quadratic", "constant"), ("biquadratic", "constant"),
          ("biquadratic", "plane"), ("biquadratic", "quadratic"), ("biquadratic", "biquadratic"))
 
 
@@ -79,8 +80,21 @@ def design(u, v, form):
     return np.column_stack([(uu ** a * vv ** b).ravel() for a, b in TERMS[form]])
 
 
+def variance_design(slews, loads, ends):
+    """1, s, c, s^2, s c, c^2 with slew and load over the sigma grid's far ends."""
+    s, c = np.meshgrid(np.asarray(slews, float) / ends[0][1], np.asarray(loads, float) / ends[1][1],
+                       indexing="ij")
+    return np.column_stack([t.ravel() for t in (np.ones_like(s), s, c, s * s, s * c, c * c)])
+
+
 class Surface:
-    """ln sigma early and late over ln slew and ln load, fitted on the sigma grid."""
+    """Sigma early and late over slew and load, fitted on the sigma grid.
+
+    The first part of the form gives the level, ln of the geometric mean of early and late.
+    "variance" fits its square as a quadratic in slew and load, which is the spread of a delay
+    linear in slew and load with random coefficients. The other level forms and the second
+    part, ln(late / early), are polynomials in ln slew and ln load.
+    """
 
     def __init__(self, slews, loads, raw_early, raw_late, form):
         self.slews, self.loads = list(slews), list(loads)
@@ -95,16 +109,44 @@ class Surface:
             raise SigmaError("a raw sigma is missing, zero or negative")
         u = scaled(self.slews, self.ends[0])
         v = scaled(self.loads, self.ends[1])
-        self.hats = []
-        for part in self.form:
-            x = design(u, v, part)
+        designs = [variance_design(self.slews, self.loads, self.ends) if part == "variance"
+                   else design(u, v, part) for part in self.form]
+        for part, x in zip(self.form, designs):
             if np.linalg.matrix_rank(x) < x.shape[1]:
                 raise SigmaError(f"a {part} surface needs more levels than the {shape} sigma grid")
-            self.hats.append(x @ np.linalg.pinv(x))
         level = (np.log(raw_early) + np.log(raw_late)).ravel() / 2.0
         ratio = (np.log(raw_late) - np.log(raw_early)).ravel()
-        self.coefficients = [np.linalg.lstsq(design(u, v, self.form[0]), level, rcond=None)[0],
-                             np.linalg.lstsq(design(u, v, self.form[1]), ratio, rcond=None)[0]]
+        self.coefficients = [self._fit_level(designs[0], level),
+                             np.linalg.lstsq(designs[1], ratio, rcond=None)[0]]
+        self.hats = [self._level_jacobian(designs[0], level), designs[1] @ np.linalg.pinv(designs[1])]
+
+    def _fit_level(self, x, level):
+        if self.form[0] != "variance":
+            return np.linalg.lstsq(x, level, rcond=None)[0]
+        # least squares relative to each entry's own variance
+        variance = np.exp(2.0 * level)
+        coefficients = np.linalg.lstsq(x / variance[:, None], np.ones_like(variance), rcond=None)[0]
+        if (x @ coefficients <= 0).any():
+            raise SigmaError("the variance surface is not positive on the sigma grid")
+        return coefficients
+
+    def _smoothed_level(self, x, coefficients):
+        if self.form[0] != "variance":
+            return x @ coefficients
+        return 0.5 * np.log(x @ coefficients)
+
+    def _level_jacobian(self, x, level):
+        """d(smoothed level)/d(raw level), a hat matrix for the polynomial forms."""
+        if self.form[0] != "variance":
+            return x @ np.linalg.pinv(x)
+        step = 1e-6
+        base = self._smoothed_level(x, self.coefficients[0])
+        columns = []
+        for k in range(len(level)):
+            moved = level.copy()
+            moved[k] += step
+            columns.append((self._smoothed_level(x, self._fit_level(x, moved)) - base) / step)
+        return np.column_stack(columns)
 
     def evaluate(self, slews, loads):
         """Smoothed sigma early and late on any grid inside the sigma grid's ends."""
@@ -113,7 +155,13 @@ class Surface:
         if np.abs(u).max() > 1 + 1e-9 or np.abs(v).max() > 1 + 1e-9:
             raise SigmaError("the surface is evaluated outside its sigma grid")
         shape = (len(slews), len(loads))
-        level = (design(u, v, self.form[0]) @ self.coefficients[0]).reshape(shape)
+        if self.form[0] == "variance":
+            variance = variance_design(slews, loads, self.ends) @ self.coefficients[0]
+            if (variance <= 0).any():
+                raise SigmaError("the variance surface is not positive between sigma grid entries")
+            level = 0.5 * np.log(variance).reshape(shape)
+        else:
+            level = (design(u, v, self.form[0]) @ self.coefficients[0]).reshape(shape)
         ratio = (design(u, v, self.form[1]) @ self.coefficients[1]).reshape(shape)
         return np.exp(level - ratio / 2.0), np.exp(level + ratio / 2.0)
 
@@ -133,18 +181,23 @@ def lines(shape):
             + [(f"load {j}", index[:, j]) for j in range(shape[1])])
 
 
-def judge(surface, raw_early, raw_late, early_influence, late_influence):
-    """Mean raw over smoothed sigma of every row and column, on each side, against sigma's sampling error.
+ENTRY_BAND = 2.0  # an entry's own misfit, in standard errors of its sigma
 
-    The band of a line is the median relative standard error of sigma over its entries. The
-    standard error of the line's mean ratio itself is reported too (line_error), but it is no
-    band: every entry of a sample shares its devices, so sampling error is nearly common to the
-    table and that error is far below any misfit of a surface.
+
+def judge(surface, raw_early, raw_late, early_influence, late_influence):
+    """Raw over smoothed sigma of every row and column, and of every entry, against sigma's sampling error.
+
+    The band of a line is the median relative standard error of sigma over its entries, and its
+    mean raw over smoothed sigma must lie within it. A misfit that averages out along every row
+    and column (a twist, or one entry off) passes that test, so every entry must also lie within
+    ENTRY_BAND of its own standard errors. The standard error of a line's mean ratio itself is
+    reported (line_error) but is no band: every entry of a sample shares its devices, so the
+    sampling error is nearly common to the table and far below any misfit of a surface.
     """
     shape = (len(surface.slews), len(surface.loads))
-    raw = np.concatenate([np.log(raw_early).ravel(), np.log(raw_late).ravel()])
+    smooth_early, smooth_late = surface.evaluate(surface.slews, surface.loads)
+    ratios = np.concatenate([(raw_early / smooth_early).ravel(), (raw_late / smooth_late).ravel()])
     residual_map = surface.residual_map()
-    ratios = np.exp(residual_map @ raw)
     samples = np.concatenate([early_influence.reshape(len(early_influence), -1),
                               late_influence.reshape(len(late_influence), -1)], axis=1)
     n = samples.shape[0]
@@ -161,24 +214,41 @@ def judge(surface, raw_early, raw_late, early_influence, late_influence):
             mean = float(ratios[members].mean())
             records.append({"side": side, "line": name, "mean_ratio": mean, "band": band,
                             "line_error": line_error, "passed": bool(abs(mean - 1.0) <= band)})
+    misfit = np.abs(np.log(ratios)) / (ENTRY_BAND * entry_error)
+    k = int(np.argmax(misfit))
+    side, index = ("early", k) if k < size else ("late", k - size)
+    entry = {"side": side, "entry": [int(i) for i in np.unravel_index(index, shape)],
+             "ratio": float(ratios[k]), "band": float(ENTRY_BAND * entry_error[k]),
+             "passed": bool(misfit[k] <= 1.0)}
     worst = max(records, key=lambda r: abs(r["mean_ratio"] - 1.0) / r["band"])
-    return {"form": list(surface.form), "passed": all(r["passed"] for r in records),
-            "worst": worst, "lines": records,
+    return {"form": list(surface.form), "passed": all(r["passed"] for r in records) and entry["passed"],
+            "worst": worst, "worst_entry": entry, "lines": records,
             "residual_pct": float(100.0 * np.abs(ratios - 1.0).max())}
 
 
-def smooth(slews, loads, samples, count=None):
-    """Raw sigma of one table from its samples, and the lowest surface form that passes the gate.
+def smooth(slews, loads, samples, count=None, full=None):
+    """Raw sigma of one table from its samples, and the first surface form that passes the gate.
 
-    samples has the shape (N, slews, loads). When no form passes, the last one tried is
-    returned with passed False.
+    samples has the shape (N, slews, loads). full is the delay grid the surface must stay
+    positive on. When no form passes, the last one tried is returned with passed False.
     """
     mean, raw_early, raw_late = one_sided(samples, count)
     early_influence, late_influence = influence(samples, count)
+    surface, verdict, refused = None, None, []
     for form in FORMS:
-        surface = Surface(slews, loads, raw_early, raw_late, form)
+        try:
+            candidate = Surface(slews, loads, raw_early, raw_late, form)
+            if full is not None:
+                candidate.evaluate(*full)
+        except SigmaError as error:
+            refused.append(f"{' + '.join(form)}: {error}")
+            continue
+        surface = candidate
         verdict = judge(surface, raw_early, raw_late, early_influence, late_influence)
         if verdict["passed"]:
             break
+    if surface is None:
+        raise SigmaError("no surface form could be fitted (" + "; ".join(refused) + ")")
+    verdict["refused"] = refused
     return {"mean": mean, "raw_early": raw_early, "raw_late": raw_late, "surface": surface,
             "verdict": verdict, "relative_error": relative_error(samples, count)}

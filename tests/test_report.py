@@ -53,10 +53,14 @@ def test_budget_needs_cpu_of_every_run(tmp_path):
     values = {f"rdelay_a_none_0_{j}": 1e-11 for j in range(4)}
     (tmp_path / "a.json").write_text(json.dumps({"cpu_s": 0.4, "meta": {"vdd": 1.8}, "values": values}))
     (tmp_path / "b.json").write_text(json.dumps({"cpu_s": 0.8, "meta": {"vdd": 1.2}, "values": values}))
-    runs, cpu, per_point, per_cell = report.run_budget(tmp_path)
-    assert (runs, cpu) == (2, pytest.approx(1.2))
+    sample = {"cpu_s": 3.0, "meta": {"cell": "inv_1", "vdd": 1.8, "seed": 7}, "values": values}
+    (tmp_path / "s.json").write_text(json.dumps(sample))
+    (tmp_path / "n.json").write_text(json.dumps(dict(sample, cpu_s=2.0, meta=dict(sample["meta"], seed=None))))
+    runs, cpu, per_point, per_cell, per_sample = report.run_budget(tmp_path)
+    assert (runs, cpu) == (4, pytest.approx(6.2))
     assert per_point == {1.8: pytest.approx(0.1), 1.2: pytest.approx(0.2)}
-    assert per_cell == {"": (2, pytest.approx(1.2))}
+    assert per_cell == {"": (2, pytest.approx(1.2)), "inv_1": (2, pytest.approx(5.0))}
+    assert per_sample == {"inv_1": (1, pytest.approx(3.0))}
     (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
     with pytest.raises(checks.CheckError, match="no CPU time"):
         report.run_budget(tmp_path)

@@ -57,6 +57,40 @@ def test_worst_follows_larger_bend(row_bend, load_bend, worst):
     assert verdict["worst"]["line"] == worst
 
 
+def test_twist_is_not_left_to_a_plane():
+    # a twist (u v) averages out along every row and column, so only the entry test sees it
+    u, v = scaled(np.array(SLEWS), SLEWS)[:, None], scaled(np.array(LOADS), LOADS)[None, :]
+    sigma = np.exp(-5.0 + 0.6 * u + 0.4 * v + 0.5 * u * v)
+    result = smooth(SLEWS, LOADS, NOMINAL + sigma * field())
+    assert result["verdict"]["passed"] and result["verdict"]["form"][0] not in ("plane", "variance")
+    early, late = result["surface"].evaluate(SLEWS, LOADS)
+    assert np.abs(np.log(late / sigma)).max() < 0.2
+
+
+CORNER_MISS = pytest.mark.xfail(strict=True, reason="listed miss plan:miss_sigma_corner_entry: a "
+                                "biquadratic bends to a corner entry 50% off and leaves it inside the entry band")
+
+
+@pytest.mark.parametrize("entry", [(1, 1), pytest.param((3, 3), marks=CORNER_MISS)])
+def test_one_entry_off_fails(entry):
+    sigma = true_sigma()
+    sigma[entry] *= 1.5
+    verdict = smooth(SLEWS, LOADS, NOMINAL + sigma * field())["verdict"]
+    assert not verdict["passed"]
+    assert verdict["worst_entry"]["entry"] == list(entry) and not verdict["worst_entry"]["passed"]
+
+
+def test_delay_spread_linear_in_slew_and_load_takes_the_variance_form():
+    # a delay a + b s + r c with random a, b and r has a variance quadratic in s and c
+    s, c = np.array(SLEWS)[:, None], np.array(LOADS)[None, :]
+    rng = np.random.default_rng(4)
+    a, b, r = (rng.standard_normal((100, 1, 1)) for _ in range(3))
+    samples = NOMINAL + 0.0005 * a + 0.02 * b * s + 0.3 * (0.6 * b + 0.8 * r) * c
+    result = smooth(SLEWS, LOADS, samples)
+    assert result["verdict"]["passed"] and result["verdict"]["form"][0] == "variance"
+    assert result["verdict"]["residual_pct"] < 5.0
+
+
 # OFF-GRID EVALUATION
 def level(u, v):
     return -5.5 + 0.6 * u + 0.3 * v + 0.2 * u ** 2 - 0.1 * u * v + 0.05 * v ** 2

@@ -1,0 +1,108 @@
+import copy
+
+import numpy as np
+import pytest
+
+from pavtfit import deck, flow
+from pavtfit.deck import Point
+
+GRID = [0.0531329, 1.5], [0.0005, 0.0254232]
+
+
+@pytest.fixture
+def sampled_project(config, extracted):
+    local = copy.deepcopy(config)
+    local["sigma"]["samples"] = 3
+    return flow.Project(local, root=extracted)
+
+
+def instance_lines(text):
+    return [line for line in text.splitlines() if line.startswith(("x_", "va_", "cl_", "fq_"))]
+
+
+def run_values(simulate, text):
+    result = simulate(text)
+    assert result["ok"], result["missing"][:5] + result["errors"]
+    return result["values"]
+
+
+# SAME DEVICES AT EVERY POINT
+def test_same_seed_same_instance_order(sampled_project):
+    cell = sampled_project.cells(["inv_1"])[0]
+    cold, hot = (sampled_project.sample_jobs(cell, p) for p in (Point(1.20, -40.0), Point(1.95, 125.0)))
+    assert [j.meta["seed"] for j in cold] == [None, 1, 2, 3] == [j.meta["seed"] for j in hot]
+    for a, b in zip(cold, hot):
+        assert [line.split()[0] for line in instance_lines(a.deck)] == \
+               [line.split()[0] for line in instance_lines(b.deck)]
+        assert ("seed=" in a.deck) == (a.meta["seed"] is not None)
+    assert ".param MC_MM_SWITCH=0 " in cold[0].deck and ".param MC_MM_SWITCH=1 " in cold[1].deck
+
+
+def test_sample_deck_holds_every_arc_and_state():
+    # a21oi_1 has five (arc, state) pairs, so a sample deck holds five instances
+    cell = flow.find_cell("a21oi_1")
+    pairs = [(arc, state) for arc in cell.arcs for state in arc.states]
+    assert len(pairs) == 5
+    names = [deck.instance_name(arc, state) for arc, state in pairs]
+    assert len(set(names)) == 5
+
+
+def test_sigma_grid_holds_both_ends(sampled_project):
+    for name in ("inv_1", "a21oi_1", "mux2_1"):
+        cell = sampled_project.cells([name])[0]
+        slews, loads = sampled_project.grid(cell)
+        rows, columns = sampled_project.sigma_grid(cell)
+        assert rows[0] == 0 and rows[-1] == len(slews) - 1 and len(rows) == 4
+        assert columns[0] == 0 and columns[-1] == len(loads) - 1 and len(columns) == 4
+        assert rows == sorted(set(rows)) and columns == sorted(set(columns))
+
+
+def test_sigma_grid_larger_than_the_axis_fails(sampled_project):
+    local = copy.deepcopy(sampled_project.config)
+    local["sigma"]["grid"] = [15, 4]
+    project = flow.Project(local, root=sampled_project.root)
+    with pytest.raises(flow.FlowError, match="too few"):
+        project.sigma_grid(project.cells(["inv_1"])[0])
+
+
+# ONE SEED, ONE SET OF DEVICES
+def test_one_seed_gives_identical_runs(bench, simulate):
+    project = bench.project
+    pairs = [(bench.arc, bench.state)]
+
+    def render(seed, point=Point(1.80, 25.0)):
+        return deck.render(bench.cell, point, GRID, project.netlist(bench.cell), project.header,
+                           project.config, pairs, sample=seed, seed=seed)
+
+    first, again, other = (run_values(simulate, render(seed)) for seed in (5, 5, 6))
+    delays = [name for name in first if name.startswith(("rdelay_", "fdelay_"))]
+    assert len(delays) == 8
+    assert all(first[name] == again[name] for name in delays)
+    assert max(abs(other[name] / first[name] - 1.0) for name in delays) > 1e-3, \
+        "seed 6 gave the delays of seed 5, so the seed does not reach the mismatch draws"
+
+    nominal = run_values(simulate, bench.deck(Point(1.80, 25.0), *GRID))
+    off = run_values(simulate, deck.render(bench.cell, Point(1.80, 25.0), GRID, project.netlist(bench.cell),
+                                           project.header, project.config, pairs, sample="nominal"))
+    assert all(off[name] == nominal[name] for name in delays)
+    assert not all(np.isclose(first[name], nominal[name], rtol=1e-4, atol=0.0) for name in delays)
+
+
+def test_one_seed_same_devices_at_two_temperatures(bench, simulate):
+    # the draws are made when the deck is read, so seed k must move a delay the same way at
+    # 25 C and at 100 C (a correlation near 1), where independent draws would give about 0
+    project = bench.project
+    grid = [0.0531329], [0.0254232]
+
+    def delays(seed, temp):
+        text = deck.render(bench.cell, Point(1.80, temp), grid, project.netlist(bench.cell), project.header,
+                           project.config, [(bench.arc, bench.state)], sample=seed, seed=seed)
+        values = run_values(simulate, text)
+        return values["fdelay_a_none_0_0"], values["rdelay_a_none_0_0"]
+
+    seeds = range(11, 17)
+    room = np.array([delays(seed, 25.0) for seed in seeds])
+    hot = np.array([delays(seed, 100.0) for seed in seeds])
+    for column in range(2):
+        assert np.std(room[:, column]) > 1e-3 * np.mean(room[:, column])
+        assert np.corrcoef(room[:, column], hot[:, column])[0, 1] > 0.9
