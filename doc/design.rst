@@ -4,7 +4,8 @@ pavtfit design as built
 pavtfit follows the architecture of the project (extract, simulate, fit, write, verify) for
 nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1. This note gives what the built flow does
 where it differs from that plan or where the plan left a choice open, with the runs that led to
-each choice. LVF sigma, rings, mapping and the peer studies are not built yet and stand in
+each choice. The statistical runs and the sigma surface are built, and ``pavtfit sigma``
+reports them. The LVF tables themselves, rings, mapping and the peer studies are not built yet and stand in
 ``signoff/pending`` under ``plan``.
 
 Runs and decks
@@ -216,6 +217,106 @@ Liberty
   its build (``pavtfit fit`` then ``pavtfit predict``, from the copied runs and report) writes
   a wrong library that signoff must catch. Model files are written from the runs alone, and
   deck text holds no path of the project, so a copy reuses every stored run.
+
+Statistical runs
+----------------
+
+Each sample is one deck of a cell at one point that holds every arc and side state as its own
+instance (inv_1 1, nand2_1 2, a21oi_1 5, mux2_1 6), on the sigma grid, with the same template,
+settings and ``alter`` steps as the nominal runs. The kit's ``tt_mm`` mismatch is switched on
+with ``MC_MM_SWITCH=1`` and ``.options seed=N``, and sample k takes seed ``seed_base + k``
+(``[sigma]`` in ``pavtfit.toml``) at every point, training and held-out alike. A further deck
+of the same form with mismatch off gives the nominal for the mean shift. The library command
+runs 100 samples a point for all six cells and CI 50 for inv_1, at the 18 sigma training
+points and the 5 sigma held-out points.
+
+- The sigma grid is 4 slews by 4 loads of the delay grid, the entries nearest to even steps in
+  ln between the two ends (indices 0, 4, 8, 13 by 0, 4, 8, 12 for every cell, so inv_1 has
+  0.01 to 1.5 ns and 0.5 to 181 fF).
+- The mismatch draws are made when the deck is read, so one seed gives the same devices at
+  every entry and at every point. Two runs of one seed give identical values, and six seeds
+  at 25 C and at 100 C give delays with a correlation above 0.9
+  (``tests/test_sample_decks.py``).
+- A sample run that failed or is missing leaves its cell without sigma at that point, and
+  ``pavtfit sigma`` fails. No sigma is taken from fewer samples than were run.
+
+CPU per sample at 1.80 V and 25 C, single runs on two cores while the rest of the host was
+busy (1.20 V and -40 C was within 20% of these):
+
+==========  ==============  ==========================
+cell        one deck        one deck per arc and state
+==========  ==============  ==========================
+inv_1       0.6 s           0.6 s
+inv_4       1.3 s
+nand2_1     1.5 s
+nor2_1      1.4 s
+a21oi_1     6.0 s           5.6 s
+mux2_1      24 s            14.1 s
+==========  ==============  ==========================
+
+Putting every instance in one circuit costs mux2_1 1.7 times the CPU of separate decks,
+because the union of all instances' edges sets the step. We kept the one deck, because it
+measures one set of devices at every arc. Most of the time goes into the edges, not the
+settling time: a window of 30 ns in place of 100 ns saved 3% on a21oi_1. ``reltol=1e-4`` would
+save 40% (13.5 s for mux2_1) but is not taken, because the nominal runs need 1e-5 and the mean
+shift compares the two. Note that the 30 ns window moved a21oi_1 A1 cell_rise by 0.5% at
+1.80 V and 0.9% at 1.20 V and -40 C, so the delay of that stack still depends on how long its
+inner node had to settle. Every run keeps the same 100 ns.
+
+Estimator
+~~~~~~~~~
+
+Per entry, over the N samples x with mean m, sigma late is the square root of (2/N) times the
+sum of (x - m) squared over the samples above m, and sigma early the same below. The mean
+shift is m minus the mismatch-free run. The relative standard error of each one-sided sigma
+is taken per entry by the delta method, from each sample's influence on ln sigma, with the
+sample mean's own part. For normal samples it is 0.5 sqrt(5 - 8/pi) / sqrt(N) = 0.783 / sqrt(N),
+11.1% at 50 samples and 7.8% at 100. ``tests/test_sigma_estimator.py`` holds it to a
+resampling of the samples within 25% and holds the estimator to synthetic samples of known
+sigma, where 1/N for 2/N or variance for sigma fall far outside 3%.
+
+Surface and gate
+~~~~~~~~~~~~~~~~
+
+Per arc, side state, table and point, the raw early and late sigma of the 16 entries are
+smoothed by a surface that also gives the values on the full 14 by 13 grid. The level (ln of
+the geometric mean of early and late) and the asymmetry (ln of late over early) are fitted
+apart. The forms are tried in this order, and the first that passes the gate is kept:
+
+#. the variance of a delay that is linear in slew and load with random coefficients (a
+   quadratic in slew and load for the square of sigma, fitted relative to each entry), with a
+   constant asymmetry, then with a plane,
+#. polynomials of ln sigma in ln slew and ln load: a plane, a quadratic and a biquadratic
+   (up to u^2 v^2), with the asymmetry raised from a constant to a biquadratic.
+
+No form is cubic in either axis, so that one row or column of four that is off stays visible.
+A form whose variance is not positive anywhere on the full grid is refused.
+
+The gate passes a table when, on each side, the mean raw over smoothed sigma of every row and
+column lies within the median relative standard error of sigma along that line, and every
+entry lies within two of its own standard errors. A table that fails with every form is
+reported with its worst line and entry, keeps ``passed`` false in ``build/sigma``, and must be
+listed in ``signoff/pending`` as ``plan:sigma_surface:CELL/ARC/STATE/TABLE/nN``, or the command
+fails. A listed table that now passes everywhere also fails the command.
+
+- The band is the sampling error of sigma, not of the line's mean ratio. We computed the
+  latter too (delta method with the covariance between entries, within 40% of a bootstrap),
+  and on inv_1 at 12 samples it was 0.02% to 6%. Every entry of a sample shares its devices,
+  so sampling error is nearly common to the whole table and far below any misfit of a
+  surface, and against that band every form failed every table. The report still gives it
+  for the worst line.
+- The entry test came from the review of the built surface. A residual such as u v averages
+  out along every row and column, and on inv_1 the quadratic in ln slew and ln load passed the
+  line test with single entries 30 to 40% off. The variance form came from the same runs: in a
+  probe over inv_1's 23 sigma points at 100 samples its worst entry was 11% for cell_fall and
+  28% for cell_rise, against 43% and 48% for the quadratic in ln slew and ln load.
+- Transition sigma has a knee that no form follows. Where the output of a slow input into a
+  small load follows the input ramp, its sigma falls to tenths of a ps, while load-dominated
+  entries carry 5 to 10%. inv_1's rise_transition and fall_transition fail the gate at 22 and
+  23 of the 23 sigma points at 50 samples, and stand in ``signoff/pending``. Its cell_rise fails
+  at 2 points on the entry test.
+- A corner entry 50% off still passes, because a biquadratic bends to a corner of a 4 by 4
+  grid (``plan:miss_sigma_corner_entry``).
 
 Budget
 ------

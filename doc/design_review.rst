@@ -6,7 +6,8 @@ findings. A second review of the plan raised five more cases, which have their o
 with the result of each. A third review covers the built design in
 ``doc/design.rst``, and its findings go under their own heading. A fourth review covers the
 repairs of the stepped decks, the voltage order of the fit, the driver waveform and the third
-point set, and comes last.
+point set. The plan's second round on the statistical decks and LVF sigma (rows 13 to 17) and a
+fifth review, of the sample decks and the sigma surface as built, come last.
 
 Each row gives the failing case, the severity (high, medium or low), the fix or the reason
 there is none, and the test or run that covers it. A part that is not built yet stands in
@@ -471,3 +472,167 @@ with numpy and with short ngspice runs on an RC circuit and a sky130 inverter.
        Temperature inversion flags are not built, and ``plan:temperature_inversion`` now says
        that they must not be printed outside the domain.
      - ``pavtfit predict`` output and header comment
+
+Second round of the plan: statistical decks and LVF sigma
+---------------------------------------------------------
+
+Rows 13 to 17 of the plan's review, with what is built of each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - CI does not fit 60 minutes on two cores.
+     - 103.9 CPU minutes of nominal ngspice in one clean-clone CI run, with sigma and signoff
+       still to come, against 120 CPU minutes in an hour on two cores.
+     - high
+     - Built. The nominal runs hold one instance per arc and state with ``alter`` between
+       transients (``doc/design.rst``). CI is timed with ``taskset -c 0,1`` on a clean clone,
+       with inv_1's sample decks at 50 samples, and held to 45 minutes.
+     - The two-core CI run in ``doc/results/budget.md``.
+       ``tests/test_deck_forms.py::test_stepped_deck_matches_row_runs`` holds the stepped deck
+       to the earlier row form within 0.5% or 0.5 ps at the fastest and slowest slew.
+   * - 14
+     - The swapped early and late fault is caught by no check.
+     - Other seeds carry 11 to 22% sampling error in late over early, against an asymmetry of
+       1 to 8%.
+     - high
+     - Partly built. The cold low-voltage sigma held-out point (1.24 V, -20 C) is in
+       ``[sigma]`` and its sample decks run with the library's seeds. The order check against
+       the same-seed direct run and the writer round trip need the LVF writer
+       (``plan:early_late_order``, ``plan:fault_sigma_swapped``).
+     - ``pavtfit sigma`` reports early and late at (1.24 V, -20 C) in
+       ``build/reports/sigma.md``.
+   * - 15
+     - The sampling check cannot catch a factor of 1.4 at 50 samples.
+     - A 50-sample library against a 200-sample run has a ratio error of 12.5 to 17.7%.
+     - medium
+     - Built for the estimator. Deterministic tests on synthetic samples of known sigma catch
+       1/N in place of 2/N and variance in place of sigma. The sampling check itself is not
+       built (``plan:sigma_sampling``).
+     - ``tests/test_sigma_estimator.py::test_known_sigma_and_usual_slips``
+   * - 16
+     - A held-out run on a subset of the library's seeds fails correct libraries.
+     - 50 held-out samples nested in 100 leave 8 to 11% of uncancelled sampling error.
+     - high
+     - Built. Training and held-out sample decks come from one function with the seeds and
+       count of the configuration, so a held-out point has exactly the training seeds.
+     - ``tests/test_sample_decks.py::test_same_seed_same_instance_order`` (a training and a
+       held-out point)
+   * - 17
+     - A default arc's sigma switches between independent instances where side states nearly
+       tie.
+     - a21oi_1 B1 cell_rise with A1 A2 = 01 and 10 differ by about 0.2% at 180 fF.
+     - high
+     - Not built. The sample decks hold every side state as its own instance, so each state has
+       its own sigma. Taking the largest over the states belongs to the writer
+       (``plan:lvf_sigma``).
+     - ``pavtfit sigma`` reports a21oi_1 B1 sigma per state.
+
+Review of the sample decks and the sigma surface
+------------------------------------------------
+
+The fifth review had only the requirements of the statistical runs and the plan as built: the
+sigma grid, one deck per sample, the estimator with its delta-method error, the surface forms
+in ln slew and ln load, and a gate on the mean ratio of each row and column within the
+sampling error of sigma. It worked synthetic samples through ``pavtfit/sigma.py`` with numpy
+and ran no ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A gate on row and column means cannot see a twist.
+     - A residual c u v averages to zero along every row and column. ln sigma = plane +
+       0.5 u v at 100 samples passed as a plane, 65% off at the corners. A delay sigma made of
+       a constant, a slew and a load term passed as a quadratic in ln slew and ln load, 29%
+       (8.3 ps) off at (0.01 ns, 0.181 pF). Our inv_1 runs showed the same (cell_fall at
+       1.80 V and 25 C passed as a quadratic, 33% and 16 ps off at one entry).
+     - high
+     - Fixed. Every entry must also lie within two of its own standard errors of its raw
+       sigma, and a first surface form was added, the variance of a delay linear in slew and
+       load with random coefficients (a quadratic in slew and load). In a probe on inv_1's
+       100-sample runs at all 23 sigma points, its worst entry was 11% for cell_fall and 28%
+       for cell_rise, against 43% and 48% for the quadratic in ln slew and ln load.
+     - ``tests/test_sigma_surface.py::test_twist_is_not_left_to_a_plane`` and
+       ``::test_delay_spread_linear_in_slew_and_load_takes_the_variance_form``
+   * - 2
+     - One entry off is diluted by four in a line mean.
+     - A bump of 1.49 at entry (1, 1) passed at 100 samples with the surface 27% low there. A
+       bump of 2.0 at the slow-slew, large-load corner passed at 50 and 100 samples.
+     - high
+     - Fixed for interior entries by the entry test of row 1. A corner entry 50% off still
+       passes, because a biquadratic bends to it. That case is a listed miss
+       (``plan:miss_sigma_corner_entry``).
+     - ``tests/test_sigma_surface.py::test_one_entry_off_fails`` (the corner case marked as
+       the listed miss)
+   * - 3
+     - The band follows the sample count, not the accuracy wanted.
+     - A table with a worst line mean of 1.09 passes at 50 samples and fails at 100.
+     - medium
+     - Not changed. The gate asks whether the surface is within the sampling error of the raw
+       table, so it tightens as the raw table does. The accuracy of the written table is
+       judged by the held-out sigma gate of 15% or 1 ps (``plan:lvf_sigma``). Pending rows of
+       the gate are kept per sample count (``n50`` and ``n100``).
+     - ``tests/test_sigma_flow.py::test_listed_table_that_passes_is_stale``
+   * - 4
+     - No run compares sigma between the entries of the sigma grid.
+     - 166 of the 182 entries of a 14 by 13 table are never simulated with mismatch. A slow-slew
+       term fitted as a biquadratic was 19.9% off at the grid and 34.3% between, though under
+       1 ps in every case tried.
+     - medium
+     - Not built. The held-out sigma gate must run entries between the sigma grid's
+       (``plan:lvf_sigma`` says so).
+     - None yet.
+   * - 5
+     - The false-fail rate of the gate depends on the correlation and skew of the samples.
+     - With independent normal noise between entries 3.5 to 4% of correct tables fail, and
+       11.5% with a lognormal skew. With correlation 0.9 or two devices, none.
+     - low
+     - None needed. Entries of one sample share their devices, so the correlation is high.
+       The delta-method error was 20 to 25% low for skewed samples, and 4 to 7% low for normal
+       ones at 50 to 100 samples.
+     - ``tests/test_sigma_estimator.py::test_relative_error_against_bootstrap``
+   * - 6
+     - The mean shift is below its own noise.
+     - For a delay that goes as (1 - k z)^-1.3 with 5% sigma the true shift is 0.045 sigma and
+       its standard error 0.10 sigma at 100 samples.
+     - low
+     - Fixed in the report. ``build/reports/sigma.md`` gives sigma over the square root of N
+       beside the worst mean shift.
+     - ``build/reports/sigma.md``
+   * - 7
+     - The held-out check cannot see sampling error.
+     - Held-out points use the training seeds, so the 11% error of one-sided sigma at 50
+       samples is common to both and passes unseen.
+     - low
+     - None needed in this part. The held-out sigma gate judges the fit over V and T against
+       the same samples, and the sampling check on other seeds (``plan:sigma_sampling``)
+       judges the samples.
+     - None yet.
+   * - 8
+     - One table without sigma cleared every table of its point, and the seed test only read
+       the deck text.
+     - A zero raw sigma in one table raised for the whole point. No test showed that one seed
+       gives the same devices at two points.
+     - low
+     - Fixed. A table that cannot be fitted is reported as failed on its own. A test runs six
+       seeds at 25 C and 100 C and requires a correlation above 0.9 between the two delays of
+       each seed. Tables that fail the gate keep their smoothed values in ``build/sigma`` with
+       ``passed`` false, and the writer must leave them out (``plan:lvf_sigma``).
+     - ``tests/test_sigma_flow.py::test_surface_rows_grouped_by_table`` and
+       ``tests/test_sample_decks.py::test_one_seed_same_devices_at_two_temperatures``

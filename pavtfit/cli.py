@@ -340,8 +340,12 @@ def cmd_report(project, args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     wall = [item.split("=", 1) for item in args.wall]
+    sigma_path = project.build / "reports" / "sigma.json"
+    if not sigma_path.is_file():
+        raise FlowError(f"{sigma_path} is missing: run pavtfit sigma before report")
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
-                                  args.command_line, commit, wall, project.config["ci"]["cells"])
+                                  args.command_line, commit, wall, project.config["ci"]["cells"],
+                                  json.loads(sigma_path.read_text()), project.sample_count())
     print(f"report: {folder}")
     return 0
 

@@ -64,3 +64,29 @@ def test_budget_needs_cpu_of_every_run(tmp_path):
     (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
     with pytest.raises(checks.CheckError, match="no CPU time"):
         report.run_budget(tmp_path)
+
+
+def sigma_result(cell, early):
+    record = {"raw_early": early, "raw_late": [[0.002, 0.004], [0.006, 0.010]], "form": ["variance", "constant"],
+              "residual_pct": 3.0, "residual_ps": 0.1, "passed": True}
+    points = {point: {"tables": {"A/none/cell_rise": record}} for point in report.SIGMA_NOTE_POINTS}
+    return {"cell": cell, "points": points}
+
+
+def test_sigma_rows_median_least_and_greatest():
+    results = [sigma_result(cell, [[0.001, 0.003], [0.002, 0.008]]) for cell in report.SIGMA_NOTE_CELLS]
+    rows = report.sigma_rows(results)
+    assert len(rows) == 4
+    spread = rows[0][3]
+    assert spread[0] == pytest.approx((2.5, 1.0, 8.0))
+    assert spread[1] == pytest.approx((5.0, 2.0, 10.0))
+
+
+def test_sigma_rows_missing_cell_or_point_fails():
+    results = [sigma_result(report.SIGMA_NOTE_CELLS[0], [[0.001, 0.003], [0.002, 0.008]])]
+    with pytest.raises(checks.CheckError, match="a21oi_1"):
+        report.sigma_rows(results)
+    results.append(sigma_result(report.SIGMA_NOTE_CELLS[1], [[0.001, 0.003], [0.002, 0.008]]))
+    results[1]["points"]["tt_n40C_1v20"] = {"failed": "sample 3: no run stored", "tables": {}}
+    with pytest.raises(checks.CheckError, match="sample 3"):
+        report.sigma_rows(results)

@@ -28,14 +28,15 @@ def run_values(simulate, text):
 
 # SAME DEVICES AT EVERY POINT
 def test_same_seed_same_instance_order(sampled_project):
+    # a training point and a held-out point take the same seeds
     cell = sampled_project.cells(["inv_1"])[0]
-    cold, hot = (sampled_project.sample_jobs(cell, p) for p in (Point(1.20, -40.0), Point(1.95, 125.0)))
-    assert [j.meta["seed"] for j in cold] == [None, 1, 2, 3] == [j.meta["seed"] for j in hot]
-    for a, b in zip(cold, hot):
+    training, held_out = (sampled_project.sample_jobs(cell, p) for p in (Point(1.20, -40.0), Point(1.24, -20.0)))
+    assert [j.meta["seed"] for j in training] == [None, 1, 2, 3] == [j.meta["seed"] for j in held_out]
+    for a, b in zip(training, held_out):
         assert [line.split()[0] for line in instance_lines(a.deck)] == \
                [line.split()[0] for line in instance_lines(b.deck)]
         assert ("seed=" in a.deck) == (a.meta["seed"] is not None)
-    assert ".param MC_MM_SWITCH=0 " in cold[0].deck and ".param MC_MM_SWITCH=1 " in cold[1].deck
+    assert ".param MC_MM_SWITCH=0 " in training[0].deck and ".param MC_MM_SWITCH=1 " in training[1].deck
 
 
 def test_sample_deck_holds_every_arc_and_state():
