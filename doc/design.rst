@@ -317,6 +317,10 @@ fails. A listed table that now passes everywhere also fails the command.
   at 2 points on the entry test.
 - A corner entry 50% off still passes, because a biquadratic bends to a corner of a 4 by 4
   grid (``plan:miss_sigma_corner_entry``).
+- The probe that chose the variance form read inv_1's samples at all 23 sigma points, the
+  five sigma held-out points among them. Those points have therefore taken part in choosing
+  the surface and no longer stand for unseen points of inv_1. A fresh set must be chosen and
+  run before the held-out sigma gate judges the fit (``plan:sigma_fresh_points``).
 
 Budget
 ------
