@@ -315,6 +315,12 @@ fails. A listed table that now passes everywhere also fails the command.
   entries carry 5 to 10%. inv_1's rise_transition and fall_transition fail the gate at 22 and
   23 of the 23 sigma points at 50 samples, and stand in ``signoff/pending``. Its cell_rise fails
   at 2 points on the entry test.
+- In the library build at 100 samples (commit 5c68e36, ``doc/results/sigma.md``), cell_fall
+  passed at every sigma point for every cell and arc, almost always with the variance form.
+  cell_rise failed at 47 of 391 table points, all on the entry test near the grid's middle at
+  high voltage and temperature (raw about 0.8 of the surface), and mux2_1's delays passed
+  everywhere. Transition tables failed at 498 of 782 table points, most for the single-stage
+  cells and least for mux2_1 (65 of 276).
 - A corner entry 50% off still passes, because a biquadratic bends to a corner of a 4 by 4
   grid (``plan:miss_sigma_corner_entry``).
 - The probe that chose the variance form read inv_1's samples at all 23 sigma points, the
@@ -332,9 +338,21 @@ empty run store ``./run library`` took 23 min 58 s on 8 cores. CPU per grid poin
 and its cells are fitted in parallel. ``doc/results/budget.md`` gives these figures with the
 runs that made them, and the two-core CI timings.
 
+The sample decks of the library (6 cells, 23 sigma points, 100 samples and one mismatch-free
+deck each, 13,938 runs) cost 19.0 CPU hours of ngspice in this build, of which mux2_1 takes
+12.8 (20.1 s a sample) and a21oi_1 3.4 (5.3 s). inv_1 takes 0.55 s a sample, so CI's 50
+samples at 23 points are about 11 CPU minutes. These runs shared the host with other work on
+all eight cores, and the nominal runs of the same store took about twice the CPU of the last
+session's build (mux2_1 22.8 s a run against 11 s), so the figures are high rather than low.
+
 CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
 clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
-cores of the process's affinity, so such a run uses two workers. At commit 20a6384 it took
+cores of the process's affinity, so such a run uses two workers. With inv_1's sample decks
+added (commit 5c68e36) it took 46 min 24 s and ended SIGNOFF PASS, over the 45-minute hold
+(``plan:ci_budget``). The host of this session ran the same nominal decks in about twice the
+CPU of the earlier session's (58.9 CPU minutes for the 504 nominal runs against 29.5), and the
+sample decks took 8.1. Characterisation took 34 minutes, the fit 5, the tests 2 and signoff
+4.7, of which the planted tc1 fault, which fits again in a copy, took 4.3. At commit 20a6384 it took
 20 min 26 s with 29.5 CPU minutes of ngspice and ended SIGNOFF PASS. With the row runs and 49
 points (commit 7cae791, the other six cores busy) it had taken 38 min 51 s and 67.0 CPU
 minutes.

@@ -47,12 +47,12 @@ def run_budget(runs_dir):
         total_runs += 1
         total_cpu += result["cpu_s"]
         cell = result["meta"].get("cell", "")
-        runs, cpu = per_cell.get(cell, (0, 0.0))
-        per_cell[cell] = (runs + 1, cpu + result["cpu_s"])
         if "seed" in result["meta"]:
             if result["meta"]["seed"] is not None:
                 per_sample.setdefault(cell, []).append(result["cpu_s"])
             continue
+        runs, cpu = per_cell.get(cell, (0, 0.0))
+        per_cell[cell] = (runs + 1, cpu + result["cpu_s"])
         loads = sum(1 for name in result["values"] if name.startswith("rdelay_"))
         vdd = result["meta"].get("vdd")
         if loads and vdd in (1.2, 1.8):
@@ -153,8 +153,8 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
     if ci_cells:
         ci_runs = sum(per_cell.get(c, (0, 0))[0] for c in ci_cells)
         ci_cpu = sum(per_cell.get(c, (0, 0.0))[1] for c in ci_cells)
-        lines += [f"| ngspice runs of the CI sample ({', '.join(ci_cells)}) | {ci_runs} |",
-                  f"| ngspice CPU of the CI sample | {ci_cpu / 60:.1f} min |"]
+        lines += [f"| nominal ngspice runs of the CI sample ({', '.join(ci_cells)}) | {ci_runs} |",
+                  f"| nominal ngspice CPU of the CI sample | {ci_cpu / 60:.1f} min |"]
     for label, value in wall:
         lines.append(f"| {label} | {value} |")
     for vdd in sorted(per_point):

@@ -59,7 +59,7 @@ def test_budget_needs_cpu_of_every_run(tmp_path):
     runs, cpu, per_point, per_cell, per_sample = report.run_budget(tmp_path)
     assert (runs, cpu) == (4, pytest.approx(6.2))
     assert per_point == {1.8: pytest.approx(0.1), 1.2: pytest.approx(0.2)}
-    assert per_cell == {"": (2, pytest.approx(1.2)), "inv_1": (2, pytest.approx(5.0))}
+    assert per_cell == {"": (2, pytest.approx(1.2))}
     assert per_sample == {"inv_1": (1, pytest.approx(3.0))}
     (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
     with pytest.raises(checks.CheckError, match="no CPU time"):
