@@ -342,15 +342,15 @@ The sample decks of the library (6 cells, 23 sigma points, 100 samples and one m
 deck each, 13,938 runs) cost 19.0 CPU hours of ngspice in this build, of which mux2_1 takes
 12.8 (20.1 s a sample) and a21oi_1 3.4 (5.3 s). inv_1 takes 0.55 s a sample, so CI's 50
 samples at 23 points are about 11 CPU minutes. These runs shared the host with other work on
-all eight cores, and the nominal runs of the same store took about twice the CPU of the last
-session's build (mux2_1 22.8 s a run against 11 s), so the figures are high rather than low.
+all eight cores, and the nominal runs of the same store took about twice the CPU of the build
+at commit 6fc1663 (mux2_1 22.8 s a run against 11 s), so the figures are high rather than low.
 
 CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
 clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
 cores of the process's affinity, so such a run uses two workers. With inv_1's sample decks
 added (commit 5c68e36) it took 46 min 24 s and ended SIGNOFF PASS, over the 45-minute hold
-(``plan:ci_budget``). The host of this session ran the same nominal decks in about twice the
-CPU of the earlier session's (58.9 CPU minutes for the 504 nominal runs against 29.5), and the
+(``plan:ci_budget``). Its host ran the same nominal decks in about twice the CPU of the run at
+commit 20a6384 (58.9 CPU minutes for the 504 nominal runs against 29.5), and the
 sample decks took 8.1. Characterisation took 34 minutes, the fit 5, the tests 2 and signoff
 4.7, of which the planted tc1 fault, which fits again in a copy, took 4.3. At commit 20a6384 it took
 20 min 26 s with 29.5 CPU minutes of ngspice and ended SIGNOFF PASS. With the row runs and 49

@@ -146,14 +146,19 @@ class Project:
             picked.append(chosen)
         return picked
 
+    def sigma_axes(self, cell):
+        """Slews and loads of the sigma grid."""
+        slews, loads = self.grid(cell)
+        rows, columns = self.sigma_grid(cell)
+        return [slews[i] for i in rows], [loads[j] for j in columns]
+
     def pairs(self, cell):
         return [(arc, state) for arc in cell.arcs for state in arc.states]
 
     def sample_jobs(self, cell, point):
         """The mismatch-free deck and one deck per sample, each with every arc and state on the sigma grid."""
-        slews, loads = self.grid(cell)
         rows, columns = self.sigma_grid(cell)
-        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        grid = self.sigma_axes(cell)
         netlist = self.netlist(cell)
         pairs = self.pairs(cell)
         out = []
@@ -172,9 +177,7 @@ class Project:
         A sample run that is missing or failed raises RunFailed, so no sigma is taken from
         fewer samples than were asked for.
         """
-        slews, loads = self.grid(cell)
-        rows, columns = self.sigma_grid(cell)
-        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        grid = self.sigma_axes(cell)
         sim = self.config["simulation"]
         nominal, samples = None, []
         for job in self.sample_jobs(cell, point):
@@ -202,10 +205,10 @@ class Project:
         """Raw and smoothed sigma of every table at every sigma point, as stored in build/sigma."""
         slews, loads = self.grid(cell)
         rows, columns = self.sigma_grid(cell)
+        sigma_slews, sigma_loads = self.sigma_axes(cell)
         count = self.sample_count()
         out = {"cell": cell.full_name, "samples": count, "seeds": self.seeds(),
-               "sigma_grid": {"rows": rows, "columns": columns, "slews": [slews[i] for i in rows],
-                              "loads": [loads[j] for j in columns]},
+               "sigma_grid": {"rows": rows, "columns": columns, "slews": sigma_slews, "loads": sigma_loads},
                "grid": {"slews": slews, "loads": loads}, "points": {}}
         sets = [("training", p) for p in self.sigma_training_points()]
         sets += [("held_out", p) for p in self.sigma_held_out_points()]

@@ -61,11 +61,15 @@ def influence(samples, count=None):
     return early, late
 
 
+def influence_error(values):
+    """Standard error of ln sigma per entry from the samples' influences (first axis)."""
+    return np.sqrt((values ** 2).mean(axis=0) / values.shape[0])
+
+
 def relative_error(samples, count=None):
     """Standard error of sigma early and late over sigma, per entry."""
     early, late = influence(samples, count)
-    n = early.shape[0]
-    return np.sqrt((early ** 2).mean(axis=0) / n), np.sqrt((late ** 2).mean(axis=0) / n)
+    return influence_error(early), influence_error(late)
 
 
 # SURFACE
@@ -201,7 +205,7 @@ def judge(surface, raw_early, raw_late, early_influence, late_influence):
     samples = np.concatenate([early_influence.reshape(len(early_influence), -1),
                               late_influence.reshape(len(late_influence), -1)], axis=1)
     n = samples.shape[0]
-    entry_error = np.sqrt((samples ** 2).mean(axis=0) / n)
+    entry_error = influence_error(samples)
     size = shape[0] * shape[1]
     records = []
     for side, offset in (("early", 0), ("late", size)):
@@ -251,4 +255,5 @@ def smooth(slews, loads, samples, count=None, full=None):
         raise SigmaError("no surface form could be fitted (" + "; ".join(refused) + ")")
     verdict["refused"] = refused
     return {"mean": mean, "raw_early": raw_early, "raw_late": raw_late, "surface": surface,
-            "verdict": verdict, "relative_error": relative_error(samples, count)}
+            "verdict": verdict,
+            "relative_error": (influence_error(early_influence), influence_error(late_influence))}

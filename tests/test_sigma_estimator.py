@@ -22,7 +22,7 @@ def test_symmetric_sample_gives_population_sigma():
 
 
 def test_skewed_sample_by_hand():
-    # computed by hand, in ps
+    # hand calculation, in ps
     # mean 27/6 = 4.5, deviations -3.5 (three times), 1.5, 1.5, 7.5
     # early^2 = 2/6 * 3 * 12.25 = 12.25, so early = 3.5
     # late^2 = 2/6 * (2.25 + 2.25 + 56.25) = 20.25, so late = 4.5

@@ -45,9 +45,9 @@ def sample_values(project, cell, point, job):
     return values
 
 
-def store_samples(project, cell, point, skip=None):
+def store_samples(project, cell, point, missing=None):
     for job in project.sample_jobs(cell, point):
-        if job.meta["sample"] != skip:
+        if job.meta["sample"] != missing:
             write_result(project, job, sample_values(project, cell, point, job))
 
 
@@ -75,7 +75,7 @@ def test_sigma_and_mean_shift_against_hand_values(store):
 
 def test_missing_sample_leaves_the_point_without_sigma(store):
     project, cell = store
-    store_samples(project, cell, POINT, skip=3)
+    store_samples(project, cell, POINT, missing=3)
     with pytest.raises(flow.RunFailed, match="sample 3: no run stored"):
         project.sampled(cell, POINT)
     result = project.sigma_cell(cell)
