@@ -1,3 +1,4 @@
+import functools
 import itertools
 
 import numpy as np
@@ -88,28 +89,55 @@ def held_back_groups(points):
     return groups
 
 
-def held_back_fit(matrix, weight, z, groups):
-    """Weighted least squares of every entry, and its fit-space value at each group left out.
+@functools.lru_cache(maxsize=None)
+def candidates(points, orders_tried):
+    """The left-out lines, and every order tried whose fit is determined without each of them.
 
-    z and weight are (points, entries). A group's prediction without it follows from the full
-    fit: its residual grows to (I - H_gg)^-1 times the residual there.
+    Neither depends on the values, so one look-up serves every table fitted over these points.
+    Lines of one length that follow each other are stacked, to be solved together.
     """
-    columns = matrix.shape[1]
+    count = len(points)
+    groups = held_back_groups(points)
+    if not groups:
+        raise ValueError("the training points need at least four levels on one axis")
+    usable = []
+    for orders in orders_tried:
+        matrix = design(points, orders)
+        columns = matrix.shape[1]
+        if columns >= count or np.linalg.matrix_rank(matrix) < columns:
+            continue
+        if any(np.linalg.matrix_rank(matrix[np.setdiff1d(np.arange(count), group)]) < columns
+               for group in groups):
+            continue
+        usable.append((orders, matrix))
+    stacks = []
     for group in groups:
-        rest = np.setdiff1d(np.arange(len(matrix)), group)
-        if np.linalg.matrix_rank(matrix[rest]) < columns:
-            raise np.linalg.LinAlgError("the fit is not determined without this line")
+        if stacks and len(stacks[-1][-1]) == len(group):
+            stacks[-1].append(group)
+        else:
+            stacks.append([group])
+    return [np.array(stack) for stack in stacks], usable
+
+
+def held_back_fit(matrix, weight, z, stacks):
+    """Weighted least squares of every entry, and its fit-space value at each line left out.
+
+    z and weight are (points, entries); stacks hold the left-out lines as (lines, length)
+    index arrays. A line's prediction without it follows from the full fit: its residual
+    grows to (I - H_gg)^-1 times the residual there, and only the blocks H_gg of the hat
+    matrix are formed.
+    """
     weighted = matrix[None, :, :] * weight.T[:, :, None]
     transposed = weighted.transpose(0, 2, 1)
     gram_inverse = np.linalg.inv(transposed @ weighted)
     coef = (gram_inverse @ (transposed @ (z * weight).T[:, :, None]))[:, :, 0]
-    hat = weighted @ gram_inverse @ transposed
+    left = weighted @ gram_inverse
     residual = (z.T - coef @ matrix.T) * weight.T
     z_out = []
-    for group in groups:
-        block = np.eye(len(group)) - hat[:, group][:, :, group]
-        deleted = np.linalg.solve(block, residual[:, group][:, :, None])[:, :, 0]
-        z_out.append(z.T[:, group] - deleted / weight.T[:, group])
+    for lines in stacks:
+        block = np.eye(lines.shape[1]) - left[:, lines] @ weighted[:, lines].transpose(0, 1, 3, 2)
+        deleted = np.linalg.solve(block, residual[:, lines][..., None])[..., 0]
+        z_out.append((z.T[:, lines] - deleted / weight.T[:, lines]).reshape(len(coef), -1))
     return coef, np.concatenate(z_out, axis=1)
 
 
@@ -133,20 +161,15 @@ def fit_entries(points, values, kind, ramp_half=None):
         weight = values / scale
     else:
         weight = 1.0 / scale
-    groups = held_back_groups(points)
-    if not groups:
-        raise ValueError("the training points need at least four levels on one axis")
-    held_back = np.concatenate(groups)
+    stacks, usable = candidates(tuple(points), tuple(ORDERS))
+    held_back = np.concatenate([lines.ravel() for lines in stacks])
     best_score = np.full(entries, np.inf)
     best_orders = [None] * entries
     best_coef = [None] * entries
-    for orders in ORDERS:
-        matrix = design(points, orders)
+    for orders, matrix in usable:
         columns = matrix.shape[1]
-        if columns >= count or np.linalg.matrix_rank(matrix) < columns:
-            continue
         try:
-            coef, z_out = held_back_fit(matrix, weight, z, groups)
+            coef, z_out = held_back_fit(matrix, weight, z, stacks)
         except np.linalg.LinAlgError:
             continue
         error = (from_fit_space(z_out.T, kind, ramp) - values[held_back]) / scale[held_back]

@@ -168,17 +168,26 @@ def test_held_back_groups():
 
 
 def test_line_out_matches_a_refit():
-    # the score's deleted residuals against a plain refit without the 1.50 V column
+    # the score's deleted residuals against a plain refit without each line, for all eight
+    # lines at once: five voltage columns of five points, then three rows of seven, stacked
     values = values_at([transition], BUILT_TRAINING)[:, 0]
     orders = (2, 1, 1, -1)
-    column = [k for k, p in enumerate(BUILT_TRAINING) if p[0] == 1.50]
-    kept = [k for k in range(len(BUILT_TRAINING)) if k not in column]
     z = np.log(values)
     weight = values / fit.error_scale(values, "positive")
     matrix = fit.design(BUILT_TRAINING, orders)
-    refit = np.linalg.lstsq(matrix[kept] * weight[kept, None], z[kept] * weight[kept], rcond=None)[0]
-    expected = matrix[column] @ refit
-
-    groups = [np.array(column)]
-    _, z_out = fit.held_back_fit(matrix, weight[:, None], z[:, None], groups)
+    stacks, usable = fit.candidates(tuple(BUILT_TRAINING), tuple(fit.ORDERS))
+    assert [lines.shape for lines in stacks] == [(5, 5), (3, 7)]
+    assert orders in [o for o, _ in usable]
+    expected = []
+    for lines in stacks:
+        for line in lines:
+            kept = [k for k in range(len(BUILT_TRAINING)) if k not in line]
+            refit = np.linalg.lstsq(matrix[kept] * weight[kept, None], z[kept] * weight[kept],
+                                    rcond=None)[0]
+            expected += list(matrix[line] @ refit)
+    _, z_out = fit.held_back_fit(matrix, weight[:, None], z[:, None], stacks)
     np.testing.assert_allclose(z_out[0], expected, rtol=1e-10)
+    # the 1.50 V column alone, as a stack of one line
+    column = np.array([[k for k, p in enumerate(BUILT_TRAINING) if p[0] == 1.50]])
+    _, z_one = fit.held_back_fit(matrix, weight[:, None], z[:, None], [column])
+    np.testing.assert_allclose(z_one[0], expected[10:15], rtol=1e-10)
