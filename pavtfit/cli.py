@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import checks, liberty, sigma
+from . import checks, liberty, lvf, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
@@ -14,14 +14,14 @@ from .kit import KitError, cell_area
 
 
 NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit")
-SIGMA_SETS = ("sigma_training", "sigma_held_out")
+SIGMA_SETS = ("sigma_training", "sigma_held_out", "sigma_fresh")
 
 
 def point_set(project, name):
     sets = {"training": project.training_points, "held_out": project.held_out_points,
             "fresh": project.fresh_points, "third": project.third_points,
             "kit": project.kit_corner_points, "sigma_training": project.sigma_training_points,
-            "sigma_held_out": project.sigma_held_out_points}
+            "sigma_held_out": project.sigma_held_out_points, "sigma_fresh": project.sigma_fresh_points}
     if name not in sets:
         raise FlowError(f"unknown point set {name}")
     return sets[name]()
@@ -76,7 +76,10 @@ def cmd_fit(project, args):
 def validate(project, cells):
     sets = project.judged_sets()
     report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
+              "sigma_bound": f"{checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps, whichever is larger",
               "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
+              "sigma_sets": {name: [[p.vdd, p.temp] for n, p in project.sigma_check_points() if n == name]
+                             for name in ("held_out", "fresh")},
               "cells": {}}
     for cell in cells:
         entry = {"passed": True, "tables": {}, "by_set": {}, "failed": []}
@@ -121,6 +124,13 @@ def validate(project, cells):
                 entry["failed"].append(f"{key}: {entry['tables'][key]['error_pct']:.2f}% "
                                        f"({entry['tables'][key]['error_ps']:.2f} ps) at "
                                        f"{entry['tables'][key]['point']}")
+        if "sigma" in model:
+            judged = lvf.judge_cell(project, cell, model, project.build / "check" / "sigma")
+            entry["sigma"] = judged
+            if not judged["passed"]:
+                entry["passed"] = False
+                entry["failed"] += [f"sigma {line}" if not line.startswith("sigma ") else line
+                                    for line in judged["failed"]]
         report["cells"][cell.full_name] = entry
     return report
 
@@ -290,6 +300,22 @@ def cmd_sigma(project, args):
     return status
 
 
+def sigma_comments(cell, model, checked):
+    """Header lines on a cell's LVF sigma: samples, held-out sigma error, sampling error, tables left out."""
+    if "sigma" not in model:
+        return [f"LVF sigma of {cell.full_name}: none, its sample decks are not run in this build."]
+    fitted = model["sigma"]
+    seeds = fitted["seeds"]
+    judged = checked["sigma"]
+    worst = checks.merge(judged["tables"].values())
+    lines = [f"LVF sigma of {cell.full_name}: {fitted['samples']} samples (seeds {seeds[0]} to {seeds[-1]}), "
+             f"held-out sigma worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']}, "
+             f"median sampling error of sigma {100 * fitted['relative_error_median']:.1f}%."]
+    lines += [f"LVF sigma of {cell.full_name} left out: {name}, {why}"
+              for name, why in sorted(fitted["left_out"].items())]
+    return lines
+
+
 def cmd_predict(project, args):
     point = Point(args.vdd, args.temp)
     report_path = project.build / "reports" / "held_out.json"
@@ -318,10 +344,8 @@ def cmd_predict(project, args):
         if not checked["passed"]:
             left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
             continue
-        tables, caps = project.predicted(cell, point, model)
-        cells.append({"cell": cell, "area": cell_area(project.config["kit"], cell.full_name),
-                      "grid": (model["grid"]["slews"], model["grid"]["loads"]),
-                      "capacitance": caps, "arcs": arc_tables(cell, tables)})
+        cells.append(lvf.library_cell(project, cell, point, model))
+        comments += sigma_comments(cell, model, checked)
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
     path = library_path(project, point) if args.out is None else args.out
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -376,7 +400,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
-                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, sigma or all")
+                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, sigma_fresh, "
+                        "sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--quiet", action="store_true")

@@ -20,6 +20,9 @@ ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), r
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0
+SIGMA_PCT, SIGMA_PS = 15.0, 1.0
+SIGMA_FORM = ("ln(sigma) or ln(sigma / r), r = d + t_ramp/2 for delays and the transition for "
+              "transitions, in the nominal form, per entry the one with the smaller line-out error")
 
 
 def voltage_variable(vdd):
@@ -64,11 +67,12 @@ def from_fit_space(z, kind, ramp_half):
     return z
 
 
-def error_scale(values, kind):
-    """The held-out bound for each value: 5% or 2 ps for times, 5% for capacitance."""
+def error_scale(values, kind, bound=(DELAY_PCT, DELAY_PS)):
+    """The held-out bound for each value: 5% or 2 ps for times (15% or 1 ps for sigma), 5% for capacitance."""
+    pct, ps = bound
     if kind == "linear":
-        return DELAY_PCT / 100.0 * np.abs(values)
-    return np.maximum(DELAY_PCT / 100.0 * np.abs(values), DELAY_PS * 1e-3)
+        return pct / 100.0 * np.abs(values)
+    return np.maximum(pct / 100.0 * np.abs(values), ps * 1e-3)
 
 
 def held_back_groups(points):
@@ -141,19 +145,23 @@ def held_back_fit(matrix, weight, z, stacks):
     return coef, np.concatenate(z_out, axis=1)
 
 
-def fit_entries(points, values, kind, ramp_half=None):
+def fit_entries(points, values, kind, ramp_half=None, bound=(DELAY_PCT, DELAY_PS), offset=None):
     """Fit every entry (columns of values) over the training points.
 
     Orders are chosen per entry by the error at each interior voltage column and temperature
     row when that line is left out, over these points alone, measured against the held-out
-    bound so that the criterion is the one judged later.
+    bound so that the criterion is the one judged later. An offset (points by entries) is
+    taken off the fit-space values before the fit and added back to every prediction.
     """
     points = [tuple(p) for p in points]
     values = np.asarray(values, dtype=float)
     count, entries = values.shape
     ramp = np.zeros(entries) if ramp_half is None else np.asarray(ramp_half, dtype=float)
-    z = to_fit_space(values, kind, ramp)
-    scale = error_scale(values, kind)
+    offset = np.zeros_like(values) if offset is None else np.asarray(offset, dtype=float)
+    if offset.shape != values.shape or not np.isfinite(offset).all():
+        raise ValueError("the offset must be finite and shaped as the values")
+    z = to_fit_space(values, kind, ramp) - offset
+    scale = error_scale(values, kind, bound)
     # weights put the residual where the bound is loose (each point's bound in fit space)
     if kind == "delay":
         weight = (values + ramp) / scale
@@ -172,7 +180,7 @@ def fit_entries(points, values, kind, ramp_half=None):
             coef, z_out = held_back_fit(matrix, weight, z, stacks)
         except np.linalg.LinAlgError:
             continue
-        error = (from_fit_space(z_out.T, kind, ramp) - values[held_back]) / scale[held_back]
+        error = (from_fit_space(z_out.T + offset[held_back], kind, ramp) - values[held_back]) / scale[held_back]
         score = np.sqrt(np.mean(error ** 2, axis=0)) + 1e-9 * columns
         better = score < best_score
         for e in np.nonzero(better)[0]:
@@ -188,7 +196,7 @@ def fit_entries(points, values, kind, ramp_half=None):
         cuts = np.cumsum([pa + 1, p1 + 1, p2 + 1])
         entry = {"a": coef[:cuts[0]], "tc1": coef[cuts[0]:cuts[1]], "tc2": coef[cuts[1]:cuts[2]],
                  "tc3": coef[cuts[2]:], "line_out_score": float(best_score[e])}
-        predicted = from_fit_space(design(points, best_orders[e]) @ best_coef[e], kind, ramp[e])
+        predicted = from_fit_space(design(points, best_orders[e]) @ best_coef[e] + offset[:, e], kind, ramp[e])
         entry["residual_max"] = float(np.max(np.abs(predicted - values[:, e])))
         fitted.append(entry)
     return fitted
@@ -209,3 +217,32 @@ def evaluate(entry_fits, vdd, temp, kind, ramp_half=None):
         half = 0.0 if ramp_half is None else ramp_half[e]
         out.append(from_fit_space(z, kind, half))
     return np.array(out).T if np.ndim(vdd) else np.array(out, dtype=float)
+
+
+# SIGMA
+def fit_sigma(points, values, reference):
+    """ln sigma, or ln of sigma over its reference, per entry the one that leaves lines out better.
+
+    reference is d + t_ramp/2 for a delay and the transition itself for a transition, at the
+    same points, so that the ratio form carries the nominal trend over V and T.
+    """
+    values = np.asarray(values, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if (reference <= 0).any():
+        raise ValueError("non-positive reference for a sigma ratio")
+    plain = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS))
+    ratio = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS), offset=np.log(reference))
+    fitted = []
+    for by_ln, by_ratio in zip(plain, ratio):
+        if by_ratio["line_out_score"] < by_ln["line_out_score"]:
+            fitted.append({**by_ratio, "form": "ratio"})
+        else:
+            fitted.append({**by_ln, "form": "ln"})
+    return fitted
+
+
+def evaluate_sigma(entry_fits, vdd, temp, reference):
+    """Sigma of each entry at (vdd, temp), given the reference predicted there."""
+    values = evaluate(entry_fits, vdd, temp, "positive")
+    scale = np.array([r if entry["form"] == "ratio" else 1.0 for entry, r in zip(entry_fits, reference)])
+    return values * scale

@@ -122,6 +122,14 @@ class Project:
     def sigma_held_out_points(self):
         return [Point(v, t) for v, t in self.config["sigma"]["held_out"]]
 
+    def sigma_fresh_points(self):
+        return [Point(v, t) for v, t in self.config["sigma"].get("fresh", [])]
+
+    def sigma_check_points(self):
+        """Points of the held-out sigma check: the held-out set and the fresh set."""
+        return [("held_out", p) for p in self.sigma_held_out_points()] + \
+               [("fresh", p) for p in self.sigma_fresh_points()]
+
     def sigma_cells(self):
         return self.cells(self.config["sigma"].get("cells") or self.config["cells"])
 
@@ -152,6 +160,24 @@ class Project:
         rows, columns = self.sigma_grid(cell)
         return [slews[i] for i in rows], [loads[j] for j in columns]
 
+    def between_grid(self, cell):
+        """Delay-grid indices inside the first and the last interval of the sigma grid, on each axis.
+
+        Each is the entry nearest the interval's middle in ln, so that the held-out sigma check
+        judges the written tables where no sample deck was run.
+        """
+        picked = []
+        for axis, chosen in zip(self.grid(cell), self.sigma_grid(cell)):
+            logs = np.log(axis)
+            middles = []
+            for low, high in (chosen[:2], chosen[-2:]):
+                inside = range(low + 1, high)
+                if not inside:
+                    raise FlowError(f"{cell.name}: no delay-grid entry between {low} and {high}")
+                middles.append(min(inside, key=lambda k: abs(logs[k] - (logs[low] + logs[high]) / 2)))
+            picked.append(middles)
+        return picked
+
     def pairs(self, cell):
         return [(arc, state) for arc in cell.arcs for state in arc.states]
 
@@ -171,16 +197,43 @@ class Project:
             out.append(pool.Job(f"{cell.name} {point.tag} sample {sample}", deck, meta))
         return out
 
+    def between_jobs(self, cell, point):
+        """One deck per sample on the entries between the sigma grid's, with the library's seeds."""
+        rows, columns = self.between_grid(cell)
+        slews, loads = self.grid(cell)
+        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        netlist = self.netlist(cell)
+        out = []
+        for k, seed in enumerate(self.seeds()):
+            deck = render(cell, point, grid, netlist, self.header, self.config, self.pairs(cell),
+                          sample=k, seed=seed)
+            meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp, "sample": k,
+                    "seed": seed, "between_grid": [rows, columns]}
+            out.append(pool.Job(f"{cell.name} {point.tag} between sample {k}", deck, meta))
+        return out
+
+    def sampled_between(self, cell, point):
+        """The tables of every sample by arc key, on the entries between the sigma grid's."""
+        rows, columns = self.between_grid(cell)
+        slews, loads = self.grid(cell)
+        grid = [slews[i] for i in rows], [loads[j] for j in columns]
+        return self._stacked(cell, point, self.between_jobs(cell, point), grid)[1]
+
     def sampled(self, cell, point):
-        """Nominal tables and the tables of every sample by arc key, on the sigma grid.
+        """Nominal tables and the tables of every sample by arc key, on the sigma grid."""
+        grid = self.sigma_axes(cell)
+        nominal, stacked = self._stacked(cell, point, self.sample_jobs(cell, point), grid)
+        return nominal, stacked, grid
+
+    def _stacked(self, cell, point, jobs, grid):
+        """The mismatch-free tables (if run) and every sample's tables stacked, by arc key.
 
         A sample run that is missing or failed raises RunFailed, so no sigma is taken from
         fewer samples than were asked for.
         """
-        grid = self.sigma_axes(cell)
         sim = self.config["simulation"]
         nominal, samples = None, []
-        for job in self.sample_jobs(cell, point):
+        for job in jobs:
             result = pool.load_result(self.build / "runs", job)
             if result is None:
                 raise RunFailed(f"{job.label}: no run stored (run pavtfit characterize)")
@@ -197,9 +250,11 @@ class Project:
                 nominal = tables
             else:
                 samples.append(tables)
+        if len(samples) != self.sample_count():
+            raise RunFailed(f"{cell.name} {point.tag}: {len(samples)} samples where {self.sample_count()} were asked for")
         stacked = {key: {table: np.array([s[key][table] for s in samples]) for table in TABLES}
-                   for key in nominal}
-        return nominal, stacked, grid
+                   for key in samples[0]}
+        return nominal, stacked
 
     def sigma_cell(self, cell):
         """Raw and smoothed sigma of every table at every sigma point, as stored in build/sigma."""
@@ -211,7 +266,7 @@ class Project:
                "sigma_grid": {"rows": rows, "columns": columns, "slews": sigma_slews, "loads": sigma_loads},
                "grid": {"slews": slews, "loads": loads}, "points": {}}
         sets = [("training", p) for p in self.sigma_training_points()]
-        sets += [("held_out", p) for p in self.sigma_held_out_points()]
+        sets += self.sigma_check_points()
         for set_name, point in sets:
             entry = {"vdd": point.vdd, "temp": point.temp, "set": set_name, "tables": {}}
             out["points"][point.tag] = entry
@@ -258,6 +313,8 @@ class Project:
     def characterize(self, cells, points, limit=None, quiet=False, sigma_cells=(), sigma_points=()):
         jobs = [job for c in cells for p in points for job in self.jobs(c, p)]
         jobs += [job for p in sigma_points for c in sigma_cells for job in self.sample_jobs(c, p)]
+        checked = [p for _, p in self.sigma_check_points()]
+        jobs += [job for p in sigma_points if p in checked for c in sigma_cells for job in self.between_jobs(c, p)]
         count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
                               workers=self.workers(), limit=limit, quiet=quiet)
         failed = []
@@ -320,10 +377,59 @@ class Project:
                 values = np.array([[m[1][pin][column]] for m in measured])
                 model["capacitance"][f"{pin}/{edge}"] = fit.fit_entries(
                     [(p.vdd, p.temp) for p in points], values, "linear")
+        if cell in self.sigma_cells():
+            model["sigma"] = self.fit_sigma_cell(cell, dict(zip(points, measured)), half)
         path = self.build / "model" / f"{cell.full_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1))
         return path
+
+    def fit_sigma_cell(self, cell, measured, half):
+        """Smoothed sigma early and late of every table over the sigma training points.
+
+        A table whose surface failed its gate at any training point is not fitted and is
+        listed with the count and the worst ratio, so that no library carries it.
+        """
+        path = self.build / "sigma" / f"{cell.full_name}.json"
+        if not path.is_file():
+            raise RunFailed(f"{path} is missing: run pavtfit sigma")
+        stored = json.loads(path.read_text())
+        if stored["samples"] != self.sample_count() or stored["seeds"] != self.seeds():
+            raise RunFailed(f"{path} holds {stored['samples']} samples of other seeds: run pavtfit sigma")
+        points = self.sigma_training_points()
+        by_point = []
+        for point in points:
+            entry = stored["points"].get(point.tag)
+            if entry is None or entry.get("set") != "training":
+                raise RunFailed(f"{path} has no sigma at training point {point.tag}: run pavtfit sigma")
+            if "failed" in entry:
+                raise RunFailed(f"{cell.name} {point.tag}: {entry['failed']}")
+            if point not in measured:
+                raise RunFailed(f"{cell.name} {point.tag}: sigma training point without a nominal run")
+            by_point.append(entry["tables"])
+        errors = [np.median(t[name][f"relative_error_{side}"]) for t in by_point for name in t
+                  if t[name].get("passed") for side in ("early", "late")]
+        out = {"form": fit.SIGMA_FORM, "samples": stored["samples"], "seeds": stored["seeds"],
+               "training_points": [[p.vdd, p.temp] for p in points],
+               "relative_error_median": float(np.median(errors)) if errors else None,
+               "tables": {}, "left_out": {}}
+        for name in by_point[0]:
+            key, table = name.rsplit("/", 1)
+            failed = [(p, t[name]) for p, t in zip(points, by_point) if not t[name].get("passed")]
+            if failed:
+                point, worst = failed[0]
+                detail = worst.get("failed") or (f"worst {worst['worst']['side']} {worst['worst']['line']} "
+                                                 f"mean ratio {worst['worst']['mean_ratio']:.3f}")
+                out["left_out"][name] = (f"surface gate failed at {len(failed)} of {len(points)} sigma "
+                                         f"training points (first {point.tag}, {detail})")
+                continue
+            nominal = np.array([measured[p][0][key][table].ravel() for p in points])
+            reference = nominal + half if TABLE_KIND[table] == "delay" else nominal
+            out["tables"][name] = {side: fit.fit_sigma([(p.vdd, p.temp) for p in points],
+                                                       np.array([np.ravel(t[name][side]) for t in by_point]),
+                                                       reference)
+                                   for side in ("early", "late")}
+        return out
 
     def model(self, cell):
         path = self.build / "model" / f"{cell.full_name}.json"
@@ -351,6 +457,19 @@ class Project:
                 for pin in cell.inputs}
         return tables, caps
 
+    def predicted_sigma(self, cell, point, tables, model):
+        """Sigma early and late by arc key and table at a point, from the nominal tables predicted there."""
+        half = self.ramp_half(cell)
+        shape = next(iter(tables.values()))["cell_rise"].shape
+        out = {}
+        for name, sides in model["sigma"]["tables"].items():
+            key, table = name.rsplit("/", 1)
+            reference = tables[key][table].ravel() + (half if TABLE_KIND[table] == "delay" else 0.0)
+            out.setdefault(key, {})[table] = {
+                side: fit.evaluate_sigma(entries, point.vdd, point.temp, reference).reshape(shape)
+                for side, entries in sides.items()}
+        return out
+
 
 def arc_key(arc, state):
     return f"{arc.pin}/{state.tag}"
@@ -362,8 +481,23 @@ def slowest(tables_by_state):
     return {table: np.maximum.reduce([s[table] for s in states]) for table in TABLES}
 
 
-def arc_tables(cell, tables):
-    """Written arcs: the default arc of each pin, and one arc per side state where there are several."""
+def largest_sigma(sigma_by_state):
+    """Per entry and side, the largest sigma over the side states, for tables that every state has.
+
+    Where two states nearly tie, which one is slowest follows fit error, and their sigmas come
+    from independent instances, so the default arc does not take the slowest state's sigma.
+    """
+    states = list(sigma_by_state.values())
+    shared = [table for table in TABLES if all(table in s for s in states)]
+    return {table: {side: np.maximum.reduce([s[table][side] for s in states]) for side in ("early", "late")}
+            for table in shared}
+
+
+def arc_tables(cell, tables, sigma_tables=None):
+    """Written arcs: the default arc of each pin, and one arc per side state where there are several.
+
+    With sigma_tables (by arc key, table and side) every arc also carries its sigma.
+    """
     written = []
     for arc in cell.arcs:
         by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
@@ -371,10 +505,15 @@ def arc_tables(cell, tables):
         default = f"{arc.pin}/{arc.sense.split('_')[0]}/default" if shared else f"{arc.pin}/default"
         written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default,
                         "tables": slowest({s.tag: t for s, t in by_state.items()})})
+        if sigma_tables is not None:
+            written[-1]["sigma"] = largest_sigma({s.tag: sigma_tables.get(arc_key(arc, s), {})
+                                                  for s in arc.states})
         if arc.has_side_states:
             for state, state_tables in by_state.items():
                 written.append({"pin": arc.pin, "sense": arc.sense, "when": state.when,
                                 "key": arc_key(arc, state), "tables": state_tables})
+                if sigma_tables is not None:
+                    written[-1]["sigma"] = sigma_tables.get(arc_key(arc, state), {})
     return written
 
 

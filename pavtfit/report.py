@@ -48,7 +48,8 @@ def run_budget(runs_dir):
         total_cpu += result["cpu_s"]
         cell = result["meta"].get("cell", "")
         if "seed" in result["meta"]:
-            if result["meta"]["seed"] is not None:
+            # the decks between the sigma grid's hold fewer entries, so they are not counted here
+            if result["meta"]["seed"] is not None and "between_grid" not in result["meta"]:
                 per_sample.setdefault(cell, []).append(result["cpu_s"])
             continue
         runs, cpu = per_cell.get(cell, (0, 0.0))
@@ -114,6 +115,55 @@ def write_sigma_note(folder, results, per_sample, header, samples):
     (Path(folder) / "sigma.md").write_text("\n".join(lines) + "\n")
 
 
+SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def lvf_rows(held_out):
+    """Worst held-out sigma error per cell, table type and set, over every written arc and both sides."""
+    rows = []
+    for cell, entry in held_out["cells"].items():
+        judged = entry.get("sigma")
+        if judged is None:
+            continue
+        for table in SIGMA_TABLES:
+            records = [r for key, r in judged["tables"].items() if key.rsplit("/", 2)[-2] == table]
+            left_out = sorted(key for key in judged["left_out"] if key.endswith("/" + table))
+            if not records and not left_out:
+                raise checks.CheckError(f"{cell}: {table} sigma is neither judged nor listed as left out")
+            by_set = {name: checks.merge(in_set) for name in held_out["sigma_sets"]
+                      if (in_set := [r for r in records if r["set"] == name])}
+            rows.append((cell, table, checks.merge(records) if records else None, by_set, left_out))
+    if not rows:
+        raise checks.CheckError("the held-out report judged no sigma")
+    return rows
+
+
+def write_lvf_note(folder, held_out, header):
+    sets = held_out["sigma_sets"]
+    lines = ["# Held-out sigma error", ""] + header + [
+        "Every entry of every LVF table (early and late, default and per side state arcs) in the "
+        "library written at each sigma check point, read back from the .lib file, against a direct "
+        "statistical run there with the library's seeds and sample count, on the sigma grid and "
+        f"between it. Bound: {held_out['sigma_bound']}. The sets are "
+        + "; ".join(f"{name} {points}" for name, points in sets.items()) + ". The held_out set took "
+        "part in choosing the surface form, so only the fresh set judges unseen points.", "",
+        "| cell | table | " + " | ".join(f"share of bound, {name}" for name in sets)
+        + " | worst % | worst ps | at (V, C) | entry | result |",
+        "| --- " * (7 + len(sets)) + "|"]
+    for cell, table, top, by_set, left_out in lvf_rows(held_out):
+        short = cell.split("__")[-1]
+        shares = " | ".join(f"{by_set[name]['ratio']:.2f}" if name in by_set else "none" for name in sets)
+        if top is None:
+            lines.append(f"| {short} | {table} | {shares} | | | | | left out ({len(left_out)} tables, "
+                         "surface gate) |")
+            continue
+        note = f", {len(left_out)} tables left out" if left_out else ""
+        lines.append(f"| {short} | {table} | {shares} | {top['error_pct']:.1f} | {top['error_ps']:.3f} | "
+                     f"{top['point']} | {top['entry']} {top['where']} | "
+                     f"{'pass' if top['passed'] else 'MISS'}{note} |")
+    (Path(folder) / "held_out_sigma.md").write_text("\n".join(lines) + "\n")
+
+
 def write_results(folder, held_out, signoff_report, runs_dir, command, commit, wall, ci_cells=(),
                   sigma_results=None, samples=None):
     folder = Path(folder)
@@ -166,4 +216,6 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
     (folder / "budget.md").write_text("\n".join(lines) + "\n")
     if sigma_results is not None:
         write_sigma_note(folder, sigma_results, per_sample, header, samples)
+    if any("sigma" in entry for entry in held_out["cells"].values()):
+        write_lvf_note(folder, held_out, header)
     return folder

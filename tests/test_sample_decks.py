@@ -107,3 +107,36 @@ def test_one_seed_same_devices_at_two_temperatures(bench, simulate):
     for column in range(2):
         assert np.std(room[:, column]) > 1e-3 * np.mean(room[:, column])
         assert np.corrcoef(room[:, column], hot[:, column])[0, 1] > 0.9
+
+
+# ENTRIES BETWEEN THE SIGMA GRID'S
+def test_between_grid_lies_inside_first_and_last_interval(sampled_project):
+    for name in ("inv_1", "a21oi_1", "mux2_1"):
+        cell = sampled_project.cells([name])[0]
+        for chosen, between in zip(sampled_project.sigma_grid(cell), sampled_project.between_grid(cell)):
+            assert chosen[0] < between[0] < chosen[1]
+            assert chosen[-2] < between[1] < chosen[-1]
+
+
+def test_between_decks_take_the_library_seeds(sampled_project):
+    cell = sampled_project.cells(["inv_1"])[0]
+    jobs = sampled_project.between_jobs(cell, Point(1.24, -20.0))
+    assert [j.meta["seed"] for j in jobs] == sampled_project.seeds() == [1, 2, 3]
+    assert all("MC_MM_SWITCH=1 " in j.deck for j in jobs)
+
+
+def test_a_deck_of_other_entries_has_the_same_devices(bench, simulate):
+    # the between decks step other slews and loads, so the draws must not depend on the
+    # control block: one entry of the sample deck, run alone with its seed, must agree exactly
+    project = bench.project
+    pairs = [(bench.arc, bench.state)]
+
+    def values(grid):
+        text = deck.render(bench.cell, Point(1.80, 25.0), grid, project.netlist(bench.cell), project.header,
+                           project.config, pairs, sample=7, seed=7)
+        return run_values(simulate, text)
+
+    whole = values(GRID)
+    alone = values(([GRID[0][1]], [GRID[1][1]]))
+    for edge in ("fdelay", "rdelay"):
+        assert alone[f"{edge}_a_none_0_0"] == whole[f"{edge}_a_none_1_1"]
