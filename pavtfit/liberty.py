@@ -1,6 +1,15 @@
+import numpy as np
+
 from .deck import corner_name, ramp_ns
 
 DIGITS = 7
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIGMA_TYPES = ("early", "late")
+SIGMA_GROUPS = tuple(f"ocv_sigma_{table}" for table in TABLES)
+
+
+class LibertyError(Exception):
+    pass
 
 
 def number(value):
@@ -127,8 +136,40 @@ def cell_group(entry):
         out.append(f'        timing_sense : "{timing["sense"]}";')
         if timing.get("when"):
             out.append(f'        when : "{timing["when"]}";')
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for kind in TABLES:
             out += table_block(kind, template_name(cell), slews, loads, timing["tables"][kind], 8)
+        if timing.get("sigma"):
+            out += sigma_blocks(cell, timing, slews, loads)
         out.append("      }")
     out += ["    }", "  }"]
     return out
+
+
+def sigma_blocks(cell, timing, slews, loads):
+    """ocv_sigma groups of one timing group, early then late, on the delay template."""
+    out = []
+    unknown = set(timing["sigma"]) - set(TABLES)
+    unknown |= {f"{kind} {name}" for kind, pair in timing["sigma"].items() for name in pair
+                if name not in SIGMA_TYPES}
+    if unknown:
+        raise LibertyError(f"{cell.name} {timing['key']}: no sigma table is written for "
+                           f"{', '.join(sorted(unknown))}")
+    for kind in TABLES:
+        if kind not in timing["sigma"]:
+            continue
+        for sigma_type in SIGMA_TYPES:
+            values = timing["sigma"][kind].get(sigma_type)
+            where = f"{cell.name} {timing['key']} {kind} {sigma_type}"
+            if values is None:
+                raise LibertyError(f"{where}: no sigma given")
+            values = np.asarray(values, dtype=float)
+            if values.shape != (len(slews), len(loads)):
+                raise LibertyError(f"{where}: sigma of shape {values.shape} on a grid of "
+                                   f"{len(slews)} by {len(loads)}")
+            if not np.isfinite(values).all() or (values < 0).any():
+                raise LibertyError(f"{where}: a sigma is not finite or is negative")
+            block = table_block(f"ocv_sigma_{kind}", template_name(cell), slews, loads, values, 8)
+            block.insert(1, f'{" " * 10}sigma_type : "{sigma_type}";')
+            out += block
+    return out
+
