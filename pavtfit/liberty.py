@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from .deck import corner_name, ramp_ns
@@ -173,3 +176,188 @@ def sigma_blocks(cell, timing, slews, loads):
             out += block
     return out
 
+
+# READER
+TOKEN = re.compile(r'(?P<space>[ \t\r\n]+|\\\n|/\*.*?\*/)'
+                   r'|(?P<string>"[^"\n]*")'
+                   r'|(?P<number>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.]))'
+                   r'|(?P<word>[A-Za-z_][\w]*)'
+                   r'|(?P<mark>[(){}:;,])', re.S)
+
+
+class Group:
+    def __init__(self, kind, args, line):
+        self.kind, self.args, self.line = kind, args, line
+        self.attributes = []    # (name, values, line)
+        self.groups = []
+
+
+def tokens(text, source):
+    out, position, line = [], 0, 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            snippet = text[position:position + 30].split("\n")[0]
+            raise LibertyError(f"{source}:{line}: cannot read '{snippet}'")
+        if match.lastgroup != "space":
+            value = match.group()
+            out.append((match.lastgroup, value[1:-1] if match.lastgroup == "string" else value, line))
+        line += match.group().count("\n")
+        position = match.end()
+    return out
+
+
+def parse(text, source):
+    """The group tree of a Liberty file in the subset that write_library writes."""
+    stream = tokens(text, source)
+    position = 0
+
+    def peek():
+        return stream[position][:2] if position < len(stream) else (None, None)
+
+    def take(kinds=(), marks=()):
+        nonlocal position
+        if position >= len(stream):
+            raise LibertyError(f"{source}: the file ends inside a group (truncated)")
+        kind, value, line = stream[position]
+        if not (kind in kinds or (kind == "mark" and value in marks)):
+            raise LibertyError(f"{source}:{line}: unexpected '{value}'")
+        position += 1
+        return value, line
+
+    def arguments():
+        values = []
+        if peek() == ("mark", ")"):
+            take(marks=")")
+            return values
+        while True:
+            values.append(take(kinds=("string", "number", "word"))[0])
+            if take(marks=(",", ")"))[0] == ")":
+                return values
+
+    def statement(parent):
+        name, line = take(kinds=("word",))
+        if take(marks=("(", ":"))[0] == ":":
+            parent.attributes.append((name, [take(kinds=("string", "number", "word"))[0]], line))
+            take(marks=";")
+            return
+        args = arguments()
+        if take(marks=("{", ";"))[0] == ";":
+            parent.attributes.append((name, args, line))
+            return
+        group = Group(name, args, line)
+        parent.groups.append(group)
+        while peek() != ("mark", "}"):
+            statement(group)
+        take(marks="}")
+
+    if not stream:
+        raise LibertyError(f"{source}: empty file")
+    top = Group("file", [], 0)
+    statement(top)
+    if position != len(stream):
+        raise LibertyError(f"{source}:{stream[position][2]}: text after the library group")
+    if not top.groups or top.groups[0].kind != "library":
+        raise LibertyError(f"{source}: no library group")
+    return top.groups[0]
+
+
+def read_table(group, source, sigma):
+    """index_1, index_2 and values of one table group, with its shape checked."""
+    allowed = {"index_1", "index_2", "values"} | ({"sigma_type"} if sigma else set())
+    found = {}
+    for name, values, line in group.attributes:
+        if name not in allowed or name in found:
+            raise LibertyError(f"{source}:{line}: {name} is not read in {group.kind}")
+        found[name] = (values, line)
+    if group.groups:
+        raise LibertyError(f"{source}:{group.groups[0].line}: group {group.groups[0].kind} in {group.kind}")
+    missing = allowed - set(found)
+    if missing:
+        raise LibertyError(f"{source}:{group.line}: {group.kind} has no {', '.join(sorted(missing))}")
+
+    def numbers(text, line):
+        try:
+            row = np.array([float(x) for x in text.split(",")])
+        except ValueError:
+            raise LibertyError(f"{source}:{line}: '{text}' is not a list of numbers")
+        if not np.isfinite(row).all():
+            raise LibertyError(f"{source}:{line}: a value is not finite")
+        return row
+
+    table = {}
+    for axis in ("index_1", "index_2"):
+        values, line = found[axis]
+        if len(values) != 1:
+            raise LibertyError(f"{source}:{line}: {axis} must be one quoted list")
+        table[axis] = numbers(values[0], line)
+    values, line = found["values"]
+    rows = [numbers(row, line) for row in values]
+    shape = (len(table["index_1"]), len(table["index_2"]))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise LibertyError(f"{source}:{line}: values of {group.kind} are not {shape[0]} by {shape[1]}")
+    table["values"] = np.array(rows)
+    if len(group.args) != 1:
+        raise LibertyError(f"{source}:{group.line}: {group.kind} must name one template")
+    table["template"] = group.args[0]
+    if sigma:
+        values, line = found["sigma_type"]
+        if len(values) != 1:
+            raise LibertyError(f"{source}:{line}: sigma_type must have one value")
+        table["sigma_type"] = values[0]
+    return table
+
+
+def read_timing(group, source, templates):
+    timing = {"related_pin": None, "timing_sense": None, "when": None, "tables": {}, "sigma": {},
+              "line": group.line}
+    for name, values, line in group.attributes:
+        if name not in ("related_pin", "timing_sense", "when") or timing[name] is not None:
+            raise LibertyError(f"{source}:{line}: {name} is not read in a timing group")
+        if len(values) != 1:
+            raise LibertyError(f"{source}:{line}: {name} must have one value")
+        timing[name] = values[0]
+    for name in ("related_pin", "timing_sense"):
+        if timing[name] is None:
+            raise LibertyError(f"{source}:{group.line}: timing group without {name}")
+    for child in group.groups:
+        sigma = child.kind in SIGMA_GROUPS
+        if child.kind not in TABLES and not sigma:
+            raise LibertyError(f"{source}:{child.line}: group {child.kind} is not read in a timing group")
+        table = read_table(child, source, sigma)
+        if table["template"] not in templates:
+            raise LibertyError(f"{source}:{child.line}: no lu_table_template {table['template']}")
+        if not sigma:
+            if child.kind in timing["tables"]:
+                raise LibertyError(f"{source}:{child.line}: a second {child.kind}")
+            timing["tables"][child.kind] = table
+            continue
+        sigma_type = table.pop("sigma_type")
+        if sigma_type not in SIGMA_TYPES:
+            raise LibertyError(f"{source}:{child.line}: sigma_type {sigma_type} is neither early nor late")
+        pair = timing["sigma"].setdefault(child.kind, {})
+        if sigma_type in pair:
+            raise LibertyError(f"{source}:{child.line}: a second {child.kind} {sigma_type}")
+        pair[sigma_type] = table
+    missing = [kind for kind in TABLES if kind not in timing["tables"]]
+    if missing:
+        raise LibertyError(f"{source}:{group.line}: timing group without {', '.join(missing)}")
+    return timing
+
+
+def read_lvf(path):
+    """Timing groups of every cell by cell name, with their nominal and ocv_sigma tables."""
+    source = str(path)
+    library = parse(Path(path).read_text(), source)
+    templates = {g.args[0] for g in library.groups if g.kind == "lu_table_template" and g.args}
+    cells = {}
+    for cell in (g for g in library.groups if g.kind == "cell"):
+        name = cell.args[0] if cell.args else None
+        if not name or name in cells:
+            raise LibertyError(f"{source}:{cell.line}: cell without a name or read twice")
+        cells[name] = [read_timing(timing, source, templates)
+                       for pin in cell.groups if pin.kind == "pin"
+                       for timing in pin.groups if timing.kind == "timing"]
+    if not cells:
+        raise LibertyError(f"{source}: no cell")
+    return cells
