@@ -2,8 +2,12 @@ import math
 
 import numpy as np
 
+from .liberty import SIGMA_GROUPS, SIGMA_TYPES
+
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
+SIGMA_PCT = 15.0
+SIGMA_PS = 1.0
 
 
 class CheckError(Exception):
@@ -48,3 +52,18 @@ def merge(records):
     if not records:
         raise CheckError("nothing to compare")
     return max(records, key=lambda r: r["ratio"])
+
+
+# HELD-OUT SIGMA
+def sigma_worst(written, direct):
+    """Worst entry of written against direct sigma, on the entries given."""
+    return worst(written, direct, SIGMA_PCT, SIGMA_PS)
+
+
+def lvf_complete(timing):
+    """A timing group of read_lvf with every ocv_sigma group, early and late."""
+    missing = [f"{group} {sigma_type}" for group in SIGMA_GROUPS for sigma_type in SIGMA_TYPES
+               if sigma_type not in timing["sigma"].get(group, {})]
+    if missing:
+        arc = timing["related_pin"] + (f" when {timing['when']}" if timing["when"] else "")
+        raise CheckError(f"timing of {arc}: no {', '.join(missing)}")
