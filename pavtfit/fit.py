@@ -3,6 +3,8 @@ import itertools
 
 import numpy as np
 
+from .checks import SIGMA_PCT, SIGMA_PS
+
 # the voltage variable is 1/V: delays follow it more closely than V near threshold,
 # which halved the leave-one-out error over the training points
 X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
@@ -20,7 +22,6 @@ ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), r
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0
-SIGMA_PCT, SIGMA_PS = 15.0, 1.0
 SIGMA_FORM = ("ln(sigma) or ln(sigma / r), r = d + t_ramp/2 for delays and the transition for "
               "transitions, in the nominal form, per entry the one with the smaller line-out error")
 

@@ -131,7 +131,11 @@ class Project:
                [("fresh", p) for p in self.sigma_fresh_points()]
 
     def sigma_cells(self):
-        return self.cells(self.config["sigma"].get("cells") or self.config["cells"])
+        """The cells with sample decks: sigma.cells, or every cell where it is not given."""
+        names = self.config["sigma"].get("cells")
+        if names is None:
+            return self.cells()
+        return [find_cell(name) for name in names]
 
     def sample_count(self):
         return int(self.config["sigma"]["samples"])

@@ -86,7 +86,7 @@ def judge_point(project, cell, point, model, folder):
         left_out = left_out_tables(model, keys)
         for table in TABLES:
             for side in SIDES:
-                found = timing["lvf"].get((group_name(table), side))
+                found = timing["sigma"].get(group_name(table), {}).get(side)
                 if table in left_out:
                     if found is not None:
                         raise checks.CheckError(f"{path}: {name} carries {group_name(table)} {side}, "

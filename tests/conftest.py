@@ -152,6 +152,7 @@ def synthetic_store(config, extracted, tmp_path):
     local["points"]["training_vdd"] = NOMINAL_VDD
     local["points"]["training_temp"] = NOMINAL_TEMP
     local.pop("grid", None)
+    local["sigma"]["cells"] = []  # nominal runs only
     shutil.copytree(extracted / "build" / "extracted", tmp_path / "build" / "extracted")
     project = flow.Project(local, root=tmp_path)
     cell = project.cells(["inv_1"])[0]
