@@ -301,19 +301,16 @@ def cmd_sigma(project, args):
 
 
 def sigma_comments(cell, model, checked):
-    """Header lines on a cell's LVF sigma: samples, held-out sigma error, sampling error, tables left out."""
+    """Header lines on a cell's LVF sigma: samples, held-out sigma error and sampling error."""
     if "sigma" not in model:
         return [f"LVF sigma of {cell.full_name}: none, its sample decks are not run in this build."]
     fitted = model["sigma"]
     seeds = fitted["seeds"]
-    judged = checked["sigma"]
-    worst = checks.merge(judged["tables"].values())
-    lines = [f"LVF sigma of {cell.full_name}: {fitted['samples']} samples (seeds {seeds[0]} to {seeds[-1]}), "
-             f"held-out sigma worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']}, "
-             f"median sampling error of sigma {100 * fitted['relative_error_median']:.1f}%."]
-    lines += [f"LVF sigma of {cell.full_name} left out: {name}, {why}"
-              for name, why in sorted(fitted["left_out"].items())]
-    return lines
+    worst = checks.merge(checked["sigma"]["tables"].values())
+    return [f"LVF sigma of {cell.full_name}: {fitted['samples']} samples (seeds {seeds[0]} to {seeds[-1]}), "
+            f"held-out sigma worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']}, "
+            f"sampling error of sigma {100 * fitted['relative_error']['median']:.1f}% (median entry) to "
+            f"{100 * fitted['relative_error']['largest']:.1f}% (largest), which the held-out check cannot see."]
 
 
 def cmd_predict(project, args):

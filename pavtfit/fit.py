@@ -22,8 +22,9 @@ ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), r
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0
-SIGMA_FORM = ("ln(sigma) or ln(sigma / r), r = d + t_ramp/2 for delays and the transition for "
-              "transitions, in the nominal form, per entry the one with the smaller line-out error")
+SIGMA_FORM = ("ln(sigma) or ln(sigma / r) at the sigma grid's entries, r = d + t_ramp/2 for delays and "
+              "the transition for transitions, in the nominal form, per table the one with the smaller "
+              "line-out error; ln(sigma / r) bilinear in ln slew and ln load between the entries")
 
 
 def voltage_variable(vdd):
@@ -222,10 +223,11 @@ def evaluate(entry_fits, vdd, temp, kind, ramp_half=None):
 
 # SIGMA
 def fit_sigma(points, values, reference):
-    """ln sigma, or ln of sigma over its reference, per entry the one that leaves lines out better.
+    """ln sigma, or ln of sigma over its reference, whichever leaves lines out better over the table.
 
     reference is d + t_ramp/2 for a delay and the transition itself for a transition, at the
-    same points, so that the ratio form carries the nominal trend over V and T.
+    same points, so that the ratio form carries the nominal trend over V and T. One form serves
+    the whole table, to avoid steps between neighbouring entries.
     """
     values = np.asarray(values, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -233,13 +235,13 @@ def fit_sigma(points, values, reference):
         raise ValueError("non-positive reference for a sigma ratio")
     plain = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS))
     ratio = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS), offset=np.log(reference))
-    fitted = []
-    for by_ln, by_ratio in zip(plain, ratio):
-        if by_ratio["line_out_score"] < by_ln["line_out_score"]:
-            fitted.append({**by_ratio, "form": "ratio"})
-        else:
-            fitted.append({**by_ln, "form": "ln"})
-    return fitted
+
+    def score(entries):
+        return float(np.sqrt(np.mean([e["line_out_score"] ** 2 for e in entries])))
+
+    if score(ratio) < score(plain):
+        return [{**entry, "form": "ratio"} for entry in ratio]
+    return [{**entry, "form": "ln"} for entry in plain]
 
 
 def evaluate_sigma(entry_fits, vdd, temp, reference):

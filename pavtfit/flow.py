@@ -389,10 +389,11 @@ class Project:
         return path
 
     def fit_sigma_cell(self, cell, measured, half):
-        """Smoothed sigma early and late of every table over the sigma training points.
+        """Raw sigma early and late of every table on the sigma grid, fitted over the sigma training points.
 
-        A table whose surface failed its gate at any training point is not fitted and is
-        listed with the count and the worst ratio, so that no library carries it.
+        The raw one-sided sigma is fitted, not the surface, so that the written values at the
+        sigma grid's entries carry no smoothing error. predicted_sigma fills the delay grid
+        between them from the nominal tables.
         """
         path = self.build / "sigma" / f"{cell.full_name}.json"
         if not path.is_file():
@@ -400,6 +401,9 @@ class Project:
         stored = json.loads(path.read_text())
         if stored["samples"] != self.sample_count() or stored["seeds"] != self.seeds():
             raise RunFailed(f"{path} holds {stored['samples']} samples of other seeds: run pavtfit sigma")
+        rows, columns = self.sigma_grid(cell)
+        if [stored["sigma_grid"]["rows"], stored["sigma_grid"]["columns"]] != [rows, columns]:
+            raise RunFailed(f"{path} was taken on another sigma grid: run pavtfit sigma")
         points = self.sigma_training_points()
         by_point = []
         for point in points:
@@ -408,32 +412,34 @@ class Project:
                 raise RunFailed(f"{path} has no sigma at training point {point.tag}: run pavtfit sigma")
             if "failed" in entry:
                 raise RunFailed(f"{cell.name} {point.tag}: {entry['failed']}")
+            broken = [f"{name}: {record['failed']}" for name, record in entry["tables"].items()
+                      if "failed" in record]
+            if broken:
+                raise RunFailed(f"{cell.name} {point.tag}: no sigma for {'; '.join(broken)}")
             if point not in measured:
                 raise RunFailed(f"{cell.name} {point.tag}: sigma training point without a nominal run")
             by_point.append(entry["tables"])
-        errors = [np.median(t[name][f"relative_error_{side}"]) for t in by_point for name in t
-                  if t[name].get("passed") for side in ("early", "late")]
+        errors = np.array([t[name][f"relative_error_{side}"] for t in by_point for name in t
+                           for side in ("early", "late")])
         out = {"form": fit.SIGMA_FORM, "samples": stored["samples"], "seeds": stored["seeds"],
-               "training_points": [[p.vdd, p.temp] for p in points],
-               "relative_error_median": float(np.median(errors)) if errors else None,
-               "tables": {}, "left_out": {}}
+               "sigma_grid": [rows, columns], "training_points": [[p.vdd, p.temp] for p in points],
+               "relative_error": {"median": float(np.median(errors)), "largest": float(errors.max())},
+               "tables": {}}
+        on_grid = np.ix_(rows, columns)
         for name in by_point[0]:
             key, table = name.rsplit("/", 1)
-            failed = [(p, t[name]) for p, t in zip(points, by_point) if not t[name].get("passed")]
-            if failed:
-                point, worst = failed[0]
-                detail = worst.get("failed") or (f"worst {worst['worst']['side']} {worst['worst']['line']} "
-                                                 f"mean ratio {worst['worst']['mean_ratio']:.3f}")
-                out["left_out"][name] = (f"surface gate failed at {len(failed)} of {len(points)} sigma "
-                                         f"training points (first {point.tag}, {detail})")
-                continue
-            nominal = np.array([measured[p][0][key][table].ravel() for p in points])
-            reference = nominal + half if TABLE_KIND[table] == "delay" else nominal
+            nominal = np.array([measured[p][0][key][table][on_grid].ravel() for p in points])
+            if TABLE_KIND[table] == "delay":
+                nominal = nominal + half.reshape(self.grid_shape(cell))[on_grid].ravel()
             out["tables"][name] = {side: fit.fit_sigma([(p.vdd, p.temp) for p in points],
-                                                       np.array([np.ravel(t[name][side]) for t in by_point]),
-                                                       reference)
+                                                       np.array([np.ravel(t[name][f"raw_{side}"]) for t in by_point]),
+                                                       nominal)
                                    for side in ("early", "late")}
         return out
+
+    def grid_shape(self, cell):
+        slews, loads = self.grid(cell)
+        return len(slews), len(loads)
 
     def model(self, cell):
         path = self.build / "model" / f"{cell.full_name}.json"
@@ -462,15 +468,24 @@ class Project:
         return tables, caps
 
     def predicted_sigma(self, cell, point, tables, model):
-        """Sigma early and late by arc key and table at a point, from the nominal tables predicted there."""
-        half = self.ramp_half(cell)
-        shape = next(iter(tables.values()))["cell_rise"].shape
+        """Sigma early and late by arc key and table at a point, from the nominal tables predicted there.
+
+        The fit gives sigma at the sigma grid's entries. Between them, ln(sigma / r) is
+        interpolated bilinearly in ln slew and ln load, with r the predicted d + t_ramp/2 of a
+        delay or the predicted transition, so that sigma follows the shape of the nominal table.
+        """
+        rows, columns = model["sigma"]["sigma_grid"]
+        slews, loads = model["grid"]["slews"], model["grid"]["loads"]
+        half = self.ramp_half(cell).reshape(len(slews), len(loads))
+        on_grid = np.ix_(rows, columns)
         out = {}
         for name, sides in model["sigma"]["tables"].items():
             key, table = name.rsplit("/", 1)
-            reference = tables[key][table].ravel() + (half if TABLE_KIND[table] == "delay" else 0.0)
+            reference = tables[key][table] + (half if TABLE_KIND[table] == "delay" else 0.0)
             out.setdefault(key, {})[table] = {
-                side: fit.evaluate_sigma(entries, point.vdd, point.temp, reference).reshape(shape)
+                side: sigma.spread(fit.evaluate_sigma(entries, point.vdd, point.temp,
+                                                      reference[on_grid].ravel()).reshape(len(rows), len(columns)),
+                                   reference, rows, columns, slews, loads)
                 for side, entries in sides.items()}
         return out
 

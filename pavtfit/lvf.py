@@ -49,12 +49,6 @@ def on_delay_grid(record, rows, columns, where):
     return {**record, "entry": [int(rows[i]), int(columns[j])], "where": where}
 
 
-def left_out_tables(model, keys):
-    """Tables that the model does not carry for every one of these arc keys."""
-    listed = model["sigma"]["left_out"]
-    return {table: listed[f"{key}/{table}"] for table in TABLES for key in keys if f"{key}/{table}" in listed}
-
-
 def judge_point(project, cell, point, model, folder):
     """Every LVF entry of the library written at this point against the same-seed direct run.
 
@@ -83,15 +77,9 @@ def judge_point(project, cell, point, model, folder):
         if where not in states:
             raise checks.CheckError(f"{path}: a timing group of {cell.full_name} that no arc has: {where}")
         name, keys = states[where]
-        left_out = left_out_tables(model, keys)
         for table in TABLES:
             for side in SIDES:
                 found = timing["sigma"].get(group_name(table), {}).get(side)
-                if table in left_out:
-                    if found is not None:
-                        raise checks.CheckError(f"{path}: {name} carries {group_name(table)} {side}, "
-                                                "which the model left out")
-                    continue
                 if found is None:
                     missing.append(f"{name} {group_name(table)} {side}")
                     continue
@@ -109,7 +97,7 @@ def judge_point(project, cell, point, model, folder):
 
 def judge_cell(project, cell, model, folder):
     """The held-out sigma check of one cell at every sigma check point."""
-    entry = {"passed": True, "tables": {}, "failed": [], "left_out": dict(model["sigma"]["left_out"])}
+    entry = {"passed": True, "tables": {}, "failed": []}
     per_table = {}
     for set_name, point in project.sigma_check_points():
         try:

@@ -119,7 +119,7 @@ SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def lvf_rows(held_out):
-    """Worst held-out sigma error per cell, table type and set, over every written arc and both sides."""
+    """Worst held-out sigma error per cell and table type, over every written arc, both sides and each set."""
     rows = []
     for cell, entry in held_out["cells"].items():
         judged = entry.get("sigma")
@@ -127,12 +127,11 @@ def lvf_rows(held_out):
             continue
         for table in SIGMA_TABLES:
             records = [r for key, r in judged["tables"].items() if key.rsplit("/", 2)[-2] == table]
-            left_out = sorted(key for key in judged["left_out"] if key.endswith("/" + table))
-            if not records and not left_out:
-                raise checks.CheckError(f"{cell}: {table} sigma is neither judged nor listed as left out")
+            if not records:
+                raise checks.CheckError(f"{cell}: no {table} sigma was judged")
             by_set = {name: checks.merge(in_set) for name in held_out["sigma_sets"]
                       if (in_set := [r for r in records if r["set"] == name])}
-            rows.append((cell, table, checks.merge(records) if records else None, by_set, left_out))
+            rows.append((cell, table, checks.merge(records), by_set))
     if not rows:
         raise checks.CheckError("the held-out report judged no sigma")
     return rows
@@ -150,17 +149,11 @@ def write_lvf_note(folder, held_out, header):
         "| cell | table | " + " | ".join(f"share of bound, {name}" for name in sets)
         + " | worst % | worst ps | at (V, C) | entry | result |",
         "| --- " * (7 + len(sets)) + "|"]
-    for cell, table, top, by_set, left_out in lvf_rows(held_out):
-        short = cell.split("__")[-1]
+    for cell, table, top, by_set in lvf_rows(held_out):
         shares = " | ".join(f"{by_set[name]['ratio']:.2f}" if name in by_set else "none" for name in sets)
-        if top is None:
-            lines.append(f"| {short} | {table} | {shares} | | | | | left out ({len(left_out)} tables, "
-                         "surface gate) |")
-            continue
-        note = f", {len(left_out)} tables left out" if left_out else ""
-        lines.append(f"| {short} | {table} | {shares} | {top['error_pct']:.1f} | {top['error_ps']:.3f} | "
-                     f"{top['point']} | {top['entry']} {top['where']} | "
-                     f"{'pass' if top['passed'] else 'MISS'}{note} |")
+        lines.append(f"| {cell.split('__')[-1]} | {table} | {shares} | {top['error_pct']:.1f} | "
+                     f"{top['error_ps']:.3f} | {top['point']} | {top['entry']} {top['where']} | "
+                     f"{'pass' if top['passed'] else 'MISS'} |")
     (Path(folder) / "held_out_sigma.md").write_text("\n".join(lines) + "\n")
 
 

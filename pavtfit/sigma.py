@@ -257,3 +257,24 @@ def smooth(slews, loads, samples, count=None, full=None):
     return {"mean": mean, "raw_early": raw_early, "raw_late": raw_late, "surface": surface,
             "verdict": verdict,
             "relative_error": (influence_error(early_influence), influence_error(late_influence))}
+
+
+# DELAY GRID
+def spread(on_grid, reference, rows, columns, slews, loads):
+    """Sigma on the whole delay grid from its values at the sigma grid's entries (rows by columns).
+
+    ln(sigma / reference) is interpolated bilinearly in ln slew and ln load, so the values at
+    the sigma grid's entries are kept and the reference's own shape carries between them.
+    """
+    reference = np.asarray(reference, dtype=float)
+    on_grid = np.asarray(on_grid, dtype=float)
+    if reference.shape != (len(slews), len(loads)) or on_grid.shape != (len(rows), len(columns)):
+        raise SigmaError("the sigma or the reference table has another shape than its grid")
+    if (reference <= 0).any() or (on_grid <= 0).any() or not (np.isfinite(reference).all()
+                                                               and np.isfinite(on_grid).all()):
+        raise SigmaError("a sigma or a reference value is missing, zero or negative")
+    ratio = np.log(on_grid) - np.log(reference[np.ix_(rows, columns)])
+    u, v = np.log(np.asarray(slews, float)), np.log(np.asarray(loads, float))
+    along = np.array([np.interp(u, u[rows], ratio[:, j]) for j in range(len(columns))]).T
+    full = np.array([np.interp(v, v[columns], along[i]) for i in range(len(slews))])
+    return np.exp(full) * reference

@@ -66,7 +66,7 @@ def stub(config, extracted, monkeypatch):
                     "capacitance": {pin: (0.002, 0.002) for pin in cell_.inputs},
                     "arcs": flow.arc_tables(cell_, nominal, sigma)}
         monkeypatch.setattr(lvf, "library_cell", library_cell)
-        model = {"sigma": {"left_out": {name: "surface gate failed" for name in left_out or []}}}
+        model = {"sigma": {}}
         return project, cell, model
     return make
 
@@ -106,26 +106,13 @@ def test_default_arc_against_largest_state(stub, tmp_path, monkeypatch):
     assert failed == {"B1/default"}
 
 
-def test_missing_group_fails(stub, tmp_path, monkeypatch):
+def test_missing_group_fails(stub, tmp_path):
+    # a writer that drops a table leaves a group out, which STA would read as no sigma
     project, cell, model = stub("inv_1", left_out=["A/none/rise_transition"])
-    # the model does not list it, so the library lacks a group it should carry
-    model["sigma"]["left_out"] = {}
     records, missing = lvf.judge_point(project, cell, POINT, model, tmp_path)
     assert sorted(missing) == ["A/default ocv_sigma_rise_transition early",
                                "A/default ocv_sigma_rise_transition late"]
-
-
-def test_listed_table_is_not_required(stub, tmp_path):
-    project, cell, model = stub("inv_1", left_out=["A/none/rise_transition"])
-    records, missing = lvf.judge_point(project, cell, POINT, model, tmp_path)
-    assert not missing and len(records) == 6
-
-
-def test_listed_table_written_anyway_fails(stub, tmp_path):
-    project, cell, model = stub("inv_1")
-    model["sigma"]["left_out"] = {"A/none/cell_rise": "surface gate failed"}
-    with pytest.raises(checks.CheckError, match="left out"):
-        lvf.judge_point(project, cell, POINT, model, tmp_path)
+    assert len(records) == 6
 
 
 def test_a_sample_short_fails(stub, tmp_path, monkeypatch):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from pavtfit import sigma
 from pavtfit.sigma import SigmaError, Surface, smooth
 
 SLEWS = [0.01, 0.05, 0.28, 1.5]  # ns
@@ -140,3 +141,53 @@ def test_bad_raw_table_raises(flaw):
         early, late = early[:3], late[:3]
     with pytest.raises(SigmaError):
         Surface(SLEWS, LOADS, early, late, ("quadratic", "constant"))
+
+
+# SIGMA ON THE DELAY GRID
+SPREAD_SLEWS = [0.01, 0.02, 0.05, 0.1, 0.3, 0.6, 1.5]
+SPREAD_LOADS = [0.0005, 0.001, 0.004, 0.01, 0.05, 0.18]
+SPREAD_ROWS, SPREAD_COLUMNS = [0, 2, 4, 6], [0, 2, 3, 5]
+
+
+def spread_reference():
+    s, c = np.meshgrid(SPREAD_SLEWS, SPREAD_LOADS, indexing="ij")
+    return 0.02 + 0.3 * s + 5.0 * c + 2.0 * s * c
+
+
+def test_spread_keeps_the_sigma_grid_and_follows_the_reference():
+    reference = spread_reference()
+    on_grid = np.array([[1.0, 1.3, 1.7, 2.9], [1.1, 1.6, 2.2, 3.4], [1.5, 2.0, 2.4, 4.1],
+                        [2.3, 2.8, 3.5, 6.0]]) * 1e-3   # every corner differs
+    full = sigma.spread(on_grid, reference, SPREAD_ROWS, SPREAD_COLUMNS, SPREAD_SLEWS, SPREAD_LOADS)
+    np.testing.assert_allclose(full[np.ix_(SPREAD_ROWS, SPREAD_COLUMNS)], on_grid, rtol=1e-12)
+
+    def by_hand(i, j):
+        # bilinear in ln slew and ln load of ln(sigma / reference) between the four entries around
+        r = max(k for k in range(3) if SPREAD_ROWS[k] <= i)
+        c = max(k for k in range(3) if SPREAD_COLUMNS[k] <= j)
+        lo_i, hi_i = SPREAD_ROWS[r], SPREAD_ROWS[r + 1]
+        lo_j, hi_j = SPREAD_COLUMNS[c], SPREAD_COLUMNS[c + 1]
+        a = (np.log(SPREAD_SLEWS[i]) - np.log(SPREAD_SLEWS[lo_i])) / (np.log(SPREAD_SLEWS[hi_i]) - np.log(SPREAD_SLEWS[lo_i]))
+        b = (np.log(SPREAD_LOADS[j]) - np.log(SPREAD_LOADS[lo_j])) / (np.log(SPREAD_LOADS[hi_j]) - np.log(SPREAD_LOADS[lo_j]))
+        q = np.log(on_grid / reference[np.ix_(SPREAD_ROWS, SPREAD_COLUMNS)])
+        value = ((1 - a) * (1 - b) * q[r, c] + a * (1 - b) * q[r + 1, c] + (1 - a) * b * q[r, c + 1]
+                 + a * b * q[r + 1, c + 1])
+        return np.exp(value) * reference[i, j]
+
+    # off the sigma grid in both axes, the first interval and the last interval of each axis
+    for i, j in ((1, 1), (5, 4), (3, 1), (1, 4)):
+        assert full[i, j] == pytest.approx(by_hand(i, j), rel=1e-12), (i, j)
+
+    # a sigma that is a fixed share of the reference stays that share everywhere
+    share = sigma.spread(0.1 * reference[np.ix_(SPREAD_ROWS, SPREAD_COLUMNS)], reference, SPREAD_ROWS,
+                         SPREAD_COLUMNS, SPREAD_SLEWS, SPREAD_LOADS)
+    np.testing.assert_allclose(share, 0.1 * reference, rtol=1e-12)
+
+
+def test_spread_refuses_bad_input():
+    reference = spread_reference()
+    on_grid = np.full((4, 4), 1e-3)
+    for bad_grid, bad_reference in ((on_grid * -1, reference), (on_grid, reference * 0),
+                                    (on_grid[:3], reference), (np.where(on_grid > 0, np.nan, 0), reference)):
+        with pytest.raises(sigma.SigmaError):
+            sigma.spread(bad_grid, bad_reference, SPREAD_ROWS, SPREAD_COLUMNS, SPREAD_SLEWS, SPREAD_LOADS)
