@@ -28,10 +28,10 @@ def point_set(project, name):
 
 
 def expand_sets(names):
-    """Set names, with all for every set and sigma for both sigma sets."""
+    """Set names: all for every nominal set and the sigma training and held-out sets, sigma for those two."""
     out = []
     for name in names:
-        group = {"all": NOMINAL_SETS + SIGMA_SETS, "sigma": SIGMA_SETS}.get(name, (name,))
+        group = {"all": NOMINAL_SETS + SIGMA_SETS[:2], "sigma": SIGMA_SETS[:2]}.get(name, (name,))
         out += [n for n in group if n not in out]
     return out
 
@@ -45,7 +45,7 @@ def cmd_characterize(project, args):
     sigma_cells = [c for c in project.sigma_cells() if args.cells is None or c in cells]
     count, failed = project.characterize(cells, nominal, limit=args.limit, quiet=args.quiet,
                                          sigma_cells=sigma_cells if sampled else [],
-                                         sigma_points=sampled)
+                                         sigma_points=sampled, between=args.between)
     print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
           f"{len(sigma_cells) if sampled else 0} cells by {project.sample_count()} samples at "
           f"{len(sampled)} sigma points, {count} runs simulated")
@@ -76,10 +76,7 @@ def cmd_fit(project, args):
 def validate(project, cells):
     sets = project.judged_sets()
     report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
-              "sigma_bound": f"{checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps, whichever is larger",
               "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
-              "sigma_sets": {name: [[p.vdd, p.temp] for n, p in project.sigma_check_points() if n == name]
-                             for name in ("held_out", "fresh")},
               "cells": {}}
     for cell in cells:
         entry = {"passed": True, "tables": {}, "by_set": {}, "failed": []}
@@ -124,13 +121,6 @@ def validate(project, cells):
                 entry["failed"].append(f"{key}: {entry['tables'][key]['error_pct']:.2f}% "
                                        f"({entry['tables'][key]['error_ps']:.2f} ps) at "
                                        f"{entry['tables'][key]['point']}")
-        if "sigma" in model:
-            judged = lvf.judge_cell(project, cell, model, project.build / "check" / "sigma")
-            entry["sigma"] = judged
-            if not judged["passed"]:
-                entry["passed"] = False
-                entry["failed"] += [f"sigma {line}" if not line.startswith("sigma ") else line
-                                    for line in judged["failed"]]
         report["cells"][cell.full_name] = entry
     return report
 
@@ -300,19 +290,6 @@ def cmd_sigma(project, args):
     return status
 
 
-def sigma_comments(cell, model, checked):
-    """Header lines on a cell's LVF sigma: samples, held-out sigma error and sampling error."""
-    if "sigma" not in model:
-        return [f"LVF sigma of {cell.full_name}: none, its sample decks are not run in this build."]
-    fitted = model["sigma"]
-    seeds = fitted["seeds"]
-    worst = checks.merge(checked["sigma"]["tables"].values())
-    return [f"LVF sigma of {cell.full_name}: {fitted['samples']} samples (seeds {seeds[0]} to {seeds[-1]}), "
-            f"held-out sigma worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']}, "
-            f"sampling error of sigma {100 * fitted['relative_error']['median']:.1f}% (median entry) to "
-            f"{100 * fitted['relative_error']['largest']:.1f}% (largest), which the held-out check cannot see."]
-
-
 def cmd_predict(project, args):
     point = Point(args.vdd, args.temp)
     report_path = project.build / "reports" / "held_out.json"
@@ -341,8 +318,7 @@ def cmd_predict(project, args):
         if not checked["passed"]:
             left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
             continue
-        cells.append(lvf.library_cell(project, cell, point, model))
-        comments += sigma_comments(cell, model, checked)
+        cells.append(lvf.library_cell(project, cell, point, model, with_sigma=False))
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
     path = library_path(project, point) if args.out is None else args.out
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -351,6 +327,36 @@ def cmd_predict(project, args):
         print(f"predict: left out {line}")
     print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells)")
     return 0
+
+
+def cmd_lvf(project, args):
+    """The held-out sigma check of the LVF tables that the sigma fit would write, as a study."""
+    cells = [c for c in project.sigma_cells() if args.cells is None or c.name in args.cells]
+    report = {"bound": f"{checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps, whichever is larger",
+              "samples": project.sample_count(),
+              "sets": {name: [[p.vdd, p.temp] for n, p in project.sigma_check_points() if n == name]
+                       for name in ("held_out", "fresh")},
+              "cells": {}}
+    broken = []
+    for cell in cells:
+        model, digest = project.model(cell)
+        if "sigma" not in model:
+            raise FlowError(f"{cell.full_name}: the model has no sigma fit (run pavtfit sigma, then fit)")
+        entry = lvf.judge_cell(project, cell, model, project.build / "check" / "sigma")
+        entry["model_sha256"] = digest
+        report["cells"][cell.full_name] = entry
+        worst = checks.merge(entry["tables"].values()) if entry["tables"] else None
+        summary = (f"worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']} "
+                   f"entry {worst['entry']} ({worst['where']})" if worst else "nothing compared")
+        print(f"lvf: {cell.full_name} {'within' if entry['passed'] else 'over'} the bound, {summary}")
+        # a miss of the bound is the study's result; anything else means it could not judge
+        broken += [line for line in entry["failed"] if not line.startswith("sigma ")]
+    folder = project.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held_out_sigma.json").write_text(json.dumps(report, indent=1))
+    for line in broken:
+        print(f"lvf: could not judge: {line}", file=sys.stderr)
+    return 2 if broken else 0
 
 
 def cmd_report(project, args):
@@ -364,9 +370,11 @@ def cmd_report(project, args):
     sigma_path = project.build / "reports" / "sigma.json"
     if not sigma_path.is_file():
         raise FlowError(f"{sigma_path} is missing: run pavtfit sigma before report")
+    lvf_path = project.build / "reports" / "held_out_sigma.json"
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
                                   args.command_line, commit, wall, project.config["ci"]["cells"],
-                                  json.loads(sigma_path.read_text()), project.sample_count())
+                                  json.loads(sigma_path.read_text()), project.sample_count(),
+                                  json.loads(lvf_path.read_text()) if lvf_path.is_file() else None)
     print(f"report: {folder}")
     return 0
 
@@ -401,6 +409,8 @@ def main(argv=None):
                         "sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
+    p.add_argument("--between", action="store_true",
+                   help="also the sample decks between the sigma grid's entries, at the sigma check points")
     p.add_argument("--quiet", action="store_true")
     p = sub.add_parser("fit", help="fit every table entry over the training points")
     p.add_argument("--cells", nargs="+")
@@ -410,6 +420,8 @@ def main(argv=None):
     p.add_argument("--cells", nargs="+")
     p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("lvf", help="held-out sigma check of the LVF tables that are not written yet (a study)")
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("sigma", help="sigma early and late of the sample decks, smoothed and gated")
     p.add_argument("--cells", nargs="+")
@@ -423,7 +435,7 @@ def main(argv=None):
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
-                "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma,
+                "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "lvf": cmd_lvf,
                 "cells": cmd_cells, "corners": cmd_corners}
     try:
         config = load_config(args.config)
@@ -431,6 +443,7 @@ def main(argv=None):
             config["cells"] = config["ci"]["cells"]
             config["sigma"]["cells"] = config["ci"]["sigma_cells"]
             config["sigma"]["samples"] = config["ci"]["sigma_samples"]
+            config["sigma"]["fresh"] = config["ci"]["sigma_fresh"]
         project = Project(config)
         return commands[args.command](project, args)
     except (FlowError, KitError) as error:

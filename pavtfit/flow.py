@@ -314,11 +314,14 @@ class Project:
         return count if count > 0 else pool.usable_cores()
 
     # SIMULATE
-    def characterize(self, cells, points, limit=None, quiet=False, sigma_cells=(), sigma_points=()):
+    def characterize(self, cells, points, limit=None, quiet=False, sigma_cells=(), sigma_points=(),
+                     between=False):
         jobs = [job for c in cells for p in points for job in self.jobs(c, p)]
         jobs += [job for p in sigma_points for c in sigma_cells for job in self.sample_jobs(c, p)]
-        checked = [p for _, p in self.sigma_check_points()]
-        jobs += [job for p in sigma_points if p in checked for c in sigma_cells for job in self.between_jobs(c, p)]
+        if between:
+            checked = [p for _, p in self.sigma_check_points()]
+            jobs += [job for p in sigma_points if p in checked for c in sigma_cells
+                     for job in self.between_jobs(c, p)]
         count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
                               workers=self.workers(), limit=limit, quiet=quiet)
         failed = []

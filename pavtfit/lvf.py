@@ -11,10 +11,12 @@ def group_name(table):
     return f"ocv_sigma_{table}"
 
 
-def library_cell(project, cell, point, model):
-    """A cell as predict writes it, with its sigma where the model has one."""
+def library_cell(project, cell, point, model, with_sigma=True):
+    """A cell as predict writes it, with its sigma where the model has one and it is asked for."""
     tables, caps = project.predicted(cell, point, model)
-    sigma_tables = project.predicted_sigma(cell, point, tables, model) if "sigma" in model else None
+    sigma_tables = None
+    if with_sigma and "sigma" in model:
+        sigma_tables = project.predicted_sigma(cell, point, tables, model)
     return {"cell": cell, "area": cell_area(project.config["kit"], cell.full_name),
             "grid": (model["grid"]["slews"], model["grid"]["loads"]), "capacitance": caps,
             "arcs": arc_tables(cell, tables, sigma_tables)}
