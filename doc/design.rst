@@ -214,8 +214,9 @@ Liberty
   the model file. Without a report it stops. The hash guards against a stale or unjudged
   model, not against a change of code: CI's fresh ``pavtfit validate`` guards the code. The
   planted tc1 fault relies on this, because it changes evaluation and not the model file, so
-  its build (``pavtfit fit`` then ``pavtfit predict``, from the copied runs and report) writes
-  a wrong library that signoff must catch. Model files are written from the runs alone, and
+  its build (``pavtfit predict``, from the copied models and report) writes a wrong library
+  that signoff must catch. The fit does not call the evaluation, so refitting in the copy
+  would give the same model files and is not part of the build. Model files are written from the runs alone, and
   deck text holds no path of the project, so a copy reuses every stored run.
 
 Statistical runs
@@ -327,6 +328,59 @@ fails. A listed table that now passes everywhere also fails the command.
   five sigma held-out points among them. Those points have therefore taken part in choosing
   the surface and no longer stand for unseen points of inv_1. A fresh set must be chosen and
   run before the held-out sigma gate judges the fit (``plan:sigma_fresh_points``).
+
+LVF sigma
+---------
+
+No library carries LVF tables yet. The parts are built and run as a study, because the study
+shows that the 4 by 4 sigma grid is too coarse to give the entries between it.
+
+- Fit. The raw one-sided sigma at the sigma grid's 16 entries, early and late, is fitted over
+  the 18 sigma training points in the nominal form (orders by leaving out each interior
+  voltage column, scored against 15% or 1 ps). It is fitted twice, as ln sigma and as
+  ln(sigma / r) with r = d + t_ramp/2 of the nominal run (delays) or the nominal transition,
+  and the form with the smaller line-out error serves the whole table. The raw values are
+  fitted, not the surface, so the written values at the grid's entries carry no smoothing
+  error. At a point, r comes from the nominal model.
+- Delay grid. Between the sigma grid's entries, ln(sigma / r) is interpolated bilinearly in
+  ln slew and ln load, with r the nominal table predicted at the point, so sigma follows the
+  shape of the nominal table.
+- Writer. Each timing group gets ocv_sigma_cell_rise, ocv_sigma_cell_fall,
+  ocv_sigma_rise_transition and ocv_sigma_fall_transition with ``sigma_type`` early and late,
+  in ns, on the delay template. A ``when`` arc carries its own state's sigma, and a default arc
+  the largest over its states at each entry and side. OpenSTA 3.1.0 reads such a library with
+  no warning and, with the POCV mode set before ``read_liberty``, moves max and min arrivals
+  by 3 sigma late and early. Yosys reads it.
+- Held-out sigma check (``pavtfit lvf``). At each sigma check point the cell's library is
+  written, read back from the .lib file, and every LVF entry on the sigma grid and at four
+  entries between it (the ln middle of the first and last interval of each axis, crossed) is
+  compared with a direct statistical run with the library's seeds and sample count, reduced
+  by the same estimator. For a default arc the direct value is the largest over its states.
+  The decks between the grid hold only those entries, with the same seeds. A test runs one
+  entry of a sample deck alone with its seed and gets the identical value, so the devices do
+  not depend on the entries that a deck steps. A group missing from the library fails.
+
+On the CI build (inv_1, 50 samples, commit of this change) the worst shares of the bound were:
+
+===============  ===============================  =================================
+table            on the sigma grid (V/T fit)      between the grid (fit and fill)
+===============  ===============================  =================================
+cell_fall        0.10 to 0.12                     1.48 to 1.55
+cell_rise        0.60                             2.48 to 2.52
+rise_transition  1.65 to 2.00                     1.53 to 2.59
+fall_transition  1.09 to 1.43                     3.81 to 3.82
+===============  ===============================  =================================
+
+The ranges span the two sets of sigma check points. With the direct sigma of the grid's own
+entries in place of the fit (held-out set), the fill alone reached up to 2.3 times the bound for cell_rise
+and 3.9 times for fall_transition, at the slow-slew middle (delay-grid row 10, 0.65 ns) between
+rows of 0.28 ns and 1.5 ns, where sigma bends and a 5 times step in slew is too wide. Filling
+ln sigma itself instead of the ratio was no better overall. A denser sigma grid in slew is the
+next step (``plan:lvf_sigma``). The delays' V/T fit on the grid is within the bound, the
+transitions' is not, where sigma falls to a few tenths of a ps at the knee.
+
+The library command runs the decks between the grid and the fresh sigma points for every
+cell, and ``pavtfit lvf`` as a study. CI runs neither.
 
 Budget
 ------

@@ -638,3 +638,113 @@ and ran no ngspice.
        ``passed`` false, and the writer must leave them out (``plan:lvf_sigma``).
      - ``tests/test_sigma_flow.py::test_surface_rows_grouped_by_table`` and
        ``tests/test_sample_decks.py::test_one_seed_same_devices_at_two_temperatures``
+
+Review of the LVF plan
+----------------------
+
+The sixth review had only the requirements of LVF in the library and the plan for it: a fit of
+smoothed sigma over V and T, failing tables left out and listed, the writer, and a held-out
+sigma check on the sigma grid and at four entries between it. It worked cases with numpy,
+read OpenSTA's table model, and ran no ngspice. The plan was then changed and built in part,
+and the built part was run on the CI build (inv_1, 50 samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Leaving out a table whose surface failed leaves groups missing, and OpenSTA reads a
+       missing group as no sigma.
+     - Transition tables fail the surface gate at most points for every cell, so nearly every
+       arc would lack both transition groups. In OpenSTA's gate delay the sigma starts at zero
+       and is read only where the table exists, with no warning.
+     - high
+     - Fixed in the design. No table is left out: the raw sigma on the sigma grid is fitted,
+       every group is written, and a missing group fails the check.
+     - ``tests/test_held_out_sigma.py::test_missing_group_fails``
+   * - 2
+     - The surface gate is scaled by the sampling error and has no 1 ps floor, so it is too
+       loose for the written values and too strict at the knee.
+     - Two standard errors at 100 samples allow 15.8% of smoothing misfit, all of which
+       reaches the held-out error. A transition sigma of 0.3 ps smoothed to 0.45 ps fails the
+       gate, though it is 0.15 ps off against a 1 ps floor.
+     - high
+     - Changed. The V/T fit takes the raw sigma at the sigma grid's entries, and the delay
+       grid is filled by interpolating ln(sigma / r) in ln slew and ln load, with r the
+       nominal d + t_ramp/2 or transition. The surface and its gate stay as the report of
+       ``pavtfit sigma``. Run on inv_1, this fill misses the bound between the entries
+       (next row), so no LVF is written (``plan:lvf_sigma``).
+     - ``tests/test_sigma_surface.py::test_spread_keeps_the_sigma_grid_and_follows_the_reference``
+   * - 3
+     - Nothing checks at run time that a deck of the entries between the grid holds the same
+       devices as the sample deck.
+     - With independent devices one entry misses 15% with probability 0.34 at 50 samples, so
+       every build would fail.
+     - medium
+     - A test runs one entry of a sample deck alone with its seed and requires the identical
+       value, in every CI run. A sentinel entry in each deck was not added, because it would
+       rerun every deck between the grid that is stored.
+     - ``tests/test_sample_decks.py::test_a_deck_of_other_entries_has_the_same_devices``
+   * - 4
+     - With three temperatures the fit's shape in temperature is never left out.
+     - A synthetic sigma calibrated to inv_1's 29.4 to 13.0 ps fall along 1.20 V is 10.6% off at
+       -20 C and 8.0% at -30 C with a quadratic in T, and leaving out voltage columns cannot
+       see it.
+     - medium
+     - Open. The fresh point (1.23 V, -30 C) and the held-out (1.24 V, -20 C) judge it. On
+       inv_1 the fit on the sigma grid reached 0.60 of the bound for cell_rise and 0.12 for
+       cell_fall at the check points, and 1.4 to 2.0 for the transitions.
+     - ``pavtfit lvf`` (a study) and ``plan:lvf_sigma``
+   * - 5
+     - The ratio form is scored with the nominal runs and predicted with the nominal model.
+     - A ratio fit that leaves lines out within 8% plus a 5% nominal error is 13% off, and
+       would be taken over an ln fit of 10%. Per entry, the form could also step between
+       neighbours.
+     - medium
+     - Partly fixed. One form serves a whole table. The nominal model's own error is not
+       scored.
+     - ``tests/test_sigma_fit.py``
+   * - 6
+     - The default arc lost a group when one state's table was left out.
+     - a21oi_1 B1's default arc takes the largest over three states, so one state without
+       rise_transition sigma removed it from the default arc too.
+     - medium
+     - Fixed with row 1: no table is left out.
+     - ``tests/test_held_out_sigma.py::test_default_arc_against_largest_state``
+   * - 7
+     - Four entries between the grid judge only the corner intervals.
+     - Rows 2 and 11 by columns 2 and 10 leave the middle intervals unjudged.
+     - medium
+     - Open. The four entries already miss by 1.5 to 3.8 times the bound on inv_1, so the
+       sigma grid must change first. The check's entries are then chosen again.
+     - ``plan:lvf_sigma``
+   * - 8
+     - The plan gives no CI time, and the check's decks add to it.
+     - inv_1 needs 1400 sample decks and 500 decks between the grid at 50 samples.
+     - medium
+     - The decks between the grid and the fresh sigma points run in the library command only.
+       CI runs the tests of the check and is timed on two cores.
+     - ``doc/results/budget.md``
+   * - 9
+     - The fault's expected text names one table, and a nominal value near zero gives a huge
+       or negative coefficient of variation.
+     - Every table fails under the fault. inv_1 cell_fall at 1.5 ns and 0.5 fF is about
+       -22 ps at 1.80 V.
+     - low
+     - Open with the fault (``plan:fault_sigma_cov``). The writer refuses a negative or
+       non-finite sigma, and the check names every table that misses.
+     - ``tests/test_lvf.py::test_writer_refuses``
+   * - 10
+     - The sampling error of the written sigma, the points, the tests and the pending rows
+       were missing from the plan.
+     - The header gave only a median sampling error.
+     - low
+     - The sets are in ``pavtfit.toml``, the tests are listed above, and the pending rows
+       say what is left. The header text waits for LVF.
+     - ``signoff/pending``

@@ -88,11 +88,12 @@ def judge_point(project, cell, point, model, folder):
                 values = np.asarray(found["values"])
                 direct_grid = np.maximum.reduce([on_grid[k][table][side] for k in keys])
                 direct_between = np.maximum.reduce([between[k][table][side] for k in keys])
-                record = checks.merge([
-                    on_delay_grid(checks.sigma_worst(values[np.ix_(rows, columns)], direct_grid),
-                                  rows, columns, "sigma grid"),
-                    on_delay_grid(checks.sigma_worst(values[np.ix_(between_rows, between_columns)],
-                                                     direct_between), between_rows, between_columns, "between")])
+                on_sigma_grid = on_delay_grid(checks.sigma_worst(values[np.ix_(rows, columns)], direct_grid),
+                                              rows, columns, "sigma grid")
+                off = on_delay_grid(checks.sigma_worst(values[np.ix_(between_rows, between_columns)],
+                                                       direct_between), between_rows, between_columns, "between")
+                record = dict(checks.merge([on_sigma_grid, off]))
+                record.update(share_on_grid=on_sigma_grid["ratio"], share_between=off["ratio"])
                 records[f"{name}/{table}/{side}"] = record
     return records, missing
 
