@@ -360,7 +360,8 @@ shows that the 4 by 4 sigma grid is too coarse to give the entries between it.
   entry of a sample deck alone with its seed and gets the identical value, so the devices do
   not depend on the entries that a deck steps. A group missing from the library fails.
 
-On the CI build (inv_1, 50 samples, commit of this change) the worst shares of the bound were:
+``pavtfit --sample ci lvf`` on the CI build at commit 58e7e07 (inv_1, 50 samples, with
+``[ci] sigma_fresh`` set to ``sigma.fresh``) gave these worst shares of the bound:
 
 ===============  ===============================  =================================
 table            on the sigma grid (V/T fit)      between the grid (fit and fill)
