@@ -403,14 +403,24 @@ at commit 6fc1663 (mux2_1 22.8 s a run against 11 s), so the figures are high ra
 CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
 clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
 cores of the process's affinity, so such a run uses two workers. With inv_1's sample decks
-added (commit 5c68e36) it took 46 min 24 s and ended SIGNOFF PASS, over the 45-minute hold
-(``plan:ci_budget``). Its host ran the same nominal decks in about twice the CPU of the run at
-commit 20a6384 (58.9 CPU minutes for the 504 nominal runs against 29.5), and the
-sample decks took 8.1. Characterisation took 34 minutes, the fit 5, the tests 2 and signoff
-4.7, of which the planted tc1 fault, which fits again in a copy, took 4.3. At commit 20a6384 it took
-20 min 26 s with 29.5 CPU minutes of ngspice and ended SIGNOFF PASS. With the row runs and 49
-points (commit 7cae791, the other six cores busy) it had taken 38 min 51 s and 67.0 CPU
-minutes.
+added (commit 5c68e36) it took 46 min 24 s and ended SIGNOFF PASS, over the 45-minute hold.
+Characterisation took 34 minutes, the fit 5, the tests 2 and signoff 4.7, of which the planted
+tc1 fault, which then fitted again in its copy, took 4.3. Two changes cut that:
+
+- The fit looks up the design matrices and their rank tests once per set of training points,
+  forms only the blocks of the hat matrix that the left-out lines need, and solves lines of
+  one length together. The model files of the CI sample were byte-identical before and after,
+  and the fit of the CI sample on two cores went from 5 minutes to 2.5.
+- The tc1 fault's build is ``pavtfit predict`` alone (see Liberty, above).
+
+At commit 8b70dd6 the same CI run took 40 min 33 s on a clean clone with the rest of the host
+idle, with 60.5 CPU minutes of nominal ngspice and 8.0 of sample decks, and ended SIGNOFF PASS
+with 178 tests passed and one listed miss. Characterisation (with set-up) took 35.8 minutes
+and everything after it 4.7. A run started while six other cores ran sample decks went at
+about half that speed and was stopped, so host load still matters at this margin. At commit
+20a6384 it took 20 min 26 s with 29.5 CPU minutes of ngspice, on a host that ran the same
+decks in about half the CPU. With the row runs and 49 points (commit 7cae791, the other six
+cores busy) it had taken 38 min 51 s and 67.0 CPU minutes.
 
 Verification
 ------------

@@ -496,8 +496,8 @@ Rows 13 to 17 of the plan's review, with what is built of each fix.
      - Built. The nominal runs hold one instance per arc and state with ``alter`` between
        transients (``doc/design.rst``). CI is timed with ``taskset -c 0,1`` on a clean clone,
        with inv_1's sample decks at 50 samples. At commit 5c68e36 it took 46 min 24 s, over
-       the 45-minute hold, on a host that ran the same decks in twice the CPU of the run at
-       commit 20a6384 (``plan:ci_budget``).
+       the 45-minute hold. With the faster fit and the tc1 fault's build cut to predict, it
+       took 40 min 33 s at commit 8b70dd6.
      - The two-core CI run in ``doc/results/budget.md``.
        ``tests/test_deck_forms.py::test_stepped_deck_matches_row_runs`` holds the stepped deck
        to the earlier row form within 0.5% or 0.5 ps at the fastest and slowest slew.
