@@ -10,7 +10,7 @@ from . import checks, liberty, lvf, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
-from .kit import KitError, cell_area
+from .kit import KitError
 
 
 NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, liberty, measure, pool, sigma
+from . import fit, kit, measure, pool, sigma
 from .cells import cell as find_cell
 from .deck import Point, corner_name, ramp_ns, render
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checks, pool
+from . import checks
 
 TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance")
 
