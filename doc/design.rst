@@ -380,6 +380,36 @@ ln sigma itself instead of the ratio was no better overall. A denser sigma grid 
 next step (``plan:lvf_sigma``). The delays' V/T fit on the grid is within the bound, the
 transitions' is not, where sigma falls to a few tenths of a ps at the knee.
 
+Two probes followed, both on the held-out sigma set, which had already shaped choices:
+
+- Grid density. inv_1 sample decks on the whole 14 by 13 delay grid (100 samples, the
+  library's seeds, at (1.24 V, -20 C), (1.28 V, 0 C) and (1.72 V, 85 C)) gave the same values at
+  the 4 by 4 entries as the stored 4 by 4 decks, to 0.0000 ps for every seed. Filling the
+  delay grid from subsets of these entries, the 4 by 4 grid missed by up to 7.8 times the
+  bound (fall_transition at 1.72 V and 85 C, entry [13, 11]), 7 by 7 by 3.3, and only 10
+  slews by 12 loads (120 entries) kept every table within the bound (0.57). The delay
+  tables alone were within it on 5 by 8. Sigma has a ridge where the input ramp is about as
+  long as the output transition, running diagonally in ln slew and ln load, and transition
+  sigma drops from tens of ps to about 1 ps across it within two or three entries. Denser
+  slews alone do not help. A full-grid sample deck took 3.39 CPU s against 0.50 s for the
+  4 by 4 deck, and a 10 by 12 deck 2.52 s, so a full grid would cost little more than the
+  least grid that passes.
+- Transition fit over V and T. On the stored sigma grid of all six cells (100 samples),
+  the fit reached 0.35 to 0.72 of the bound for cell_rise and 0.10 to 0.25 for cell_fall at
+  the held-out points, but up to 2.11 for rise_transition and 1.49 for fall_transition, all
+  at the slowest slews and light loads. Two causes were seen. A sample's deviation changes
+  sign over V and T (inv_1 fall_transition at 1.5 ns and 1.3 fF), so sigma has a notch that a
+  polynomial in ln sigma cannot form, and fitting sigma itself where it stays below 5 ps
+  brought fall_transition to 1.04. Where the knee moves across an entry with V and T, a
+  second mismatch mechanism of 2 to 6 ps takes over from one that falls from 170 ps, and no
+  form tried (ratios to the nominal or its slope, capped orders, other weights) brought
+  rise_transition within the bound.
+
+So LVF needs sample decks on (nearly) the full delay grid and a fit over V and T that
+follows the hand-over between mechanisms, which the next design must settle with its CPU
+budget: inv_1 on the full grid at CI's 23 sigma points and 50 samples would be about 66 CPU
+minutes, more than CI can hold.
+
 The library command runs the decks between the grid and the fresh sigma points for every
 cell, and ``pavtfit lvf`` as a study. CI runs neither.
 
