@@ -398,7 +398,7 @@ Two probes followed, both on the held-out sigma set, which had already shaped ch
   the fit reached 0.35 to 0.72 of the bound for cell_rise and 0.10 to 0.25 for cell_fall at
   the held-out points, but up to 2.11 for rise_transition and 1.49 for fall_transition, all
   at the slowest slews and light loads. Two causes were seen. A sample's deviation changes
-  sign over V and T (inv_1 fall_transition at 1.5 ns and 1.3 fF), so sigma has a notch that a
+  sign over V and T (inv_1 fall_transition at 1.5 ns and 3.6 fF), so sigma has a notch that a
   polynomial in ln sigma cannot form, and fitting sigma itself where it stays below 5 ps
   brought fall_transition to 1.04. Where the knee moves across an entry with V and T, a
   second mismatch mechanism of 2 to 6 ps takes over from one that falls from 170 ps, and no
