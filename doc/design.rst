@@ -446,8 +446,10 @@ tc1 fault, which then fitted again in its copy, took 4.3. Two changes cut that:
 At commit 8b70dd6 the same CI run took 40 min 33 s on a clean clone with the rest of the host
 idle, with 60.5 CPU minutes of nominal ngspice and 8.0 of sample decks, and ended SIGNOFF PASS
 with 178 tests passed and one listed miss. Characterisation (with set-up) took 35.8 minutes
-and everything after it 4.7. A run started while six other cores ran sample decks went at
-about half that speed and was stopped, so host load still matters at this margin. At commit
+and everything after it 4.7. The same runs at commit 381bf53 took 43 min 23 s, with 65.5 CPU
+minutes of nominal ngspice on an idle host, so the host's own speed moves CI by several
+minutes and the margin to 45 is small. A run started while six other cores ran sample decks
+went at about half that speed and was stopped. At commit
 20a6384 it took 20 min 26 s with 29.5 CPU minutes of ngspice, on a host that ran the same
 decks in about half the CPU. With the row runs and 49 points (commit 7cae791, the other six
 cores busy) it had taken 38 min 51 s and 67.0 CPU minutes.

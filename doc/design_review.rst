@@ -497,7 +497,7 @@ Rows 13 to 17 of the plan's review, with what is built of each fix.
        transients (``doc/design.rst``). CI is timed with ``taskset -c 0,1`` on a clean clone,
        with inv_1's sample decks at 50 samples. At commit 5c68e36 it took 46 min 24 s, over
        the 45-minute hold. With the faster fit and the tc1 fault's build cut to predict, it
-       took 40 min 33 s at commit 8b70dd6.
+       took 40 min 33 s at commit 8b70dd6 and 43 min 23 s at 381bf53 with the same runs.
      - The two-core CI run in ``doc/results/budget.md``.
        ``tests/test_deck_forms.py::test_stepped_deck_matches_row_runs`` holds the stepped deck
        to the earlier row form within 0.5% or 0.5 ps at the fastest and slowest slew.
