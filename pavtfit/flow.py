@@ -187,41 +187,38 @@ class Project:
 
     def sample_jobs(self, cell, point):
         """The mismatch-free deck and one deck per sample, each with every arc and state on the sigma grid."""
-        rows, columns = self.sigma_grid(cell)
-        grid = self.sigma_axes(cell)
+        return self._sample_decks(cell, point, self.sigma_axes(cell), {"sigma_grid": self.sigma_grid(cell)},
+                                  with_nominal=True)
+
+    def between_axes(self, cell):
+        """Slews and loads of the entries between the sigma grid's."""
+        rows, columns = self.between_grid(cell)
+        slews, loads = self.grid(cell)
+        return [slews[i] for i in rows], [loads[j] for j in columns]
+
+    def between_jobs(self, cell, point):
+        """One deck per sample on the entries between the sigma grid's, with the library's seeds."""
+        return self._sample_decks(cell, point, self.between_axes(cell),
+                                  {"between_grid": self.between_grid(cell)}, with_nominal=False)
+
+    def _sample_decks(self, cell, point, grid, grid_meta, with_nominal):
         netlist = self.netlist(cell)
         pairs = self.pairs(cell)
+        runs = ([(None, None)] if with_nominal else []) + list(enumerate(self.seeds()))
+        label = "sample" if with_nominal else "between sample"
         out = []
-        for k, seed in [(None, None)] + list(enumerate(self.seeds())):
+        for k, seed in runs:
             sample = "nominal" if seed is None else k
             deck = render(cell, point, grid, netlist, self.header, self.config, pairs,
                           sample=sample, seed=seed)
             meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp, "sample": sample,
-                    "seed": seed, "sigma_grid": [rows, columns]}
-            out.append(pool.Job(f"{cell.name} {point.tag} sample {sample}", deck, meta))
-        return out
-
-    def between_jobs(self, cell, point):
-        """One deck per sample on the entries between the sigma grid's, with the library's seeds."""
-        rows, columns = self.between_grid(cell)
-        slews, loads = self.grid(cell)
-        grid = [slews[i] for i in rows], [loads[j] for j in columns]
-        netlist = self.netlist(cell)
-        out = []
-        for k, seed in enumerate(self.seeds()):
-            deck = render(cell, point, grid, netlist, self.header, self.config, self.pairs(cell),
-                          sample=k, seed=seed)
-            meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp, "sample": k,
-                    "seed": seed, "between_grid": [rows, columns]}
-            out.append(pool.Job(f"{cell.name} {point.tag} between sample {k}", deck, meta))
+                    "seed": seed, **grid_meta}
+            out.append(pool.Job(f"{cell.name} {point.tag} {label} {sample}", deck, meta))
         return out
 
     def sampled_between(self, cell, point):
         """The tables of every sample by arc key, on the entries between the sigma grid's."""
-        rows, columns = self.between_grid(cell)
-        slews, loads = self.grid(cell)
-        grid = [slews[i] for i in rows], [loads[j] for j in columns]
-        return self._stacked(cell, point, self.between_jobs(cell, point), grid)[1]
+        return self._stacked(cell, point, self.between_jobs(cell, point), self.between_axes(cell))[1]
 
     def sampled(self, cell, point):
         """Nominal tables and the tables of every sample by arc key, on the sigma grid."""

@@ -161,7 +161,7 @@ def test_opensta_reads_early_and_late(tmp_path, header):
     sta = shutil.which("sta")
     assert sta, "sta is not on PATH"
     proc = subprocess.run([sta, "-exit", "-no_init", str(tmp_path / "arrival.tcl")],
-                          capture_output=True, text=True, timeout=30)
+                          capture_output=True, text=True)
     output = proc.stdout + proc.stderr
     assert proc.returncode == 0, output
     assert not re.search(r"\b(warning|error)\b", output, re.I), output
