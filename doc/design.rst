@@ -2,11 +2,11 @@ pavtfit design as built
 =======================
 
 pavtfit follows the architecture of the project (extract, simulate, fit, write, verify) for
-nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1. This note gives what the built flow does
-where it differs from that plan or where the plan left a choice open, with the runs that led to
-each choice. The statistical runs and the sigma surface are built, and ``pavtfit sigma``
-reports them. The LVF tables themselves, rings, mapping and the peer studies are not built yet and stand in
-``signoff/pending`` under ``plan``.
+nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and for LVF sigma of the
+cells whose sample decks have been run. This note gives what the built flow does where it
+differs from that plan or where the plan left a choice open, with the runs that led to each
+choice. Rings, temperature inversion flags, mapping, the sigma proofs and the peer studies are
+not built yet and stand in ``signoff/pending`` under ``plan``.
 
 Runs and decks
 --------------
@@ -223,195 +223,107 @@ Statistical runs
 ----------------
 
 Each sample is one deck of a cell at one point that holds every arc and side state as its own
-instance (inv_1 1, nand2_1 2, a21oi_1 5, mux2_1 6), on the sigma grid, with the same template,
-settings and ``alter`` steps as the nominal runs. The kit's ``tt_mm`` mismatch is switched on
-with ``MC_MM_SWITCH=1`` and ``.options seed=N``, and sample k takes seed ``seed_base + k``
-(``[sigma]`` in ``pavtfit.toml``) at every point, training and held-out alike. A further deck
-of the same form with mismatch off gives the nominal for the mean shift. The library command
-runs 100 samples a point for all six cells and CI 50 for inv_1, at the 18 sigma training
-points and the 5 sigma held-out points.
+instance (inv_1 1, nand2_1 2, a21oi_1 5, mux2_1 6) and every entry of the 14 by 13 delay grid,
+with the same template, settings, 100 ns window and ``alter`` steps as the nominal runs. The
+kit's ``tt_mm`` mismatch is switched on with ``MC_MM_SWITCH=1`` and ``.options seed=N``, and
+sample k takes seed ``seed_base + k`` (``[sigma]`` in ``pavtfit.toml``) at every point. A deck
+of the same form with mismatch off, titled as sample 0, gives the mean shift. For a cell with
+one arc and state it is the nominal deck itself, so inv_1's nominal training runs are its
+mismatch-free sample decks and are stored once. Both the library and CI take 50 samples a
+point.
 
-- The sigma grid is 4 slews by 4 loads of the delay grid, the entries nearest to even steps in
-  ln between the two ends (indices 0, 4, 8, 13 by 0, 4, 8, 12 for every cell, so inv_1 has
-  0.01 to 1.5 ns and 0.5 to 181 fF).
+Sample decks run at every point of the sigma training grid, which has axes of its own in
+``[sigma]`` (now the nominal 1.20, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, -7.5, 25,
+75 and 125 C), and at the five sigma held-out points (1.225 V, -22 C), (1.33 V, 45 C),
+(1.43 V, 100 C), (1.58 V, -15 C) and (1.87 V, 100 C). These were chosen after the method below
+was settled. Every coordinate lies at least 10 mV and 5 C from the training lines, and
+(1.87 V, 100 C) lies in the last interval of both axes. CI runs inv_1's samples at the 35
+training points and at (1.225 V, -22 C), (1.33 V, 45 C) and (1.87 V, 100 C).
+
 - The mismatch draws are made when the deck is read, so one seed gives the same devices at
   every entry and at every point. Two runs of one seed give identical values, and six seeds
   at 25 C and at 100 C give delays with a correlation above 0.9
   (``tests/test_sample_decks.py``).
-- A sample run that failed or is missing leaves its cell without sigma at that point, and
-  ``pavtfit sigma`` fails. No sigma is taken from fewer samples than were run.
-
-CPU per sample at 1.80 V and 25 C, single runs on two cores while the rest of the host was
-busy (1.20 V and -40 C was within 20% of these):
-
-==========  ==============  ==========================
-cell        one deck        one deck per arc and state
-==========  ==============  ==========================
-inv_1       0.6 s           0.6 s
-inv_4       1.3 s
-nand2_1     1.5 s
-nor2_1      1.4 s
-a21oi_1     6.0 s           5.6 s
-mux2_1      24 s            14.1 s
-==========  ==============  ==========================
-
-Putting every instance in one circuit costs mux2_1 1.7 times the CPU of separate decks,
-because the union of all instances' edges sets the step. We kept the one deck, because it
-measures one set of devices at every arc. Most of the time goes into the edges, not the
-settling time: a window of 30 ns in place of 100 ns saved 3% on a21oi_1. ``reltol=1e-4`` would
-save 40% (13.5 s for mux2_1) but is not taken, because the nominal runs need 1e-5 and the mean
-shift compares the two. Note that the 30 ns window moved a21oi_1 A1 cell_rise by 0.5% at
-1.80 V and 0.9% at 1.20 V and -40 C, so the delay of that stack still depends on how long its
-inner node had to settle. Every run keeps the same 100 ns.
+- A sample run that failed, is missing or did not settle within 2% of its rail fails its
+  cell, named by seed and point. No sample is dropped or reseeded, and no sigma is taken from
+  fewer samples than were run. The window is the full 100 ns at every point, so the rerun of
+  an unsettled sample at the full window would repeat the same deck. A shorter window sized
+  from a deck at 4 sigma in the slow direction is not built (``plan:sample_window``).
 
 Estimator
 ~~~~~~~~~
 
 Per entry, over the N samples x with mean m, sigma late is the square root of (2/N) times the
 sum of (x - m) squared over the samples above m, and sigma early the same below. The mean
-shift is m minus the mismatch-free run. The relative standard error of each one-sided sigma
-is taken per entry by the delta method, from each sample's influence on ln sigma, with the
-sample mean's own part. For normal samples it is 0.5 sqrt(5 - 8/pi) / sqrt(N) = 0.783 / sqrt(N),
-11.1% at 50 samples and 7.8% at 100. ``tests/test_sigma_estimator.py`` holds it to a
-resampling of the samples within 25% and holds the estimator to synthetic samples of known
-sigma, where 1/N for 2/N or variance for sigma fall far outside 3%.
+shift is m minus the mismatch-free run. For normal samples the relative standard error of a
+one-sided sigma is 0.5 sqrt(5 - 8/pi) / sqrt(N) = 0.783 / sqrt(N), 11.1% at 50 samples, by the
+delta method. Every entry of a sample shares its devices, so this error is mostly common to a
+whole table. ``tests/test_sigma_estimator.py`` holds the estimator to synthetic samples of
+known sigma, where 1/N for 2/N or variance for sigma fall far outside 3%, and to the skewed
+sample {0, 0, 0, 0, 10} ps (late 5.06 ps, early 2.53 ps) and its mirror, which swaps them.
 
-Surface and gate
-~~~~~~~~~~~~~~~~
+Sigma carried over V and T
+--------------------------
 
-Per arc, side state, table and point, the raw early and late sigma of the 16 entries are
-smoothed by a surface that also gives the values on the full 14 by 13 grid. The level (ln of
-the geometric mean of early and late) and the asymmetry (ln of late over early) are fitted
-apart. The forms are tried in this order, and the first that passes the gate is kept:
+Sigma is not fitted. ``pavtfit fit`` stores, for every sigma cell, each sample of every entry
+at every sigma training point in ``build/model/CELL.sigma.npz``, as ln(d + t_ramp/2) for
+delays and ln x for transitions. At a requested point each sample is carried over the 7 by 5
+grid by a tensor natural cubic spline (scipy's ``CubicSpline``, natural ends) in the scaled
+1/V of the fit and in T, the mismatch-free deck the same way, and sigma early and late are
+taken from the carried samples with the estimator above. The spline is linear in the values,
+so carrying a point is one weighted sum of the 35 training values per sample and entry.
+Because a seed makes the same devices at every point, each sample is a smooth function of V
+and T with no sampling noise between points, and the spline reproduces every training run.
+Outside the domain the end pieces extrapolate and the point is flagged like the nominal
+tables. The stored axes, seeds, sample count and grid must equal the configuration, and a
+point off the grid's lines or a grid that is not filled is refused.
 
-#. the variance of a delay that is linear in slew and load with random coefficients (a
-   quadratic in slew and load for the square of sigma, fitted relative to each entry), with a
-   constant asymmetry, then with a plane,
-#. polynomials of ln sigma in ln slew and ln load: a plane, a quadratic and a biquadratic
-   (up to u^2 v^2), with the asymmetry raised from a constant to a biquadratic.
+The writer gives every timing group ocv_sigma_cell_rise, ocv_sigma_cell_fall,
+ocv_sigma_rise_transition and ocv_sigma_fall_transition, each with ``sigma_type`` early and
+late, in ns, on the template of the delay tables. A ``when`` arc carries its own state's sigma,
+and a default arc the largest over its states at each entry and side. The header states the
+sample count, seeds, estimator and sampling error. A sigma cell is written only after its
+held-out sigma gate passed on the same model and sample file (by SHA-256), and a cell whose
+gate missed is left out whole. A cell whose samples have not been run is written with nominal
+tables only, named in the header, and listed as ``plan:lvf:CELL``.
 
-No form is cubic in either axis, so that one row or column of four that is off stays visible.
-A form whose variance is not positive anywhere on the full grid is refused.
+Held-out sigma gate
+~~~~~~~~~~~~~~~~~~~
 
-The gate passes a table when, on each side, the mean raw over smoothed sigma of every row and
-column lies within the median relative standard error of sigma along that line, and every
-entry lies within two of its own standard errors. A table that fails with every form is
-reported with its worst line and entry, keeps ``passed`` false in ``build/sigma``, and must be
-listed in ``signoff/pending`` as ``plan:sigma_surface:CELL/ARC/STATE/TABLE/nN``, or the command
-fails. A listed table that now passes everywhere also fails the command.
+``pavtfit sigma`` writes each sigma cell's library at every sigma held-out point, reads its
+ocv_sigma tables back from the .lib file, and compares every entry of every group (early and
+late, default and ``when`` arcs) with a direct statistical run there with the library's seeds
+and sample count, reduced by the same estimator. For a default arc the direct value is the
+largest over its states. The worst error must be at most 15% or 1 ps, whichever is larger.
+A missing group, a garbled table or a failed sample run fails the cell. This is an accuracy
+gate: a miss fails ``./run tests`` and ``./run library`` and leaves the cell out of every
+library. The planted fault ``tests/faults/sigma_coefficient_of_variation.patch`` writes sigma
+over the nominal value, and its ``[[fault]]`` in ``signoff/pavtfit.toml`` requires the gate to
+name inv_1's default arc.
 
-- The band is the sampling error of sigma, not of the line's mean ratio. We computed the
-  latter too (delta method with the covariance between entries, within 40% of a bootstrap),
-  and on inv_1 at 12 samples it was 0.02% to 6%. Every entry of a sample shares its devices,
-  so sampling error is nearly common to the whole table and far below any misfit of a
-  surface, and against that band every form failed every table. The report still gives it
-  for the worst line.
-- The entry test came from the review of the built surface. A residual such as u v averages
-  out along every row and column, and on inv_1 the quadratic in ln slew and ln load passed the
-  line test with single entries 30 to 40% off. The variance form came from the same runs: in a
-  probe over inv_1's 23 sigma points at 100 samples its worst entry was 11% for cell_fall and
-  28% for cell_rise, against 43% and 48% for the quadratic in ln slew and ln load.
-- Transition sigma has a knee that no form follows. Where the output of a slow input into a
-  small load follows the input ramp, its sigma falls to tenths of a ps, while load-dominated
-  entries carry 5 to 10%. inv_1's rise_transition and fall_transition fail the gate at 22 and
-  23 of the 23 sigma points at 50 samples, and stand in ``signoff/pending``. Its cell_rise fails
-  at 2 points on the entry test.
-- In the library build at 100 samples (commit 5c68e36, ``doc/results/sigma.md``), cell_fall
-  passed at every sigma point for every cell and arc, almost always with the variance form.
-  cell_rise failed at 47 of 391 table points, all on the entry test near the grid's middle at
-  high voltage and temperature (raw about 0.8 of the surface), and mux2_1's delays passed
-  everywhere. Transition tables failed at 498 of 782 table points, most for the single-stage
-  cells and least for mux2_1 (65 of 276).
-- A corner entry 50% off still passes, because a biquadratic bends to a corner of a 4 by 4
-  grid (``plan:miss_sigma_corner_entry``).
-- The probe that chose the variance form read inv_1's samples at all 23 sigma points, the
-  five sigma held-out points among them. Those points have therefore taken part in choosing
-  the surface and no longer stand for unseen points of inv_1. A fresh set must be chosen and
-  run before the held-out sigma gate judges the fit (``plan:sigma_fresh_points``).
+Sigma between entries
+~~~~~~~~~~~~~~~~~~~~~
 
-LVF sigma
----------
+OpenSTA looks sigma up bilinearly between the written entries. ``pavtfit between`` writes the
+library at (1.225 V, -22 C) and compares inv_1's written sigma, looked up that way at the
+geometric middle of every slew and load interval (the last ones included), with a direct
+statistical run there with the library's seeds. It is a study: its worst entry per table is
+reported in ``build/reports/sigma_between.md``, and an entry that misses 15% or 1 ps is listed.
 
-No library carries LVF tables yet. The parts are built and run as a study, because the study
-shows that the 4 by 4 sigma grid is too coarse to give the entries between it.
+Retired: the sigma grid and its surface
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Fit. The raw one-sided sigma at the sigma grid's 16 entries, early and late, is fitted over
-  the 18 sigma training points in the nominal form (orders by leaving out each interior
-  voltage column, scored against 15% or 1 ps). It is fitted twice, as ln sigma and as
-  ln(sigma / r) with r = d + t_ramp/2 of the nominal run (delays) or the nominal transition,
-  and the form with the smaller line-out error serves the whole table. The raw values are
-  fitted, not the surface, so the written values at the grid's entries carry no smoothing
-  error. At a point, r comes from the nominal model.
-- Delay grid. Between the sigma grid's entries, ln(sigma / r) is interpolated bilinearly in
-  ln slew and ln load, with r the nominal table predicted at the point, so sigma follows the
-  shape of the nominal table.
-- Writer. Each timing group gets ocv_sigma_cell_rise, ocv_sigma_cell_fall,
-  ocv_sigma_rise_transition and ocv_sigma_fall_transition with ``sigma_type`` early and late,
-  in ns, on the delay template. A ``when`` arc carries its own state's sigma, and a default arc
-  the largest over its states at each entry and side. OpenSTA 3.1.0 reads such a library with
-  no warning and, with the POCV mode set before ``read_liberty``, moves max and min arrivals
-  by 3 sigma late and early. Yosys reads it.
-- Held-out sigma check (``pavtfit lvf``). At each sigma check point the cell's library is
-  written, read back from the .lib file, and every LVF entry on the sigma grid and at four
-  entries between it (the ln middle of the first and last interval of each axis, crossed) is
-  compared with a direct statistical run with the library's seeds and sample count, reduced
-  by the same estimator. For a default arc the direct value is the largest over its states.
-  The decks between the grid hold only those entries, with the same seeds. A test runs one
-  entry of a sample deck alone with its seed and gets the identical value, so the devices do
-  not depend on the entries that a deck steps. A group missing from the library fails.
-
-``pavtfit --sample ci lvf`` on the CI build at commit 58e7e07 (inv_1, 50 samples, with
-``[ci] sigma_fresh`` set to ``sigma.fresh``) gave these worst shares of the bound:
-
-===============  ===============================  =================================
-table            on the sigma grid (V/T fit)      between the grid (fit and fill)
-===============  ===============================  =================================
-cell_fall        0.10 to 0.12                     1.48 to 1.55
-cell_rise        0.60                             2.48 to 2.52
-rise_transition  1.65 to 2.00                     1.53 to 2.59
-fall_transition  1.09 to 1.43                     3.81 to 3.82
-===============  ===============================  =================================
-
-The ranges span the two sets of sigma check points. With the direct sigma of the grid's own
-entries in place of the fit (held-out set), the fill alone reached up to 2.3 times the bound for cell_rise
-and 3.9 times for fall_transition, at the slow-slew middle (delay-grid row 10, 0.65 ns) between
-rows of 0.28 ns and 1.5 ns, where sigma bends and a 5 times step in slew is too wide. Filling
-ln sigma itself instead of the ratio was no better overall. A denser sigma grid in slew is the
-next step (``plan:lvf_sigma``). The delays' V/T fit on the grid is within the bound, the
-transitions' is not, where sigma falls to a few tenths of a ps at the knee.
-
-Two probes followed, both on the held-out sigma set, which had already shaped choices:
-
-- Grid density. inv_1 sample decks on the whole 14 by 13 delay grid (100 samples, the
-  library's seeds, at (1.24 V, -20 C), (1.28 V, 0 C) and (1.72 V, 85 C)) gave the same values at
-  the 4 by 4 entries as the stored 4 by 4 decks, to 0.0000 ps for every seed. Filling the
-  delay grid from subsets of these entries, the 4 by 4 grid missed by up to 7.8 times the
-  bound (fall_transition at 1.72 V and 85 C, entry [13, 11]), 7 by 7 by 3.3, and only 10
-  slews by 12 loads (120 entries) kept every table within the bound (0.57). The delay
-  tables alone were within it on 5 by 8. Sigma has a ridge where the input ramp is about as
-  long as the output transition, running diagonally in ln slew and ln load, and transition
-  sigma drops from tens of ps to about 1 ps across it within two or three entries. Denser
-  slews alone do not help. A full-grid sample deck took 3.39 CPU s against 0.50 s for the
-  4 by 4 deck, and a 10 by 12 deck 2.52 s, so a full grid would cost little more than the
-  least grid that passes.
-- Transition fit over V and T. On the stored sigma grid of all six cells (100 samples),
-  the fit reached 0.35 to 0.72 of the bound for cell_rise and 0.10 to 0.25 for cell_fall at
-  the held-out points, but up to 2.11 for rise_transition and 1.49 for fall_transition, all
-  at the slowest slews and light loads. Two causes were seen. A sample's deviation changes
-  sign over V and T (inv_1 fall_transition at 1.5 ns and 3.6 fF), so sigma has a notch that a
-  polynomial in ln sigma cannot form, and fitting sigma itself where it stays below 5 ps
-  brought fall_transition to 1.04. Where the knee moves across an entry with V and T, a
-  second mismatch mechanism of 2 to 6 ps takes over from one that falls from 170 ps, and no
-  form tried (ratios to the nominal or its slope, capped orders, other weights) brought
-  rise_transition within the bound.
-
-So LVF needs sample decks on (nearly) the full delay grid and a fit over V and T that
-follows the hand-over between mechanisms, which the next design must settle with its CPU
-budget: inv_1 on the full grid at CI's 23 sigma points and 50 samples would be about 66 CPU
-minutes, more than CI can hold.
-
-The library command runs the decks between the grid and the fresh sigma points for every
-cell, and ``pavtfit lvf`` as a study. CI runs neither.
+Earlier builds ran sample decks on a 4 by 4 subset of the delay grid, smoothed sigma over
+ln slew and ln load with a surface and a gate, fitted the raw sigma over V and T, and filled
+the delay grid by ln(sigma / r). On inv_1 at 50 samples that missed the held-out sigma bound by
+1.5 to 3.8 times between the grid's entries, and only a subset of about 10 by 12 entries kept
+every table within it, because sigma has a ridge where the input ramp is about as long as the
+output transition, running diagonally in ln slew and ln load. Transition sigma drops to about
+0.1 ps across it within two or three entries, a knee that no low-order surface followed (the
+surface gate failed inv_1's transition tables at 22 and 23 of 23 points). The V/T fit of
+transition sigma also missed by up to 2.1 times at slow slews and light loads, where a
+sample's deviation changes sign over V and T. The sigma grid, the surface and its gate, the
+decks between the grid, ``pavtfit lvf`` and their tests and pending rows are removed.
 
 Budget
 ------

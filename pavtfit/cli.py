@@ -10,28 +10,31 @@ from . import checks, liberty, lvf, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
+from .carry import CarryError
 from .kit import KitError
+from .samples import Sampling
 
 
 NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit")
-SIGMA_SETS = ("sigma_training", "sigma_held_out", "sigma_fresh")
+SIGMA_SETS = ("sigma_training", "sigma_held_out")
 
 
 def point_set(project, name):
+    sampling = Sampling(project)
     sets = {"training": project.training_points, "held_out": project.held_out_points,
             "fresh": project.fresh_points, "third": project.third_points,
-            "kit": project.kit_corner_points, "sigma_training": project.sigma_training_points,
-            "sigma_held_out": project.sigma_held_out_points, "sigma_fresh": project.sigma_fresh_points}
+            "kit": project.kit_corner_points, "sigma_training": sampling.training_points,
+            "sigma_held_out": sampling.held_out_points}
     if name not in sets:
         raise FlowError(f"unknown point set {name}")
     return sets[name]()
 
 
 def expand_sets(names):
-    """Set names: all for every nominal set and the sigma training and held-out sets, sigma for those two."""
+    """Set names: all for every nominal and sigma set, sigma for the sigma sets."""
     out = []
     for name in names:
-        group = {"all": NOMINAL_SETS + SIGMA_SETS[:2], "sigma": SIGMA_SETS[:2]}.get(name, (name,))
+        group = {"all": NOMINAL_SETS + SIGMA_SETS, "sigma": SIGMA_SETS}.get(name, (name,))
         out += [n for n in group if n not in out]
     return out
 
@@ -42,26 +45,42 @@ def cmd_characterize(project, args):
         target = sampled if name in SIGMA_SETS else nominal
         target += [p for p in point_set(project, name) if p not in target]
     cells = project.cells(args.cells)
-    sigma_cells = [c for c in project.sigma_cells() if args.cells is None or c in cells]
+    sampling = Sampling(project)
+    sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
+    # the cheapest cells first, so that CI's LVF cell is stored early
+    extra = [job for c in sigma_cells for p in sampled for job in sampling.jobs(c, p)]
+    study = sampling.between_point()
+    if args.between and study is not None:
+        extra += [job for c in sigma_cells if c.name == sampling.config.get("between_cell")
+                  for job in sampling.between_jobs(c, study)]
     count, failed = project.characterize(cells, nominal, limit=args.limit, quiet=args.quiet,
-                                         sigma_cells=sigma_cells if sampled else [],
-                                         sigma_points=sampled, between=args.between)
+                                         extra_jobs=extra)
     print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
-          f"{len(sigma_cells) if sampled else 0} cells by {project.sample_count()} samples at "
-          f"{len(sampled)} sigma points, {count} runs simulated")
+          f"{len(sigma_cells)} cells by {sampling.count()} samples at {len(sampled)} sigma points, "
+          f"{count} runs simulated")
     for label, missing, errors in failed:
         print(f"  failed run: {label}, {missing} measures missing {'; '.join(errors)}")
     return 1 if failed else 0
 
 
 def fit_one(project, cell):
+    """The nominal fit, and for a sigma cell its training samples, of one cell."""
+    lines = []
     try:
-        return f"fit: {cell.name} -> {project.fit_cell(cell)}", 0
+        lines.append(f"fit: {cell.name} -> {project.fit_cell(cell)}")
     except RunFailed as error:
         # an older model of this cell must not outlive the runs that failed
-        stale = project.build / "model" / f"{cell.full_name}.json"
-        stale.unlink(missing_ok=True)
+        (project.build / "model" / f"{cell.full_name}.json").unlink(missing_ok=True)
+        lvf.model_path(project, cell).unlink(missing_ok=True)
         return f"fit: {cell.name} not fitted: {error}", 1
+    if cell in Sampling(project).cells():
+        try:
+            lines.append(f"fit: {cell.name} sigma samples -> {lvf.store_training(project, cell)}")
+        except (RunFailed, CarryError) as error:
+            lvf.model_path(project, cell).unlink(missing_ok=True)
+            lines.append(f"fit: {cell.name} has no sigma: {error}")
+            return "\n".join(lines), 1
+    return "\n".join(lines), 0
 
 
 def cmd_fit(project, args):
@@ -166,136 +185,14 @@ def cmd_validate(project, args):
     return status
 
 
-SURFACE_ROW = "plan:sigma_surface:"
-
-
-def surface_rows(path):
-    """Tables listed in the pending file as failing the sigma surface gate, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path} is missing")
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith(SURFACE_ROW):
-            rows[words[0][len(SURFACE_ROW):]] = words[1].strip() if len(words) > 1 else ""
-    return rows
-
-
-def surface_misses(results, listed):
-    """Tables whose gate failed at some point, the unlisted ones, and listed ones that passed everywhere.
-
-    A table is named cell/arc/state/table/nN over all the sigma points of one sample count.
-    """
-    failed, judged = {}, set()
-    for result in results:
-        for point, entry in result["points"].items():
-            for key, record in entry["tables"].items():
-                name = f"{result['cell']}/{key}/n{result['samples']}"
-                judged.add(name)
-                if not record["passed"]:
-                    failed.setdefault(name, []).append((point, record))
-    described = {}
-    for name, misses in failed.items():
-        broken = [(point, record["failed"]) for point, record in misses if "failed" in record]
-        if broken:
-            described[name] = f"no sigma at {len(broken)} sigma points, first {broken[0][0]}: {broken[0][1]}"
-            continue
-        point, record = max(misses, key=lambda m: abs(m[1]["worst"]["mean_ratio"] - 1.0) / m[1]["worst"]["band"])
-        worst, entry = record["worst"], record["worst_entry"]
-        described[name] = (f"surface gate failed at {len(misses)} sigma points; worst at {point}, "
-                           f"{worst['side']} {worst['line']} mean raw over smoothed {worst['mean_ratio']:.3f} "
-                           f"against a band of {worst['band']:.3f}, {entry['side']} entry {entry['entry']} "
-                           f"{entry['ratio']:.3f} against {entry['band']:.3f}")
-    unlisted = {name: why for name, why in described.items() if name not in listed}
-    stale = sorted(name for name in listed if name in judged and name not in failed)
-    return described, unlisted, stale
-
-
-def write_sigma_report(project, results):
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sigma.json").write_text(json.dumps(results, indent=1))
-    count = project.sample_count()
-    seeds = project.seeds()
-    lines = ["# Sigma on the sigma grid", "",
-             f"{count} samples a point (seeds {seeds[0]} to {seeds[-1]}), one deck a sample with every arc "
-             "and side state, and a deck with mismatch off for the mean shift. Sigma early and late are "
-             "one-sided about the sample mean, and values are medians over the sigma grid in ps. The "
-             "surface gate asks each row and column of the sigma grid, on each side, for a mean raw over "
-             "smoothed sigma within the sampling error of sigma (the median over the line of each "
-             "entry's relative standard error by the delta method, "
-             f"{100 * sigma.SE_NORMAL / count ** 0.5:.1f}% for normal samples). The worst line is given "
-             "with that band and with the standard error of its own mean ratio.", "",
-             "| cell | arc | table | point | set | early raw | early smoothed | late raw | late smoothed "
-             "| worst mean shift (sigma / sqrt N) | worst residual %, ps | surface | worst line: ratio, band, own error "
-             "| worst entry: ratio, band | gate "
-             "| sampling error % |",
-             "| --- " * 16 + "|"]
-    for result in results:
-        for point, entry in result["points"].items():
-            if entry.get("failed"):
-                lines.append(f"| {result['cell']} | | | {point} | {entry['set']} | " + "| " * 9
-                             + f"no sigma: {entry['failed']} | FAIL | |")
-                continue
-            for key, record in entry["tables"].items():
-                arc, table = key.rsplit("/", 1)
-                if "failed" in record:
-                    lines.append(f"| {result['cell']} | {arc} | {table} | {point} | {entry['set']} | "
-                                 + "| " * 9 + f"no sigma: {record['failed']} | FAIL | |")
-                    continue
-                median = lambda name: 1e3 * float(np.median(record[name]))
-                shift = np.asarray(record["mean_shift"])
-                worst, entry_worst = record["worst"], record["worst_entry"]
-                at = int(np.argmax(np.abs(shift)))
-                spread = 1e3 * float(np.hypot(np.ravel(record["raw_early"])[at], np.ravel(record["raw_late"])[at])
-                                     / np.sqrt(2 * result["samples"]))
-                error = np.median(record["relative_error_early"] + record["relative_error_late"])
-                lines.append(
-                    f"| {result['cell']} | {arc} | {table} | {point} | {entry['set']} | "
-                    f"{median('raw_early'):.3f} | {median('smoothed_early'):.3f} | {median('raw_late'):.3f} | "
-                    f"{median('smoothed_late'):.3f} | {1e3 * shift.flat[at]:.3f} ({spread:.3f}) | "
-                    f"{record['residual_pct']:.1f}, {record['residual_ps']:.3f} | {' + '.join(record['form'])} | "
-                    f"{worst['side']} {worst['line']}: {worst['mean_ratio']:.3f}, {worst['band']:.3f}, "
-                    f"{worst['line_error']:.3f} | {entry_worst['side']} {entry_worst['entry']}: "
-                    f"{entry_worst['ratio']:.3f}, {entry_worst['band']:.3f} | {'pass' if record['passed'] else 'FAIL'} | "
-                    f"{100 * error:.1f} |")
-    (folder / "sigma.md").write_text("\n".join(lines) + "\n")
-
-
-def cmd_sigma(project, args):
-    listed = surface_rows(args.pending)
-    results = []
-    status = 0
-    for cell in project.sigma_cells():
-        if args.cells and cell.name not in args.cells and cell.full_name not in args.cells:
-            continue
-        result = project.sigma_cell(cell)
-        results.append(result)
-        for point, entry in result["points"].items():
-            if entry.get("failed"):
-                print(f"sigma: {cell.name} {point} no sigma, {entry['failed']}")
-                status = 1
-    write_sigma_report(project, results)
-    failed, unlisted, stale = surface_misses(results, listed)
-    judged = sum(len(entry["tables"]) for r in results for entry in r["points"].values())
-    print(f"sigma: {judged} tables by point, {len(failed)} tables failed the surface gate somewhere "
-          f"({len(failed) - len(unlisted)} of them listed in {args.pending})")
-    for name, why in sorted(unlisted.items()):
-        print(f"  not listed: {SURFACE_ROW}{name}  {why}")
-        status = 1
-    for name in stale:
-        print(f"  listed in {args.pending} but the gate passed at every point: {SURFACE_ROW}{name}")
-        status = 1
-    return status
-
-
 def cmd_predict(project, args):
     point = Point(args.vdd, args.temp)
-    report_path = project.build / "reports" / "held_out.json"
-    if not report_path.is_file():
-        raise FlowError(f"{report_path} is missing: run pavtfit validate before predict")
-    report = json.loads(report_path.read_text())
+    report = read_report(project, "held_out.json", "validate")
+    sampling = Sampling(project)
+    sigma_cells = sampling.cells()
+    asked = project.cells(args.cells)
+    judged_sigma = (read_report(project, "held_out_sigma.json", "sigma")
+                    if any(cell in sigma_cells for cell in asked) else {"cells": {}})
     notes = extrapolated(project, point)
     for note in notes:
         print(f"predict: extrapolated, {note}")
@@ -304,8 +201,8 @@ def cmd_predict(project, args):
                 f"Models fitted on {len(project.training_points())} training points of {project.config['kit']} "
                 f"{project.config.get('process', 'tt')}, with the kit header {project.config['header_corner']}.",
                 "Extrapolated: " + ("; ".join(notes) if notes else "no, the point is inside the fit domain.")]
-    cells, left_out = [], []
-    for cell in project.cells(args.cells):
+    cells, left_out, with_sigma, without_sigma = [], [], [], []
+    for cell in asked:
         checked = report["cells"].get(cell.full_name)
         try:
             model, digest = project.model(cell)
@@ -318,45 +215,99 @@ def cmd_predict(project, args):
         if not checked["passed"]:
             left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
             continue
-        cells.append(lvf.library_cell(project, cell, point, model, with_sigma=False))
+        sigma_model = None
+        if cell in sigma_cells:
+            gate = judged_sigma["cells"].get(cell.full_name)
+            try:
+                sigma_model = lvf.SigmaModel(project, cell)
+            except FlowError as error:
+                left_out.append(f"{cell.full_name}: {error}")
+                continue
+            if gate is None or gate.get("model_sha256") != digest or gate.get("sigma_sha256") != sigma_model.sha256:
+                left_out.append(f"{cell.full_name}: the held-out sigma gate has not judged this model")
+                continue
+            if not gate["passed"]:
+                left_out.append(f"{cell.full_name}: held-out sigma miss, {'; '.join(gate['failed'])}")
+                continue
+        try:
+            cells.append(lvf.library_cell(project, cell, point, model, sigma_model))
+        except (FlowError, sigma.SigmaError, CarryError) as error:
+            left_out.append(f"{cell.full_name}: no tables at this point, {error}")
+            continue
+        (with_sigma if sigma_model is not None else without_sigma).append(cell.full_name)
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
+    comments += lvf.header_lines(sampling, with_sigma, without_sigma)
     path = library_path(project, point) if args.out is None else args.out
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, point, project.header, cells, comments, project.waveform_slews())
     for line in left_out:
         print(f"predict: left out {line}")
-    print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells)")
+    print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells, "
+          f"{len(with_sigma)} with LVF)")
     return 0
 
 
-def cmd_lvf(project, args):
-    """The held-out sigma check of the LVF tables that the sigma fit would write, as a study."""
-    cells = [c for c in project.sigma_cells() if args.cells is None or c.name in args.cells]
+def read_report(project, name, command):
+    path = project.build / "reports" / name
+    if not path.is_file():
+        raise FlowError(f"{path} is missing: run pavtfit {command} before predict")
+    return json.loads(path.read_text())
+
+
+def cmd_sigma(project, args):
+    """The held-out sigma gate: the LVF tables written at each sigma held-out point against direct runs."""
+    sampling = Sampling(project)
+    cells = [c for c in sampling.cells() if args.cells is None or c.name in args.cells]
     report = {"bound": f"{checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps, whichever is larger",
-              "samples": project.sample_count(),
-              "sets": {name: [[p.vdd, p.temp] for n, p in project.sigma_check_points() if n == name]
-                       for name in ("held_out", "fresh")},
-              "cells": {}}
-    broken = []
+              "samples": sampling.count(), "seeds": sampling.seeds(),
+              "points": [[p.vdd, p.temp] for p in sampling.held_out_points()], "cells": {}}
+    status = 0
     for cell in cells:
-        model, digest = project.model(cell)
-        if "sigma" not in model:
-            raise FlowError(f"{cell.full_name}: the model has no sigma fit (run pavtfit sigma, then fit)")
-        entry = lvf.judge_cell(project, cell, model, project.build / "check" / "sigma")
-        entry["model_sha256"] = digest
+        try:
+            model, digest = project.model(cell)
+            sigma_model = lvf.SigmaModel(project, cell)
+        except FlowError as error:
+            entry = {"passed": False, "tables": {}, "failed": [str(error)]}
+        else:
+            entry = lvf.judge_cell(project, cell, model, sigma_model, project.build / "check" / "sigma")
+            entry.update(model_sha256=digest, sigma_sha256=sigma_model.sha256)
         report["cells"][cell.full_name] = entry
-        worst = checks.merge(entry["tables"].values()) if entry["tables"] else None
-        summary = (f"worst {worst['error_pct']:.1f}% ({worst['error_ps']:.3f} ps) at {worst['point']} "
-                   f"entry {worst['entry']} ({worst['where']})" if worst else "nothing compared")
-        print(f"lvf: {cell.full_name} {'within' if entry['passed'] else 'over'} the bound, {summary}")
-        # a miss of the bound is the study's result; anything else means it could not judge
-        broken += [line for line in entry["failed"] if not line.startswith("sigma ")]
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "held_out_sigma.json").write_text(json.dumps(report, indent=1))
-    for line in broken:
-        print(f"lvf: could not judge: {line}", file=sys.stderr)
-    return 2 if broken else 0
+        if entry["tables"]:
+            worst = checks.merge(entry["tables"].values())
+            summary = (f"worst {worst['error_pct']:.2f}% ({worst['error_ps']:.3f} ps), "
+                       f"{worst['ratio']:.2f} of the bound, at {worst['point']} entry {worst['entry']}")
+        else:
+            summary = "nothing compared"
+        print(f"held-out sigma: {cell.full_name} {'pass' if entry['passed'] else 'MISS'} {summary}")
+        for failure in entry["failed"]:
+            print(f"  {cell.full_name} {failure}")
+        if not entry["passed"]:
+            status = 1
+    lvf.write_gate_report(project.build / "reports", report)
+    return status
+
+
+def cmd_between(project, args):
+    """Study of sigma between table entries: the written library at one point, looked up as OpenSTA does."""
+    sampling = Sampling(project)
+    point = sampling.between_point()
+    name = sampling.config.get("between_cell")
+    if point is None or name is None:
+        raise FlowError("sigma.between_point and sigma.between_cell are not set")
+    cell = project.cells([name])[0]
+    library = library_path(project, point)
+    cmd_predict(project, argparse.Namespace(vdd=point.vdd, temp=point.temp, cells=None, out=library))
+    rows = lvf.between_study(project, cell, point, library)
+    lvf.write_between_report(project.build / "reports", cell, point, sampling, rows)
+    misses = [r for r in rows if not r.get("worst")]
+    for row in rows:
+        if row.get("worst"):
+            print(f"between: {cell.full_name} {row['table']} worst {row['error_pct']:.1f}% "
+                  f"({row['error_ps']:.3f} ps), {row['ratio']:.2f} of the bound, at {row['slew']:.4g} ns, "
+                  f"{row['load']:.4g} pF")
+    print(f"between: {len(misses)} entries over {checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps "
+          f"(listed in build/reports/sigma_between.md)")
+    return 0
 
 
 def cmd_report(project, args):
@@ -367,14 +318,12 @@ def cmd_report(project, args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     wall = [item.split("=", 1) for item in args.wall]
-    sigma_path = project.build / "reports" / "sigma.json"
-    if not sigma_path.is_file():
-        raise FlowError(f"{sigma_path} is missing: run pavtfit sigma before report")
-    lvf_path = project.build / "reports" / "held_out_sigma.json"
+    reports = project.build / "reports"
+    judged_sigma = report.read_report(reports / "held_out_sigma.json") if Sampling(project).cells() else None
+    between = report.read_report(reports / "sigma_between.json", required=False)
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
                                   args.command_line, commit, wall, project.config["ci"]["cells"],
-                                  json.loads(sigma_path.read_text()), project.sample_count(),
-                                  json.loads(lvf_path.read_text()) if lvf_path.is_file() else None)
+                                  judged_sigma, between)
     print(f"report: {folder}")
     return 0
 
@@ -405,12 +354,12 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
-                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, sigma_fresh, "
+                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, "
                         "sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--between", action="store_true",
-                   help="also the sample decks between the sigma grid's entries, at the sigma check points")
+                   help="also the sample decks between the table entries, for the study at sigma.between_point")
     p.add_argument("--quiet", action="store_true")
     p = sub.add_parser("fit", help="fit every table entry over the training points")
     p.add_argument("--cells", nargs="+")
@@ -421,11 +370,9 @@ def main(argv=None):
     p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
-    p = sub.add_parser("lvf", help="held-out sigma check of the LVF tables that are not written yet (a study)")
+    p = sub.add_parser("sigma", help="held-out sigma gate of the LVF tables against direct statistical runs")
     p.add_argument("--cells", nargs="+")
-    p = sub.add_parser("sigma", help="sigma early and late of the sample decks, smoothed and gated")
-    p.add_argument("--cells", nargs="+")
-    p.add_argument("--pending", default="signoff/pending", help="the list of unmet figures")
+    sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
     p = sub.add_parser("report", help="short result notes for doc/results")
@@ -435,15 +382,14 @@ def main(argv=None):
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
-                "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "lvf": cmd_lvf,
+                "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "between": cmd_between,
                 "cells": cmd_cells, "corners": cmd_corners}
     try:
         config = load_config(args.config)
         if args.sample == "ci":
             config["cells"] = config["ci"]["cells"]
             config["sigma"]["cells"] = config["ci"]["sigma_cells"]
-            config["sigma"]["samples"] = config["ci"]["sigma_samples"]
-            config["sigma"]["fresh"] = config["ci"]["sigma_fresh"]
+            config["sigma"]["held_out"] = config["ci"]["sigma_held_out"]
         project = Project(config)
         return commands[args.command](project, args)
     except (FlowError, KitError) as error:

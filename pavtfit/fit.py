@@ -3,8 +3,6 @@ import itertools
 
 import numpy as np
 
-from .checks import SIGMA_PCT, SIGMA_PS
-
 # the voltage variable is 1/V: delays follow it more closely than V near threshold,
 # which halved the leave-one-out error over the training points
 X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
@@ -22,9 +20,6 @@ ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), r
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
 DELAY_PCT, DELAY_PS = 5.0, 2.0
-SIGMA_FORM = ("ln(sigma) or ln(sigma / r) at the sigma grid's entries, r = d + t_ramp/2 for delays and "
-              "the transition for transitions, in the nominal form, per table the one with the smaller "
-              "line-out error; ln(sigma / r) bilinear in ln slew and ln load between the entries")
 
 
 def voltage_variable(vdd):
@@ -70,7 +65,7 @@ def from_fit_space(z, kind, ramp_half):
 
 
 def error_scale(values, kind, bound=(DELAY_PCT, DELAY_PS)):
-    """The held-out bound for each value: 5% or 2 ps for times (15% or 1 ps for sigma), 5% for capacitance."""
+    """The held-out bound for each value: 5% or 2 ps for times, 5% for capacitance."""
     pct, ps = bound
     if kind == "linear":
         return pct / 100.0 * np.abs(values)
@@ -219,33 +214,3 @@ def evaluate(entry_fits, vdd, temp, kind, ramp_half=None):
         half = 0.0 if ramp_half is None else ramp_half[e]
         out.append(from_fit_space(z, kind, half))
     return np.array(out).T if np.ndim(vdd) else np.array(out, dtype=float)
-
-
-# SIGMA
-def fit_sigma(points, values, reference):
-    """ln sigma, or ln of sigma over its reference, whichever leaves lines out better over the table.
-
-    reference is d + t_ramp/2 for a delay and the transition itself for a transition, at the
-    same points, so that the ratio form carries the nominal trend over V and T. One form serves
-    the whole table, to avoid steps between neighbouring entries.
-    """
-    values = np.asarray(values, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if (reference <= 0).any():
-        raise ValueError("non-positive reference for a sigma ratio")
-    plain = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS))
-    ratio = fit_entries(points, values, "positive", bound=(SIGMA_PCT, SIGMA_PS), offset=np.log(reference))
-
-    def score(entries):
-        return float(np.sqrt(np.mean([e["line_out_score"] ** 2 for e in entries])))
-
-    if score(ratio) < score(plain):
-        return [{**entry, "form": "ratio"} for entry in ratio]
-    return [{**entry, "form": "ln"} for entry in plain]
-
-
-def evaluate_sigma(entry_fits, vdd, temp, reference):
-    """Sigma of each entry at (vdd, temp), given the reference predicted there."""
-    values = evaluate(entry_fits, vdd, temp, "positive")
-    scale = np.array([r if entry["form"] == "ratio" else 1.0 for entry, r in zip(entry_fits, reference)])
-    return values * scale

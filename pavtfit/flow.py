@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, measure, pool, sigma
+from . import fit, kit, measure, pool
 from .cells import cell as find_cell
 from .deck import Point, corner_name, ramp_ns, render
 
@@ -114,211 +114,14 @@ class Project:
                 out.append(pool.Job(f"{cell.name} {arc_key(arc, state)} {point.tag}", deck, meta))
         return out
 
-    # STATISTICAL RUNS
-    def sigma_training_points(self):
-        s = self.config["sigma"]
-        return [Point(v, t) for v in s["training_vdd"] for t in s["training_temp"]]
-
-    def sigma_held_out_points(self):
-        return [Point(v, t) for v, t in self.config["sigma"]["held_out"]]
-
-    def sigma_fresh_points(self):
-        return [Point(v, t) for v, t in self.config["sigma"].get("fresh", [])]
-
-    def sigma_check_points(self):
-        """Points of the held-out sigma check: the held-out set and the fresh set."""
-        return [("held_out", p) for p in self.sigma_held_out_points()] + \
-               [("fresh", p) for p in self.sigma_fresh_points()]
-
-    def sigma_cells(self):
-        """The cells with sample decks: sigma.cells, or every cell where it is not given."""
-        names = self.config["sigma"].get("cells")
-        if names is None:
-            return self.cells()
-        return [find_cell(name) for name in names]
-
-    def sample_count(self):
-        return int(self.config["sigma"]["samples"])
-
-    def seeds(self):
-        base = int(self.config["sigma"]["seed_base"])
-        return [base + k for k in range(self.sample_count())]
-
-    def sigma_grid(self, cell):
-        """Indices into the delay grid: both ends of each axis and the entries nearest to even steps in ln between."""
-        slews, loads = self.grid(cell)
-        counts = self.config["sigma"]["grid"]
-        picked = []
-        for axis, count in zip((slews, loads), counts):
-            logs = np.log(axis)
-            targets = np.linspace(logs[0], logs[-1], count)
-            chosen = sorted(set(int(np.argmin(np.abs(logs - t))) for t in targets))
-            if len(chosen) != count:
-                raise FlowError(f"{cell.name}: the delay grid has too few entries for a sigma grid of {counts}")
-            picked.append(chosen)
-        return picked
-
-    def sigma_axes(self, cell):
-        """Slews and loads of the sigma grid."""
-        slews, loads = self.grid(cell)
-        rows, columns = self.sigma_grid(cell)
-        return [slews[i] for i in rows], [loads[j] for j in columns]
-
-    def between_grid(self, cell):
-        """Delay-grid indices inside the first and the last interval of the sigma grid, on each axis.
-
-        Each is the entry nearest the interval's middle in ln, so that the held-out sigma check
-        judges the written tables where no sample deck was run.
-        """
-        picked = []
-        for axis, chosen in zip(self.grid(cell), self.sigma_grid(cell)):
-            logs = np.log(axis)
-            middles = []
-            for low, high in (chosen[:2], chosen[-2:]):
-                inside = range(low + 1, high)
-                if not inside:
-                    raise FlowError(f"{cell.name}: no delay-grid entry between {low} and {high}")
-                middles.append(min(inside, key=lambda k: abs(logs[k] - (logs[low] + logs[high]) / 2)))
-            picked.append(middles)
-        return picked
-
-    def pairs(self, cell):
-        return [(arc, state) for arc in cell.arcs for state in arc.states]
-
-    def sample_jobs(self, cell, point):
-        """The mismatch-free deck and one deck per sample, each with every arc and state on the sigma grid."""
-        return self._sample_decks(cell, point, self.sigma_axes(cell), {"sigma_grid": self.sigma_grid(cell)},
-                                  with_nominal=True)
-
-    def between_axes(self, cell):
-        """Slews and loads of the entries between the sigma grid's."""
-        rows, columns = self.between_grid(cell)
-        slews, loads = self.grid(cell)
-        return [slews[i] for i in rows], [loads[j] for j in columns]
-
-    def between_jobs(self, cell, point):
-        """One deck per sample on the entries between the sigma grid's, with the library's seeds."""
-        return self._sample_decks(cell, point, self.between_axes(cell),
-                                  {"between_grid": self.between_grid(cell)}, with_nominal=False)
-
-    def _sample_decks(self, cell, point, grid, grid_meta, with_nominal):
-        netlist = self.netlist(cell)
-        pairs = self.pairs(cell)
-        runs = ([(None, None)] if with_nominal else []) + list(enumerate(self.seeds()))
-        label = "sample" if with_nominal else "between sample"
-        out = []
-        for k, seed in runs:
-            sample = "nominal" if seed is None else k
-            deck = render(cell, point, grid, netlist, self.header, self.config, pairs,
-                          sample=sample, seed=seed)
-            meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp, "sample": sample,
-                    "seed": seed, **grid_meta}
-            out.append(pool.Job(f"{cell.name} {point.tag} {label} {sample}", deck, meta))
-        return out
-
-    def sampled_between(self, cell, point):
-        """The tables of every sample by arc key, on the entries between the sigma grid's."""
-        return self._stacked(cell, point, self.between_jobs(cell, point), self.between_axes(cell))[1]
-
-    def sampled(self, cell, point):
-        """Nominal tables and the tables of every sample by arc key, on the sigma grid."""
-        grid = self.sigma_axes(cell)
-        nominal, stacked = self._stacked(cell, point, self.sample_jobs(cell, point), grid)
-        return nominal, stacked, grid
-
-    def _stacked(self, cell, point, jobs, grid):
-        """The mismatch-free tables (if run) and every sample's tables stacked, by arc key.
-
-        A sample run that is missing or failed raises RunFailed, so no sigma is taken from
-        fewer samples than were asked for.
-        """
-        sim = self.config["simulation"]
-        nominal, samples = None, []
-        for job in jobs:
-            result = pool.load_result(self.build / "runs", job)
-            if result is None:
-                raise RunFailed(f"{job.label}: no run stored (run pavtfit characterize)")
-            if not result["ok"]:
-                raise RunFailed(f"{job.label}: run failed, {result['missing_count']} measures "
-                                f"missing ({', '.join(result['missing'][:3] + result['errors'][:2])})")
-            try:
-                tables = {arc_key(arc, state): measure.entry_tables(result["values"], cell, arc, state,
-                                                                    point, grid, self.header, sim)
-                          for arc, state in self.pairs(cell)}
-            except measure.MeasureError as error:
-                raise RunFailed(f"{job.label}: {error}")
-            if job.meta["seed"] is None:
-                nominal = tables
-            else:
-                samples.append(tables)
-        if len(samples) != self.sample_count():
-            raise RunFailed(f"{cell.name} {point.tag}: {len(samples)} samples where {self.sample_count()} were asked for")
-        stacked = {key: {table: np.array([s[key][table] for s in samples]) for table in TABLES}
-                   for key in samples[0]}
-        return nominal, stacked
-
-    def sigma_cell(self, cell):
-        """Raw and smoothed sigma of every table at every sigma point, as stored in build/sigma."""
-        slews, loads = self.grid(cell)
-        rows, columns = self.sigma_grid(cell)
-        sigma_slews, sigma_loads = self.sigma_axes(cell)
-        count = self.sample_count()
-        out = {"cell": cell.full_name, "samples": count, "seeds": self.seeds(),
-               "sigma_grid": {"rows": rows, "columns": columns, "slews": sigma_slews, "loads": sigma_loads},
-               "grid": {"slews": slews, "loads": loads}, "points": {}}
-        sets = [("training", p) for p in self.sigma_training_points()]
-        sets += self.sigma_check_points()
-        for set_name, point in sets:
-            entry = {"vdd": point.vdd, "temp": point.temp, "set": set_name, "tables": {}}
-            out["points"][point.tag] = entry
-            try:
-                nominal, samples, grid = self.sampled(cell, point)
-                for key in nominal:
-                    for table in TABLES:
-                        try:
-                            result = sigma.smooth(*grid, samples[key][table], count, (slews, loads))
-                        except sigma.SigmaError as error:
-                            # one table without sigma leaves the others of the point standing
-                            entry["tables"][f"{key}/{table}"] = {"passed": False, "failed": str(error)}
-                            continue
-                        early, late = result["surface"].evaluate(slews, loads)
-                        smooth_early, smooth_late = result["surface"].evaluate(*grid)
-                        error_early, error_late = result["relative_error"]
-                        misfit = np.abs(np.concatenate([(result["raw_early"] - smooth_early).ravel(),
-                                                        (result["raw_late"] - smooth_late).ravel()]))
-                        entry["tables"][f"{key}/{table}"] = {
-                            "residual_ps": float(1e3 * misfit.max()),
-                            "nominal": nominal[key][table].tolist(),
-                            "mean_shift": (result["mean"] - nominal[key][table]).tolist(),
-                            "raw_early": result["raw_early"].tolist(),
-                            "raw_late": result["raw_late"].tolist(),
-                            "smoothed_early": smooth_early.tolist(),
-                            "smoothed_late": smooth_late.tolist(),
-                            "early": early.tolist(), "late": late.tolist(),
-                            "relative_error_early": error_early.tolist(),
-                            "relative_error_late": error_late.tolist(),
-                            **result["verdict"]}
-            except RunFailed as error:
-                entry["failed"] = str(error)
-                entry["tables"] = {}
-        path = self.build / "sigma" / f"{cell.full_name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(out, indent=1))
-        return out
-
     def workers(self):
         count = self.config.get("workers", 0)
         return count if count > 0 else pool.usable_cores()
 
     # SIMULATE
-    def characterize(self, cells, points, limit=None, quiet=False, sigma_cells=(), sigma_points=(),
-                     between=False):
-        jobs = [job for c in cells for p in points for job in self.jobs(c, p)]
-        jobs += [job for p in sigma_points for c in sigma_cells for job in self.sample_jobs(c, p)]
-        if between:
-            checked = [p for _, p in self.sigma_check_points()]
-            jobs += [job for p in sigma_points if p in checked for c in sigma_cells
-                     for job in self.between_jobs(c, p)]
+    def characterize(self, cells, points, limit=None, quiet=False, extra_jobs=()):
+        """Nominal runs of the cells at the points, and any other jobs given (sample decks)."""
+        jobs = [job for c in cells for p in points for job in self.jobs(c, p)] + list(extra_jobs)
         count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
                               workers=self.workers(), limit=limit, quiet=quiet)
         failed = []
@@ -381,61 +184,10 @@ class Project:
                 values = np.array([[m[1][pin][column]] for m in measured])
                 model["capacitance"][f"{pin}/{edge}"] = fit.fit_entries(
                     [(p.vdd, p.temp) for p in points], values, "linear")
-        if cell in self.sigma_cells():
-            model["sigma"] = self.fit_sigma_cell(cell, dict(zip(points, measured)), half)
         path = self.build / "model" / f"{cell.full_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1))
         return path
-
-    def fit_sigma_cell(self, cell, measured, half):
-        """Raw sigma early and late of every table on the sigma grid, fitted over the sigma training points.
-
-        The raw one-sided sigma is fitted, not the surface, so that the written values at the
-        sigma grid's entries carry no smoothing error. predicted_sigma fills the delay grid
-        between them from the nominal tables.
-        """
-        path = self.build / "sigma" / f"{cell.full_name}.json"
-        if not path.is_file():
-            raise RunFailed(f"{path} is missing: run pavtfit sigma")
-        stored = json.loads(path.read_text())
-        if stored["samples"] != self.sample_count() or stored["seeds"] != self.seeds():
-            raise RunFailed(f"{path} holds {stored['samples']} samples of other seeds: run pavtfit sigma")
-        rows, columns = self.sigma_grid(cell)
-        if [stored["sigma_grid"]["rows"], stored["sigma_grid"]["columns"]] != [rows, columns]:
-            raise RunFailed(f"{path} was taken on another sigma grid: run pavtfit sigma")
-        points = self.sigma_training_points()
-        by_point = []
-        for point in points:
-            entry = stored["points"].get(point.tag)
-            if entry is None or entry.get("set") != "training":
-                raise RunFailed(f"{path} has no sigma at training point {point.tag}: run pavtfit sigma")
-            if "failed" in entry:
-                raise RunFailed(f"{cell.name} {point.tag}: {entry['failed']}")
-            broken = [f"{name}: {record['failed']}" for name, record in entry["tables"].items()
-                      if "failed" in record]
-            if broken:
-                raise RunFailed(f"{cell.name} {point.tag}: no sigma for {'; '.join(broken)}")
-            if point not in measured:
-                raise RunFailed(f"{cell.name} {point.tag}: sigma training point without a nominal run")
-            by_point.append(entry["tables"])
-        errors = np.array([t[name][f"relative_error_{side}"] for t in by_point for name in t
-                           for side in ("early", "late")])
-        out = {"form": fit.SIGMA_FORM, "samples": stored["samples"], "seeds": stored["seeds"],
-               "sigma_grid": [rows, columns], "training_points": [[p.vdd, p.temp] for p in points],
-               "relative_error": {"median": float(np.median(errors)), "largest": float(errors.max())},
-               "tables": {}}
-        on_grid = np.ix_(rows, columns)
-        for name in by_point[0]:
-            key, table = name.rsplit("/", 1)
-            nominal = np.array([measured[p][0][key][table][on_grid].ravel() for p in points])
-            if TABLE_KIND[table] == "delay":
-                nominal = nominal + half.reshape(self.grid_shape(cell))[on_grid].ravel()
-            out["tables"][name] = {side: fit.fit_sigma([(p.vdd, p.temp) for p in points],
-                                                       np.array([np.ravel(t[name][f"raw_{side}"]) for t in by_point]),
-                                                       nominal)
-                                   for side in ("early", "late")}
-        return out
 
     def grid_shape(self, cell):
         slews, loads = self.grid(cell)
@@ -467,29 +219,6 @@ class Project:
                 for pin in cell.inputs}
         return tables, caps
 
-    def predicted_sigma(self, cell, point, tables, model):
-        """Sigma early and late by arc key and table at a point, from the nominal tables predicted there.
-
-        The fit gives sigma at the sigma grid's entries. Between them, ln(sigma / r) is
-        interpolated bilinearly in ln slew and ln load, with r the predicted d + t_ramp/2 of a
-        delay or the predicted transition, so that sigma follows the shape of the nominal table.
-        """
-        rows, columns = model["sigma"]["sigma_grid"]
-        slews, loads = model["grid"]["slews"], model["grid"]["loads"]
-        half = self.ramp_half(cell).reshape(len(slews), len(loads))
-        on_grid = np.ix_(rows, columns)
-        out = {}
-        for name, sides in model["sigma"]["tables"].items():
-            key, table = name.rsplit("/", 1)
-            reference = tables[key][table] + (half if TABLE_KIND[table] == "delay" else 0.0)
-            out.setdefault(key, {})[table] = {
-                side: sigma.spread(fit.evaluate_sigma(entries, point.vdd, point.temp,
-                                                      reference[on_grid].ravel()).reshape(len(rows), len(columns)),
-                                   reference, rows, columns, slews, loads)
-                for side, entries in sides.items()}
-        return out
-
-
 def arc_key(arc, state):
     return f"{arc.pin}/{state.tag}"
 
@@ -501,22 +230,27 @@ def slowest(tables_by_state):
 
 
 def largest_sigma(sigma_by_state):
-    """Per entry and side, the largest sigma over the side states, for tables that every state has.
+    """Per entry and side, the largest sigma over the side states.
 
     Where two states nearly tie, which one is slowest follows fit error, and their sigmas come
     from independent instances, so the default arc does not take the slowest state's sigma.
     """
     states = list(sigma_by_state.values())
-    shared = [table for table in TABLES if all(table in s for s in states)]
     return {table: {side: np.maximum.reduce([s[table][side] for s in states]) for side in ("early", "late")}
-            for table in shared}
+            for table in TABLES}
 
 
 def arc_tables(cell, tables, sigma_tables=None):
     """Written arcs: the default arc of each pin, and one arc per side state where there are several.
 
-    With sigma_tables (by arc key, table and side) every arc also carries its sigma.
+    With sigma_tables (by arc key, table and side) every arc also carries its sigma, and an arc
+    key or table missing from them is an error.
     """
+    def sigma_of(key):
+        if key not in sigma_tables or any(table not in sigma_tables[key] for table in TABLES):
+            raise FlowError(f"{cell.name} {key}: no sigma for every table")
+        return sigma_tables[key]
+
     written = []
     for arc in cell.arcs:
         by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
@@ -525,14 +259,13 @@ def arc_tables(cell, tables, sigma_tables=None):
         written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default,
                         "tables": slowest({s.tag: t for s, t in by_state.items()})})
         if sigma_tables is not None:
-            written[-1]["sigma"] = largest_sigma({s.tag: sigma_tables.get(arc_key(arc, s), {})
-                                                  for s in arc.states})
+            written[-1]["sigma"] = largest_sigma({s.tag: sigma_of(arc_key(arc, s)) for s in arc.states})
         if arc.has_side_states:
             for state, state_tables in by_state.items():
                 written.append({"pin": arc.pin, "sense": arc.sense, "when": state.when,
                                 "key": arc_key(arc, state), "tables": state_tables})
                 if sigma_tables is not None:
-                    written[-1]["sigma"] = sigma_tables.get(arc_key(arc, state), {})
+                    written[-1]["sigma"] = sigma_of(arc_key(arc, state))
     return written
 
 

@@ -1,22 +1,159 @@
+import hashlib
+import json
+import zipfile
+
 import numpy as np
 
-from . import checks, liberty, sigma
-from .flow import TABLES, RunFailed, arc_key, arc_tables
+from . import checks, fit, liberty, sigma
+from .carry import CarryError, SplineGrid
+from .flow import TABLE_KIND, TABLES, FlowError, RunFailed, arc_key, arc_tables
 from .kit import cell_area
+from .samples import Sampling
 
 SIDES = ("early", "late")
+FORM = ("each sample carried as ln(d + t_ramp/2) for delays and ln(x) for transitions by a tensor "
+        "natural cubic spline in scaled 1/V and T over the sigma training grid, sigma one-sided "
+        "about the mean of the carried samples")
 
 
 def group_name(table):
     return f"ocv_sigma_{table}"
 
 
-def library_cell(project, cell, point, model, with_sigma=True):
-    """A cell as predict writes it, with its sigma where the model has one and it is asked for."""
+def model_path(project, cell):
+    return project.build / "model" / f"{cell.full_name}.sigma.npz"
+
+
+# TRAINING SAMPLES
+def store_training(project, cell):
+    """Every sample of every sigma training point, in the space the spline carries, as one file.
+
+    A sample that is missing, failed or did not settle at any training point fails the cell.
+    """
+    sampling = Sampling(project)
+    grid = SplineGrid(*sampling.axes())
+    points = sampling.training_points()
+    places = grid.place([(p.vdd, p.temp) for p in points])
+    slews, loads = project.grid(cell)
+    half = project.ramp_half(cell).reshape(len(slews), len(loads))
+    count = sampling.count()
+    arrays = {}
+    for point, (i, j) in zip(points, places):
+        nominal, stacked = sampling.stacked(cell, point)
+        for key, tables in stacked.items():
+            for table, values in tables.items():
+                name = f"{key}/{table}"
+                if name not in arrays:
+                    arrays[name] = np.full(grid.shape + (count,) + half.shape, np.nan)
+                    arrays[f"nominal:{name}"] = np.full(grid.shape + half.shape, np.nan)
+                shift = half if TABLE_KIND[table] == "delay" else 0.0
+                try:
+                    arrays[name][i, j] = fit.to_fit_space(values, TABLE_KIND[table], shift)
+                    arrays[f"nominal:{name}"][i, j] = fit.to_fit_space(nominal[key][table],
+                                                                       TABLE_KIND[table], shift)
+                except ValueError as error:
+                    raise RunFailed(f"{cell.name} {point.tag} {name}: {error}")
+    if any(not np.isfinite(a).all() for a in arrays.values()):
+        raise RunFailed(f"{cell.name}: a sigma training point has no samples")
+    meta = {"cell": cell.full_name, "form": FORM, "samples": count, "seeds": sampling.seeds(),
+            "vdds": grid.vdds, "temps": grid.temps, "slews": slews, "loads": loads}
+    path = model_path(project, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "wb") as handle:
+        np.savez(handle, meta=np.array(json.dumps(meta)), **arrays)
+    return path
+
+
+class SigmaModel:
+    """The stored training samples of one cell, carried to any point."""
+
+    def __init__(self, project, cell):
+        path = model_path(project, cell)
+        if not path.is_file():
+            raise FlowError(f"{path} is missing: run pavtfit fit")
+        self.sha256 = hashlib.sha256(path.read_bytes()).hexdigest()
+        try:
+            with np.load(path) as stored:
+                meta = json.loads(str(stored["meta"]))
+                self.arrays = {name: stored[name] for name in stored.files if name != "meta"}
+        except (OSError, EOFError, ValueError, KeyError, zipfile.BadZipFile) as error:
+            raise FlowError(f"{path} cannot be read ({error}): run pavtfit fit")
+        if not isinstance(meta, dict):
+            raise FlowError(f"{path} cannot be read (no meta record): run pavtfit fit")
+        sampling = Sampling(project)
+        slews, loads = project.grid(cell)
+        expected = {"cell": cell.full_name, "form": FORM, "samples": sampling.count(),
+                    "seeds": sampling.seeds(), "vdds": sorted(sampling.axes()[0]),
+                    "temps": sorted(sampling.axes()[1]), "slews": slews, "loads": loads}
+        stale = [key for key, value in expected.items() if meta.get(key) != value]
+        if stale:
+            raise FlowError(f"{path} was stored with other {', '.join(stale)}: run pavtfit fit")
+        self.cell, self.meta, self.path = cell, meta, path
+        self.grid = SplineGrid(meta["vdds"], meta["temps"])
+        self.half = project.ramp_half(cell).reshape(len(slews), len(loads))
+
+        # a file cut short or written by an older cell table must fail here, not halfway through the gate
+        shape = self.grid.shape + (sampling.count(), len(slews), len(loads))
+        for key in self.keys():
+            for table in TABLES:
+                for name, expected_shape in ((f"{key}/{table}", shape),
+                                             (f"nominal:{key}/{table}", shape[:2] + shape[3:])):
+                    values = self.arrays.get(name)
+                    if values is None or values.shape != expected_shape or not np.isfinite(values).all():
+                        raise FlowError(f"{path}: {name} is missing, of another shape or not finite: "
+                                        "run pavtfit fit")
+
+    def keys(self):
+        return [arc_key(arc, state) for arc in self.cell.arcs for state in arc.states]
+
+    def carried(self, name, vdd, temp):
+        """The carried samples (samples first) and the carried mismatch-free value of one table."""
+        table = name.rsplit("/", 1)[1]
+        shift = self.half if TABLE_KIND[table] == "delay" else 0.0
+        kind = TABLE_KIND[table]
+        samples = fit.from_fit_space(self.grid.carry(self.arrays[name], vdd, temp), kind, shift)
+        nominal = fit.from_fit_space(self.grid.carry(self.arrays[f"nominal:{name}"], vdd, temp), kind, shift)
+        return samples, nominal
+
+    def at(self, point):
+        """Sigma early and late of every table by arc key, from the samples carried to the point."""
+        out = {}
+        for key in self.keys():
+            for table in TABLES:
+                samples, _ = self.carried(f"{key}/{table}", point.vdd, point.temp)
+                _, early, late = sigma.one_sided(samples, self.meta["samples"])
+                out.setdefault(key, {})[table] = {"early": early, "late": late}
+        return out
+
+
+def header_lines(sampling, cells_with_sigma, cells_without):
+    """What a library's header says of its LVF tables."""
+    count = sampling.count()
+    seeds = sampling.seeds()
+    vdds, temps = sampling.axes()
+    lines = []
+    if cells_with_sigma:
+        lines += [
+            f"LVF: ocv_sigma early and late of {', '.join(cells_with_sigma)}, in ns, from {count} mismatch "
+            f"samples a point (kit tt_mm, MC_MM_SWITCH=1, seeds {seeds[0]} to {seeds[-1]}).",
+            "Estimator: sigma late = sqrt((2/N) sum over x > m of (x - m)^2), early the same over x < m, "
+            "about the mean m of the N samples.",
+            f"Each sample is carried from the {len(vdds)} by {len(temps)} sigma training grid by a tensor "
+            "natural cubic spline in 1/V and T, of ln(d + t_ramp/2) for delays and ln(x) for transitions.",
+            f"Sampling error of a one-sided sigma: about {sigma.SE_NORMAL:.2f}/sqrt(N), "
+            f"{100 * sigma.SE_NORMAL / count ** 0.5:.0f}% at N = {count}, mostly common to a whole table."]
+    else:
+        lines.append("LVF: no cell of this library carries ocv_sigma tables.")
+    if cells_without:
+        lines.append(f"No LVF (sigma not run yet): {', '.join(cells_without)}.")
+    return lines
+
+
+# LIBRARY CELLS
+def library_cell(project, cell, point, model, sigma_model=None):
+    """A cell as predict writes it, with the sigma of its carried samples where a sigma model is given."""
     tables, caps = project.predicted(cell, point, model)
-    sigma_tables = None
-    if with_sigma and "sigma" in model:
-        sigma_tables = project.predicted_sigma(cell, point, tables, model)
+    sigma_tables = sigma_model.at(point) if sigma_model is not None else None
     return {"cell": cell, "area": cell_area(project.config["kit"], cell.full_name),
             "grid": (model["grid"]["slews"], model["grid"]["loads"]), "capacitance": caps,
             "arcs": arc_tables(cell, tables, sigma_tables)}
@@ -45,39 +182,25 @@ def arc_states(cell):
     return out
 
 
-def on_delay_grid(record, rows, columns, where):
-    """A worst record whose entry is given on the delay grid."""
-    i, j = record["entry"]
-    return {**record, "entry": [int(rows[i]), int(columns[j])], "where": where}
+# HELD-OUT SIGMA GATE
+def compare_written(path, cell, direct, grid):
+    """Every ocv_sigma table of a written library against direct sigma by arc key, on grid's slews and loads.
 
-
-def judge_point(project, cell, point, model, folder):
-    """Every LVF entry of the library written at this point against the same-seed direct run.
-
-    The library is written and read back, so that the writer is judged too. Entries are those
-    of the sigma grid and those between it (first and last interval of each axis, crossed).
+    Returns the worst record of each arc, group and side, and the groups that are missing. A
+    default arc is held to the largest direct sigma over its side states at each entry.
     """
-    count = project.sample_count()
-    on_grid = direct_sigma(project.sampled(cell, point)[1], count)
-    between = direct_sigma(project.sampled_between(cell, point), count)
-    rows, columns = project.sigma_grid(cell)
-    between_rows, between_columns = project.between_grid(cell)
-
-    path = folder / point.tag / f"{cell.full_name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, point, project.header, [library_cell(project, cell, point, model)],
-                          [f"held-out sigma check of {cell.full_name} at {point.tag}"],
-                          project.waveform_slews())
     written = liberty.read_lvf(path).get(cell.full_name)
     if written is None:
         raise checks.CheckError(f"{path} has no cell {cell.full_name}")
-
     states = arc_states(cell)
+    seen = set()
     records, missing = {}, []
     for timing in written:
         where = (timing["related_pin"], timing["timing_sense"], timing["when"])
-        if where not in states:
-            raise checks.CheckError(f"{path}: a timing group of {cell.full_name} that no arc has: {where}")
+        if where not in states or where in seen:
+            raise checks.CheckError(f"{path}: a timing group of {cell.full_name} that no arc has, "
+                                    f"or has twice: {where}")
+        seen.add(where)
         name, keys = states[where]
         for table in TABLES:
             for side in SIDES:
@@ -85,27 +208,42 @@ def judge_point(project, cell, point, model, folder):
                 if found is None:
                     missing.append(f"{name} {group_name(table)} {side}")
                     continue
-                values = np.asarray(found["values"])
-                direct_grid = np.maximum.reduce([on_grid[k][table][side] for k in keys])
-                direct_between = np.maximum.reduce([between[k][table][side] for k in keys])
-                on_sigma_grid = on_delay_grid(checks.sigma_worst(values[np.ix_(rows, columns)], direct_grid),
-                                              rows, columns, "sigma grid")
-                off = on_delay_grid(checks.sigma_worst(values[np.ix_(between_rows, between_columns)],
-                                                       direct_between), between_rows, between_columns, "between")
-                record = dict(checks.merge([on_sigma_grid, off]))
-                record.update(share_on_grid=on_sigma_grid["ratio"], share_between=off["ratio"])
-                records[f"{name}/{table}/{side}"] = record
+                # values on other indexes can have the right shape and still be wrong everywhere
+                for axis, expected in zip(("index_1", "index_2"), grid):
+                    if found[axis].shape != (len(expected),) or not np.allclose(found[axis], expected,
+                                                                                rtol=1e-6, atol=0.0):
+                        raise checks.CheckError(f"{path}: {name} {group_name(table)} {side} has {axis} "
+                                                f"{found[axis].tolist()}, not {list(expected)}")
+                reference = np.maximum.reduce([direct[k][table][side] for k in keys])
+                records[f"{name} {group_name(table)} {side}"] = checks.sigma_worst(found["values"], reference)
+    for where, (name, _) in states.items():
+        if where not in seen:
+            missing.append(f"{name} (no timing group)")
     return records, missing
 
 
-def judge_cell(project, cell, model, folder):
-    """The held-out sigma check of one cell at every sigma check point."""
+def judge_point(project, cell, point, model, sigma_model, folder):
+    """The library written at this point, read back, against the same-seed direct run there."""
+    sampling = Sampling(project)
+    direct = direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
+    path = folder / point.tag / f"{cell.full_name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(path, point, project.header,
+                          [library_cell(project, cell, point, model, sigma_model)],
+                          [f"held-out sigma gate of {cell.full_name} at {point.tag}"]
+                          + header_lines(sampling, [cell.full_name], []),
+                          project.waveform_slews())
+    return compare_written(path, cell, direct, project.grid(cell))
+
+
+def judge_cell(project, cell, model, sigma_model, folder):
+    """The held-out sigma gate of one cell at every sigma held-out point."""
     entry = {"passed": True, "tables": {}, "failed": []}
     per_table = {}
-    for set_name, point in project.sigma_check_points():
+    for point in Sampling(project).held_out_points():
         try:
-            records, missing = judge_point(project, cell, point, model, folder)
-        except (RunFailed, checks.CheckError, liberty.LibertyError, sigma.SigmaError) as error:
+            records, missing = judge_point(project, cell, point, model, sigma_model, folder)
+        except (FlowError, checks.CheckError, liberty.LibertyError, sigma.SigmaError, CarryError) as error:
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {error}")
             continue
@@ -113,16 +251,108 @@ def judge_cell(project, cell, model, folder):
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {name} is missing from the written library")
         for name, record in records.items():
-            record.update(point=[point.vdd, point.temp], set=set_name)
+            record.update(point=[point.vdd, point.temp])
             per_table.setdefault(name, []).append(record)
-    for name, records in per_table.items():
+            entry.setdefault("by_point", {}).setdefault(point.tag, {})[name] = record
+    for name, records in sorted(per_table.items()):
         worst = checks.merge(records)
         entry["tables"][name] = worst
         if not worst["passed"]:
             entry["passed"] = False
-            entry["failed"].append(f"sigma {name}: {worst['error_pct']:.2f}% ({worst['error_ps']:.3f} ps) "
-                                   f"at {worst['point']} entry {worst['entry']} ({worst['where']})")
+            entry["failed"].append(f"{name}: {worst['error_pct']:.2f}% ({worst['error_ps']:.3f} ps) "
+                                   f"at {worst['point']} entry {worst['entry']}")
     if not per_table and entry["passed"]:
         entry["passed"] = False
         entry["failed"].append("no sigma entry was compared")
     return entry
+
+
+# SIGMA BETWEEN ENTRIES
+def bilinear(index_1, index_2, values, x, y):
+    """A table looked up as OpenSTA does: linear in each index between the two entries around it."""
+    index_1, index_2 = np.asarray(index_1, float), np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise checks.CheckError(f"a table of shape {values.shape} on indexes of {len(index_1)} and {len(index_2)}")
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise checks.CheckError(f"({x}, {y}) lies outside the table")
+    i = int(np.clip(np.searchsorted(index_1, x) - 1, 0, len(index_1) - 2))
+    j = int(np.clip(np.searchsorted(index_2, y) - 1, 0, len(index_2) - 2))
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def between_study(project, cell, point, library):
+    """Written sigma looked up between the entries against a direct run there with the library's seeds."""
+    sampling = Sampling(project)
+    slews, loads = sampling.between_grid(cell)
+    direct = direct_sigma(sampling.stacked(cell, point, (slews, loads), label="between")[1], sampling.count())
+    written = liberty.read_lvf(library).get(cell.full_name)
+    if written is None:
+        raise checks.CheckError(f"{library} has no cell {cell.full_name}")
+    states = arc_states(cell)
+    rows = []
+    for timing in written:
+        name, keys = states[(timing["related_pin"], timing["timing_sense"], timing["when"])]
+        for table in TABLES:
+            for side in SIDES:
+                found = timing["sigma"].get(group_name(table), {}).get(side)
+                if found is None:
+                    raise checks.CheckError(f"{library}: {name} has no {group_name(table)} {side}")
+                looked_up = np.array([[bilinear(found["index_1"], found["index_2"], found["values"], s, c)
+                                       for c in loads] for s in slews])
+                reference = np.maximum.reduce([direct[k][table][side] for k in keys])
+                ratio, error_ps, error_pct = checks.entry_errors(looked_up, reference,
+                                                                 checks.SIGMA_PCT, checks.SIGMA_PS)
+                for i, j in zip(*np.nonzero(ratio > 1.0)):
+                    rows.append({"table": f"{name} {group_name(table)} {side}", "slew": slews[i],
+                                 "load": loads[j], "written": float(looked_up[i, j]),
+                                 "direct": float(reference[i, j]), "error_pct": float(error_pct[i, j]),
+                                 "ratio": float(ratio[i, j])})
+                worst = checks.sigma_worst(looked_up, reference)
+                worst.update(table=f"{name} {group_name(table)} {side}",
+                             slew=slews[worst["entry"][0]], load=loads[worst["entry"][1]])
+                rows.append({**worst, "worst": True})
+    return rows
+
+
+# REPORTS
+def write_gate_report(folder, report):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held_out_sigma.json").write_text(json.dumps(report, indent=1))
+    seeds = report["seeds"]
+    lines = ["# Held-out sigma gate", "",
+             f"Every ocv_sigma table of the library written at each sigma held-out point {report['points']}, "
+             f"read back, against a direct statistical run there with the library's {report['samples']} "
+             f"samples (seeds {seeds[0]} to {seeds[-1]}) and the same estimator. Bound: {report['bound']}.", "",
+             "| cell | arc, group, side | worst % | worst ps | share of bound | at (V, C) | entry | result |",
+             "| --- " * 8 + "|"]
+    for name, entry in report["cells"].items():
+        for table, record in entry["tables"].items():
+            lines.append(f"| {name} | {table} | {record['error_pct']:.2f} | {record['error_ps']:.3f} | "
+                         f"{record['ratio']:.2f} | {record['point']} | {record['entry']} | "
+                         f"{'pass' if record['passed'] else 'MISS'} |")
+        for failure in entry["failed"]:
+            lines.append(f"| {name} | miss | | | | | | {failure} |")
+    (folder / "held_out_sigma.md").write_text("\n".join(lines) + "\n")
+
+
+def write_between_report(folder, cell, point, sampling, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sigma_between.json").write_text(json.dumps(
+        {"cell": cell.full_name, "point": [point.vdd, point.temp], "samples": sampling.count(),
+         "rows": rows}, indent=1))
+    lines = ["# Sigma between table entries", "",
+             f"{cell.full_name} at {point.tag}: the written ocv_sigma tables looked up bilinearly at the "
+             "geometric middle of every slew and load interval (the last ones included), against a direct "
+             f"statistical run there with the library's {sampling.count()} samples. The bound of "
+             f"{checks.SIGMA_PCT}% or {checks.SIGMA_PS} ps is reported, not gated.", "",
+             "| table | slew ns | load pF | written ns | direct ns | error % | share of bound | row |",
+             "| --- " * 8 + "|"]
+    for row in sorted(rows, key=lambda r: (not r.get("worst"), r["table"], -r["ratio"])):
+        lines.append(f"| {row['table']} | {row['slew']:.5g} | {row['load']:.5g} | "
+                     f"{row.get('written', row.get('predicted')):.5g} | {row['direct']:.5g} | "
+                     f"{row['error_pct']:.1f} | {row['ratio']:.2f} | {'worst' if row.get('worst') else 'miss'} |")
+    (folder / "sigma_between.md").write_text("\n".join(lines) + "\n")

@@ -2,9 +2,8 @@ import json
 import re
 from pathlib import Path
 
-import numpy as np
-
 from . import checks
+from .deck import corner_name
 
 TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance")
 
@@ -46,119 +45,135 @@ def run_budget(runs_dir):
             raise checks.CheckError(f"{path} has no CPU time (stored before CPU was recorded)")
         total_runs += 1
         total_cpu += result["cpu_s"]
-        cell = result["meta"].get("cell", "")
-        if "seed" in result["meta"]:
-            # the decks between the sigma grid's hold fewer entries, so they are not counted here
-            if result["meta"]["seed"] is not None and "between_grid" not in result["meta"]:
+        meta = result["meta"]
+        cell = meta.get("cell", "")
+        if "seed" in meta:
+            if meta["seed"] is not None and meta.get("grid") == "sample":
                 per_sample.setdefault(cell, []).append(result["cpu_s"])
             continue
         runs, cpu = per_cell.get(cell, (0, 0.0))
         per_cell[cell] = (runs + 1, cpu + result["cpu_s"])
         loads = sum(1 for name in result["values"] if name.startswith("rdelay_"))
-        vdd = result["meta"].get("vdd")
+        vdd = meta.get("vdd")
         if loads and vdd in (1.2, 1.8):
             per_point.setdefault(vdd, []).append(result["cpu_s"] / loads)
     return (total_runs, total_cpu, {v: sum(x) / len(x) for v, x in per_point.items()}, per_cell,
-            {cell: (len(x), sum(x)) for cell, x in per_sample.items()})
+            {cell: (len(x), sum(x) / len(x)) for cell, x in per_sample.items()})
 
 
-SIGMA_NOTE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a21oi_1")
-SIGMA_NOTE_POINTS = ("tt_025C_1v80", "tt_n40C_1v20")
-
-
-def sigma_rows(results, cells=SIGMA_NOTE_CELLS, points=SIGMA_NOTE_POINTS):
-    """Per table: raw early and late (median, least and greatest, ps), worst residual and gate."""
-    by_cell = {r["cell"]: r for r in results}
-    rows = []
-    for cell in cells:
-        if cell not in by_cell:
-            raise checks.CheckError(f"the sigma report has no {cell}")
-        for point in points:
-            entry = by_cell[cell]["points"].get(point)
-            if entry is None or entry.get("failed") or not entry["tables"]:
-                why = entry.get("failed") if entry else "no such point"
-                raise checks.CheckError(f"the sigma report has no tables of {cell} at {point}: {why}")
-            for key, record in entry["tables"].items():
-                if "failed" in record:
-                    rows.append((cell, point, key, None, None, record["failed"]))
-                    continue
-                spread = [tuple(1e3 * f(record[side]) for f in (np.median, np.min, np.max))
-                          for side in ("raw_early", "raw_late")]
-                rows.append((cell, point, key, spread, record, None))
-    return rows
-
-
-def write_sigma_note(folder, results, per_sample, header, samples):
-    lines = ["# Sigma on the sigma grid", ""] + header + [
-        f"Raw sigma early and late of {samples} samples (median over the 4 by 4 sigma grid, with the "
-        "least and greatest entry, in ps), the surface form that the gate kept, and the surface's "
-        "worst residual against the raw table over both sides. The full report of every cell and "
-        "point is build/reports/sigma.md of the same build, which is not committed.", "",
-        "| cell | point | arc and table | early | late | surface | worst residual | gate |",
-        "| --- " * 8 + "|"]
-    for cell, point, key, spread, record, failed in sigma_rows(results):
-        short = cell.split("__")[-1]
-        if failed:
-            lines.append(f"| {short} | {point} | {key} | | | | | no sigma: {failed} |")
-            continue
-        early, late = (f"{m:.2f} ({lo:.2f} to {hi:.2f})" for m, lo, hi in spread)
-        lines.append(f"| {short} | {point} | {key} | {early} | {late} | {' + '.join(record['form'])} | "
-                     f"{record['residual_pct']:.1f}%, {record['residual_ps']:.2f} ps | "
-                     f"{'pass' if record['passed'] else 'FAIL'} |")
-    lines += ["", "CPU of the sample decks, summed from the pool's records of the same build:", "",
-              "| cell | sample runs | CPU | CPU per sample |", "| --- | --- | --- | --- |"]
-    if not per_sample:
-        raise checks.CheckError("no sample run is stored")
-    for cell in sorted(per_sample):
-        count, seconds = per_sample[cell]
-        lines.append(f"| {cell} | {count} | {seconds / 3600:.2f} h | {seconds / count:.2f} s |")
-    (Path(folder) / "sigma.md").write_text("\n".join(lines) + "\n")
-
-
+# SIGMA NOTE
 SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def lvf_rows(judged_sigma):
-    """Worst held-out sigma error per cell and table type, over every arc, both sides and each set."""
+def read_report(path, required=True):
+    path = Path(path)
+    if not path.is_file():
+        if required:
+            raise checks.CheckError(f"{path} is missing")
+        return None
+    return json.loads(path.read_text())
+
+
+def held_out_tags(judged_sigma):
+    return [corner_name(vdd, temp) for vdd, temp in judged_sigma["points"]]
+
+
+def sigma_rows(judged_sigma):
+    """Worst held-out sigma record per cell, ocv_sigma group and point, over every arc and side."""
+    if judged_sigma is None:
+        raise checks.CheckError("no held-out sigma report")
+    if not judged_sigma.get("cells"):
+        raise checks.CheckError("the held-out sigma report has no cell")
+    tags = held_out_tags(judged_sigma)
+    if not tags:
+        raise checks.CheckError("the held-out sigma report has no point")
     rows = []
     for cell, entry in judged_sigma["cells"].items():
+        if not entry["tables"]:
+            why = "; ".join(entry.get("failed", [])) or "no table judged"
+            raise checks.CheckError(f"{cell}: no sigma table in the held-out sigma report ({why})")
+        by_point = entry.get("by_point")
+        if not by_point:
+            raise checks.CheckError(f"{cell}: the held-out sigma report has no record per point "
+                                    "(judged before by_point was recorded)")
         for table in SIGMA_TABLES:
-            records = [r for key, r in entry["tables"].items() if key.rsplit("/", 2)[-2] == table]
-            if not records:
-                raise checks.CheckError(f"{cell}: no {table} sigma was judged")
-            by_set = {name: checks.merge(in_set) for name in judged_sigma["sets"]
-                      if (in_set := [r for r in records if r["set"] == name])}
-            rows.append((cell, table, checks.merge(records), by_set))
-    if not rows:
-        raise checks.CheckError("the held-out report judged no sigma")
+            for tag in tags:
+                named = [(key, r) for key, r in by_point.get(tag, {}).items()
+                         if key.rsplit(" ", 2)[1] == f"ocv_sigma_{table}"]
+                if not named:
+                    why = "; ".join(failure.split(": ", 1)[1] for failure in entry.get("failed", [])
+                                    if failure.startswith(f"{tag}: "))
+                    raise checks.CheckError(f"{cell}: no ocv_sigma_{table} at {tag} in the held-out "
+                                            "sigma report" + (f" ({why})" if why else ""))
+                key, top = max(named, key=lambda item: item[1]["ratio"])
+                arc, _, side = key.rsplit(" ", 2)
+                rows.append((cell, table, tag, f"{arc} {side}", top))
     return rows
 
 
-def write_lvf_note(folder, judged_sigma, header):
-    sets = judged_sigma["sets"]
-    lines = ["# Held-out sigma error of the LVF tables", ""] + header + [
-        "The LVF tables that the sigma fit gives are not written into any library yet. This study "
-        "writes them for each cell at each sigma check point, reads them back from the .lib file and "
-        "compares every entry (early and late, default and per side state arcs) with a direct "
-        f"statistical run there with the library's seeds and {judged_sigma['samples']} samples, on the "
-        f"sigma grid and between it. Bound: {judged_sigma['bound']}. The sets are "
-        + "; ".join(f"{name} {points}" for name, points in sets.items()) + ".", "",
-        "| cell | table | " + " | ".join(f"share of bound, {name}" for name in sets)
-        + " | worst % | worst ps | at (V, C) | entry | within bound |",
-        "| --- " * (7 + len(sets)) + "|"]
-    for cell, table, top, by_set in lvf_rows(judged_sigma):
-        shares = " | ".join(f"{by_set[name]['ratio']:.2f}" if name in by_set else "none" for name in sets)
-        lines.append(f"| {cell.split('__')[-1]} | {table} | {shares} | {top['error_pct']:.1f} | "
-                     f"{top['error_ps']:.3f} | {top['point']} | {top['entry']} {top['where']} | "
-                     f"{'yes' if top['passed'] else 'no'} |")
-    (Path(folder) / "held_out_sigma.md").write_text("\n".join(lines) + "\n")
+def other_misses(judged_sigma):
+    """Misses of the gate that no table row shows, such as a point that could not be judged."""
+    out = []
+    for cell, entry in judged_sigma["cells"].items():
+        out += [f"{cell.split('__')[-1]}: {failure}" for failure in entry.get("failed", [])
+                if failure.split(": ", 1)[0] not in entry["tables"]]
+    return out
+
+
+def between_rows(between):
+    rows = [row for row in between["rows"] if row.get("worst")]
+    if not rows:
+        raise checks.CheckError("the between study has no worst entry")
+    return sorted(rows, key=lambda row: row["table"])
+
+
+def sigma_note(judged_sigma, between, header):
+    rows = sigma_rows(judged_sigma)
+    worst_between = between_rows(between) if between is not None else None
+    seeds = judged_sigma["seeds"]
+    cells = ", ".join(cell.split("__")[-1] for cell in judged_sigma["cells"])
+    not_run = "" if worst_between else ", and the study of sigma between table entries was not run"
+    lines = ["# Held-out sigma", ""] + header + [
+        f"`pavtfit sigma` wrote the library of {cells} at every sigma held-out point "
+        f"({', '.join(held_out_tags(judged_sigma))}), read its ocv_sigma tables back and compared "
+        f"each entry, early and late, with a direct statistical run there with the same "
+        f"{judged_sigma['samples']} samples (seeds {seeds[0]} to {seeds[-1]}), against a bound of "
+        f"{judged_sigma['bound']}. The other cells of the library carry no LVF and were not "
+        f"judged{not_run}.", "",
+        "Each row gives the worst entry of one table kind at one point, taken over every arc "
+        "and both sides.", "",
+        "| cell | table | point | worst arc and side | worst % | worst ps | share of bound | result |",
+        "| --- " * 8 + "|"]
+    for cell, table, tag, where, top in rows:
+        lines.append(f"| {cell.split('__')[-1]} | {table} | {tag} | {where} | "
+                     f"{top['error_pct']:.1f} | {top['error_ps']:.3f} | {top['ratio']:.2f} | "
+                     f"{'pass' if top['passed'] else 'MISS'} |")
+    misses = other_misses(judged_sigma)
+    if misses:
+        lines += ["", "Misses of the gate that no row shows:", ""] + [f"- {miss}" for miss in misses]
+
+    if worst_between:
+        over = sum(1 for row in between["rows"] if not row.get("worst"))
+        lines += ["", "## Between table entries", "",
+                  f"`pavtfit between` looked up the written tables of {between['cell'].split('__')[-1]} "
+                  f"at {between['point']} bilinearly between the table entries and compared them with a "
+                  f"direct run there with the same {between['samples']} samples. This is a study, so "
+                  f"its {over} entries over the bound are listed in build/reports/sigma_between.md and "
+                  "not gated. The worst entry of each table:", "",
+                  "| table | slew ns | load pF | error % | error ps | share of bound |",
+                  "| --- " * 6 + "|"]
+        for row in worst_between:
+            lines.append(f"| {row['table']} | {row['slew']:.4g} | {row['load']:.4g} | "
+                         f"{row['error_pct']:.1f} | {row['error_ps']:.3f} | {row['ratio']:.2f} |")
+    return lines
 
 
 def write_results(folder, held_out, signoff_report, runs_dir, command, commit, wall, ci_cells=(),
-                  sigma_results=None, samples=None, judged_sigma=None):
+                  judged_sigma=None, between=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = [f"Generated by `pavtfit report` (pavtfit/report.py) after `{command}` at commit {commit}.", ""]
+    sigma_lines = sigma_note(judged_sigma, between, header) if judged_sigma is not None else None
 
     sets = held_out["sets"]
     by_set = {name: {(cell, table): top for cell, table, top in held_out_rows(held_out, name)}
@@ -201,11 +216,9 @@ def write_results(folder, held_out, signoff_report, runs_dir, command, commit, w
         lines.append(f"| CPU per grid point at {vdd:.2f} V (nominal runs) | {1e3 * per_point[vdd]:.1f} ms |")
     for cell in sorted(per_sample):
         count, seconds = per_sample[cell]
-        lines.append(f"| {cell} sample decks: runs, CPU, CPU per sample | {count}, {seconds / 60:.1f} min, "
-                     f"{seconds / count:.2f} s |")
+        lines.append(f"| {cell} sample decks: runs stored, CPU per sample | {count}, {seconds:.2f} s |")
     (folder / "budget.md").write_text("\n".join(lines) + "\n")
-    if sigma_results is not None:
-        write_sigma_note(folder, sigma_results, per_sample, header, samples)
-    if judged_sigma is not None:
-        write_lvf_note(folder, judged_sigma, header)
+
+    if sigma_lines is not None:
+        (folder / "sigma.md").write_text("\n".join(sigma_lines) + "\n")
     return folder

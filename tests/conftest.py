@@ -5,9 +5,11 @@ import subprocess
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 
 from pavtfit import deck, flow, kit, measure, pool
+from pavtfit.samples import Sampling
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -159,3 +161,59 @@ def synthetic_store(config, extracted, tmp_path):
     for point in project.training_points() + project.held_out_points():
         store_point(project, cell, point)
     return project, cell
+
+
+# SYNTHETIC SAMPLE RUNS
+SAMPLE_GRID = [0.01, 0.1, 0.5], [0.001, 0.01]
+
+
+def sample_values(project, cell, point, scale=1.0):
+    """Measures of a sample deck, every arc and state, with delays and transitions of the surface times scale.
+
+    scale is one number or an array over the grid's entries.
+    """
+    slews, loads = project.grid(cell)
+    scale = np.broadcast_to(np.asarray(scale, dtype=float), (len(slews), len(loads)))
+    values = {}
+    for arc in cell.arcs:
+        for state in arc.states:
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    fall, rise, fall_transition, rise_transition, capacitance = synthetic_surface(
+                        point.vdd, point.temp, slew, load)
+                    name = deck.entry_name(arc, state, i, j)
+                    factor = scale[i, j] * 1e-9
+                    values.update({
+                        f"fdelay_{name}": fall * factor, f"rdelay_{name}": rise * factor,
+                        f"fslew_{name}": fall_transition * factor, f"rslew_{name}": rise_transition * factor,
+                        f"fend_{name}": 0.0, f"rend_{name}": point.vdd,
+                        f"islew_{name}": slew * 1e-9, f"cload_{name}": load * 1e-12,
+                    })
+                    # the mismatch-free deck of a one-arc cell is also its nominal run
+                    if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
+                        values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
+                                       f"q2_{name}": 0.0})
+    return values
+
+
+def store_samples(project, cell, point, scales, skip=()):
+    """The mismatch-free run at scale 1 and sample k (from 1) at scales[k - 1], but for the seeds in skip."""
+    for job in Sampling(project).jobs(cell, point):
+        if job.meta["seed"] in skip:
+            continue
+        scale = 1.0 if job.meta["seed"] is None else scales[job.meta["sample"] - 1]
+        write_result(project, job, sample_values(project, cell, point, scale))
+
+
+@pytest.fixture
+def sample_project(config, extracted, tmp_path, monkeypatch):
+    """A Project in tmp_path, a 3 by 3 sigma grid of 5 samples and inv_1 on a 3 by 2 grid, no runs stored."""
+    local = copy.deepcopy(config)
+    local["cells"] = ["inv_1"]
+    local.pop("grid", None)
+    local["sigma"].update(training_vdd=[1.20, 1.50, 1.95], training_temp=[-40.0, 25.0, 125.0],
+                          held_out=[[1.33, 45.0], [1.87, 100.0]], samples=5, seed_base=1, cells=["inv_1"])
+    shutil.copytree(extracted / "build" / "extracted", tmp_path / "build" / "extracted")
+    project = flow.Project(local, root=tmp_path)
+    monkeypatch.setattr(project, "grid", lambda cell: SAMPLE_GRID)
+    return project, project.cells(["inv_1"])[0]

@@ -53,40 +53,114 @@ def test_budget_needs_cpu_of_every_run(tmp_path):
     values = {f"rdelay_a_none_0_{j}": 1e-11 for j in range(4)}
     (tmp_path / "a.json").write_text(json.dumps({"cpu_s": 0.4, "meta": {"vdd": 1.8}, "values": values}))
     (tmp_path / "b.json").write_text(json.dumps({"cpu_s": 0.8, "meta": {"vdd": 1.2}, "values": values}))
-    sample = {"cpu_s": 3.0, "meta": {"cell": "inv_1", "vdd": 1.8, "seed": 7}, "values": values}
-    (tmp_path / "s.json").write_text(json.dumps(sample))
-    (tmp_path / "n.json").write_text(json.dumps(dict(sample, cpu_s=2.0, meta=dict(sample["meta"], seed=None))))
-    runs, cpu, per_point, per_cell, per_sample = report.run_budget(tmp_path)
-    assert (runs, cpu) == (4, pytest.approx(6.2))
+    runs, cpu, per_point, per_cell, _ = report.run_budget(tmp_path)
+    assert (runs, cpu) == (2, pytest.approx(1.2))
     assert per_point == {1.8: pytest.approx(0.1), 1.2: pytest.approx(0.2)}
     assert per_cell == {"": (2, pytest.approx(1.2))}
-    assert per_sample == {"inv_1": (1, pytest.approx(3.0))}
     (tmp_path / "c.json").write_text(json.dumps({"meta": {}, "values": {}}))
     with pytest.raises(checks.CheckError, match="no CPU time"):
         report.run_budget(tmp_path)
 
 
-def sigma_result(cell, early):
-    record = {"raw_early": early, "raw_late": [[0.002, 0.004], [0.006, 0.010]], "form": ["variance", "constant"],
-              "residual_pct": 3.0, "residual_ps": 0.1, "passed": True}
-    points = {point: {"tables": {"A/none/cell_rise": record}} for point in report.SIGMA_NOTE_POINTS}
-    return {"cell": cell, "points": points}
+def test_cpu_per_sample_counts_only_sample_decks(tmp_path):
+    values = {f"rdelay_a_none_0_{j}": 1e-11 for j in range(4)}
+    meta = {"cell": "inv_1", "vdd": 1.8, "temp": 25.0}
+    stored = {"nominal": (0.5, dict(meta, arc="A/none", sample=0)),
+              "free": (9.0, dict(meta, sample=0, seed=None, grid="sample")),
+              "seed1": (2.0, dict(meta, sample=1, seed=1, grid="sample")),
+              "seed2": (4.0, dict(meta, sample=2, seed=2, grid="sample")),
+              "between": (7.0, dict(meta, sample=1, seed=1, grid="between"))}
+    for name, (cpu, run_meta) in stored.items():
+        (tmp_path / f"{name}.json").write_text(json.dumps({"cpu_s": cpu, "meta": run_meta, "values": values}))
+    runs, _, _, per_cell, per_sample = report.run_budget(tmp_path)
+    assert runs == 5
+    assert per_cell == {"inv_1": (1, pytest.approx(0.5))}
+    assert per_sample == {"inv_1": (2, pytest.approx(3.0))}
 
 
-def test_sigma_rows_median_least_and_greatest():
-    results = [sigma_result(cell, [[0.001, 0.003], [0.002, 0.008]]) for cell in report.SIGMA_NOTE_CELLS]
-    rows = report.sigma_rows(results)
-    assert len(rows) == 4
-    spread = rows[0][3]
-    assert spread[0] == pytest.approx((2.5, 1.0, 8.0))
-    assert spread[1] == pytest.approx((5.0, 2.0, 10.0))
+def gate_record(ratio, point):
+    return dict(record(ratio, point), error_ps=ratio, error_pct=15 * ratio)
 
 
-def test_sigma_rows_missing_cell_or_point_fails():
-    results = [sigma_result(report.SIGMA_NOTE_CELLS[0], [[0.001, 0.003], [0.002, 0.008]])]
-    with pytest.raises(checks.CheckError, match="a21oi_1"):
-        report.sigma_rows(results)
-    results.append(sigma_result(report.SIGMA_NOTE_CELLS[1], [[0.001, 0.003], [0.002, 0.008]]))
-    results[1]["points"]["tt_n40C_1v20"] = {"failed": "sample 3: no run stored", "tables": {}}
-    with pytest.raises(checks.CheckError, match="sample 3"):
-        report.sigma_rows(results)
+POINTS = {"tt_n22C_1v225": [1.225, -22.0], "tt_045C_1v33": [1.33, 45.0], "tt_100C_1v87": [1.87, 100.0]}
+
+
+def judged(first, second):
+    by_point = {tag: {f"A/default ocv_sigma_{t} {side}": gate_record(0.1, point)
+                      for t in report.SIGMA_TABLES for side in ("early", "late")}
+                for tag, point in POINTS.items()}
+    by_point["tt_n22C_1v225"]["A/default ocv_sigma_cell_rise early"] = gate_record(first, POINTS["tt_n22C_1v225"])
+    by_point["tt_n22C_1v225"]["B/b1 ocv_sigma_cell_rise late"] = gate_record(second, POINTS["tt_n22C_1v225"])
+    by_point["tt_100C_1v87"]["A/default ocv_sigma_cell_fall late"] = gate_record(0.4, POINTS["tt_100C_1v87"])
+    names = {name for records in by_point.values() for name in records}
+    tables = {name: checks.merge(records[name] for records in by_point.values() if name in records)
+              for name in sorted(names)}
+    return {"bound": "15.0% or 1.0 ps, whichever is larger", "samples": 50, "seeds": list(range(1, 51)),
+            "points": list(POINTS.values()),
+            "cells": {"sky130_fd_sc_hd__cell": {"passed": True, "failed": [], "tables": tables,
+                                                "by_point": by_point}}}
+
+
+def sigma_by_point(data):
+    return {(table, tag): (where, top) for _, table, tag, where, top in report.sigma_rows(data)}
+
+
+@pytest.mark.parametrize("first, second, where", [
+    (0.3, 0.7, "B/b1 late"), (0.7, 0.3, "A/default early")])
+def test_sigma_worst_per_point_in_both_orders(first, second, where):
+    rows = sigma_by_point(judged(first, second))
+    assert len(rows) == 4 * len(POINTS)
+    assert rows[("cell_rise", "tt_n22C_1v225")][0] == where
+    assert rows[("cell_rise", "tt_n22C_1v225")][1]["ratio"] == 0.7
+    assert rows[("cell_rise", "tt_n22C_1v225")][1]["point"] == [1.225, -22.0]
+    assert rows[("cell_rise", "tt_045C_1v33")][1]["ratio"] == 0.1
+    assert rows[("cell_fall", "tt_100C_1v87")][0] == "A/default late"
+    assert rows[("cell_fall", "tt_100C_1v87")][1]["ratio"] == 0.4
+    assert rows[("cell_fall", "tt_n22C_1v225")][1]["ratio"] == 0.1
+
+
+def test_sigma_point_missing_a_group_fails():
+    data = judged(0.3, 0.7)
+    records = data["cells"]["sky130_fd_sc_hd__cell"]["by_point"]["tt_045C_1v33"]
+    for name in [name for name in records if "ocv_sigma_fall_transition" in name]:
+        del records[name]
+    with pytest.raises(checks.CheckError, match="no ocv_sigma_fall_transition at tt_045C_1v33"):
+        report.sigma_rows(data)
+
+
+def test_sigma_point_not_judged_or_no_record_per_point_fails():
+    data = judged(0.3, 0.7)
+    entry = data["cells"]["sky130_fd_sc_hd__cell"]
+    del entry["by_point"]["tt_100C_1v87"]
+    entry["failed"] = ["tt_100C_1v87: ngspice failed", "tt_045C_1v33: other"]
+    with pytest.raises(checks.CheckError, match=r"no ocv_sigma_cell_rise at tt_100C_1v87 .*\(ngspice failed\)$"):
+        report.sigma_rows(data)
+    del entry["by_point"]
+    with pytest.raises(checks.CheckError, match="no record per point"):
+        report.sigma_rows(data)
+
+
+def test_sigma_report_missing_or_without_tables_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        report.read_report(tmp_path / "held_out_sigma.json")
+    assert report.read_report(tmp_path / "sigma_between.json", required=False) is None
+    data = judged(0.3, 0.7)
+    data["cells"]["sky130_fd_sc_hd__other"] = {"passed": False, "tables": {},
+                                               "failed": ["no such model: run pavtfit fit"]}
+    with pytest.raises(checks.CheckError, match="other: no sigma table .*pavtfit fit"):
+        report.sigma_note(data, None, [])
+    with pytest.raises(checks.CheckError, match="no cell"):
+        report.sigma_note(dict(data, cells={}), None, [])
+
+
+def test_sigma_note_with_the_between_study():
+    worst = dict(gate_record(0.8, [1.225, -22.0]), table="A/default ocv_sigma_cell_fall late",
+                 slew=0.1, load=0.005, worst=True)
+    miss = {"table": "A/default ocv_sigma_cell_rise early", "slew": 0.1, "load": 0.005, "written": 0.02,
+            "direct": 0.03, "error_pct": 33.0, "ratio": 2.2}
+    between = {"cell": "sky130_fd_sc_hd__cell", "point": [1.225, -22.0], "samples": 50, "rows": [worst, miss]}
+    lines = report.sigma_note(judged(0.3, 0.7), between, [])
+    assert "| cell | cell_rise | tt_n22C_1v225 | B/b1 late | 10.5 | 0.700 | 0.70 | pass |" in lines
+    assert "| cell | cell_fall | tt_100C_1v87 | A/default late | 6.0 | 0.400 | 0.40 | pass |" in lines
+    assert lines[-1] == "| A/default ocv_sigma_cell_fall late | 0.1 | 0.005 | 12.0 | 0.800 | 0.80 |"
+    assert not any("was not run" in line for line in lines)

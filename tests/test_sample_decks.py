@@ -5,15 +5,16 @@ import pytest
 
 from pavtfit import deck, flow
 from pavtfit.deck import Point
+from pavtfit.samples import Sampling
 
 GRID = [0.0531329, 1.5], [0.0005, 0.0254232]
 
 
 @pytest.fixture
-def sampled_project(config, extracted):
+def sampling(config, extracted):
     local = copy.deepcopy(config)
     local["sigma"]["samples"] = 3
-    return flow.Project(local, root=extracted)
+    return Sampling(flow.Project(local, root=extracted))
 
 
 def instance_lines(text):
@@ -27,10 +28,10 @@ def run_values(simulate, text):
 
 
 # SAME DEVICES AT EVERY POINT
-def test_same_seed_same_instance_order(sampled_project):
+def test_same_seed_same_instance_order(sampling):
     # a training point and a held-out point take the same seeds
-    cell = sampled_project.cells(["inv_1"])[0]
-    training, held_out = (sampled_project.sample_jobs(cell, p) for p in (Point(1.20, -40.0), Point(1.24, -20.0)))
+    cell = sampling.project.cells(["inv_1"])[0]
+    training, held_out = (sampling.jobs(cell, p) for p in (Point(1.20, -40.0), Point(1.225, -22.0)))
     assert [j.meta["seed"] for j in training] == [None, 1, 2, 3] == [j.meta["seed"] for j in held_out]
     for a, b in zip(training, held_out):
         assert [line.split()[0] for line in instance_lines(a.deck)] == \
@@ -39,31 +40,31 @@ def test_same_seed_same_instance_order(sampled_project):
     assert ".param MC_MM_SWITCH=0 " in training[0].deck and ".param MC_MM_SWITCH=1 " in training[1].deck
 
 
-def test_sample_deck_holds_every_arc_and_state():
+def test_mismatch_free_deck_is_the_nominal_deck(sampling):
+    # inv_1 has one arc and state, so its nominal run serves as the mismatch-free sample
+    project = sampling.project
+    cell = project.cells(["inv_1"])[0]
+    point = Point(1.50, 25.0)
+    nominal, = project.jobs(cell, point)
+    free = sampling.jobs(cell, point)[0]
+    assert free.meta["seed"] is None and free.meta["sample"] == 0
+    assert free.deck == nominal.deck and free.key == nominal.key
+    assert ", sample 0\n" in free.deck.splitlines(keepends=True)[0]
+
+
+def test_sample_deck_holds_every_arc_and_state(sampling):
     # a21oi_1 has five (arc, state) pairs, so a sample deck holds five instances
-    cell = flow.find_cell("a21oi_1")
-    pairs = [(arc, state) for arc in cell.arcs for state in arc.states]
+    pairs = sampling.pairs(flow.find_cell("a21oi_1"))
     assert len(pairs) == 5
-    names = [deck.instance_name(arc, state) for arc, state in pairs]
-    assert len(set(names)) == 5
+    assert len({deck.instance_name(arc, state) for arc, state in pairs}) == 5
 
 
-def test_sigma_grid_holds_both_ends(sampled_project):
-    for name in ("inv_1", "a21oi_1", "mux2_1"):
-        cell = sampled_project.cells([name])[0]
-        slews, loads = sampled_project.grid(cell)
-        rows, columns = sampled_project.sigma_grid(cell)
-        assert rows[0] == 0 and rows[-1] == len(slews) - 1 and len(rows) == 4
-        assert columns[0] == 0 and columns[-1] == len(loads) - 1 and len(columns) == 4
-        assert rows == sorted(set(rows)) and columns == sorted(set(columns))
-
-
-def test_sigma_grid_larger_than_the_axis_fails(sampled_project):
-    local = copy.deepcopy(sampled_project.config)
-    local["sigma"]["grid"] = [15, 4]
-    project = flow.Project(local, root=sampled_project.root)
-    with pytest.raises(flow.FlowError, match="too few"):
-        project.sigma_grid(project.cells(["inv_1"])[0])
+def test_sample_decks_cover_the_whole_grid(sampling):
+    project = sampling.project
+    cell = project.cells(["inv_1"])[0]
+    slews, loads = project.grid(cell)
+    job = sampling.jobs(cell, Point(1.50, 25.0))[1]
+    assert sum(line.startswith("tran ") for line in job.deck.splitlines()) == len(slews) * len(loads)
 
 
 # ONE SEED, ONE SET OF DEVICES
@@ -83,9 +84,6 @@ def test_one_seed_gives_identical_runs(bench, simulate):
         "seed 6 gave the delays of seed 5, so the seed does not reach the mismatch draws"
 
     nominal = run_values(simulate, bench.deck(Point(1.80, 25.0), *GRID))
-    off = run_values(simulate, deck.render(bench.cell, Point(1.80, 25.0), GRID, project.netlist(bench.cell),
-                                           project.header, project.config, pairs, sample="nominal"))
-    assert all(off[name] == nominal[name] for name in delays)
     assert not all(np.isclose(first[name], nominal[name], rtol=1e-4, atol=0.0) for name in delays)
 
 
@@ -109,20 +107,25 @@ def test_one_seed_same_devices_at_two_temperatures(bench, simulate):
         assert np.corrcoef(room[:, column], hot[:, column])[0, 1] > 0.9
 
 
-# ENTRIES BETWEEN THE SIGMA GRID'S
-def test_between_grid_lies_inside_first_and_last_interval(sampled_project):
+# ENTRIES BETWEEN THE TABLE'S
+def test_between_grid_lies_inside_every_interval(sampling):
+    project = sampling.project
     for name in ("inv_1", "a21oi_1", "mux2_1"):
-        cell = sampled_project.cells([name])[0]
-        for chosen, between in zip(sampled_project.sigma_grid(cell), sampled_project.between_grid(cell)):
-            assert chosen[0] < between[0] < chosen[1]
-            assert chosen[-2] < between[1] < chosen[-1]
+        cell = project.cells([name])[0]
+        for axis, between in zip(project.grid(cell), sampling.between_grid(cell)):
+            assert len(between) == len(axis) - 1
+            assert all(a < b < c for a, b, c in zip(axis, between, axis[1:]))
 
 
-def test_between_decks_take_the_library_seeds(sampled_project):
-    cell = sampled_project.cells(["inv_1"])[0]
-    jobs = sampled_project.between_jobs(cell, Point(1.24, -20.0))
-    assert [j.meta["seed"] for j in jobs] == sampled_project.seeds() == [1, 2, 3]
-    assert all("MC_MM_SWITCH=1 " in j.deck for j in jobs)
+def test_between_decks_take_the_library_seeds(sampling):
+    cell = sampling.project.cells(["inv_1"])[0]
+    point = Point(1.225, -22.0)
+    jobs = sampling.between_jobs(cell, point)
+    assert [j.meta["seed"] for j in jobs] == [None] + sampling.seeds() == [None, 1, 2, 3]
+    assert all("MC_MM_SWITCH=1 " in j.deck for j in jobs[1:])
+    assert all(j.meta["grid"] == "between" for j in jobs)
+    keys = {j.key for j in sampling.jobs(cell, point)}
+    assert not keys & {j.key for j in jobs}
 
 
 def test_a_deck_of_other_entries_has_the_same_devices(bench, simulate):

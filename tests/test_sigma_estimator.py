@@ -35,6 +35,32 @@ def test_skewed_sample_by_hand():
     assert late - early == pytest.approx(1.0, rel=1e-9)
 
 
+def test_one_outlier_by_hand():
+    # in ps: mean 2, deviations -2 (four times) and 8
+    # late^2 = 2/5 * 64 = 25.6, so late = 5.06
+    # early^2 = 2/5 * 4 * 4 = 6.4, so early = 2.53
+    mean, early, late = one_sided([0.0, 0.0, 0.0, 0.0, 10.0])
+    assert mean == pytest.approx(2.0, rel=1e-12)
+    assert late == pytest.approx(math.sqrt(25.6), rel=1e-12)
+    assert early == pytest.approx(math.sqrt(6.4), rel=1e-12)
+    assert round(late, 2) == 5.06 and round(early, 2) == 2.53
+
+
+def test_mirrored_outlier_swaps_early_and_late():
+    mean, early, late = one_sided([10.0, 10.0, 10.0, 10.0, 0.0])
+    assert mean == pytest.approx(8.0, rel=1e-12)
+    assert early == pytest.approx(math.sqrt(25.6), rel=1e-12)
+    assert late == pytest.approx(math.sqrt(6.4), rel=1e-12)
+
+
+def test_per_entry_over_the_first_axis():
+    # one entry with the outlier above, the other with it below
+    x = np.array([[0.0, 10.0], [0.0, 10.0], [0.0, 10.0], [0.0, 10.0], [10.0, 0.0]])
+    _, early, late = one_sided(x)
+    np.testing.assert_allclose(late, [math.sqrt(25.6), math.sqrt(6.4)], rtol=1e-12)
+    np.testing.assert_allclose(early, [math.sqrt(6.4), math.sqrt(25.6)], rtol=1e-12)
+
+
 def test_known_sigma_and_usual_slips():
     x = np.random.default_rng(7).normal(NOMINAL, SIGMA, 20000)
     n = len(x)

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import json
 import shutil
 
@@ -18,7 +19,10 @@ def predict_with_report(config, tmp_path, change, vdd, temp):
     change(report)
     (tmp_path / "build" / "reports").mkdir(parents=True)
     (tmp_path / "build" / "reports" / "held_out.json").write_text(json.dumps(report))
-    project = flow.Project(config, root=tmp_path)
+    # no sigma cells, so that predict does not ask for the held-out sigma report
+    local = copy.deepcopy(config)
+    local["sigma"]["cells"] = []
+    project = flow.Project(local, root=tmp_path)
     out = tmp_path / "out.lib"
     args = argparse.Namespace(vdd=vdd, temp=temp, cells=None, out=out)
     assert cli.cmd_predict(project, args) == 0
@@ -57,4 +61,13 @@ def test_predict_stops_without_held_out_report(config, tmp_path):
     project = flow.Project(config, root=tmp_path)
     args = argparse.Namespace(vdd=1.80, temp=25.0, cells=None, out=tmp_path / "out.lib")
     with pytest.raises(flow.FlowError, match="held_out.json is missing"):
+        cli.cmd_predict(project, args)
+
+
+def test_predict_stops_without_sigma_report(config, tmp_path):
+    (tmp_path / "build" / "reports").mkdir(parents=True)
+    (tmp_path / "build" / "reports" / "held_out.json").write_text(json.dumps({"cells": {}}))
+    project = flow.Project(config, root=tmp_path)
+    args = argparse.Namespace(vdd=1.80, temp=25.0, cells=None, out=tmp_path / "out.lib")
+    with pytest.raises(flow.FlowError, match="held_out_sigma.json is missing"):
         cli.cmd_predict(project, args)
