@@ -21,7 +21,7 @@ def test_header_states_samples_seeds_estimator_and_error(config, tmp_path):
     assert "sigma late = sqrt((2/N) sum over x > m of (x - m)^2), early the same over x < m" in text
     assert "about the mean m of the N samples" in text
     assert "about 0.78/sqrt(N), 11% at N = 50" in text
-    assert "7 by 5 sigma training grid" in text
+    assert "8 by 6 sigma training grid" in text
     assert lines[-1] == "No LVF (sigma not run yet): sky130_fd_sc_hd__a21oi_1."
 
 

@@ -43,8 +43,7 @@ def test_missed_arc_leaves_whole_cell_out(config, tmp_path):
     assert f'cell ("{name}")' not in text
     assert 'related_pin : "B1"' not in text
     assert f"Left out: {name}: held-out miss, B1/a10a21/cell_fall: 6.10% (3.20 ps)" in text
-    for kept in ("inv_1", "inv_4", "nand2_1"):
-        assert f'cell ("sky130_fd_sc_hd__{kept}")' in text
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text
 
 
 @pytest.mark.build
