@@ -233,12 +233,12 @@ mismatch-free sample decks and are stored once. Both the library and CI take 50 
 point.
 
 Sample decks run at every point of the sigma training grid, which has axes of its own in
-``[sigma]`` (now the nominal 1.20, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, -7.5, 25,
-75 and 125 C), and at the five sigma held-out points (1.225 V, -22 C), (1.33 V, 45 C),
-(1.43 V, 100 C), (1.58 V, -15 C) and (1.87 V, 100 C). These were chosen after the method below
-was settled. Every coordinate lies at least 10 mV and 5 C from the training lines, and
-(1.87 V, 100 C) lies in the last interval of both axes. CI runs inv_1's samples at the 35
-training points and at (1.225 V, -22 C), (1.33 V, 45 C) and (1.87 V, 100 C).
+``[sigma]`` (1.20, 1.2375, 1.275, 1.35, 1.50, 1.65, 1.80 and 1.95 V by -40, -25, -7.5, 25, 75
+and 125 C, 48 points), and at the five sigma held-out points (1.22 V, -33 C), (1.26 V, 10 C),
+(1.42 V, 55 C), (1.62 V, -15 C) and (1.91 V, 105 C). Every held-out coordinate lies at least
+10 mV and 5 C from the training lines, (1.22 V, -33 C) lies inside the grid's cold low-voltage
+corner cell, and (1.91 V, 105 C) in the last interval of both axes. CI runs inv_1's samples at
+the 48 training points and at (1.22 V, -33 C), (1.42 V, 55 C) and (1.91 V, 105 C).
 
 - The mismatch draws are made when the deck is read, so one seed gives the same devices at
   every entry and at every point. Two runs of one seed give identical values, and six seeds
@@ -267,11 +267,11 @@ Sigma carried over V and T
 
 Sigma is not fitted. ``pavtfit fit`` stores, for every sigma cell, each sample of every entry
 at every sigma training point in ``build/model/CELL.sigma.npz``, as ln(d + t_ramp/2) for
-delays and ln x for transitions. At a requested point each sample is carried over the 7 by 5
+delays and ln x for transitions. At a requested point each sample is carried over the 8 by 6
 grid by a tensor natural cubic spline (scipy's ``CubicSpline``, natural ends) in the scaled
 1/V of the fit and in T, the mismatch-free deck the same way, and sigma early and late are
 taken from the carried samples with the estimator above. The spline is linear in the values,
-so carrying a point is one weighted sum of the 35 training values per sample and entry.
+so carrying a point is one weighted sum of the 48 training values per sample and entry.
 Because a seed makes the same devices at every point, each sample is a smooth function of V
 and T with no sampling noise between points, and the spline reproduces every training run.
 Outside the domain the end pieces extrapolate and the point is flagged like the nominal
@@ -301,11 +301,54 @@ library. The planted fault ``tests/faults/sigma_coefficient_of_variation.patch``
 over the nominal value, and its ``[[fault]]`` in ``signoff/pavtfit.toml`` requires the gate to
 name inv_1's default arc.
 
+Sigma grid
+~~~~~~~~~~
+
+The grid started as the nominal 7 by 5, with the sigma held-out set (1.225 V, -22 C),
+(1.33 V, 45 C), (1.43 V, 100 C), (1.58 V, -15 C) and (1.87 V, 100 C). On inv_1 (50 samples,
+``pavtfit --sample ci sigma`` with the code of commit 67199f9 on the stored runs) the gate passed at four of them with worst shares of the bound
+of 0.18, 0.36, 0.52 and 0.20, and missed at (1.225 V, -22 C). rise_transition late reached
+1.74 of the bound there (3.36 ps written, 1.62 ps direct) and early 1.37, at the two slowest
+slews into small loads. Every other table at that point stayed within 0.51.
+
+The cause is a near-threshold corner. At (1.20 V, -40 C) the rise_transition of a 1.5 ns
+input into 3.6 fF spreads by 14.8 ps (one weak pull-up seed moves it by 69 ps), against
+1.36 ps at (1.20 V, -7.5 C) and 0.99 ps at (1.275 V, -40 C). No interpolation over the 7 by 5
+grid follows that, and each carried sample was 2.3 ps off at (1.225 V, -22 C). Probe runs of the same
+gate arithmetic on the stored samples gave these worst shares there:
+
+==========================================  ===================
+carrying                                    (1.225 V, -22 C)
+==========================================  ===================
+natural cubic spline, 7 by 5                1.74
+PCHIP, 7 by 5                               1.30
+modified Akima, 7 by 5                      1.19
+linear, 7 by 5                              3.32
+natural cubic spline, 1.2375 V line added   1.17
+natural cubic spline, -25 C line added      1.22
+natural cubic spline, both lines (8 by 6)   0.19
+==========================================  ===================
+
+PCHIP and Akima also did worse than the natural spline at the other four points. Direct runs
+at four diagnostic points, (1.30 V, -30 C), (1.21 V, 0 C), (1.30 V, 0 C) and (1.25 V, -30 C),
+gave 0.77, 0.74, 0.56 and 1.22 with the 7 by 5 grid and 0.52, 0.30, 0.40 and 0.16 with the
+8 by 6 grid. On the lines next to the corner the 7 by 5 grid missed too (1.48 at
+(1.20 V, -25 C) and 1.43 at (1.2375 V, -40 C)), because the spline reproduces the training
+runs only where two lines cross.
+
+The grid therefore grew by both whole lines to 8 by 6. The first held-out set and the
+diagnostic points shaped that choice and no longer prove anything unseen, so the present set
+was chosen after it, by the rule above. A plan that kept the 7 by 5 grid and left the cell out
+only inside the grid cell of the missed point was dropped after review (``doc/design_review.rst``).
+On the CI build at commit 7d311c3 inv_1 passed the gate at (1.22 V, -33 C), (1.42 V, 55 C) and
+(1.91 V, 105 C) with worst shares of 0.31, 0.42 and 0.16 (rise_transition early,
+fall_transition early and rise_transition late).
+
 Sigma between entries
 ~~~~~~~~~~~~~~~~~~~~~
 
 OpenSTA looks sigma up bilinearly between the written entries. ``pavtfit between`` writes the
-library at (1.225 V, -22 C) and compares inv_1's written sigma, looked up that way at the
+library at (1.225 V, -22 C), the cold point of the first held-out set, and compares inv_1's written sigma, looked up that way at the
 geometric middle of every slew and load interval (the last ones included), with a direct
 statistical run there with the library's seeds. It is a study: its worst entry per table is
 reported in ``build/reports/sigma_between.md``, and an entry that misses 15% or 1 ps is listed.

@@ -1,10 +1,8 @@
 import argparse
 import json
 import sys
-from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
-
-import numpy as np
+from pathlib import Path
 
 from . import checks, liberty, lvf, sigma
 from .deck import Point, corner_name
@@ -367,7 +365,7 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, required=True)
     p.add_argument("--temp", type=float, required=True)
     p.add_argument("--cells", nargs="+")
-    p.add_argument("--out", type=lambda s: __import__("pathlib").Path(s))
+    p.add_argument("--out", type=Path)
     p = sub.add_parser("validate", help="held-out nominal check against direct runs")
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("sigma", help="held-out sigma gate of the LVF tables against direct statistical runs")

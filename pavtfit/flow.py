@@ -134,15 +134,7 @@ class Project:
     # MEASURE
     def measured(self, cell, point):
         """Tables by arc key, and pin capacitance, from the stored runs of this point."""
-        values = {}
-        for job in self.jobs(cell, point):
-            result = pool.load_result(self.build / "runs", job)
-            if result is None:
-                raise RunFailed(f"{job.label}: no run stored (run pavtfit characterize)")
-            if not result["ok"]:
-                raise RunFailed(f"{job.label}: run failed, {result['missing_count']} measures "
-                                f"missing ({', '.join(result['missing'][:3])})")
-            values[job.meta["arc"]] = result["values"]
+        values = {job.meta["arc"]: stored_values(self, job, job.label) for job in self.jobs(cell, point)}
         grid = self.grid(cell)
         sim = self.config["simulation"]
         tables, caps = {}, {}
@@ -218,6 +210,17 @@ class Project:
                       float(fit.evaluate(model["capacitance"][f"{pin}/fall"], point.vdd, point.temp, "linear")[0]))
                 for pin in cell.inputs}
         return tables, caps
+
+def stored_values(project, job, who):
+    """The measures of a stored run; a run that is missing or failed raises RunFailed."""
+    result = pool.load_result(project.build / "runs", job)
+    if result is None:
+        raise RunFailed(f"{who}: no run stored (run pavtfit characterize)")
+    if not result["ok"]:
+        raise RunFailed(f"{who}: run failed, {result['missing_count']} measures missing "
+                        f"({', '.join(result['missing'][:3] + result['errors'][:2])})")
+    return result["values"]
+
 
 def arc_key(arc, state):
     return f"{arc.pin}/{state.tag}"

@@ -3,7 +3,7 @@ import numpy as np
 from . import measure, pool
 from .cells import cell as find_cell
 from .deck import Point, render
-from .flow import TABLES, RunFailed, arc_key
+from .flow import TABLES, RunFailed, arc_key, stored_values
 
 
 class Sampling:
@@ -88,14 +88,9 @@ class Sampling:
         for job in self.jobs(cell, point, grid, label):
             seed = job.meta["seed"]
             who = f"{cell.name} {point.tag} " + ("mismatch-free deck" if seed is None else f"seed {seed}")
-            result = pool.load_result(project.build / "runs", job)
-            if result is None:
-                raise RunFailed(f"{who}: no run stored (run pavtfit characterize)")
-            if not result["ok"]:
-                raise RunFailed(f"{who}: run failed, {result['missing_count']} measures missing "
-                                f"({', '.join(result['missing'][:3] + result['errors'][:2])})")
+            values = stored_values(project, job, who)
             try:
-                tables = {arc_key(arc, state): measure.entry_tables(result["values"], cell, arc, state,
+                tables = {arc_key(arc, state): measure.entry_tables(values, cell, arc, state,
                                                                     point, grid, project.header, sim)
                           for arc, state in self.pairs(cell)}
             except measure.MeasureError as error:
