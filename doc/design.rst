@@ -226,8 +226,10 @@ Each sample is one deck of a cell at one point that holds every arc and side sta
 instance (inv_1 1, nand2_1 2, a21oi_1 5, mux2_1 6) and every entry of the 14 by 13 delay grid,
 with the same template, settings, 100 ns window and ``alter`` steps as the nominal runs. The
 kit's ``tt_mm`` mismatch is switched on with ``MC_MM_SWITCH=1`` and ``.options seed=N``, and
-sample k takes seed ``seed_base + k`` (``[sigma]`` in ``pavtfit.toml``) at every point. A deck
-of the same form with mismatch off, titled as sample 0, gives the mean shift. For a cell with
+the samples take the seeds ``seed_base``, ``seed_base + 1`` and so on (``[sigma]`` in
+``pavtfit.toml``) at every point. A deck
+of the same form with mismatch off, titled as sample 0, gives the mean shift, which
+``pavtfit sigma`` reports at each held-out point. For a cell with
 one arc and state it is the nominal deck itself, so inv_1's nominal training runs are its
 mismatch-free sample decks and are stored once. Both the library and CI take 50 samples a
 point.

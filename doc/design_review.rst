@@ -2,20 +2,35 @@ pavtfit design review
 =====================
 
 The plan went through a first review before any design work and was changed for each of its
-findings. A second review of the plan raised five more cases, which have their own table below
-with the result of each. A third review covers the built design in
-``doc/design.rst``, and its findings go under their own heading. A fourth review covers the
-repairs of the stepped decks, the voltage order of the fit, the driver waveform and the third
-point set. The plan's second round on the statistical decks and LVF sigma (rows 13 to 17) and a
-fifth review, of the sample decks and the sigma surface as built, come last.
+findings. The sections below follow the order of the reviews:
+
+- the first review of the plan (rows 1 to 12)
+- a second review of the plan, which raised five more cases
+- a third review, of the built design in ``doc/design.rst``
+- a fourth review, of the repairs of the stepped decks, the voltage order of the fit, the
+  driver waveform and the third point set
+- the plan's second round on the statistical decks and LVF sigma (rows 13 to 17)
+- a fifth review, of the sample decks and the sigma surface as built
+- a sixth review, of the LVF plan
+- the plan's third round on sigma from full-grid samples (rows 18 to 21)
+- the review of the plan to leave out a region of the sigma training grid around a missed
+  sigma held-out point
+
+The 4 by 4 sigma grid of table entries, its surface and gate, and the V/T fit of raw sigma were
+retired after the sixth review. Sigma now comes from sample decks of the whole delay grid at
+every point of the sigma training grid in ``[sigma]``. Rows that pointed at the retired parts
+keep their history and say what covers the case now.
 
 Each row gives the failing case, the severity (high, medium or low), the fix or the reason
 there is none, and the test or run that covers it. A part that is not built yet stands in
-``signoff/pending`` under the ``plan:`` row named in the table. Two notes on the tables:
+``signoff/pending`` under the ``plan:`` row named in the table. Three notes on the tables:
 
 - The held-out points are the seven points of ``points.held_out`` in ``pavtfit.toml``. The fit
   does not read their runs, and ``pavtfit validate`` compares the written tables with direct
   runs there.
+- The sigma held-out points are the five points of ``held_out`` in ``[sigma]``, where
+  ``pavtfit sigma`` compares the written ocv_sigma tables with direct statistical runs. CI
+  judges the three of ``sigma_held_out`` in ``[ci]``.
 - Tests marked ``build`` read ``build/`` and run after the build in ``./run tests``.
 
 First review of the plan
@@ -53,33 +68,43 @@ First review of the plan
      - inv_1 cell_rise (0.12 ns, 9.5 fF) at 1.20 V has a sigma of 57.0, 28.4, 20.2 and
        13.6 ps at -40, 0, 25 and 60 C. A two-temperature fit is 20% high at (1.28 V, 0 C).
      - high
-     - Not built yet (``plan:lvf_sigma``). The 12 sigma training points (-40, 25 and 125 C at
-       four voltages) are set in the ``[sigma]`` table of ``pavtfit.toml``, but no mismatch
-       run exists. The added held-out point (1.24 V, 40 C) is built and is used for the nominal
-       tables.
-     - No test of sigma yet. ``pavtfit validate`` judges the nominal tables at (1.24 V, 40 C),
-       and ``signoff/pavtfit.toml`` signs that point off as ``tt_040C_1v24``.
+     - Built. The plan's 12 sigma training points (-40, 25 and 125 C at four voltages) gave way
+       to the V/T fit of raw sigma, which was retired with the 4 by 4 sigma grid. Each sample
+       is now carried over the six temperature lines of the 8 by 6 sigma training grid by a
+       tensor natural cubic spline. The added held-out point (1.24 V, 40 C) is built and is
+       used for the nominal tables.
+     - - ``tests/test_carry.py::test_against_two_pass_spline`` and
+         ``tests/test_carry.py::test_every_training_point_reproduced``
+       - ``pavtfit sigma`` at the sigma held-out points (-33 to 105 C)
+       - ``pavtfit validate`` judges the nominal tables at (1.24 V, 40 C), and
+         ``signoff/pavtfit.toml`` signs that point off as ``tt_040C_1v24``
    * - 3
      - Per-entry sigma is sampling noise, and common seeds hide it.
      - Two independent 50-sample sets of inv_1 at 1.80 V and 25 C differ by more than 15% or
        1 ps at 45 of 196 entries (worst 67%). At N = 100 a one-sided sigma carries about 11%
        standard error, which a same-seed check cannot see.
      - high
-     - Not built yet. The smoothing of ln sigma over ln slew and ln load, the stated sampling
-       error and the gate of the second review's case 3 are in ``plan:lvf_sigma``. The
-       200-sample check on other seeds is ``plan:sigma_sampling``.
-     - Nothing yet (``plan:lvf_sigma``, ``plan:sigma_sampling``).
+     - Partly built. The smoothing of ln sigma over ln slew and ln load was built as the surface
+       of the 4 by 4 sigma grid and retired with it, so every entry now takes its sigma from its
+       own samples. The library header states the sampling error (0.78/sqrt(N), 11% at 50
+       samples, mostly common to a whole table). The 200-sample check on other seeds is not
+       built (``plan:sigma_sampling``).
+     - - ``tests/test_predict_header.py::test_header_states_samples_seeds_estimator_and_error``
+       - Nothing yet for the check on other seeds (``plan:sigma_sampling``).
    * - 4
      - The sigma estimator as worded can be 1.41 times too large and pass every check.
      - For inv_1 fall at 1.80 V and 25 C, the RMS of the upper deviations is 5.98 ps against
        a standard deviation of 4.17 ps. Same-seed checks, same-estimator checks and the
        K-sigma arithmetic all pass.
      - medium
-     - Not built yet. Sigma late is ``sqrt((2/N) * sum((x - m)**2 for x > m))`` and sigma
-       early the same below m, with a test that holds both to the standard deviation within
-       1% on a symmetric sample (``plan:lvf_sigma``). The second-seed check that catches a
-       factor of 1.4 is ``plan:sigma_sampling``.
-     - Nothing yet (``plan:lvf_sigma``, ``plan:sigma_sampling``).
+     - Built for the estimator. Sigma late is ``sqrt((2/N) * sum((x - m)**2 for x > m))`` and
+       sigma early the same below m (``pavtfit/sigma.py``), and a test holds both to the
+       standard deviation within 1% on a symmetric sample. The row ``plan:lvf_sigma`` that
+       first held this was retired with the 4 by 4 sigma grid. The second-seed check that
+       catches a factor of 1.4 is not built (``plan:sigma_sampling``).
+     - - ``tests/test_sigma_estimator.py::test_symmetric_sample_gives_population_sigma``
+       - ``tests/test_sigma_estimator.py::test_known_sigma_and_usual_slips``
+       - Nothing yet for the second seeds (``plan:sigma_sampling``).
    * - 5
      - Early and late differ by less than their noise at nominal supply, so an entry-by-entry
        order check tests noise.
@@ -89,7 +114,8 @@ First review of the plan
      - Not built yet (``plan:early_late_order``). The asymmetry is to be pooled per arc, edge
        and point, and the order checked on other seeds only where the pooled asymmetry is
        significant. The planted fault that swaps early and late waits with it
-       (``plan:fault_sigma_swapped``).
+       (``plan:fault_sigma_swapped``). The plan has since moved the check to the same-seed
+       direct run at the sigma held-out points (rows 14 and 19).
      - Nothing yet (``plan:early_late_order``).
    * - 6
      - Temperature-inversion flags were not checked, and near the zero-temperature-coefficient
@@ -109,13 +135,15 @@ First review of the plan
        7% fast) passes CI. Their median against the kit is 9.7% against 10% at both tt
        corners.
      - medium
-     - Built. CI signs off inv_1, inv_4, nand2_1 and a21oi_1 (``[library]`` of
-       ``signoff/pavtfit.toml``, ``[ci]`` of ``pavtfit.toml``).
-       ``signoff/pavtfit-library.toml`` takes all held-out points and kit corners, with the same
-       four cells until nor2_1 and mux2_1 are built (``plan:nor2_1``, ``plan:mux2_1``).
+     - Built. CI signed off inv_1, inv_4, nand2_1 and a21oi_1 at first, and now signs off
+       inv_1 and a21oi_1 to hold the CI time with inv_1's LVF (row 18). a21oi_1 keeps a cell
+       with side states in CI (``[library]`` of ``signoff/pavtfit.toml``, ``[ci]`` of
+       ``pavtfit.toml``). ``signoff/pavtfit-library.toml`` takes all held-out points and kit
+       corners with all six cells.
      - - ``signoff run signoff/pavtfit.toml`` from ``./run tests``. Its arcs check judges the
-         B1 default arc and each ``when`` arc of a21oi_1, and its kit reference gave a median
-         of 6.2% at tt_025C_1v80 and 5.4% at tt_100C_1v80 over the four cells.
+         B1 default arc and each ``when`` arc of a21oi_1. Its kit reference gave a median of
+         6.2% at tt_025C_1v80 and 5.4% at tt_100C_1v80 over the four cells, and ``signoff run
+         --only reference`` on nominal libraries of inv_1 and a21oi_1 gave 5.92% and 5.26%.
        - ``tests/test_side_states.py::test_slowest_per_entry``,
          ``tests/test_side_states.py::test_slowest_swapped`` and
          ``tests/test_side_states.py::test_default_arc_of_a21oi_b1`` (the default arc takes
@@ -139,7 +167,8 @@ First review of the plan
      - high
      - Partly built. Side states are written as ``when`` arcs next to the default arc, so a
        ring held in one state can be timed from the arc of that state. The rings are not
-       built yet (``plan:rings``), and mux2_1 is not characterised (``plan:mux2_1``).
+       built yet (``plan:rings``). mux2_1 has since been characterised, and its row
+       ``plan:mux2_1`` is gone.
      - - ``tests/test_side_states.py::test_default_arc_of_a21oi_b1``
        - ``tests/test_sta_side_states.py::test_min_delay_takes_fastest_side_state``
        - The ring period gate has nothing yet (``plan:rings``).
@@ -150,9 +179,11 @@ First review of the plan
        5.6.
      - medium
      - Superseded by the second review's case 5. The build runs one transient per arc, side
-       state and slew row, each in a separate run. The sigma runs, which held most of that
-       budget, are not built (``plan:lvf_sigma``), so their cost is not measured.
+       state and slew row, each in a separate run. The sigma runs, which hold most of that
+       budget, came later as the full-grid sample decks, and their CPU per sample is measured
+       (rows 13 and 18).
      - - The measured nominal build under case 5 of the second review
+       - The CPU per sample of each cell's sample decks in ``doc/results/budget.md``
        - ``tests/test_deck_settings.py::test_step_settings_against_1ps`` (one slew-row run
          within 1% of a 1 ps step)
    * - 11
@@ -173,10 +204,13 @@ First review of the plan
      - ``sta::set_pocv_mode normal`` after a report aborted with a malloc error. Set before
        ``read_liberty``, it gave 0.1 + 3 times 0.00368 ns as expected.
      - low
-     - Not built yet. No LVF table is written, so no script of ours sets a POCV mode
-       (``pavtfit/sta/side_states.tcl`` times the nominal tables only). The rule goes with
-       the K-sigma test (``plan:k_sigma``) and the ring scripts (``plan:rings``).
-     - Nothing yet (``plan:k_sigma``, ``plan:rings``).
+     - Built for the LVF test. The OpenSTA script of the LVF writer's test sets the POCV mode
+       and quantile before ``read_liberty`` (``pavtfit/sta/side_states.tcl`` times the nominal
+       tables only). The rule goes with the K-sigma test (``plan:k_sigma``) and the ring
+       scripts (``plan:rings``).
+     - - ``tests/test_lvf.py::test_opensta_reads_early_and_late`` (3 sigma early and late on
+         a one-cell path)
+       - Nothing yet for ``plan:k_sigma`` and ``plan:rings``.
 
 Second review of the plan
 -------------------------
@@ -199,10 +233,12 @@ Second review of the plan
      - Fixed. Every pin with several side states has a default arc (the slowest state per
        entry) and one ``when`` arc per state. At 1.80 V and 25 C, slew 0.1225 ns and load
        6.09 fF, OpenSTA gives B1 to Y rise a minimum of 149.5 ps (A1 = A2 = 0) and a maximum
-       of 201.7 ps (A1 = 1, A2 = 0). Per-state sigma is not built yet (``plan:lvf_sigma``).
+       of 201.7 ps (A1 = 1, A2 = 0). Per-state sigma is built as well, so a ``when`` arc
+       carries its own state's sigma and the default arc the largest over its states.
      - - ``tests/test_sta_side_states.py::test_min_delay_takes_fastest_side_state``
        - signoff's arcs check, which judges each ``when`` arc against ngspice in its own
          state (items such as ``delay/B1-Y@!A1&!A2/rise``)
+       - ``tests/test_sigma_library.py::test_arc_tables_default_takes_largest_and_when_its_own``
    * - 2
      - One failed arc left a usable cell with an untimed input.
      - A cell written without its missed arc (a21oi_1 without B1, say) reads and maps
@@ -222,10 +258,14 @@ Second review of the plan
      - The direct run is reduced by the same smoothing as the library, so an error of the
        smoothing surface cancels and the sigma check passes.
      - medium
-     - Not built yet. The rule is in ``plan:lvf_sigma``. Per row and per column of each
-       table, the mean of raw over smoothed sigma must equal 1 within its sampling error, or
-       the order is raised or the table left out.
-     - Nothing yet (``plan:lvf_sigma``).
+     - Built with the surface of the 4 by 4 sigma grid (per row and per column of each table,
+       the mean of raw over smoothed sigma within its sampling error) and retired with it. No
+       sigma is smoothed now. The gate reads the written library back and compares it with a
+       direct run reduced by the estimator alone.
+     - - ``tests/test_sigma_gate.py::test_bound`` and
+         ``tests/test_sigma_gate.py::test_exact_sigma_passes``
+       - ``tests/test_sigma_library.py::test_written_entry_against_hand`` (one written entry
+         against samples splined by hand)
    * - 4
      - The plan let a missed bound be doubled.
      - The plan allowed one wider bound for a class of arcs, up to twice the specification's,
@@ -275,9 +315,11 @@ columns as the tables above.
        about 70.
      - high
      - The nominal budget is measured and given in ``doc/design.rst`` and
-       ``doc/results/budget.md``. The plan:lvf_sigma row says the CI budget must be measured
-       again before sigma enters CI. No gate is eased.
-     - ``./run tests`` timed on a clean clone (51 CPU minutes, 8 min 27 s wall on 8 cores).
+       ``doc/results/budget.md``. The row ``plan:lvf_sigma`` required CI to be timed again
+       before sigma entered it, and was retired with the 4 by 4 sigma grid. inv_1's sample decks
+       are in CI now, timed on two cores under rows 13 and 18. No gate is eased.
+     - - ``./run tests`` timed on a clean clone (51 CPU minutes, 8 min 27 s wall on 8 cores)
+       - The two-core CI timings in ``doc/results/budget.md``
    * - 2
      - No held-out point lies in the cold end of the first voltage interval.
      - (1.28 V, 0 C) is 5 mV from the 1.275 V training points. The review's own fit was 5.05%
@@ -436,9 +478,11 @@ with numpy and with short ngspice runs on an RC circuit and a sky130 inverter.
      - ``[sigma] training_vdd`` held four voltages, where the plan has six (1.275 V and
        1.35 V missing), and no sigma held-out list.
      - medium
-     - Fixed in ``pavtfit.toml``. Nothing reads these lists until LVF sigma is built
-       (``plan:lvf_sigma``).
-     - none yet (``plan:lvf_sigma``)
+     - Fixed in ``pavtfit.toml`` at the time. Those lists have since become the sigma training
+       grid's own axes in ``[sigma]`` (8 by 6 now), which the sample decks and the stored
+       sample file read, and the sigma held-out list is there too.
+     - - ``tests/test_sigma_library.py::test_training_points_are_the_sigma_grid``
+       - ``tests/test_sigma_library.py::test_stale_sigma_file_refused``
    * - 9
      - The driver waveform test might not catch an error shared by table and deck.
      - With 10% and 90% thresholds both would use slew / 0.8.
@@ -498,6 +542,7 @@ Rows 13 to 17 of the plan's review, with what is built of each fix.
        with inv_1's sample decks at 50 samples. At commit 5c68e36 it took 46 min 24 s, over
        the 45-minute hold. With the faster fit and the tc1 fault's build cut to predict, it
        took 40 min 33 s at commit 8b70dd6 and 43 min 23 s at 381bf53 with the same runs.
+       The 8 by 6 sigma training grid and the narrower CI cell list are timed under row 18.
      - The two-core CI run in ``doc/results/budget.md``.
        ``tests/test_deck_forms.py::test_stepped_deck_matches_row_runs`` holds the stepped deck
        to the earlier row form within 0.5% or 0.5 ps at the fastest and slowest slew.
@@ -506,12 +551,18 @@ Rows 13 to 17 of the plan's review, with what is built of each fix.
      - Other seeds carry 11 to 22% sampling error in late over early, against an asymmetry of
        1 to 8%.
      - high
-     - Partly built. The cold low-voltage sigma held-out point (1.24 V, -20 C) is in
-       ``[sigma]`` and its sample decks run with the library's seeds. The order check against
-       the same-seed direct run and the writer round trip need the LVF writer
+     - Partly built. The cold low-voltage sigma held-out point was first (1.24 V, -20 C) and
+       went with the 4 by 4 sigma grid. It is now (1.22 V, -33 C), with the library's seeds.
+       The writer is built, and its round trip holds unequal early and late in both orders. The
+       held-out sigma gate compares early and late each with its own direct value, so a
+       written swap misses there wherever the two differ by more than the bound. The order
+       check against the same-seed direct run and its planted fault are not built
        (``plan:early_late_order``, ``plan:fault_sigma_swapped``).
-     - ``pavtfit sigma`` reports early and late at (1.24 V, -20 C) in
-       ``build/reports/sigma.md``.
+     - - ``tests/test_lvf.py::test_round_trip`` and
+         ``tests/test_lvf.py::test_opensta_reads_early_and_late``
+       - ``tests/test_sigma_gate.py::test_early_and_late_swapped_fail``
+       - ``pavtfit sigma`` at (1.22 V, -33 C), early and late each against its own direct
+         value
    * - 15
      - The sampling check cannot catch a factor of 1.4 at 50 samples.
      - A 50-sample library against a 200-sample run has a ratio error of 12.5 to 17.7%.
@@ -533,10 +584,13 @@ Rows 13 to 17 of the plan's review, with what is built of each fix.
        tie.
      - a21oi_1 B1 cell_rise with A1 A2 = 01 and 10 differ by about 0.2% at 180 fF.
      - high
-     - Not built. The sample decks hold every side state as its own instance, so each state has
-       its own sigma. Taking the largest over the states belongs to the writer
-       (``plan:lvf_sigma``).
-     - ``pavtfit sigma`` reports a21oi_1 B1 sigma per state.
+     - Built. The sample decks hold every side state as its own instance, so each state has its
+       own sigma. The default arc takes the largest over its states at each entry and side,
+       the gate holds it to the largest direct value, and ``when`` arcs are judged state by
+       state. a21oi_1's sample decks are not run yet (``plan:lvf:sky130_fd_sc_hd__a21oi_1``).
+     - - ``tests/test_sigma_library.py::test_largest_sigma_over_states``
+       - ``tests/test_sigma_gate.py::test_default_arc_held_to_the_largest_state`` (a21oi_1
+         B1, where no state is the largest at every entry)
 
 Review of the sample decks and the sigma surface
 ------------------------------------------------
@@ -545,7 +599,8 @@ The fifth review had only the requirements of the statistical runs and the plan 
 sigma grid, one deck per sample, the estimator with its delta-method error, the surface forms
 in ln slew and ln load, and a gate on the mean ratio of each row and column within the
 sampling error of sigma. It worked synthetic samples through ``pavtfit/sigma.py`` with numpy
-and ran no ngspice.
+and ran no ngspice. The 4 by 4 sigma grid and its surface were retired later, and
+``tests/test_sigma_surface.py`` and ``tests/test_sigma_flow.py`` with them.
 
 .. list-table::
    :header-rows: 1
@@ -569,37 +624,44 @@ and ran no ngspice.
        sigma, and a first surface form was added, the variance of a delay linear in slew and
        load with random coefficients (a quadratic in slew and load). In a probe on inv_1's
        100-sample runs at all 23 sigma points, its worst entry was 11% for cell_fall and 28%
-       for cell_rise, against 43% and 48% for the quadratic in ln slew and ln load.
-     - ``tests/test_sigma_surface.py::test_twist_is_not_left_to_a_plane`` and
-       ``::test_delay_spread_linear_in_slew_and_load_takes_the_variance_form``
+       for cell_rise, against 43% and 48% for the quadratic in ln slew and ln load. The
+       surface was retired with the 4 by 4 sigma grid, so no sigma is smoothed over slew and
+       load now. Every entry takes its sigma from its own carried samples and is judged on its
+       own against a direct run.
+     - - ``tests/test_sigma_library.py::test_written_entry_against_hand``
+       - ``tests/test_sigma_gate.py::test_bound``
    * - 2
      - One entry off is diluted by four in a line mean.
      - A bump of 1.49 at entry (1, 1) passed at 100 samples with the surface 27% low there. A
        bump of 2.0 at the slow-slew, large-load corner passed at 50 and 100 samples.
      - high
      - Fixed for interior entries by the entry test of row 1. A corner entry 50% off still
-       passes, because a biquadratic bends to it. That case is a listed miss
-       (``plan:miss_sigma_corner_entry``).
-     - ``tests/test_sigma_surface.py::test_one_entry_off_fails`` (the corner case marked as
-       the listed miss)
+       passed, because a biquadratic bends to it, and was a listed miss
+       (``plan:miss_sigma_corner_entry``). The surface and that row were retired with the 4 by 4
+       sigma grid. The gate now takes the worst single entry, so a corner entry past 15% or
+       1 ps fails.
+     - ``tests/test_sigma_gate.py::test_bound`` (the slow-slew, large-load corner of the test
+       grid, just inside and just past 15%, and a small entry at 1 ps)
    * - 3
      - The band follows the sample count, not the accuracy wanted.
      - A table with a worst line mean of 1.09 passes at 50 samples and fails at 100.
      - medium
-     - Not changed. The gate asks whether the surface is within the sampling error of the raw
-       table, so it tightens as the raw table does. The accuracy of the written table is
-       judged by the held-out sigma gate of 15% or 1 ps (``plan:lvf_sigma``). Pending rows of
-       the gate are kept per sample count (``n50`` and ``n100``).
-     - ``tests/test_sigma_flow.py::test_listed_table_that_passes_is_stale``
+     - Not changed at the time, because that gate asked whether the surface was within the
+       sampling error of the raw table. The surface gate and its pending rows per sample count
+       were retired with the 4 by 4 sigma grid. The written table is judged by the held-out
+       sigma gate alone, whose 15% or 1 ps does not follow the sample count.
+     - ``tests/test_sigma_gate.py::test_bound``
    * - 4
      - No run compares sigma between the entries of the sigma grid.
      - 166 of the 182 entries of a 14 by 13 table are never simulated with mismatch. A slow-slew
        term fitted as a biquadratic was 19.9% off at the grid and 34.3% between, though under
        1 ps in every case tried.
      - medium
-     - Not built. The held-out sigma gate must run entries between the sigma grid's
-       (``plan:lvf_sigma`` says so).
-     - None yet.
+     - Moot since the 4 by 4 sigma grid was retired. The sample decks run every entry of the
+       14 by 13 delay grid, and the gate judges every entry. Sigma between the entries of the
+       written table is studied by ``pavtfit between`` (see the note after the plan's third
+       round).
+     - ``tests/test_sample_decks.py::test_sample_decks_cover_the_whole_grid``
    * - 5
      - The false-fail rate of the gate depends on the correlation and skew of the samples.
      - With independent normal noise between entries 3.5 to 4% of correct tables fail, and
@@ -607,25 +669,27 @@ and ran no ngspice.
      - low
      - None needed. Entries of one sample share their devices, so the correlation is high.
        The delta-method error was 20 to 25% low for skewed samples, and 4 to 7% low for normal
-       ones at 50 to 100 samples.
+       ones at 50 to 100 samples. The surface gate was retired with the 4 by 4 sigma grid, and
+       the delta-method error for normal samples is now stated in the library header only.
      - ``tests/test_sigma_estimator.py::test_relative_error_against_bootstrap``
    * - 6
      - The mean shift is below its own noise.
      - For a delay that goes as (1 - k z)^-1.3 with 5% sigma the true shift is 0.045 sigma and
        its standard error 0.10 sigma at 100 samples.
      - low
-     - Fixed in the report. ``build/reports/sigma.md`` gives sigma over the square root of N
-       beside the worst mean shift.
-     - ``build/reports/sigma.md``
+     - Fixed in the report of the 4 by 4 sigma grid, which gave sigma over the square root of N
+       beside the worst mean shift. That report was retired with the grid. No report of the
+       mean shift is written now, and no pending row holds one.
+     - Nothing now.
    * - 7
      - The held-out check cannot see sampling error.
      - Held-out points use the training seeds, so the 11% error of one-sided sigma at 50
        samples is common to both and passes unseen.
      - low
-     - None needed in this part. The held-out sigma gate judges the fit over V and T against
+     - None needed in this part. The held-out sigma gate judges the carry over V and T against
        the same samples, and the sampling check on other seeds (``plan:sigma_sampling``)
        judges the samples.
-     - None yet.
+     - Nothing yet (``plan:sigma_sampling``).
    * - 8
      - One table without sigma cleared every table of its point, and the seed test only read
        the deck text.
@@ -634,10 +698,12 @@ and ran no ngspice.
      - low
      - Fixed. A table that cannot be fitted is reported as failed on its own. A test runs six
        seeds at 25 C and 100 C and requires a correlation above 0.9 between the two delays of
-       each seed. Tables that fail the gate keep their smoothed values in ``build/sigma`` with
-       ``passed`` false, and the writer must leave them out (``plan:lvf_sigma``).
-     - ``tests/test_sigma_flow.py::test_surface_rows_grouped_by_table`` and
-       ``tests/test_sample_decks.py::test_one_seed_same_devices_at_two_temperatures``
+       each seed. The per-table surfaces and ``build/sigma`` were retired with the 4 by 4 sigma
+       grid. A stored sample file that lacks one table is now refused whole, and a cell whose
+       gate missed is left out of the library.
+     - - ``tests/test_sigma_library.py::test_sigma_file_without_a_table_refused``
+       - ``tests/test_sigma_library.py::test_predict_leaves_out_a_cell_the_gate_did_not_pass``
+       - ``tests/test_sample_decks.py::test_one_seed_same_devices_at_two_temperatures``
 
 Review of the LVF plan
 ----------------------
@@ -646,7 +712,9 @@ The sixth review had only the requirements of LVF in the library and the plan fo
 smoothed sigma over V and T, failing tables left out and listed, the writer, and a held-out
 sigma check on the sigma grid and at four entries between it. It worked cases with numpy,
 read OpenSTA's table model, and ran no ngspice. The plan was then changed and built in part,
-and the built part was run on the CI build (inv_1, 50 samples).
+and the built part was run on the CI build (inv_1, 50 samples). Its misses led to the
+retirement of the 4 by 4 sigma grid, its fit and ``pavtfit lvf``, and the rows below say what
+covers each case now.
 
 .. list-table::
    :header-rows: 1
@@ -665,9 +733,11 @@ and the built part was run on the CI build (inv_1, 50 samples).
        arc would lack both transition groups. In OpenSTA's gate delay the sigma starts at zero
        and is read only where the table exists, with no warning.
      - high
-     - Fixed in the design. No table is left out: the raw sigma on the sigma grid is fitted,
-       every group is written, and a missing group fails the check.
-     - ``tests/test_held_out_sigma.py::test_missing_group_fails``
+     - Fixed in the design. No table is left out. The fit of raw sigma on the 4 by 4 sigma grid
+       was retired with it, and every group is still written from the carried samples. A
+       missing group fails the held-out sigma gate, and a cell that misses is left out whole.
+     - - ``tests/test_sigma_gate.py::test_missing_group_fails``
+       - ``tests/test_lvf.py::test_lvf_complete_table_left_out``
    * - 2
      - The surface gate is scaled by the sampling error and has no 1 ps floor, so it is too
        loose for the written values and too strict at the knee.
@@ -677,10 +747,12 @@ and the built part was run on the CI build (inv_1, 50 samples).
      - high
      - Changed. The V/T fit takes the raw sigma at the sigma grid's entries, and the delay
        grid is filled by interpolating ln(sigma / r) in ln slew and ln load, with r the
-       nominal d + t_ramp/2 or transition. The surface and its gate stay as the report of
-       ``pavtfit sigma``. Run on inv_1, this fill misses the bound between the entries
-       (next row), so no LVF is written (``plan:lvf_sigma``).
-     - ``tests/test_sigma_surface.py::test_spread_keeps_the_sigma_grid_and_follows_the_reference``
+       nominal d + t_ramp/2 or transition. The surface and its gate stayed as a report. Run on
+       inv_1, this fill missed the bound between the entries (row 7), and it was retired with
+       the surface and the 4 by 4 sigma grid. Every entry of the delay grid now has its own
+       samples, and the held-out sigma gate applies the 1 ps floor.
+     - - ``tests/test_sample_decks.py::test_sample_decks_cover_the_whole_grid``
+       - ``tests/test_sigma_gate.py::test_bound`` (15% at a large entry, 1 ps at a small one)
    * - 3
      - Nothing checks at run time that a deck of the entries between the grid holds the same
        devices as the sample deck.
@@ -689,62 +761,319 @@ and the built part was run on the CI build (inv_1, 50 samples).
      - medium
      - A test runs one entry of a sample deck alone with its seed and requires the identical
        value, in every CI run. A sentinel entry in each deck was not added, because it would
-       rerun every deck between the grid that is stored.
-     - ``tests/test_sample_decks.py::test_a_deck_of_other_entries_has_the_same_devices``
+       rerun every deck between the grid that is stored. The decks between the 4 by 4 sigma
+       grid were retired with it, and the test now guards the decks of ``pavtfit between``.
+     - - ``tests/test_sample_decks.py::test_a_deck_of_other_entries_has_the_same_devices``
+       - ``tests/test_sample_decks.py::test_between_decks_take_the_library_seeds``
    * - 4
      - With three temperatures the fit's shape in temperature is never left out.
      - A synthetic sigma calibrated to inv_1's 29.4 to 13.0 ps fall along 1.20 V is 10.6% off at
        -20 C and 8.0% at -30 C with a quadratic in T, and leaving out voltage columns cannot
        see it.
      - medium
-     - Open. The fresh point (1.23 V, -30 C) and the held-out (1.24 V, -20 C) judge it. On
-       inv_1 the fit on the sigma grid reached 0.60 of the bound for cell_rise and 0.12 for
-       cell_fall at the check points, and 1.4 to 2.0 for the transitions.
-     - ``pavtfit lvf`` (a study) and ``plan:lvf_sigma``
+     - Open at the time. The fresh point (1.23 V, -30 C) and the held-out (1.24 V, -20 C)
+       judged it, and on inv_1 the fit on the 4 by 4 sigma grid reached 0.60 of the bound for
+       cell_rise and 0.12 for cell_fall at the check points, and 1.4 to 2.0 for the
+       transitions. That fit and ``pavtfit lvf`` were retired. Each sample is now carried over
+       the six temperature lines of the 8 by 6 sigma training grid by a natural cubic spline,
+       and the sigma held-out points lie at -33, -15, 10, 55 and 105 C.
+     - - ``pavtfit --sample ci sigma`` (inv_1 at (1.22 V, -33 C), (1.42 V, 55 C) and
+         (1.91 V, 105 C))
+       - ``pavtfit sigma`` in ``./run library`` at all five sigma held-out points
    * - 5
      - The ratio form is scored with the nominal runs and predicted with the nominal model.
      - A ratio fit that leaves lines out within 8% plus a 5% nominal error is 13% off, and
        would be taken over an ln fit of 10%. Per entry, the form could also step between
        neighbours.
      - medium
-     - Partly fixed. One form serves a whole table. The nominal model's own error is not
-       scored.
-     - ``tests/test_sigma_fit.py``
+     - Partly fixed at the time (one form served a whole table). The ratio form was retired
+       with the 4 by 4 sigma grid. The carry stores the samples themselves in the space of the
+       nominal fit and uses no nominal model, so there is nothing left to score.
+     - ``tests/test_sigma_library.py::test_stored_samples_in_fit_space``
    * - 6
      - The default arc lost a group when one state's table was left out.
      - a21oi_1 B1's default arc takes the largest over three states, so one state without
        rise_transition sigma removed it from the default arc too.
      - medium
-     - Fixed with row 1: no table is left out.
-     - ``tests/test_held_out_sigma.py::test_default_arc_against_largest_state``
+     - Fixed with row 1, because no table is left out.
+     - ``tests/test_sigma_gate.py::test_default_arc_held_to_the_largest_state``
    * - 7
      - Four entries between the grid judge only the corner intervals.
      - Rows 2 and 11 by columns 2 and 10 leave the middle intervals unjudged.
      - medium
-     - Open. The four entries already miss by 1.5 to 3.8 times the bound on inv_1, so the
-       sigma grid must change first. The check's entries are then chosen again.
-     - ``plan:lvf_sigma``
+     - The four entries missed by 1.5 to 3.8 times the bound on inv_1, and the 4 by 4 sigma
+       grid was retired. The gate now judges every entry of the 14 by 13 grid at each sigma
+       held-out point. ``pavtfit between`` studies the middle of every slew and load interval,
+       the last ones included, at one point and lists each miss.
+     - - ``tests/test_sample_decks.py::test_sample_decks_cover_the_whole_grid``
+       - ``tests/test_sample_decks.py::test_between_grid_lies_inside_every_interval``
    * - 8
      - The plan gives no CI time, and the check's decks add to it.
      - inv_1 needs 1400 sample decks and 500 decks between the grid at 50 samples.
      - medium
-     - The decks between the grid and the fresh sigma points run in the library command only.
-       CI runs the tests of the check and is timed on two cores.
-     - ``doc/results/budget.md``
+     - The decks between the grid and the fresh sigma points ran in the library command only,
+       and were retired with the 4 by 4 sigma grid. CI runs inv_1's sample decks at the points
+       of the sigma training grid and at three sigma held-out points, and is timed on two
+       cores (row 18 of the plan's third round). ``pavtfit between`` runs in ``./run library``
+       only.
+     - The two-core CI time, measured in ``doc/results/budget.md``
    * - 9
      - The fault's expected text names one table, and a nominal value near zero gives a huge
        or negative coefficient of variation.
      - Every table fails under the fault. inv_1 cell_fall at 1.5 ns and 0.5 fF is about
        -22 ps at 1.80 V.
      - low
-     - Open with the fault (``plan:fault_sigma_cov``). The writer refuses a negative or
-       non-finite sigma, and the check names every table that misses.
-     - ``tests/test_lvf.py::test_writer_refuses``
+     - Built. ``tests/faults/sigma_coefficient_of_variation.patch`` divides every written sigma
+       by the magnitude of its nominal value, and its ``[[fault]]`` requires ``pavtfit
+       --sample ci sigma`` to say the inv_1 ``A/default ocv_sigma_cell_rise late`` miss. The
+       gate names every table that misses, so one named table is enough. The writer refuses a
+       negative or non-finite sigma. The row ``plan:fault_sigma_cov`` is removed.
+     - - the ``[[fault]]`` ``sigma_coefficient_of_variation`` in ``signoff/pavtfit.toml``
+       - ``tests/test_lvf.py::test_writer_refuses``
    * - 10
      - The sampling error of the written sigma, the points, the tests and the pending rows
        were missing from the plan.
      - The header gave only a median sampling error.
      - low
      - The sets are in ``pavtfit.toml``, the tests are listed above, and the pending rows
-       say what is left. The header text waits for LVF.
-     - ``signoff/pending``
+       say what is left. The library header states the sample count, seeds, estimator and
+       sampling error.
+     - - ``tests/test_predict_header.py::test_header_states_samples_seeds_estimator_and_error``
+       - ``signoff/pending``
+
+Third round of the plan: sigma from full-grid samples
+-----------------------------------------------------
+
+Rows 18 to 21 of the plan's review came after the 4 by 4 sigma grid was retired. The reviewer
+had only the requirements and the plan for the new part (full-grid sample decks at every point
+of the sigma training grid, each sample carried to the requested point by a tensor natural
+cubic spline, sigma taken from the carried samples) and worked cases by arithmetic. The
+reviewer found the error of the spline and the stated sampling error sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - CI misses 45 minutes on two cores once inv_1's LVF is in it.
+     - 1938 sample decks at 1.45 CPU s (47 minutes), about 30 CPU minutes of nominal runs and
+       10 to 20 of signoff come to 45 to 50 minutes on two quiet cores, and about twice that
+       on a loaded host.
+     - high
+     - The plan takes a narrower fixed CI cell list and other levers that keep every bound,
+       count and point set, and lists a two-core time over 45 minutes with its figure. As built,
+       CI signs off inv_1 (the LVF cell) and a21oi_1 (the cell with side states). On
+       nominal libraries of these two cells ``signoff run --only reference`` gave a kit median
+       of 5.92% at tt_025C_1v80 and 5.26% at tt_100C_1v80. The window per slew row and the
+       single-instance decks with side states stepped by ``alter`` are not built
+       (``plan:sample_window``, ``plan:single_instance_decks``). The sigma training grid has
+       since grown to 8 by 6 (see the review of the left-out region plan, row 5).
+     - - The two-core CI time of a clean clone, measured in ``doc/results/budget.md``
+       - A ``plan:ci_budget`` row with its figure in ``signoff/pending`` if that time is over
+         45 minutes
+   * - 19
+     - Nothing tells early from late inside the estimator.
+     - Every sigma check reduces its reference with the same estimator, so an estimator that
+       sums the samples below m into late passes them all. {0, 0, 0, 0, 10} ps must give late
+       5.06 ps and early 2.53 ps. An order threshold of 1 + 2e also fails a correct library
+       (direct late over early of 1.155 qualifies at e = 7.5%, and errors of -7.5% late and
+       +7.5% early write 0.994).
+     - medium
+     - Built. Hand-worked tests cover that sample, a skewed six-sample set and the mirror of
+       the outlier sample, which must swap early and late. The order check, which qualifies
+       an entry only where late over early exceeds (1 + e)/(1 - e), is not built
+       (``plan:early_late_order``).
+     - - ``tests/test_sigma_estimator.py::test_skewed_sample_by_hand``
+       - ``tests/test_sigma_estimator.py::test_one_outlier_by_hand``
+       - ``tests/test_sigma_estimator.py::test_mirrored_outlier_swaps_early_and_late``
+       - Nothing yet for the order check (``plan:early_late_order``).
+   * - 20
+     - One unsettled sample drops the cell from every build.
+     - A window cut from 100 to 30 ns settled one inv_1 sample at 1.20 V and -40 C with a
+       margin of at most 1.5, while the slowest of 50 samples settles 30 to 43% later than a
+       typical one. With fixed seeds the same sample fails in every build.
+     - medium
+     - The plan sizes a shorter window from a deck with every delvto at 4 sigma in the slow
+       direction and reruns an unsettled sample once at the full window. As built, every sample
+       runs the full 100 ns window, so that rerun would repeat the same deck and is not
+       made. A sample that is missing, failed or unsettled fails its cell, named by seed and
+       point, and no sample is dropped or reseeded. The shorter window is not built
+       (``plan:sample_window``).
+     - - ``tests/test_sigma_gate.py::test_bad_sample_fails_the_cell`` (a seed and the
+         mismatch-free deck at a held-out point)
+       - ``tests/test_sigma_gate.py::test_bad_training_sample_fails_the_store``
+   * - 21
+     - The sigma grid cannot take one added point.
+     - Sigma training was defined as the nominal training points, and the nominal fit may
+       grow by one point, but a tensor spline has no place for a single point. Its 51 decks
+       per cell would be ignored or would break ``predict``.
+     - medium
+     - Built. ``[sigma]`` has its own axes, and the grid grows only by a whole line. A point
+       off its lines, a point given twice and a grid that is not filled are refused, and so
+       is a stored sample file of other axes, seeds or sample count. The grid has since grown
+       by two whole lines (1.2375 V and -25 C), and CI is timed again under row 18.
+     - - ``tests/test_carry.py::test_point_off_the_lines_refused``
+       - ``tests/test_carry.py::test_point_twice_refused``
+       - ``tests/test_carry.py::test_grid_not_filled_refused``
+       - ``tests/test_sigma_library.py::test_stale_sigma_file_refused``
+
+The reviewer also noted that sigma between the entries of the written tables, where OpenSTA
+interpolates across the ridge of transition sigma, is judged nowhere. It could not be sized by
+arithmetic, so it has no row. ``pavtfit between`` studies it for inv_1 at (1.225 V, -22 C) in
+``./run library`` and lists each miss in ``build/reports/sigma_between.md``.
+
+Review of the left-out region plan
+----------------------------------
+
+The sigma training grid first took the nominal 7 by 5 lines (1.20, 1.275, 1.35, 1.50, 1.65,
+1.80 and 1.95 V by -40, -7.5, 25, 75 and 125 C), with the sigma held-out points (1.225 V,
+-22 C), (1.33 V, 45 C), (1.43 V, 100 C), (1.58 V, -15 C) and (1.87 V, 100 C). On inv_1 at 50
+samples the gate passed at the last four, with worst shares of the bound from 0.18 to 0.52. It
+missed at (1.225 V, -22 C), where rise_transition late reached 1.74 of the bound (written
+3.36 ps, direct 1.62 ps) and early 1.37, at the two slowest slews into small loads.
+
+The miss comes from the corner node (1.20 V, -40 C), which is near threshold. The sample
+spread of the missed entry is 14.8 ps there, against 1.36 ps at (1.20 V, -7.5 C) and 0.99 ps at
+(1.275 V, -40 C). PCHIP, modified Akima and linear interpolation reached 1.30, 1.19 and 3.32 of
+the bound at the missed point and did worse elsewhere. A probe that added the lines 1.2375 V
+and -25 C gave 1.17 and 1.22 with one line alone and 0.19 with both. Diagnostic direct runs
+gave the worst shares below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 7 by 5 grid
+     - 8 by 6 grid
+   * - (1.20 V, -25 C)
+     - 1.48
+     - a grid node
+   * - (1.2375 V, -40 C)
+     - 1.43
+     - a grid node
+   * - (1.25 V, -30 C)
+     - 1.22
+     - 0.16
+   * - (1.30 V, -30 C)
+     - 0.77
+     - 0.52
+   * - (1.21 V, 0 C)
+     - 0.74
+     - 0.30
+   * - (1.30 V, 0 C)
+     - 0.56
+     - 0.40
+
+A first plan for the miss kept the 7 by 5 grid, left inv_1 out only at points inside the grid
+cell of the missed point (1.20 to 1.275 V, -40 to -7.5 C), and listed that region in
+``signoff/pending`` so that the gate passed. That plan went to one review with only the
+requirements and the plan. Every finding was adopted as a reason to drop it, and we did the
+following instead:
+
+- The sigma training grid grew by the two whole lines to 8 by 6 (1.20, 1.2375, 1.275, 1.35,
+  1.50, 1.65, 1.80 and 1.95 V by -40, -25, -7.5, 25, 75 and 125 C).
+- A new set of sigma held-out points was chosen after that. Every coordinate lies at least
+  10 mV and 5 C from the lines, one point lies inside the cold low-voltage corner cell of the
+  grid and one in the last interval of both axes. The set is (1.22 V, -33 C), (1.26 V, 10 C),
+  (1.42 V, 55 C), (1.62 V, -15 C) and (1.91 V, 105 C), and CI gates inv_1 at (1.22 V, -33 C),
+  (1.42 V, 55 C) and (1.91 V, 105 C).
+- The old set and the diagnostic points shaped that choice, so they no longer prove anything
+  unseen.
+- On the CI build at commit 7d311c3 (``pavtfit --sample ci sigma``) inv_1 passed at the three
+  CI points, with worst shares of 0.31, 0.42 and 0.16.
+- The CI cell list is now inv_1 and a21oi_1 (row 18 of the plan's third round).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Listing a miss in ``signoff/pending`` lets a missed gate pass CI.
+     - The region's row would let the gate miss at (1.225 V, -22 C) while CI passes, against
+       the rule that an accuracy gate never stands on that list.
+     - high
+     - Plan dropped. No sigma miss is listed. A miss of the held-out sigma gate fails
+       ``./run tests`` and ``./run library``, and ``pavtfit predict`` leaves the cell out
+       whole.
+     - - ``tests/test_sigma_library.py::test_predict_leaves_out_a_cell_the_gate_did_not_pass``
+       - the ``[[fault]]`` ``sigma_coefficient_of_variation`` in ``signoff/pavtfit.toml``,
+         which requires ``pavtfit --sample ci sigma`` to say the inv_1
+         ``A/default ocv_sigma_cell_rise late`` miss
+   * - 2
+     - The spline reproduces the training runs only at grid nodes, not along a training line.
+     - Points on the lines next to the corner node weigh it heavily (0.44 at (1.20 V, -25 C)
+       and 0.38 at (1.2375 V, -40 C), against 0.196 at the missed point), so they are as wrong
+       as the missed point (1.48 and 1.43 in the table above).
+     - high
+     - The grid grew by the 1.2375 V and -25 C lines, so both points are now nodes. The
+       diagnostic runs near the corner are within the bound on the 8 by 6 grid (table above),
+       but they shaped the choice and prove nothing unseen.
+     - - ``tests/test_carry.py::test_every_training_point_reproduced``
+       - ``pavtfit --sample ci sigma`` at (1.22 V, -33 C), inside the corner cell of the
+         8 by 6 grid
+   * - 3
+     - The region follows the grid lines, not the cause, and had no held-out support.
+     - The error follows the weight of the corner node, which does not stop at a grid line,
+       and no sigma held-out point judged where the region ended.
+     - medium
+     - Region dropped. The grid grew at the cause, by lines next to the corner node, and the
+       new set has a point inside the corner cell.
+     - ``pavtfit --sample ci sigma`` at (1.22 V, -33 C)
+   * - 4
+     - The held-out set had shaped the choices, so it proved nothing unseen.
+     - The region, keeping the grid and rejecting the other interpolations were all chosen
+       on the old set.
+     - high
+     - A new set was chosen after the 8 by 6 grid was settled, by the rule above. The old set
+       and the diagnostic points are stated as having shaped the choice.
+     - - ``held_out`` in ``[sigma]`` of ``pavtfit.toml``, with its comment
+       - ``pavtfit --sample ci sigma`` at the three CI points
+       - ``pavtfit sigma`` in ``./run library`` at all five points
+   * - 5
+     - Growing the grid by both lines meets the bound but costs CI too much.
+     - About 57 to 63 minutes on two cores, over the 45-minute hold.
+     - medium
+     - The grid grew anyway, because it was the only change tried that met the bound. To hold
+       CI, its cell list was cut to inv_1 and a21oi_1 (row 18 of the plan's third round). A
+       two-core time over 45 minutes goes into ``signoff/pending`` as ``plan:ci_budget`` with
+       its figure.
+     - The two-core CI time with the 8 by 6 grid, measured in ``doc/results/budget.md``
+   * - 6
+     - Only inv_1 had been measured, and CI checks only three points.
+     - The 7 by 5 result and the probe are inv_1's alone, and CI judges three of the five
+       sigma held-out points.
+     - medium
+     - Not changed in scope. ``./run library`` gates every sigma cell at all five points, and
+       CI gates inv_1 at three. The figures given here are inv_1's. a21oi_1 and mux2_1 have no
+       sample runs yet.
+     - - ``pavtfit sigma`` in ``./run library``
+       - ``plan:lvf:sky130_fd_sc_hd__a21oi_1`` and ``plan:lvf:sky130_fd_sc_hd__mux2_1``
+   * - 7
+     - A gate that finds no entry must fail.
+     - Under the plan inv_1 is left out at the missed point, so the gate there finds no entry
+       to compare and has nothing to miss.
+     - medium
+     - Built. The gate fails a cell with no compared entry ("no sigma entry was compared"),
+       with a missing group, or with a garbled table, and the sigma report refuses a cell
+       without tables. The case of no entry at all has no test of its own.
+     - - ``tests/test_sigma_gate.py::test_missing_group_fails``
+       - ``tests/test_sigma_gate.py::test_garbled_library_fails``
+       - ``tests/test_report.py::test_sigma_report_missing_or_without_tables_fails``
+   * - 8
+     - Extending the region past the domain was left open.
+     - The region reached the corner of the domain at (1.20 V, -40 C).
+     - low
+     - None needed, because no region is built.
+     - Nothing (no region)

@@ -268,7 +268,12 @@ def cmd_sigma(project, args):
             entry = {"passed": False, "tables": {}, "failed": [str(error)]}
         else:
             entry = lvf.judge_cell(project, cell, model, sigma_model, project.build / "check" / "sigma")
-            entry.update(model_sha256=digest, sigma_sha256=sigma_model.sha256)
+            entry.update(model_sha256=digest, sigma_sha256=sigma_model.sha256, mean_shift={})
+            for point in sampling.held_out_points():
+                try:
+                    entry["mean_shift"][point.tag] = lvf.mean_shift(project, cell, point)
+                except (RunFailed, sigma.SigmaError) as error:
+                    entry["mean_shift"][point.tag] = {"failed": str(error)}
         report["cells"][cell.full_name] = entry
         if entry["tables"]:
             worst = checks.merge(entry["tables"].values())

@@ -267,6 +267,25 @@ def judge_cell(project, cell, model, sigma_model, folder):
     return entry
 
 
+def mean_shift(project, cell, point):
+    """Sample mean less the mismatch-free run at a point: the largest in ps, and the largest in standard errors."""
+    sampling = Sampling(project)
+    nominal, stacked = sampling.stacked(cell, point)
+    count = sampling.count()
+    records = []
+    for key, tables in stacked.items():
+        for table in TABLES:
+            samples = sigma._samples(tables[table], count)
+            shift = samples.mean(axis=0) - nominal[key][table]
+            ratio = np.abs(shift) / np.maximum(samples.std(axis=0, ddof=1) / np.sqrt(count), 1e-15)
+            for pick in (np.abs(shift), ratio):
+                k = np.unravel_index(int(np.argmax(pick)), pick.shape)
+                records.append({"table": f"{key}/{table}", "entry": [int(i) for i in k],
+                                "shift_ps": float(1e3 * shift[k]), "standard_errors": float(ratio[k])})
+    return {"largest": max(records, key=lambda r: abs(r["shift_ps"])),
+            "most_standard_errors": max(records, key=lambda r: r["standard_errors"])}
+
+
 # SIGMA BETWEEN ENTRIES
 def bilinear(index_1, index_2, values, x, y):
     """A table looked up as OpenSTA does: linear in each index between the two entries around it."""
@@ -336,6 +355,19 @@ def write_gate_report(folder, report):
                          f"{'pass' if record['passed'] else 'MISS'} |")
         for failure in entry["failed"]:
             lines.append(f"| {name} | miss | | | | | | {failure} |")
+    shifts = [(name, tag, record) for name, entry in report["cells"].items()
+              for tag, record in entry.get("mean_shift", {}).items()]
+    if shifts:
+        lines += ["", "Mean shift (sample mean less the mismatch-free run), the largest in ps and the largest in "
+                  "standard errors of the mean:", "",
+                  "| cell | point | largest ps | at | most standard errors | at |", "| --- " * 6 + "|"]
+        for name, tag, record in shifts:
+            if "failed" in record:
+                lines.append(f"| {name} | {tag} | | | | {record['failed']} |")
+                continue
+            big, most = record["largest"], record["most_standard_errors"]
+            lines.append(f"| {name} | {tag} | {big['shift_ps']:.3f} | {big['table']} {big['entry']} | "
+                         f"{most['standard_errors']:.1f} | {most['table']} {most['entry']} |")
     (folder / "held_out_sigma.md").write_text("\n".join(lines) + "\n")
 
 

@@ -334,3 +334,46 @@ def test_bad_training_sample_fails_the_store(sample_project, how, message):
     with pytest.raises(flow.RunFailed, match=f"inv_1 {bad.tag} seed 4: .*{message}"):
         lvf.store_training(project, cell)
     assert not lvf.model_path(project, cell).exists()
+
+
+# NOTHING COMPARED
+def test_no_entry_compared_fails(gate, monkeypatch):
+    monkeypatch.setattr(lvf, "compare_written", lambda path, cell, direct, grid: ({}, []))
+    entry = gate()
+    assert not entry["passed"]
+    assert "no sigma entry was compared" in entry["failed"]
+
+
+# MEAN SHIFT
+def shifted_store(monkeypatch, shifts_ps):
+    """Four samples about a mismatch-free 0.1 ns at every entry, offset by shifts_ps[table] in ps."""
+    def stacked(self, cell, point, grid=None, label="sample"):
+        keys = [flow.arc_key(a, s) for a in cell.arcs for s in a.states]
+        nominal = {key: {table: np.full((3, 2), 0.1) for table in TABLES} for key in keys}
+        spread = np.array([1.0, 2.0, 3.0, 4.0])[:, None, None] * 1e-3
+        samples = {key: {table: 0.1 + spread + (shifts_ps.get(table, 0.0) - 2.5) * 1e-3 for table in TABLES}
+                   for key in keys}
+        return nominal, samples
+    monkeypatch.setattr(Sampling, "stacked", stacked)
+
+
+@pytest.mark.parametrize("first, second", [(2.5, 6.0), (6.0, 2.5)])
+def test_mean_shift_against_hand(sample_project, monkeypatch, first, second):
+    # samples 1, 2, 3, 4 ps about their mean, shifted so that the mean is first or second ps off;
+    # the standard error of the mean is sqrt(5/3) / 2 = 0.6455 ps
+    project, _ = sample_project
+    project.config["sigma"]["samples"] = 4
+    shifted_store(monkeypatch, {"cell_rise": first, "fall_transition": second})
+    record = lvf.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])
+    largest = max(first, second)
+    assert record["largest"]["shift_ps"] == pytest.approx(largest, abs=1e-9)
+    assert record["largest"]["table"].endswith("cell_rise" if first > second else "fall_transition")
+    assert record["most_standard_errors"]["standard_errors"] == pytest.approx(largest / (np.sqrt(5 / 3) / 2), rel=1e-9)
+
+
+def test_mean_shift_needs_every_sample(sample_project, monkeypatch):
+    project, _ = sample_project
+    project.config["sigma"]["samples"] = 5
+    shifted_store(monkeypatch, {})
+    with pytest.raises(sigma.SigmaError, match="4 samples where 5"):
+        lvf.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])

@@ -11,7 +11,7 @@ Built now: nominal cell_rise, cell_fall, rise_transition and fall_transition and
 capacitance for inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and LVF ocv_sigma tables
 (early and late, in ns, on the delay tables' grid) for inv_1, inv_4, nand2_1 and nor2_1. Sigma
 comes from 50 mismatch samples a point, one deck per sample holding every arc, side state and
-grid entry, run at every point of the 7 by 5 sigma training grid. Each sample is carried to the
+grid entry, run at every point of the 8 by 6 sigma training grid. Each sample is carried to the
 requested point by a tensor spline over voltage and temperature, and sigma is taken there from
 the carried samples. The held-out sigma gate (`pavtfit sigma`) compares the written tables with
 direct statistical runs at five sigma held-out points. The CI sample is inv_1 and a21oi_1
