@@ -217,3 +217,14 @@ def sample_project(config, extracted, tmp_path, monkeypatch):
     project = flow.Project(local, root=tmp_path)
     monkeypatch.setattr(project, "grid", lambda cell: SAMPLE_GRID)
     return project, project.cells(["inv_1"])[0]
+
+
+def judged_model(project, cell):
+    """Fit the cell and write a held-out report that passed this model; gives the model's hash."""
+    project.fit_cell(cell)
+    _, digest = project.model(cell)
+    reports = project.build / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "held_out.json").write_text(json.dumps(
+        {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest}}}))
+    return digest

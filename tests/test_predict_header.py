@@ -1,12 +1,13 @@
 import argparse
 import copy
-import json
 
 import pytest
 
 from pavtfit import cli, flow, lvf
 from pavtfit.deck import Point
 from pavtfit.samples import Sampling
+
+from conftest import judged_model
 
 INSIDE = "Extrapolated: no, the point is inside the fit domain."
 
@@ -44,12 +45,7 @@ def test_header_without_sigma_cells(config, tmp_path):
 def fitted(synthetic_store):
     """inv_1 fitted on the synthetic store, with a held-out report that judged this model."""
     project, cell = synthetic_store
-    project.fit_cell(cell)
-    _, digest = project.model(cell)
-    reports = project.build / "reports"
-    reports.mkdir(parents=True)
-    (reports / "held_out.json").write_text(json.dumps(
-        {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest}}}))
+    judged_model(project, cell)
     return project
 
 

@@ -13,7 +13,7 @@ from pavtfit.deck import Point, ramp_ns
 from pavtfit.flow import FlowError
 from pavtfit.samples import Sampling
 
-from conftest import (NOMINAL_TEMP, NOMINAL_VDD, SAMPLE_GRID, store_point, store_samples,
+from conftest import (NOMINAL_TEMP, NOMINAL_VDD, SAMPLE_GRID, judged_model, store_point, store_samples,
                       synthetic_surface)
 
 # sample k scales every delay and transition by 1 + SPREAD * Z[k - 1] * tilt, skewed upwards
@@ -224,12 +224,8 @@ def judged(stored):
     project.config["points"].update(training_vdd=NOMINAL_VDD, training_temp=NOMINAL_TEMP)
     for point in project.training_points():
         store_point(project, cell, point)
-    project.fit_cell(cell)
-    _, digest = project.model(cell)
+    digest = judged_model(project, cell)
     reports = project.build / "reports"
-    reports.mkdir(parents=True)
-    (reports / "held_out.json").write_text(json.dumps(
-        {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest}}}))
     gate = {"passed": True, "failed": [], "tables": {}, "model_sha256": digest,
             "sigma_sha256": lvf.SigmaModel(project, cell).sha256}
     (reports / "held_out_sigma.json").write_text(json.dumps({"cells": {cell.full_name: gate}}))
