@@ -373,43 +373,40 @@ decks between the grid, ``pavtfit lvf`` and their tests and pending rows are rem
 Budget
 ------
 
-The library (6 cells, 56 points, 952 runs) costs 99.0 CPU minutes of ngspice, of which mux2_1
-takes 61.3 and the CI sample (inv_1, inv_4, nand2_1 and a21oi_1, 504 runs) 32.4. From an
-empty run store ``./run library`` took 23 min 58 s on 8 cores. CPU per grid point is about
-33 ms at 1.20 V and 36 ms at 1.80 V. The fit of the CI sample takes about a minute of CPU,
-and its cells are fitted in parallel. ``doc/results/budget.md`` gives these figures with the
-runs that made them, and the two-core CI timings.
+The nominal library (6 cells, 56 points, 952 runs) cost 99.0 CPU minutes of ngspice at commit
+6fc1663, of which mux2_1 took 61.3. CPU per grid point is about 33 ms at 1.20 V and 36 ms at
+1.80 V. ``doc/results/budget.md`` gives the figures of the latest library build with the runs
+that made them.
 
-The sample decks of the library (6 cells, 23 sigma points, 100 samples and one mismatch-free
-deck each, 13,938 runs) cost 19.0 CPU hours of ngspice in this build, of which mux2_1 takes
-12.8 (20.1 s a sample) and a21oi_1 3.4 (5.3 s). inv_1 takes 0.55 s a sample, so CI's 50
-samples at 23 points are about 11 CPU minutes. These runs shared the host with other work on
-all eight cores, and the nominal runs of the same store took about twice the CPU of the build
-at commit 6fc1663 (mux2_1 22.8 s a run against 11 s), so the figures are high rather than low.
+A full-grid sample deck costs, on this host with the other cores busy, about 2.0 CPU s for
+inv_1, 5.3 s for inv_4 and 5.2 s for nand2_1 (means over the stored runs of the library build),
+and 29 to 40 s for a21oi_1 and 118 to 129 s for mux2_1 (single decks at 1.20 V and -40 C and at
+1.80 V and 25 C). A sigma cell needs 53 points by 51 decks (48 training and 5 held-out points,
+50 samples and the mismatch-free deck), 2703 decks, so a21oi_1 needs about 26 CPU hours and
+mux2_1 about 93. Both stand in ``signoff/pending`` as ``plan:lvf`` rows.
 
 CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
 clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
-cores of the process's affinity, so such a run uses two workers. With inv_1's sample decks
-added (commit 5c68e36) it took 46 min 24 s and ended SIGNOFF PASS, over the 45-minute hold.
-Characterisation took 34 minutes, the fit 5, the tests 2 and signoff 4.7, of which the planted
-tc1 fault, which then fitted again in its copy, took 4.3. Two changes cut that:
+cores of the process's affinity, so such a run uses two workers. CI's cells are inv_1 (the
+LVF cell) and a21oi_1 (side states). Their kit median was 5.92% at tt_025C_1v80 and 5.26% at
+tt_100C_1v80 (``signoff run --only reference`` on nominal libraries of the two cells, from
+the models of this build), clear of the 10% bound. inv_4 and nand2_1 left CI, as the
+narrower fixed cell list that the plan names as a lever, and are judged by the library
+command.
 
-- The fit looks up the design matrices and their rank tests once per set of training points,
-  forms only the blocks of the hat matrix that the left-out lines need, and solves lines of
-  one length together. The model files of the CI sample were byte-identical before and after,
-  and the fit of the CI sample on two cores went from 5 minutes to 2.5.
-- The tc1 fault's build is ``pavtfit predict`` alone (see Liberty, above).
+At commit 7d311c3 the CI run took 48 min 53 s on a clean clone and ended SIGNOFF PASS with
+255 tests passed. It recorded 91.1 CPU minutes of ngspice: 69.8 for inv_1's 2550 sample
+decks (1.64 s a sample), 1.7 for its mismatch-free decks, 18.9 for a21oi_1's 280 nominal
+runs and 0.7 for inv_1's 21 nominal runs at the judged points. Characterisation with set-up
+took about 46 minutes and everything after it about 3.5. The other six cores ran the
+library's sample decks meanwhile. This is over the 45-minute hold and stands in
+``signoff/pending`` as ``plan:ci_budget``. The 7 by 5 grid would have needed about 18 fewer
+CPU minutes of samples, and the levers left are a window sized per slew row and point
+(``plan:sample_window``) and single-instance decks, which do not help inv_1.
 
-At commit 8b70dd6 the same CI run took 40 min 33 s on a clean clone with the rest of the host
-idle, with 60.5 CPU minutes of nominal ngspice and 8.0 of sample decks, and ended SIGNOFF PASS
-with 178 tests passed and one listed miss. Characterisation (with set-up) took 35.8 minutes
-and everything after it 4.7. The same runs at commit 381bf53 took 43 min 23 s, with 65.5 CPU
-minutes of nominal ngspice on an idle host, so the host's own speed moves CI by several
-minutes and the margin to 45 is small. A run started while six other cores ran sample decks
-went at about half that speed and was stopped. At commit
-20a6384 it took 20 min 26 s with 29.5 CPU minutes of ngspice, on a host that ran the same
-decks in about half the CPU. With the row runs and 49 points (commit 7cae791, the other six
-cores busy) it had taken 38 min 51 s and 67.0 CPU minutes.
+Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
+commit 381bf53, on an idle host that recorded 60.5 and 65.5 CPU minutes of nominal ngspice
+for four CI cells. The host's own speed moved those by several minutes.
 
 Verification
 ------------
