@@ -45,7 +45,6 @@ def cmd_characterize(project, args):
     cells = project.cells(args.cells)
     sampling = Sampling(project)
     sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
-    # the cheapest cells first, so that CI's LVF cell is stored early
     extra = [job for c in sigma_cells for p in sampled for job in sampling.jobs(c, p)]
     study = sampling.between_point()
     if args.between and study is not None:

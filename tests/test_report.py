@@ -164,3 +164,13 @@ def test_sigma_note_with_the_between_study():
     assert "| cell | cell_fall | tt_100C_1v87 | A/default late | 6.0 | 0.400 | 0.40 | pass |" in lines
     assert lines[-1] == "| A/default ocv_sigma_cell_fall late | 0.1 | 0.005 | 12.0 | 0.800 | 0.80 |"
     assert not any("was not run" in line for line in lines)
+
+
+def test_sigma_note_gives_cpu_per_sample_and_wall_times():
+    lines = report.sigma_note(judged(0.3, 0.7), None, [], {"inv_1": (2550, 1.64), "inv_4": (2650, 5.34)},
+                              [("two-core CI", "48 min 53 s")])
+    text = "\n".join(lines)
+    assert "| inv_1 CPU per sample (2550 sample decks) | 1.64 s |" in text
+    assert "| inv_4 CPU per sample (2650 sample decks) | 5.34 s |" in text
+    assert "| two-core CI | 48 min 53 s |" in text
+    assert "## Cost" not in "\n".join(report.sigma_note(judged(0.3, 0.7), None, []))
