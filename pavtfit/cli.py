@@ -169,17 +169,18 @@ def cmd_validate(project, args):
     write_held_out(project, report)
     status = 0
     for name, entry in report["cells"].items():
-        if entry["tables"]:
-            top = checks.merge(entry["tables"].values())
-            summary = f"worst {top['error_pct']:.2f}% ({top['error_ps']:.2f} ps)"
-        else:
-            summary = "nothing compared"
-        print(f"held-out: {name} {'pass' if entry['passed'] else 'MISS'} {summary}")
-        for failure in entry["failed"]:
-            print(f"  {failure}")
-        if not entry["passed"]:
-            status = 1
+        status |= print_verdict("held-out", name, entry, "",
+                                lambda top: f"worst {top['error_pct']:.2f}% ({top['error_ps']:.2f} ps)")
     return status
+
+
+def print_verdict(label, name, entry, prefix, summary):
+    """One line per cell with its worst record, and its failures under it; 1 for a miss."""
+    worst = summary(checks.merge(entry["tables"].values())) if entry["tables"] else "nothing compared"
+    print(f"{label}: {name} {'pass' if entry['passed'] else 'MISS'} {worst}")
+    for failure in entry["failed"]:
+        print(f"  {prefix}{failure}")
+    return 0 if entry["passed"] else 1
 
 
 def cmd_predict(project, args):
@@ -274,17 +275,9 @@ def cmd_sigma(project, args):
                 except (RunFailed, sigma.SigmaError) as error:
                     entry["mean_shift"][point.tag] = {"failed": str(error)}
         report["cells"][cell.full_name] = entry
-        if entry["tables"]:
-            worst = checks.merge(entry["tables"].values())
-            summary = (f"worst {worst['error_pct']:.2f}% ({worst['error_ps']:.3f} ps), "
-                       f"{worst['ratio']:.2f} of the bound, at {worst['point']} entry {worst['entry']}")
-        else:
-            summary = "nothing compared"
-        print(f"held-out sigma: {cell.full_name} {'pass' if entry['passed'] else 'MISS'} {summary}")
-        for failure in entry["failed"]:
-            print(f"  {cell.full_name} {failure}")
-        if not entry["passed"]:
-            status = 1
+        status |= print_verdict("held-out sigma", cell.full_name, entry, f"{cell.full_name} ",
+                                lambda top: f"worst {top['error_pct']:.2f}% ({top['error_ps']:.3f} ps), "
+                                            f"{top['ratio']:.2f} of the bound, at {top['point']} entry {top['entry']}")
     lvf.write_gate_report(project.build / "reports", report)
     return status
 
