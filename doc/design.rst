@@ -346,6 +346,11 @@ On the CI build at commit 7d311c3 inv_1 passed the gate at (1.22 V, -33 C), (1.4
 (1.91 V, 105 C) with worst shares of 0.31, 0.42 and 0.16 (rise_transition early,
 fall_transition early and rise_transition late).
 
+``./run library`` at commit d1ffb7e (``doc/results/sigma.md``) passed the gate for inv_1,
+inv_4, nand2_1 and nor2_1 at all five held-out points, with worst shares of the bound of 0.42,
+0.28, 0.36 and 0.39. Every library of that build carries LVF for these four cells, and a21oi_1 and
+mux2_1 are written with nominal tables only (``plan:lvf`` rows).
+
 Sigma between entries
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -354,6 +359,12 @@ library at (1.225 V, -22 C), the cold point of the first held-out set, and compa
 geometric middle of every slew and load interval (the last ones included), with a direct
 statistical run there with the library's seeds. It is a study: its worst entry per table is
 reported in ``build/reports/sigma_between.md``, and an entry that misses 15% or 1 ps is listed.
+At commit d1ffb7e the delay tables stayed within 0.32 of the bound and rise_transition within
+0.82, while 4 of the 156 entries of the early fall_transition table and 4 of the late one
+missed, by up to 2.03 times (5.19 ps looked up against 3.16 ps direct, at 1.366 ns and 32.5 fF).
+Every miss lies above the direct run, on the ridge of transition sigma between two slew rows,
+so OpenSTA's look-up is pessimistic there. The entries stand in ``signoff/pending`` as
+``plan:sigma_between``. A finer delay grid in slew would close them, at a cost to every deck.
 
 Retired: the sigma grid and its surface
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
