@@ -43,7 +43,9 @@ The steps can be run one by one:
 `characterize --points all` runs the nominal decks of every point set and the sample decks of
 the sigma training and held-out points (`--points sigma` runs the sample decks alone, and
 `--between` adds the decks of the study between table entries). `fit` fits the nominal tables
-and stores the training samples of each sigma cell in `build/model/CELL.sigma.npz`.
+and stores the training samples of each sigma cell in `build/model/CELL.sigma.npz`. `between`
+writes the library at `sigma.between_point` and compares its sigma, looked up between the table
+entries, with direct runs there (`build/reports/sigma_between.md`), as a study.
 
 `validate` judges every entry of every written arc at three point sets (`points.held_out`,
 `points.fresh` and `points.third`), against direct runs, with a bound of 5% or 2 ps, whichever
