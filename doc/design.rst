@@ -410,7 +410,10 @@ At commit 7d311c3 the CI run took 48 min 53 s on a clean clone and ended SIGNOFF
 decks (1.64 s a sample), 1.7 for its mismatch-free decks, 18.9 for a21oi_1's 280 nominal
 runs and 0.7 for inv_1's 21 nominal runs at the judged points. Characterisation with set-up
 took about 46 minutes and everything after it about 3.5. The other six cores ran the
-library's sample decks meanwhile. This is over the 45-minute hold and stands in
+library's sample decks meanwhile. At commit 6ee7413, which adds no runs, the same CI run on an
+otherwise idle host took 51 min 41 s (SIGNOFF PASS, 260 tests passed), with 95.6 CPU minutes
+of ngspice (1.78 s an inv_1 sample), so the host's own speed moves the figure by a few
+minutes either way. Both are over the 45-minute hold, and the figure stands in
 ``signoff/pending`` as ``plan:ci_budget``. The 7 by 5 grid would have needed about 18 fewer
 CPU minutes of samples, and the levers left are a window sized per slew row and point
 (``plan:sample_window``) and single-instance decks, which do not help inv_1.
