@@ -243,6 +243,12 @@ def largest_sigma(sigma_by_state):
             for table in TABLES}
 
 
+def default_key(cell, arc):
+    """Name of an arc's default timing group; a pin with arcs of both senses names the sense too."""
+    shared = sum(other.pin == arc.pin for other in cell.arcs) > 1
+    return f"{arc.pin}/{arc.sense.split('_')[0]}/default" if shared else f"{arc.pin}/default"
+
+
 def arc_tables(cell, tables, sigma_tables=None):
     """Written arcs: the default arc of each pin, and one arc per side state where there are several.
 
@@ -257,8 +263,7 @@ def arc_tables(cell, tables, sigma_tables=None):
     written = []
     for arc in cell.arcs:
         by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
-        shared = sum(other.pin == arc.pin for other in cell.arcs) > 1
-        default = f"{arc.pin}/{arc.sense.split('_')[0]}/default" if shared else f"{arc.pin}/default"
+        default = default_key(cell, arc)
         written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default,
                         "tables": slowest({s.tag: t for s, t in by_state.items()})})
         if sigma_tables is not None:

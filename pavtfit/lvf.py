@@ -6,7 +6,7 @@ import numpy as np
 
 from . import checks, fit, liberty, sigma
 from .carry import CarryError, SplineGrid
-from .flow import TABLE_KIND, TABLES, FlowError, RunFailed, arc_key, arc_tables
+from .flow import TABLE_KIND, TABLES, FlowError, RunFailed, arc_key, arc_tables, default_key
 from .kit import cell_area
 from .samples import Sampling
 
@@ -173,9 +173,7 @@ def arc_states(cell):
     """The written arc's name and the arc keys it stands for, by (pin, sense, when)."""
     out = {}
     for arc in cell.arcs:
-        shared = sum(other.pin == arc.pin for other in cell.arcs) > 1
-        default = f"{arc.pin}/{arc.sense.split('_')[0]}/default" if shared else f"{arc.pin}/default"
-        out[(arc.pin, arc.sense, None)] = (default, [arc_key(arc, state) for state in arc.states])
+        out[(arc.pin, arc.sense, None)] = (default_key(cell, arc), [arc_key(arc, state) for state in arc.states])
         if arc.has_side_states:
             for state in arc.states:
                 out[(arc.pin, arc.sense, state.when)] = (arc_key(arc, state), [arc_key(arc, state)])
