@@ -186,3 +186,79 @@ def render(cell, point, grid, netlist_text, header, config, pairs, sample=0, see
         models=str(kitmod.models_dir(config["kit"])), reltol=sim["reltol"], trtol=sim["trtol"],
         chgtol=sim["chgtol"], seed_option=seed_option, netlist=netlist_text.strip(),
         instances="\n".join(instances), steps="\n".join(steps))
+
+
+def level_pwl(level, vdd, sim):
+    """A side input held at one level, with as many points as a ramp so that alter can swap them."""
+    first, second, _ = edge_times(sim)
+    value = vdd if level else 0
+    times = (first, first + 1e-3, second, second + 1e-3)
+    return f"0 {value} " + " ".join(f"{t:.6f}n {value}" for t in times)
+
+
+def render_single(cell, point, grid, netlist_text, header, config, pairs, sample=0, seed=None):
+    """One deck of a cell at one point with a single instance, every pair stepped by alter.
+
+    The switching input and the side inputs each have a source of their own, and every entry of
+    every (arc, state) pair is a transient of its own on the same devices, as in a placed cell.
+    """
+    sim = config["simulation"]
+    slew_axis, load_axis = grid
+    vdd = point.vdd
+    ports = subckt_ports(netlist_text, cell)
+    names = [instance_name(arc, state) for arc, state in pairs]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{cell.name}: an (arc, state) pair is given twice")
+    for arc, state in pairs:
+        if sorted([arc.pin] + [pin for pin, _ in state.levels]) != sorted(cell.inputs):
+            raise ValueError(f"{cell.name} {arc.pin} {state.tag}: the state does not set every side input")
+
+    # the one instance
+    pins = []
+    for port in ports:
+        if port in cell.inputs:
+            pins.append(f"in_{port.lower()}")
+        elif port in ("VGND", "VNB"):
+            pins.append("0")
+        elif port in ("VPWR", "VPB"):
+            pins.append("vpwr")
+        elif port == cell.output:
+            pins.append("y")
+        else:
+            raise ValueError(f"{cell.name}: port {port} has no level")
+    instances = [f"x_cell {' '.join(pins)} {cell.full_name}"]
+    instances += [f"v_{pin.lower()} in_{pin.lower()} 0 pwl({level_pwl(0, vdd, sim)})" for pin in cell.inputs]
+    instances.append(f"cl y 0 {load_axis[0]:.9g}p")
+
+    # one transient per pair and entry
+    first, second, stop = edge_times(sim)
+    tran = f"tran {sim['print_step_ns']}n {stop:.6f}n 0 {sim['max_step_ns']}n"
+    steps = []
+    for arc, state in pairs:
+        levels = dict(state.levels)
+        for i, slew in enumerate(slew_axis):
+            for pin in cell.inputs:
+                pwl = pwl_points(slew, vdd, header, sim) if pin == arc.pin else level_pwl(levels[pin], vdd, sim)
+                steps.append(f"alter @v_{pin.lower()}[pwl] = [ {pwl} ]")
+            for j, load in enumerate(load_axis):
+                steps.append(f"alter cl = {load:.9g}p")
+                steps.append(tran)
+                name = entry_name(arc, state, i, j)
+                steps += measures_for(name, "v(y)", arc.sense == "positive_unate", vdd, slew, header, sim)
+                steps += input_measures(name, f"v(in_{arc.pin.lower()})", vdd, header, sim)
+                steps += [f"let cload_{name} = @cl[capacitance]", f"print cload_{name}"]
+                # a side source whose alter was refused would keep the pair before, so each
+                # entry reads its side levels back at the second edge
+                steps += [f"meas tran side_{pin.lower()}_{name} find v(in_{pin.lower()}) at={second:.6f}n"
+                          for pin in sorted(levels)]
+                steps.append("destroy all")
+
+    template = Template((DECKS / "arcs.sp").read_text())
+    seed_option = f"seed={seed}" if seed is not None else ""
+    return template.substitute(
+        cell=cell.full_name, arcs=", ".join(f"{arc.pin} {state.tag}" for arc, state in pairs),
+        vdd=f"{vdd:.4g}", temp=f"{point.temp:.4g}", sample=sample,
+        mismatch=1 if seed is not None else 0, process=config.get("process", "tt"),
+        models=str(kitmod.models_dir(config["kit"])), reltol=sim["reltol"], trtol=sim["trtol"],
+        chgtol=sim["chgtol"], seed_option=seed_option, netlist=netlist_text.strip(),
+        instances="\n".join(instances), steps="\n".join(steps))

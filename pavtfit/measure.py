@@ -95,3 +95,18 @@ def pin_capacitance(values, cell, arc, grid, point):
         raise MeasureError(f"{cell.name} {arc.pin}: charge measure {missing} missing")
     # v(q) is the charge drawn from the source in pC, over a 1 pF integrator
     return abs(q1 - q0) / point.vdd, abs(q2 - q1) / point.vdd
+
+
+def check_side_levels(values, cell, arc, state, grid, point):
+    """Every entry of a single-instance deck must have seen its side inputs at their levels."""
+    slews, loads = grid
+    for i in range(len(slews)):
+        for j in range(len(loads)):
+            name = entry_name(arc, state, i, j)
+            for pin, level in state.levels:
+                key = f"side_{pin.lower()}_{name}"
+                if key not in values:
+                    raise MeasureError(f"{cell.name} {name}: measure {key} missing")
+                if abs(values[key] - level * point.vdd) > 1e-3 * point.vdd:
+                    raise MeasureError(f"{cell.name} {name}: side input {pin} at {values[key]:.4g} V "
+                                       f"where the state has {level}")

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import measure, pool
 from .cells import cell as find_cell
-from .deck import Point, render
+from .deck import Point, render, render_single
 from .flow import TABLES, RunFailed, arc_key, stored_values
 
 
@@ -44,6 +44,10 @@ class Sampling:
     def pairs(self, cell):
         return [(arc, state) for arc in cell.arcs for state in arc.states]
 
+    def single_instance(self, cell):
+        """A cell with side states takes one instance a sample deck, its pairs stepped by alter."""
+        return any(arc.has_side_states for arc in cell.arcs)
+
     def jobs(self, cell, point, grid=None, label="sample"):
         """The mismatch-free deck and one deck per sample, every arc and state on the whole grid.
 
@@ -54,11 +58,12 @@ class Sampling:
         grid = grid or project.grid(cell)
         netlist = project.netlist(cell)
         pairs = self.pairs(cell)
+        form = render_single if self.single_instance(cell) else render
         out = []
         for k, seed in [(None, None)] + list(enumerate(self.seeds())):
             title = 0 if seed is None else f"{k + 1}, seed {seed}"
-            deck = render(cell, point, grid, netlist, project.header, project.config, pairs,
-                          sample=title, seed=seed)
+            deck = form(cell, point, grid, netlist, project.header, project.config, pairs,
+                        sample=title, seed=seed)
             meta = {"cell": cell.name, "vdd": point.vdd, "temp": point.temp,
                     "sample": 0 if seed is None else k + 1, "seed": seed, "grid": label}
             name = "mismatch-free" if seed is None else f"seed {seed}"
@@ -93,6 +98,9 @@ class Sampling:
                 tables = {arc_key(arc, state): measure.entry_tables(values, cell, arc, state,
                                                                     point, grid, project.header, sim)
                           for arc, state in self.pairs(cell)}
+                if self.single_instance(cell):
+                    for arc, state in self.pairs(cell):
+                        measure.check_side_levels(values, cell, arc, state, grid, point)
             except measure.MeasureError as error:
                 raise RunFailed(f"{who}: {error}")
             if seed is None:
