@@ -222,9 +222,28 @@ Liberty
 Statistical runs
 ----------------
 
-Each sample is one deck of a cell at one point that holds every arc and side state as its own
-instance (inv_1 1, nand2_1 2, a21oi_1 5, mux2_1 6) and every entry of the 14 by 13 delay grid,
-with the same template, settings, 100 ns window and ``alter`` steps as the nominal runs. The
+Each sample is one deck of a cell at one point that holds every arc and side state and every
+entry of the 14 by 13 delay grid, with the same template, settings, 100 ns window and
+``alter`` steps as the nominal runs. A cell with side states (a21oi_1, mux2_1) has a single
+instance in its sample deck. Each input has a source of its own, and before every slew row of
+every (arc, state) pair ``alter`` sets the switching input's ramp and holds the side inputs at
+their levels with flat PWL lists of the same length, so every arc and state of a sample is
+measured on the same devices, as in a placed cell. Each entry reads its side levels back at the
+second edge, and a level off by more than 0.1% of the supply fails the sample. The other cells
+keep one instance per arc (inv_1 1, inv_4 1, nand2_1 2, nor2_1 2). Their arcs have no side
+states, and their library sample decks were already stored in that form.
+
+The single instance is the cheaper deck, because the instances of one deck share every time
+step that any of them needs. One a21oi_1 sample took 17.4 and 18.9 CPU s at (1.20 V, -40 C)
+and (1.80 V, 25 C) against 23.1 and 24.2 s with five instances, and one mux2_1 sample 48.9
+and 51.4 s against 95.7 and 93.1 s (``doc/results/deck_forms.py``, one deck at a time on an
+otherwise idle core, in ``doc/results/budget.md``). The mismatch-free single-instance deck of
+a21oi_1 agrees with its nominal decks, one instance a pair, within 0.5% or 0.1 ps at every
+entry at (1.20 V, -40 C) and (1.95 V, 125 C). The worst entries reached 0.35 and 0.67 of that
+bound (``tests/test_single_instance.py``, which CI runs on its own build). With mismatch on, the
+two forms draw different devices, so samples of one seed are not compared across forms.
+
+The
 kit's ``tt_mm`` mismatch is switched on with ``MC_MM_SWITCH=1`` and ``.options seed=N``, and
 the samples take the seeds ``seed_base``, ``seed_base + 1`` and so on (``[sigma]`` in
 ``pavtfit.toml``) at every point. A deck

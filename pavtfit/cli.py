@@ -316,9 +316,10 @@ def cmd_report(project, args):
     reports = project.build / "reports"
     judged_sigma = report.read_report(reports / "held_out_sigma.json") if Sampling(project).cells() else None
     between = report.read_report(reports / "sigma_between.json", required=False)
+    deck_forms = report.read_report(Path(args.out) / "deck_forms.json")
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
                                   args.command_line, commit, wall, project.config["ci"]["cells"],
-                                  judged_sigma, between)
+                                  judged_sigma, between, deck_forms)
     print(f"report: {folder}")
     return 0
 

@@ -189,6 +189,9 @@ def sample_values(project, cell, point, scale=1.0):
                         f"fend_{name}": 0.0, f"rend_{name}": point.vdd,
                         f"islew_{name}": slew * 1e-9, f"cload_{name}": load * 1e-12,
                     })
+                    # a single-instance deck reads its side inputs back
+                    values.update({f"side_{pin.lower()}_{name}": level * point.vdd
+                                   for pin, level in state.levels})
                     # the mismatch-free deck of a one-arc cell is also its nominal run
                     if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
                         values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,

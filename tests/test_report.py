@@ -174,3 +174,25 @@ def test_sigma_note_gives_cpu_per_sample_and_wall_times():
     assert "| inv_4 CPU per sample (2650 sample decks) | 5.34 s |" in text
     assert "| two-core CI | 48 min 53 s |" in text
     assert "## Cost" not in "\n".join(report.sigma_note(judged(0.3, 0.7), None, []))
+
+
+# DECK FORM PROBE
+def deck_probe(records):
+    return {"generator": "doc/results/deck_forms.py", "commit": "abc1234", "seed": 1, "records": records}
+
+
+def test_deck_form_table():
+    records = [{"cell": "a21oi_1", "vdd": 1.2, "temp": -40.0, "form": "one instance a pair", "cpu_s": 29.0},
+               {"cell": "a21oi_1", "vdd": 1.2, "temp": -40.0, "form": "one instance, pairs stepped", "cpu_s": 17.5}]
+    lines = report.deck_form_lines(deck_probe(records))
+    assert lines[-1] == "| a21oi_1 | 1.2, -40 | 29.0 | 17.5 |"
+    assert "abc1234" in "\n".join(lines)
+
+
+def test_deck_form_probe_incomplete_fails():
+    records = [{"cell": "mux2_1", "vdd": 1.8, "temp": 25.0, "form": "one instance a pair", "cpu_s": 120.0},
+               {"cell": "a21oi_1", "vdd": 1.8, "temp": 25.0, "form": "one instance, pairs stepped", "cpu_s": 19.0}]
+    with pytest.raises(checks.CheckError, match="lacks a form"):
+        report.deck_form_lines(deck_probe(records))
+    with pytest.raises(checks.CheckError, match="no record"):
+        report.deck_form_lines(deck_probe([]))

@@ -53,7 +53,7 @@ def test_mismatch_free_deck_is_the_nominal_deck(sampling):
 
 
 def test_sample_deck_holds_every_arc_and_state(sampling):
-    # a21oi_1 has five (arc, state) pairs, so a sample deck holds five instances
+    # a21oi_1 has five (arc, state) pairs, each with entries of its own in a sample deck
     pairs = sampling.pairs(flow.find_cell("a21oi_1"))
     assert len(pairs) == 5
     assert len({deck.instance_name(arc, state) for arc, state in pairs}) == 5
