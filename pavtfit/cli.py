@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import checks, liberty, lvf, sigma
+from . import checks, cluster, liberty, lvf, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
@@ -38,6 +38,11 @@ def expand_sets(names):
 
 
 def cmd_characterize(project, args):
+    with cluster.executor(args.scheduler) as executor:
+        return characterize(project, args, executor)
+
+
+def characterize(project, args, executor):
     nominal, sampled = [], []
     for name in expand_sets(args.points):
         target = sampled if name in SIGMA_SETS else nominal
@@ -51,7 +56,7 @@ def cmd_characterize(project, args):
         extra += [job for c in sigma_cells if c.name == sampling.config.get("between_cell")
                   for job in sampling.between_jobs(c, study)]
     count, failed = project.characterize(cells, nominal, limit=args.limit, quiet=args.quiet,
-                                         extra_jobs=extra)
+                                         extra_jobs=extra, executor=executor)
     print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
           f"{len(sigma_cells)} cells by {sampling.count()} samples at {len(sampled)} sigma points, "
           f"{count} runs simulated")
@@ -347,6 +352,9 @@ def main(argv=None):
     parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
     parser.add_argument("--sample", choices=("library", "ci"), default="library",
                         help="the cells of the whole library or of the CI sample")
+    parser.add_argument("--scheduler", metavar="ADDRESS",
+                        help=f"run the decks on the Dask scheduler at ADDRESS (tcp://host:8786), "
+                             f"by default ${cluster.VARIABLE} or else on this machine")
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
@@ -377,6 +385,7 @@ def main(argv=None):
     p.add_argument("--wall", nargs="*", default=[], help="label=value pairs of measured times")
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
+    args.scheduler = cluster.scheduler_address(args.scheduler)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
                 "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "between": cmd_between,
                 "cells": cmd_cells, "corners": cmd_corners}

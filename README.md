@@ -20,9 +20,9 @@ yet is listed in `signoff/pending`.
 
 ## Commands
 
-Both commands set up a fresh machine themselves (a venv in `.venv` with numpy, scipy and pytest).
-ngspice runs one worker per core that the process may use, so `taskset -c 0,1 ./run tests`
-runs two.
+Both commands set up a fresh machine themselves (a venv in `.venv` with numpy, scipy,
+distributed and pytest). ngspice runs one worker per core that the process may use, so
+`taskset -c 0,1 ./run tests` runs two.
 
 | command | what it does |
 | --- | --- |
@@ -59,6 +59,30 @@ cells that passed the held-out check are written, and a sigma cell only with LVF
 sigma gate passed. A cell that missed is left out whole and named in the header with its
 measured error. A cell whose sample decks have not been run is written with nominal tables
 only and named in the header.
+
+## Running on a cluster
+
+`characterize` can send its decks to a Dask distributed cluster instead of the local process
+pool. Every machine of the cluster needs ngspice, this package installed and the sky130A kit
+at the same `PDK_ROOT` as the machine that runs `./run`, because the decks include the models
+by that path. We start the scheduler on one machine and, on each of the others, one worker
+process of one thread a core (N cores):
+
+    dask scheduler
+    dask worker tcp://host:8786 --nthreads 1 --nworkers N
+
+Then `PAVTFIT_SCHEDULER=tcp://host:8786 ./run library` builds the library with the runs done on
+the cluster. `./run` calls `python -m pavtfit`, which reads the variable itself, so `./run` needs
+no change. The option `--scheduler ADDRESS` of `pavtfit` does the same and takes precedence over
+the variable. A scheduler that can't be reached, or an address that can't be parsed, stops
+`characterize` with an error that names the address.
+
+Workers only run the decks and send each result back, and the process that called
+`characterize` writes `build/runs`, so the machines need not share a file system. Each worker thread
+runs ngspice in a folder of its own, under `build/work` when the worker has the client's build
+folder and under the system's temporary folder otherwise. A run lost with a worker is run again
+by Dask on another one and is still stored once. Fitting, the checks and `signoff` still run on
+the local machine.
 
 ## Tools
 
