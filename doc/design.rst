@@ -28,6 +28,18 @@ Each transient is followed by the measures of its entry and by ``destroy all``.
 - The template takes a list of (arc, state) pairs, so that a statistical sample can hold every
   arc and state of a cell in one deck with ``seed`` and ``MC_MM_SWITCH=1``. The nominal flow
   gives one pair per deck.
+
+The pool runs one ngspice process per core, each in a run folder of its own with
+``set num_threads=1`` in its ``.spiceinit``, and stores each result under the hash of its deck.
+Workers only run decks and return their results, and the process that called the pool writes
+``build/runs``. The pool takes a ``concurrent.futures`` executor or a Dask distributed client
+(``--scheduler ADDRESS`` or ``PAVTFIT_SCHEDULER``), so the same job list can run on a cluster
+without a shared file system. The local process pool is the default.
+``tests/test_cluster.py`` runs decks on a LocalCluster of two one-thread workers and finds
+the same stored measures as the local pool. It kills a worker with runs in flight and finds
+every job stored exactly once, and it requires an unreachable or garbled address to fail with
+the address named. CPU is taken from ``wait4`` on the ngspice child itself, so a worker with
+several threads still records each run's own time.
 - Each transient keeps a window of 100 ns per input edge. The step is set by ngspice's error
   control (``reltol=1e-5``, ``trtol=1``, ``chgtol=1e-16``, at most 2 ns). With the default
   ``chgtol`` of 1e-14 C, fast rows were 5% off a 1 ps step at 1.20 V and -40 C.
