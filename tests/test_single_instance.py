@@ -120,3 +120,27 @@ def test_single_instance_agrees_with_one_pair_decks(vdd, temp, simulate):
             bound = np.maximum(BOUND_SHARE * np.abs(direct), BOUND_PS * 1e-3)
             worst = max(worst, float((np.abs(single[table] - direct) / bound).max()))
     assert worst <= 1.0, f"{worst:.2f} of 0.5% or 0.1 ps"
+
+
+# HISTORY OF AN INTERNAL NODE
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:internal_settle): the node between the "
+                   "A1 and B1 pfets still discharges after the output has settled, so A1 cell_rise "
+                   "at 1.5 ns and 0.5 fF moves 0.9% between 100 ns and 400 ns windows")
+def test_window_long_enough_for_internal_nodes(sampling, simulate):
+    project = sampling.project
+    cell = project.cells(["a21oi_1"])[0]
+    arc = cell.arcs[0]
+    point, grid = Point(1.20, 125.0), ([1.5], [0.0005])
+    tables = {}
+    for half in (100.0, 400.0):
+        config = copy.deepcopy(project.config)
+        config["simulation"]["half_window_ns"] = half
+        result = simulate(deck.render(cell, point, grid, project.netlist(cell), project.header, config,
+                                      [(arc, arc.states[0])]))
+        assert result["ok"], result["missing"][:5] + result["errors"]
+        tables[half] = measure.entry_tables(result["values"], cell, arc, arc.states[0], point, grid,
+                                            project.header, config["simulation"])
+    for table in ("cell_rise", "rise_transition"):
+        short, long = tables[100.0][table][0, 0], tables[400.0][table][0, 0]
+        assert abs(short - long) <= max(BOUND_SHARE * abs(long), BOUND_PS * 1e-3), \
+            f"{table}: {short * 1e3:.2f} ps at 100 ns, {long * 1e3:.2f} ps at 400 ns"
