@@ -377,10 +377,15 @@ On the CI build at commit 7d311c3 inv_1 passed the gate at (1.22 V, -33 C), (1.4
 (1.91 V, 105 C) with worst shares of 0.31, 0.42 and 0.16 (rise_transition early,
 fall_transition early and rise_transition late).
 
-``./run library`` at commit d1ffb7e (``doc/results/sigma.md``) passed the gate for inv_1,
-inv_4, nand2_1 and nor2_1 at all five held-out points, with worst shares of the bound of 0.42,
-0.28, 0.36 and 0.39. Every library of that build carries LVF for these four cells, and a21oi_1 and
-mux2_1 are written with nominal tables only (``plan:lvf`` rows).
+``./run library`` at commit d1ffb7e passed the gate for inv_1, inv_4, nand2_1 and nor2_1 at
+all five held-out points, with worst shares of the bound of 0.42, 0.28, 0.36 and 0.39. At
+commit a937678 the same command ran a21oi_1's 2703 sample decks in the single-instance form,
+with the other cells' runs stored (``doc/results/sigma.md``). a21oi_1 passed the gate at all
+five points on every default and ``when`` arc, with a worst share of 0.39 (13.4%, 0.39 ps, at
+(1.42 V, 55 C)), and the four other cells passed with the shares above. Every library of that
+build carries LVF for the five cells and ends SIGNOFF PASS. mux2_1 is written with nominal
+tables only (``plan:lvf:sky130_fd_sc_hd__mux2_1``). ``lib/library/`` holds that build's library
+at tt_025C_1v80, which the library command rebuilds and signoff compares.
 
 Sigma between entries
 ~~~~~~~~~~~~~~~~~~~~~
@@ -422,10 +427,34 @@ that made them.
 
 A full-grid sample deck costs, on this host with the other cores busy, about 2.0 CPU s for
 inv_1, 5.3 s for inv_4 and 5.2 s for nand2_1 (means over the stored runs of the library build),
-and 29 to 40 s for a21oi_1 and 118 to 129 s for mux2_1 (single decks at 1.20 V and -40 C and at
-1.80 V and 25 C). A sigma cell needs 53 points by 51 decks (48 training and 5 held-out points,
-50 samples and the mismatch-free deck), 2703 decks, so a21oi_1 needs about 26 CPU hours and
-mux2_1 about 93. Both stand in ``signoff/pending`` as ``plan:lvf`` rows.
+and 29 to 40 s for a21oi_1 and 118 to 129 s for mux2_1 in the deck of one instance a pair
+(single decks at 1.20 V and -40 C and at 1.80 V and 25 C). On one otherwise idle core the same
+decks took 23 to 24 s and 93 to 96 s, and the single-instance form 17 to 19 s and 49 to 51 s
+(``doc/results/budget.md``). A sigma cell needs 53 points by 51 decks (48 training and 5
+held-out points, 50 samples and the mismatch-free deck), 2703 decks, so a21oi_1 needs about 14
+CPU hours in the single-instance form and mux2_1 about 38. a21oi_1's decks were run by the
+library command. mux2_1 stands in ``signoff/pending`` as a ``plan:lvf`` row, because 38 CPU
+hours is more than this machine gives a session. The Dask executor is the route for it.
+
+The window of each transient was the lever expected to save most within one machine. It was
+measured before being built, on seeded sample decks with each row's window sized from a deck
+with every ``delvto`` at 4 sigma in the slow direction (a ladder of 20, 30, 50 and 100 ns and
+a margin of 1.5 on the settle time after the ramp):
+
+- For inv_1 it saved 8.8% of a sample's CPU over (1.20 V, -40 C), (1.20 V, 125 C), (1.50 V,
+  25 C) and (1.80 V, 25 C), about 7% after the sizing deck. The cold point keeps 100 ns,
+  because its 4-sigma deck settles 34.5 ns after the ramp, and the edges at ``reltol=1e-5``
+  take most of the time everywhere. A window below 20 ns bought nothing. Counts of transient
+  iterations, which do not depend on host load, fell by 11 to 13%.
+- For a21oi_1 the sized samples missed the full-window values by up to 5.6 times 0.5% or
+  0.1 ps, although the output settled. The node between the A1 and B1 pfets still discharges
+  when the next edge starts, and its charge changes that edge.
+- The same history reaches the full-window tables. A1 cell_rise at 1.5 ns and 0.5 fF at
+  (1.20 V, 125 C) is 711.0 ps with 100 ns windows and 717.4 ps with 400 ns, and rise_transition
+  moves 1.7%. The sample minus mismatch-free difference there moved 0.01 ps, so sigma is hardly
+  touched. ``tests/test_single_instance.py`` holds the case as a listed miss, and
+  ``plan:internal_settle`` stands in ``signoff/pending`` until the settle rule covers internal
+  nodes. Until then no window is sized (``plan:sample_window``).
 
 CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
 clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
@@ -446,8 +475,8 @@ otherwise idle host took 51 min 41 s (SIGNOFF PASS, 260 tests passed), with 95.6
 of ngspice (1.78 s an inv_1 sample), so the host's own speed moves the figure by a few
 minutes either way. Both are over the 45-minute hold, and the figure stands in
 ``signoff/pending`` as ``plan:ci_budget``. The 7 by 5 grid would have needed about 18 fewer
-CPU minutes of samples, and the levers left are a window sized per slew row and point
-(``plan:sample_window``) and single-instance decks, which do not help inv_1.
+CPU minutes of samples. Single-instance decks do not help inv_1, and the sized window would
+save about 7% of its sample CPU, so neither closes the gap.
 
 Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
 commit 381bf53, on an idle host that recorded 60.5 and 65.5 CPU minutes of nominal ngspice

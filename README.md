@@ -9,9 +9,11 @@ that `signoff extract` gives. The kit's shipped tables serve only as a reference
 
 Built now: nominal cell_rise, cell_fall, rise_transition and fall_transition and pin
 capacitance for inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and LVF ocv_sigma tables
-(early and late, in ns, on the delay tables' grid) for inv_1, inv_4, nand2_1 and nor2_1. Sigma
-comes from 50 mismatch samples a point, one deck per sample holding every arc, side state and
-grid entry, run at every point of the 8 by 6 sigma training grid. Each sample is carried to the
+(early and late, in ns, on the delay tables' grid) for inv_1, inv_4, nand2_1, nor2_1 and
+a21oi_1. mux2_1 has no LVF yet (`plan:lvf` in `signoff/pending`). Sigma comes from 50 mismatch
+samples a point, one deck per sample holding every arc, side state and grid entry, run at every
+point of the 8 by 6 sigma training grid. A cell with side states has one instance in its sample
+deck, with its inputs stepped by `alter`. Each sample is carried to the
 requested point by a tensor spline over voltage and temperature, and sigma is taken there from
 the carried samples. The held-out sigma gate (`pavtfit sigma`) compares the written tables with
 direct statistical runs at five sigma held-out points. The CI sample is inv_1 and a21oi_1
@@ -103,4 +105,4 @@ signed off.
 | `signoff/` | signoff configurations, their locked limits, `pending` |
 | `tests/` | pytest suite, `cases/` inputs, `faults/` planted patches |
 | `doc/` | design notes (`design.rst`), `design_review.rst`, `results/` (written by `pavtfit report` after a build) |
-| `lib/` | the committed sample library |
+| `lib/` | the CI sample's library at tt_100C_1v80, and in `lib/library/` the library command's at tt_025C_1v80, both rebuilt and compared by signoff |
