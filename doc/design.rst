@@ -475,7 +475,10 @@ otherwise idle host took 51 min 41 s (SIGNOFF PASS, 260 tests passed), with 95.6
 of ngspice (1.78 s an inv_1 sample), so the host's own speed moves the figure by a few
 minutes either way. Both are over the 45-minute hold, and the figure stands in
 ``signoff/pending`` as ``plan:ci_budget``. The 7 by 5 grid would have needed about 18 fewer
-CPU minutes of samples. Single-instance decks do not help inv_1, and the sized window would
+CPU minutes of samples. At commits 47a8c89 and f972e98, with the other six cores running
+sample decks of the library build, the same CI run took 49 min 24 s and 48 min 0 s (SIGNOFF
+PASS, 279 tests passed and one listed miss, 91.0 and 87.9 CPU minutes of ngspice).
+Single-instance decks do not help inv_1, and the sized window would
 save about 7% of its sample CPU, so neither closes the gap.
 
 Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
