@@ -434,7 +434,8 @@ decks took 23 to 24 s and 93 to 96 s, and the single-instance form 17 to 19 s an
 held-out points, 50 samples and the mismatch-free deck), 2703 decks, so a21oi_1 needs about 14
 CPU hours in the single-instance form and mux2_1 about 38. a21oi_1's decks were run by the
 library command. mux2_1 stands in ``signoff/pending`` as a ``plan:lvf`` row, because 38 CPU
-hours is more than this machine gives a session. The Dask executor is the route for it.
+hours is more than this machine gives a session. Its decks can run on a cluster through
+the Dask executor.
 
 The window of each transient was the lever expected to save most within one machine. It was
 measured before being built, on seeded sample decks with each row's window sized from a deck

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import checks, cluster, liberty, lvf, sigma
+from . import checks, cluster, liberty, lvf, pool, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
@@ -55,8 +55,12 @@ def characterize(project, args, executor):
     if args.between and study is not None:
         extra += [job for c in sigma_cells if c.name == sampling.config.get("between_cell")
                   for job in sampling.between_jobs(c, study)]
-    count, failed = project.characterize(cells, nominal, limit=args.limit, quiet=args.quiet,
-                                         extra_jobs=extra, executor=executor)
+    jobs = [job for c in cells for p in nominal for job in project.jobs(c, p)] + extra
+    runs = project.build / "runs"
+    count = pool.run_jobs(jobs, runs, project.build / "work", workers=project.workers(),
+                          executor=executor, limit=args.limit, quiet=args.quiet)
+    failed = [(job.label, result["missing_count"], result["errors"][:3]) for job in jobs
+              if (result := pool.load_result(runs, job)) is not None and not result["ok"]]
     print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
           f"{len(sigma_cells)} cells by {sampling.count()} samples at {len(sampled)} sigma points, "
           f"{count} runs simulated")

@@ -118,22 +118,6 @@ class Project:
         count = self.config.get("workers", 0)
         return count if count > 0 else pool.usable_cores()
 
-    # SIMULATE
-    def characterize(self, cells, points, limit=None, quiet=False, extra_jobs=(), executor=None):
-        """Nominal runs of the cells at the points, and any other jobs given (sample decks).
-
-        executor is a Dask client or any other for pool.run_jobs, and by default the local pool.
-        """
-        jobs = [job for c in cells for p in points for job in self.jobs(c, p)] + list(extra_jobs)
-        count = pool.run_jobs(jobs, self.build / "runs", self.build / "work",
-                              workers=self.workers(), executor=executor, limit=limit, quiet=quiet)
-        failed = []
-        for job in jobs:
-            result = pool.load_result(self.build / "runs", job)
-            if result is not None and not result["ok"]:
-                failed.append((job.label, result["missing_count"], result["errors"][:3]))
-        return count, failed
-
     # MEASURE
     def measured(self, cell, point):
         """Tables by arc key, and pin capacitance, from the stored runs of this point."""
