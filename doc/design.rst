@@ -208,6 +208,51 @@ The set was first judged with the method as it now stands. ``pavtfit validate`` 
 three sets with the same bound,
 and ``doc/results/held_out.md`` gives the worst share of each set apart.
 
+Temperature inversion flags
+---------------------------
+
+A delay table is flagged from its entries at -40 C and 125 C at one voltage. An entry decides
+when its swing (the delay at 125 C less the one at -40 C) is larger than the swing's held-out
+error, and its sign says which way. A table is inverted when every deciding entry falls,
+normal when every one rises, mixed when both occur and undecided when none decides. A cell is
+inverted at a voltage when any of its delay tables is (cell_rise or cell_fall of a default or
+``when`` arc), and otherwise takes mixed, normal or undecided in that order.
+
+The swing's error comes from the held-out check. ``pavtfit validate`` keeps, for each entry of
+each written table, its worst error over the 21 judged points as a share of the 5% or 2 ps
+bound. The swing's error is that share of the bound taken at both ends, because the swing is a
+difference of two predictions. An entry at 0.3 of the bound, at 100 ps and 60 ps, has a swing
+error of 0.3 times 8 ps. A share rather than an absolute error keeps a low-voltage miss from
+swamping the short delays at 1.9 V.
+
+The check compares the model's flags with flags from direct runs at -40 C and 125 C, with the
+same rule and errors, at ``points.inversion_vdd``: the six held-out voltages that are not
+training voltages in the library and 1.24 V and 1.88 V in CI. A correct model's swing lies
+within its error of the direct swing, so near the voltage where a flag changes a correct model
+and the direct runs can give different flags from entries close to the error. A direct flag is
+therefore judged only where it is firm, meaning the flag is the same when just the entries
+beyond twice the error decide as when every entry with a nonzero swing decides. The model's
+flag must equal every firm direct flag. A disagreement or a missing direct run fails the cell,
+which ``predict`` then leaves out with the disagreement. Flags that are not firm are reported
+as within error. At the training voltages the same comparison is reported but not judged,
+because those runs were fitted. Note that the architecture placed this comparison at the
+training voltages, and the check moved to the held-out voltages, where it proves something.
+
+``pavtfit predict`` prints each written cell's flags at the requested voltage and writes them
+into the header comment. Outside 1.20 V to 1.95 V it writes no flag, because the quintic
+voltage terms of the fit can turn a trend there. A temperature outside the domain at a voltage
+inside it still gets flags. ``pavtfit inversion`` flags every arc and delay table of the
+cells that passed the held-out check on a 50 mV grid from 1.20 V to 1.95 V, and bisects each
+interval whose ends differ down to 1 mV. A midpoint that differs from both ends splits the
+search, so a step from inverted to normal through a mixed stretch gives both changes. Two
+changes that cancel inside one 50 mV interval are not seen.
+
+The planted fault ``tests/faults/inversion_ends_swapped.patch`` takes the model's delays at
+125 C as the cold end, and the check fails inv_1 cell_rise at 1.24 V under it. Note that a
+model that misses the held-out check by far also widens its own swing errors. With the sign of
+tc1 flipped, only 13 of inv_1's 182 cell_rise entries at 1.24 V decided, and the flag was not
+firm. The held-out check leaves such a cell out anyway.
+
 Liberty
 -------
 

@@ -1077,3 +1077,105 @@ following instead:
      - low
      - None needed, because no region is built.
      - Nothing (no region)
+
+Review of the temperature inversion plan
+----------------------------------------
+
+The plan for the inversion flags went to one review with only the requirements and the plan.
+It took the swing's error as the entry's largest absolute held-out error and gated every
+direct flag that decided anything. The rows below give the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A correct model fails near the voltage where a flag changes.
+     - A direct cell_fall table with every deciding entry falling but one rising at 1.1 times
+       its error, where the model puts that entry at 0.9 times, is mixed for the direct runs and
+       inverted for the model, although both are within error.
+     - high
+     - A direct flag is judged only where it is firm: the same when just the entries beyond
+       twice the swing's error decide as when every entry with a nonzero swing decides. Other
+       flags are reported as within error.
+     - - ``tests/test_inversion.py::test_firm_flags``
+       - ``tests/test_inversion.py::test_firm_in_both_orders``
+   * - 2
+     - The largest absolute error over 21 points is too large at high voltage.
+     - 6 ps from a 300 ps entry at 1.20 V and -40 C hides every swing below 6% of a 100 ps
+       entry at 1.88 V, so a wrong sign there passes.
+     - high
+     - The error is kept as the entry's worst share of the 5% or 2 ps bound and taken at the
+       delays of the swing's two ends.
+     - ``tests/test_inversion.py::test_swing_error_by_hand``
+   * - 3
+     - The swing is a difference of two predictions.
+     - Errors of e at -40 C and at 125 C in opposite directions move the swing by 2e, so an
+       entry decided at 1.5e can have the other sign.
+     - medium
+     - The share is taken at both ends, so the swing's error is the sum of the two bounds
+       times the share.
+     - ``tests/test_inversion.py::test_swing_error_by_hand``
+   * - 4
+     - Tables that the direct runs leave undecided are never checked.
+     - Direct runs decide nothing at 1.57 V while the model decides one entry at 1.1e.
+     - medium
+     - None in the gate. Under the error model a model that decides an entry gives it the
+       direct sign, so such a flag is within error. The report lists it as not firm.
+     - ``build/reports/inversion.md`` rows marked within error
+   * - 5
+     - Bisection on a four-valued flag finds one of two changes.
+     - An inverted to normal step passes through a mixed or undecided stretch.
+     - medium
+     - A midpoint that differs from both ends splits the search, and the cell's own flag is
+       swept too. Two changes that cancel inside one interval are still not seen.
+     - ``tests/test_inversion.py::test_two_changes_in_one_interval_are_both_found``
+   * - 6
+     - A float grid can end past 1.95 V.
+     - ``arange(1.20, 1.95, 0.05)`` ends at 1.9500000000000006.
+     - low
+     - The grid is 1.20 V plus 50 mV steps, rounded.
+     - ``tests/test_inversion.py::test_sweep_voltages_end_on_the_domain``
+   * - 7
+     - The error of a default-arc entry may belong to another side state.
+     - The slowest state at the judged points may differ from the one at -40 C or 125 C.
+     - low
+     - None. The default arc's error is measured on the default arc itself, which takes the
+       slowest state at every point on both sides.
+     - ``pavtfit validate``
+   * - 8
+     - A cell flag of "not inverted" hides mixed tables.
+     - inv_1 with cell_fall mixed would read as not inverted.
+     - low
+     - The cell's flag is inverted, mixed, normal or undecided in that order.
+     - ``tests/test_inversion.py::test_cell_flag``
+   * - 9
+     - Failed cells drop out of the reports.
+     - A cell that missed the held-out check has no sweep.
+     - low
+     - The sweep and the result note name every such cell with its reason.
+     - ``tests/test_report.py::test_inversion_note_gives_model_and_direct_flags_and_changes``
+   * - 10
+     - Extrapolation tests at every edge.
+     - Only 125.1 C and 1.951 V were named.
+     - low
+     - They were there already, at 1.951 V, 1.199 V, 125.1 C, -40.1 C and on all four corners.
+     - ``tests/test_predict_header.py``
+   * - 11
+     - Pending row, library sample and CI time were missing from the plan.
+     - None.
+     - low
+     - Added to the work of the change.
+     - ``signoff/pending``, ``lib/``, ``doc/results/budget.md``
+   * - 12
+     - The architecture compares flags at the training voltages.
+     - Those runs were fitted, so agreement there proves little.
+     - note
+     - The check runs at the held-out voltages. The training voltages are reported only.
+     - ``doc/design.rst``

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import checks, cluster, liberty, lvf, pool, sigma
+from . import checks, cluster, heldout, inversion, liberty, lvf, pool, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
@@ -13,7 +13,7 @@ from .kit import KitError
 from .samples import Sampling
 
 
-NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit")
+NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit", "inversion")
 SIGMA_SETS = ("sigma_training", "sigma_held_out")
 
 
@@ -21,7 +21,8 @@ def point_set(project, name):
     sampling = Sampling(project)
     sets = {"training": project.training_points, "held_out": project.held_out_points,
             "fresh": project.fresh_points, "third": project.third_points,
-            "kit": project.kit_corner_points, "sigma_training": sampling.training_points,
+            "kit": project.kit_corner_points, "inversion": lambda: inversion.points(project),
+            "sigma_training": sampling.training_points,
             "sigma_held_out": sampling.held_out_points}
     if name not in sets:
         raise FlowError(f"unknown point set {name}")
@@ -98,84 +99,10 @@ def cmd_fit(project, args):
     return max(status for _, status in results)
 
 
-def validate(project, cells):
-    sets = project.judged_sets()
-    report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
-              "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
-              "cells": {}}
-    for cell in cells:
-        entry = {"passed": True, "tables": {}, "by_set": {}, "failed": []}
-        try:
-            model, digest = project.model(cell)
-            entry["model_sha256"] = digest
-        except FlowError as error:
-            entry.update(passed=False, failed=[str(error)])
-            report["cells"][cell.full_name] = entry
-            continue
-        per_table = {}
-        for set_name, points in sets.items():
-            for point in points:
-                try:
-                    direct_tables, direct_caps = project.measured(cell, point)
-                except RunFailed as error:
-                    entry["passed"] = False
-                    entry["failed"].append(str(error))
-                    continue
-                tables, caps = project.predicted(cell, point, model)
-                direct_arcs = {a["key"]: a for a in arc_tables(cell, direct_tables)}
-                records = []
-                for arc in arc_tables(cell, tables):
-                    for table, values in arc["tables"].items():
-                        record = checks.worst(values, direct_arcs[arc["key"]]["tables"][table])
-                        records.append((f"{arc['key']}/{table}", record))
-                for pin in cell.inputs:
-                    for edge, column in (("rise", 0), ("fall", 1)):
-                        record = checks.capacitance_worst(caps[pin][column], direct_caps[pin][column])
-                        records.append((f"{pin}/{edge}_capacitance", record))
-                for key, record in records:
-                    record.update(point=[point.vdd, point.temp], set=set_name)
-                    per_table.setdefault(key, []).append(record)
-        for key, records in per_table.items():
-            entry["tables"][key] = checks.merge(records)
-            for set_name in sets:
-                in_set = [r for r in records if r["set"] == set_name]
-                if in_set:
-                    entry["by_set"].setdefault(set_name, {})[key] = checks.merge(in_set)
-            if not entry["tables"][key]["passed"]:
-                entry["passed"] = False
-                entry["failed"].append(f"{key}: {entry['tables'][key]['error_pct']:.2f}% "
-                                       f"({entry['tables'][key]['error_ps']:.2f} ps) at "
-                                       f"{entry['tables'][key]['point']}")
-        report["cells"][cell.full_name] = entry
-    return report
-
-
-def write_held_out(project, report):
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "held_out.json").write_text(json.dumps(report, indent=1))
-    names = list(report["sets"])
-    lines = ["# Held-out nominal check", "",
-             f"Bound: {report['bound']}, at every entry of every table, at the points of each set: "
-             + "; ".join(f"{name} {points}" for name, points in report["sets"].items()) + ".", "",
-             "| cell | table | worst % | worst ps | at (V, C) | share of bound | "
-             + " | ".join(f"share, {name}" for name in names) + " | result |",
-             "| --- " * (7 + len(names)) + "|"]
-    for name, entry in report["cells"].items():
-        for key, record in sorted(entry["tables"].items()):
-            shares = [entry["by_set"].get(s, {}).get(key) for s in names]
-            lines.append(f"| {name} | {key} | {record['error_pct']:.2f} | {record['error_ps']:.2f} | "
-                         f"{record['point']} | {record['ratio']:.2f} | "
-                         + " | ".join(f"{r['ratio']:.2f}" if r else "none" for r in shares)
-                         + f" | {'pass' if record['passed'] else 'MISS'} |")
-        for failure in entry["failed"]:
-            lines.append(f"| {name} | miss | " + "| " * (5 + len(names)) + f"{failure} |")
-    (folder / "held_out.md").write_text("\n".join(lines) + "\n")
-
-
 def cmd_validate(project, args):
-    report = validate(project, project.cells(args.cells))
-    write_held_out(project, report)
+    report = heldout.validate(project, project.cells(args.cells))
+    heldout.write_held_out(project, report)
+    inversion.write_report(project, report)
     status = 0
     for name, entry in report["cells"].items():
         status |= print_verdict("held-out", name, entry, "",
@@ -208,7 +135,7 @@ def cmd_predict(project, args):
                 f"Models fitted on {len(project.training_points())} training points of {project.config['kit']} "
                 f"{project.config.get('process', 'tt')}, with the kit header {project.config['header_corner']}.",
                 "Extrapolated: " + ("; ".join(notes) if notes else "no, the point is inside the fit domain.")]
-    cells, left_out, with_sigma, without_sigma = [], [], [], []
+    cells, left_out, with_sigma, without_sigma, flagged = [], [], [], [], []
     for cell in asked:
         checked = report["cells"].get(cell.full_name)
         try:
@@ -242,6 +169,9 @@ def cmd_predict(project, args):
             left_out.append(f"{cell.full_name}: no tables at this point, {error}")
             continue
         (with_sigma if sigma_model is not None else without_sigma).append(cell.full_name)
+        flagged.append((cell, model))
+    flags = inversion.header_lines(project, point.vdd, flagged, report)
+    comments += flags
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
     comments += lvf.header_lines(sampling, with_sigma, without_sigma)
     path = library_path(project, point) if args.out is None else args.out
@@ -249,6 +179,8 @@ def cmd_predict(project, args):
     liberty.write_library(path, point, project.header, cells, comments, project.waveform_slews())
     for line in left_out:
         print(f"predict: left out {line}")
+    for line in flags:
+        print(f"predict: {line.strip()}")
     print(f"predict: {corner_name(point.vdd, point.temp)} -> {path} ({len(cells)} cells, "
           f"{len(with_sigma)} with LVF)")
     return 0
@@ -326,9 +258,10 @@ def cmd_report(project, args):
     judged_sigma = report.read_report(reports / "held_out_sigma.json") if Sampling(project).cells() else None
     between = report.read_report(reports / "sigma_between.json", required=False)
     deck_forms = report.read_report(Path(args.out) / "deck_forms.json")
+    sweep = report.read_report(reports / "inversion_sweep.json")
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
                                   args.command_line, commit, wall, project.config["ci"]["cells"],
-                                  judged_sigma, between, deck_forms)
+                                  judged_sigma, between, deck_forms, sweep)
     print(f"report: {folder}")
     return 0
 
@@ -362,8 +295,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
-                   help="training, held_out, fresh, third, kit, sigma_training, sigma_held_out, "
-                        "sigma or all")
+                   help="training, held_out, fresh, third, kit, inversion, sigma_training, "
+                        "sigma_held_out, sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--between", action="store_true",
@@ -380,6 +313,8 @@ def main(argv=None):
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("sigma", help="held-out sigma gate of the LVF tables against direct statistical runs")
     p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("inversion", help="temperature inversion flags of every cell on a 50 mV grid over the domain")
+    p.add_argument("--cells", nargs="+")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
@@ -392,13 +327,14 @@ def main(argv=None):
     args.scheduler = cluster.scheduler_address(args.scheduler)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
                 "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "between": cmd_between,
-                "cells": cmd_cells, "corners": cmd_corners}
+                "cells": cmd_cells, "corners": cmd_corners, "inversion": inversion.cmd_inversion}
     try:
         config = load_config(args.config)
         if args.sample == "ci":
             config["cells"] = config["ci"]["cells"]
             config["sigma"]["cells"] = config["ci"]["sigma_cells"]
             config["sigma"]["held_out"] = config["ci"]["sigma_held_out"]
+            config["points"]["inversion_vdd"] = config["ci"]["inversion_vdd"]
         project = Project(config)
         return commands[args.command](project, args)
     except (FlowError, KitError) as error:

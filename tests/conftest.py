@@ -222,12 +222,17 @@ def sample_project(config, extracted, tmp_path, monkeypatch):
     return project, project.cells(["inv_1"])[0]
 
 
-def judged_model(project, cell):
-    """Fit the cell and write a held-out report that passed this model; gives the model's hash."""
+def judged_model(project, cell, share=0.2):
+    """Fit the cell and write a held-out report that passed this model, every entry at share of its
+    bound; gives the model's hash."""
     project.fit_cell(cell)
     _, digest = project.model(cell)
+    tables, _ = project.predicted(cell, project.training_points()[0])
+    shares = {f"{arc['key']}/{table}": np.full_like(values, share).tolist()
+              for arc in flow.arc_tables(cell, tables) for table, values in arc["tables"].items()}
     reports = project.build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "held_out.json").write_text(json.dumps(
-        {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest}}}))
+        {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest,
+                                    "entry_share": shares}}}))
     return digest

@@ -196,3 +196,22 @@ def test_deck_form_probe_incomplete_fails():
         report.deck_form_lines(deck_probe(records))
     with pytest.raises(checks.CheckError, match="no record"):
         report.deck_form_lines(deck_probe([]))
+
+
+def test_inversion_note_gives_model_and_direct_flags_and_changes():
+    row = {"arc": "A/default", "table": "cell_fall", "agrees": True}
+    held_out = {"cells": {"inv_1": {"failed": [], "inversion": {
+        "rows": [dict(row, vdd=1.24, model="mixed", direct="mixed"),
+                 dict(row, vdd=1.88, model="normal", direct="mixed", agrees=False),
+                 dict(row, table="cell_rise", vdd=1.24, model="inverted", direct="mixed", gated=False)],
+        "training_rows": [dict(row, vdd=1.20, model="mixed", direct="mixed"), {"vdd": 1.35, "failed": "no run"}]}},
+        "nand2_1": {"failed": ["temperature inversion: no held-out share"], "inversion": {"rows": [], "training_rows": []}}}}
+    sweep = {"cells": {"inv_1": {"rows": [
+        {"arc": "A/default", "table": "cell_fall", "changes": [{"vdd": 1.612, "from": "mixed", "to": "normal"}]},
+        {"arc": "cell", "table": "", "changes": []}]}}}
+    text = "\n".join(report.inversion_lines(held_out, sweep, ["header"]))
+    assert "| arc | table | 1.2 | 1.24 h | 1.88 h | changes (V) |" in text
+    assert "| A/default | cell_fall | M/M | M/M | N/M ! | M to N at 1.612 |" in text
+    assert "| A/default | cell_rise |  | I/M ~ |  | not swept |" in text
+    assert "| cell | |  |  |  | none |" in text
+    assert "nand2_1: not judged (temperature inversion: no held-out share)." in text

@@ -16,7 +16,10 @@ point of the 8 by 6 sigma training grid. A cell with side states has one instanc
 deck, with its inputs stepped by `alter`. Each sample is carried to the
 requested point by a tensor spline over voltage and temperature, and sigma is taken there from
 the carried samples. The held-out sigma gate (`pavtfit sigma`) compares the written tables with
-direct statistical runs at five sigma held-out points. The CI sample is inv_1 and a21oi_1
+direct statistical runs at five sigma held-out points. Every library names, in its header, the
+cells and tables whose delay falls as temperature rises at its voltage (temperature inversion),
+and `pavtfit validate` checks those flags against direct runs at -40 C and 125 C at the held-out
+voltages. The CI sample is inv_1 and a21oi_1
 for the nominal tables and inv_1 for LVF (`[ci]` in `pavtfit.toml`). What is not built
 yet is listed in `signoff/pending`.
 
@@ -28,8 +31,8 @@ distributed and pytest). ngspice runs one worker per core that the process may u
 
 | command | what it does |
 | --- | --- |
-| `./run library` | extracts the cells, runs every training, held-out and kit-corner point and the sample decks of the sigma cells at every sigma training and held-out point, fits, runs the held-out nominal check and the held-out sigma gate, writes a library at each held-out point and kit corner, runs the study of sigma between table entries, and signs the libraries off with `signoff run signoff/pavtfit-library.toml` |
-| `./run tests` | builds the CI sample afresh (every point set, and inv_1's sample decks at the sigma training points and three sigma held-out points), runs the tests, the held-out check and the sigma gate, writes the four CI corners, runs `signoff run signoff/pavtfit.toml` and prints `signoff/pending` |
+| `./run library` | extracts the cells, runs every training, held-out and kit-corner point and the sample decks of the sigma cells at every sigma training and held-out point, fits, runs the held-out nominal check, the temperature inversion check at the six held-out voltages and the held-out sigma gate, sweeps the inversion flags, writes a library at each held-out point and kit corner, runs the study of sigma between table entries, and signs the libraries off with `signoff run signoff/pavtfit-library.toml` |
+| `./run tests` | builds the CI sample afresh (every point set, and inv_1's sample decks at the sigma training points and three sigma held-out points), runs the tests, the held-out check, the inversion check at 1.24 V and 1.88 V and the sigma gate, writes the four CI corners, runs `signoff run signoff/pavtfit.toml` and prints `signoff/pending` |
 
 `.ci/run` calls `./run tests`.
 
@@ -39,6 +42,7 @@ The steps can be run one by one:
     .venv/bin/pavtfit characterize --points all
     .venv/bin/pavtfit fit
     .venv/bin/pavtfit validate
+    .venv/bin/pavtfit inversion
     .venv/bin/pavtfit sigma
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
 
@@ -51,12 +55,19 @@ entries, with direct runs there (`build/reports/sigma_between.md`), as a study.
 
 `validate` judges every entry of every written arc at three point sets (`points.held_out`,
 `points.fresh` and `points.third`), against direct runs, with a bound of 5% or 2 ps, whichever
-is larger, and reports each set's worst apart. `sigma` writes a library at each sigma held-out
+is larger, and reports each set's worst apart. It then checks the temperature inversion flags
+of every delay table against direct runs at -40 C and 125 C at `points.inversion_vdd`
+(`build/reports/inversion.md`). A flag that the direct runs give firmly must equal the model's,
+and a cell that disagrees is left out like a held-out miss. `inversion` prints the flag of every
+arc and delay table of each cell on a 50 mV grid from 1.20 V to 1.95 V (inverted, normal, mixed
+or undecided) and the voltages, to 1 mV, where a flag changes. `sigma` writes a library at each sigma held-out
 point, reads its ocv_sigma tables back and compares every entry with a direct statistical run
 there with the library's seeds, with a bound of 15% or 1 ps, whichever is larger
 (`build/reports/held_out_sigma.md`). `predict` writes
 `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to 1.95 V or -40 C to
-125 C is written but reported as extrapolated, on the terminal and in the header comment. Only
+125 C is written but reported as extrapolated, on the terminal and in the header comment.
+`predict` also prints the temperature inversion flags of every written cell at the requested
+voltage and writes them into the header. Outside 1.20 V to 1.95 V it gives no flag. Only
 cells that passed the held-out check are written, and a sigma cell only with LVF and after its
 sigma gate passed. A cell that missed is left out whole and named in the header with its
 measured error. A cell whose sample decks have not been run is written with nominal tables
