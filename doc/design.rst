@@ -250,8 +250,8 @@ changes that cancel inside one 50 mV interval are not seen.
 The planted fault ``tests/faults/inversion_ends_swapped.patch`` takes the model's delays at
 125 C as the cold end, and the check fails inv_1 cell_rise at 1.24 V under it. Note that a
 model that misses the held-out check by far also widens its own swing errors. With the sign of
-tc1 flipped, only 13 of inv_1's 182 cell_rise entries at 1.24 V decided, and the flag was not
-firm. The held-out check leaves such a cell out anyway.
+tc1 flipped, the direct runs decided only 13 of inv_1's 182 cell_rise entries at 1.24 V, and
+the flag was not firm. The held-out check leaves such a cell out anyway.
 
 Liberty
 -------

@@ -249,18 +249,25 @@ def cmd_between(project, args):
 def cmd_report(project, args):
     import subprocess
     from . import report
-    held_out = json.loads((project.build / "reports" / "held_out.json").read_text())
-    signoff_report = json.loads(open(args.signoff).read())
+    reports = project.build / "reports"
+    held_out = report.read_report(reports / "held_out.json")
+    sweep = report.read_report(reports / "inversion_sweep.json")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    header = report.generated(args.command_line, commit)
+    if args.only == "inversion":
+        path = report.write_inversion_note(args.out, held_out, sweep, header)
+        print(f"report: {path}")
+        return 0
+    if args.signoff is None:
+        raise FlowError("report needs --signoff, the report.json of signoff's run on the same build")
+    signoff_report = json.loads(open(args.signoff).read())
     wall = [item.split("=", 1) for item in args.wall]
-    reports = project.build / "reports"
     judged_sigma = report.read_report(reports / "held_out_sigma.json") if Sampling(project).cells() else None
     between = report.read_report(reports / "sigma_between.json", required=False)
     deck_forms = report.read_report(Path(args.out) / "deck_forms.json")
-    sweep = report.read_report(reports / "inversion_sweep.json")
     folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
-                                  args.command_line, commit, wall, project.config["ci"]["cells"],
+                                  header, wall, project.config["ci"]["cells"],
                                   judged_sigma, between, deck_forms, sweep)
     print(f"report: {folder}")
     return 0
@@ -319,7 +326,8 @@ def main(argv=None):
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
     p = sub.add_parser("report", help="short result notes for doc/results")
-    p.add_argument("--signoff", required=True, help="signoff's report.json of the same build")
+    p.add_argument("--signoff", help="signoff's report.json of the same build (every note but inversion)")
+    p.add_argument("--only", choices=("inversion",), help="write this note alone")
     p.add_argument("--command-line", required=True, help="the command that made the build")
     p.add_argument("--wall", nargs="*", default=[], help="label=value pairs of measured times")
     p.add_argument("--out", default="doc/results")
@@ -337,7 +345,7 @@ def main(argv=None):
             config["points"]["inversion_vdd"] = config["ci"]["inversion_vdd"]
         project = Project(config)
         return commands[args.command](project, args)
-    except (FlowError, KitError) as error:
+    except (FlowError, KitError, checks.CheckError) as error:
         print(f"pavtfit: {error}", file=sys.stderr)
         return 2
 

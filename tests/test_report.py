@@ -1,8 +1,9 @@
+import argparse
 import json
 
 import pytest
 
-from pavtfit import checks, report
+from pavtfit import checks, cli, flow, report
 
 
 def record(ratio, point):
@@ -215,3 +216,17 @@ def test_inversion_note_gives_model_and_direct_flags_and_changes():
     assert "| A/default | cell_rise |  | I/M ~ |  | not swept |" in text
     assert "| cell | |  |  |  | none |" in text
     assert "nand2_1: not judged (temperature inversion: no held-out share)." in text
+
+
+def test_inversion_note_alone_needs_both_reports(config, tmp_path):
+    project = flow.Project(config, root=tmp_path)
+    args = argparse.Namespace(only="inversion", out=tmp_path / "notes", command_line="pavtfit validate",
+                              signoff=None, wall=[])
+    reports = tmp_path / "build" / "reports"
+    reports.mkdir(parents=True)
+    (reports / "held_out.json").write_text(json.dumps({"cells": {}}))
+    with pytest.raises(checks.CheckError, match="inversion_sweep.json is missing"):
+        cli.cmd_report(project, args)
+    (reports / "inversion_sweep.json").write_text(json.dumps({"cells": {}}))
+    assert cli.cmd_report(project, args) == 0
+    assert "after `pavtfit validate` at commit" in (tmp_path / "notes" / "inversion.md").read_text()
