@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from . import checks
+from . import checks, inversion
 from .deck import corner_name
 
 TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance")
@@ -237,8 +237,14 @@ def inversion_lines(held_out, sweep, header):
         for arc, table in keys:
             lines.append(f"| {arc} | {table} | " + " | ".join(flags.get((arc, table, v), "") for v in voltages)
                          + f" | {changes.get((arc, table), 'not swept')} |")
-        if ("cell", "") in changes:
-            lines.append(f"| cell | | " + " | ".join("" for _ in voltages) + f" | {changes[('cell', '')]} |")
+        # the cell's own flag, by the same order as the sweep's
+        rows = [row for row in result["rows"] + result["training_rows"] if "failed" not in row]
+        cell_flags = []
+        for vdd in voltages:
+            here = [row for row in rows if row["vdd"] == vdd]
+            cell_flags.append("/".join(letters[inversion.cell_flag(row[side] for row in here)]
+                                       for side in ("model", "direct")))
+        lines.append("| cell | | " + " | ".join(cell_flags) + f" | {changes.get(('cell', ''), 'not swept')} |")
         lines.append("")
     return lines
 

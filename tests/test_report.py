@@ -214,7 +214,7 @@ def test_inversion_note_gives_model_and_direct_flags_and_changes():
     assert "| arc | table | 1.2 | 1.24 h | 1.88 h | changes (V) |" in text
     assert "| A/default | cell_fall | M/M | M/M | N/M ! | M to N at 1.612 |" in text
     assert "| A/default | cell_rise |  | I/M ~ |  | not swept |" in text
-    assert "| cell | |  |  |  | none |" in text
+    assert "| cell | | M/M | I/M | N/M | none |" in text
     assert "nand2_1: not judged (temperature inversion: no held-out share)." in text
 
 
