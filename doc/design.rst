@@ -247,6 +247,12 @@ interval whose ends differ down to 1 mV. A midpoint that differs from both ends 
 search, so a step from inverted to normal through a mixed stretch gives both changes. Two
 changes that cancel inside one 50 mV interval are not seen.
 
+The nominal steps of the library command (every cell, the six held-out voltages) gave 240
+flags, every one firm and equal to the direct runs' flag. inv_1 cell_rise is inverted at every
+voltage, and cell_fall is mixed up to 1.856 V and normal above. mux2_1 is the only cell whose
+own flag changes, from inverted to mixed at 1.807 V. ``doc/results/inversion.md`` gives the
+table and names the run.
+
 The planted fault ``tests/faults/inversion_ends_swapped.patch`` takes the model's delays at
 125 C as the cold end, and the check fails inv_1 cell_rise at 1.24 V under it. Note that a
 model that misses the held-out check by far also widens its own swing errors. With the sign of
