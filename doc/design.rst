@@ -259,6 +259,41 @@ model that misses the held-out check by far also widens its own swing errors. Wi
 tc1 flipped, the direct runs decided only 13 of inv_1's 182 cell_rise entries at 1.24 V, and
 the flag was not firm. The held-out check leaves such a cell out anyway.
 
+Sigma proof
+-----------
+
+The held-out sigma gate compares the written tables with runs that share their seeds. Four
+further checks prove the LVF tables in other ways, each in ``./run`` after the gate.
+
+- Sampling. At (1.55 V, 40 C), off every line of the sigma grid and away from every held-out
+  set, 200 samples on seeds 100001 to 100200 are run. For each written table the median over
+  its entries of written over check sigma must lie within 4 combined sampling errors of one, in
+  ln. The combined error of 50 and 200 samples is 0.78 times the root of 1/50 plus 1/200, or
+  12.4%, and it is mostly common to a table, so the median does not shrink it. A two-sided
+  false fail under 1% over about 100 tables of a library needs 3.9 errors a table, hence 4. A
+  factor of 2 lies 5.6 errors away, and errors near 1.4 are left to the estimator's tests.
+- Early and late order. At each sigma held-out point an entry qualifies where the same-seed
+  direct run's late over early, or early over late, exceeds (1 + e)/(1 - e). e is the worst
+  relative error of that cell and table kind that the held-out sigma gate measured on the
+  same model, read from its report. Taking e from the library under test would let a writer
+  fault widen its own threshold (with early and late swapped no entry qualified). Every
+  qualifying entry must keep the direct order, and a cell with no qualifying entry at all
+  fails, because its check decided nothing. The fault
+  ``tests/faults/sigma_early_late_swapped.patch`` fails inv_1 cell_rise at (1.22 V, -33 C).
+- Mismatch wiring. The sample decks of inv_1 at (1.80 V, 25 C) are rendered again with an
+  operating point and a readout of every device's delvto in place of the transients. The
+  shifts from the mismatch-free deck over seeds 1 to 50 must have the spread that the kit's
+  tt_mm section and the device expressions give (within 3.5 standard errors of a standard
+  deviation of 50 samples), a mean near zero and no correlation between devices.
+- K sigma. ``pavtfit margin`` gives the delay plus K sigma late and less K sigma early of a
+  written arc. ``pavtfit pocv`` times a one-arc path of each sigma cell without side states in
+  OpenSTA's POCV mode (set before ``read_liberty``) at K = 3 and 4 and needs the shift of both
+  edges and sides within 1% of K times the written sigma at the arc's middle entry.
+
+``doc/results/sigma_proof.md`` gives the figures of the CI sample. The library command runs
+the same checks on every sigma cell but has not run since they were built
+(``plan:library_build``).
+
 Liberty
 -------
 

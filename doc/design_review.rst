@@ -1172,7 +1172,7 @@ direct flag that decided anything. The rows below give the findings and what was
      - None.
      - low
      - Added to the work of the change.
-     - ``signoff/pending`` (``plan:ci_budget`` and ``plan:library_sample``) and ``lib/``
+     - ``signoff/pending`` (``plan:ci_budget`` and ``plan:library_build``) and ``lib/``
    * - 12
      - The architecture compares flags at the training voltages.
      - Those runs were fitted, so agreement there proves little.

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import checks, cluster, heldout, inversion, liberty, lvf, pool, sigma
+from . import checks, cluster, heldout, inversion, liberty, lvf, margin, mismatch, pool, proof, sigma
 from .deck import Point, corner_name
 from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
                    load_config)
@@ -15,6 +15,7 @@ from .samples import Sampling
 
 NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit", "inversion")
 SIGMA_SETS = ("sigma_training", "sigma_held_out")
+SAMPLING_SET = "sigma_sampling"
 
 
 def point_set(project, name):
@@ -33,7 +34,8 @@ def expand_sets(names):
     """Set names: all for every nominal and sigma set, sigma for the sigma sets."""
     out = []
     for name in names:
-        group = {"all": NOMINAL_SETS + SIGMA_SETS, "sigma": SIGMA_SETS}.get(name, (name,))
+        group = {"all": NOMINAL_SETS + SIGMA_SETS + (SAMPLING_SET,),
+                 "sigma": SIGMA_SETS + (SAMPLING_SET,)}.get(name, (name,))
         out += [n for n in group if n not in out]
     return out
 
@@ -45,13 +47,18 @@ def cmd_characterize(project, args):
 
 def characterize(project, args, executor):
     nominal, sampled = [], []
-    for name in expand_sets(args.points):
+    names = expand_sets(args.points)
+    for name in names:
+        if name == SAMPLING_SET:
+            continue
         target = sampled if name in SIGMA_SETS else nominal
         target += [p for p in point_set(project, name) if p not in target]
     cells = project.cells(args.cells)
     sampling = Sampling(project)
     sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
     extra = [job for c in sigma_cells for p in sampled for job in sampling.jobs(c, p)]
+    if SAMPLING_SET in names:
+        extra += [job for c in sigma_cells for job in proof.sampling_jobs(project, c)]
     study = sampling.between_point()
     if args.between and study is not None:
         extra += [job for c in sigma_cells if c.name == sampling.config.get("between_cell")
@@ -259,6 +266,11 @@ def cmd_report(project, args):
         path = report.write_inversion_note(args.out, held_out, sweep, header)
         print(f"report: {path}")
         return 0
+    if args.only == "proof":
+        path = report.write_proof_note(args.out, *(report.read_report(reports / f"{name}.json") for name in
+                                                   ("sampling", "order", "pocv", "mismatch_wiring")), header)
+        print(f"report: {path}")
+        return 0
     if args.signoff is None:
         raise FlowError("report needs --signoff, the report.json of signoff's run on the same build")
     signoff_report = json.loads(open(args.signoff).read())
@@ -303,7 +315,7 @@ def main(argv=None):
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
                    help="training, held_out, fresh, third, kit, inversion, sigma_training, "
-                        "sigma_held_out, sigma or all")
+                        "sigma_held_out, sigma_sampling, sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
     p.add_argument("--between", action="store_true",
@@ -322,12 +334,32 @@ def main(argv=None):
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("inversion", help="temperature inversion flags of every cell on a 50 mV grid over the domain")
     p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("sampling", help="written sigma against a run of more samples on other seeds")
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("order", help="order of written early and late sigma against the same-seed direct runs")
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("pocv", help="OpenSTA's POCV shift on a one-arc path against K times the written sigma")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("margin", help="early and late delay of every written arc at K sigma, at one slew and load")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--k", type=float, default=margin.DEFAULT_K)
+    p.add_argument("--slew", type=float, required=True, help="input transition in ns")
+    p.add_argument("--load", type=float, required=True, help="output load in pF")
+    p.add_argument("--cells", nargs="+")
+    p = sub.add_parser("mismatch", help="each device's delvto read back from the sample decks against the kit's spread")
+    p.add_argument("--cell", help="cell to check (default sigma.wiring_cell)")
+    p.add_argument("--vdd", type=float, help="with --temp, a point other than sigma.wiring_point")
+    p.add_argument("--temp", type=float)
+    p.add_argument("--quiet", action="store_true")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
     p = sub.add_parser("report", help="short result notes for doc/results")
     p.add_argument("--signoff", help="signoff's report.json of the same build (every note but inversion)")
-    p.add_argument("--only", choices=("inversion",), help="write this note alone")
+    p.add_argument("--only", choices=("inversion", "proof"), help="write this note alone")
     p.add_argument("--command-line", required=True, help="the command that made the build")
     p.add_argument("--wall", nargs="*", default=[], help="label=value pairs of measured times")
     p.add_argument("--out", default="doc/results")
@@ -335,7 +367,9 @@ def main(argv=None):
     args.scheduler = cluster.scheduler_address(args.scheduler)
     commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
                 "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "between": cmd_between,
-                "cells": cmd_cells, "corners": cmd_corners, "inversion": inversion.cmd_inversion}
+                "cells": cmd_cells, "corners": cmd_corners, "inversion": inversion.cmd_inversion,
+                "sampling": proof.cmd_sampling, "order": proof.cmd_order, "margin": margin.cmd_margin, "pocv": proof.cmd_pocv,
+                "mismatch": mismatch.cmd_mismatch}
     try:
         config = load_config(args.config)
         if args.sample == "ci":

@@ -181,18 +181,19 @@ def arc_states(cell):
 
 
 # HELD-OUT SIGMA GATE
-def compare_written(path, cell, direct, grid):
-    """Every ocv_sigma table of a written library against direct sigma by arc key, on grid's slews and loads.
+def written_pairs(path, cell, direct, grid):
+    """Each ocv_sigma table of a written library beside its direct sigma, by arc key, on grid's axes.
 
-    Returns the worst record of each arc, group and side, and the groups that are missing. A
-    default arc is held to the largest direct sigma over its side states at each entry.
+    Gives (name, table, side, written, direct) for every table found, and the groups that are
+    missing. A default arc is paired with the largest direct sigma over its side states at each
+    entry.
     """
     written = liberty.read_lvf(path).get(cell.full_name)
     if written is None:
         raise checks.CheckError(f"{path} has no cell {cell.full_name}")
     states = arc_states(cell)
     seen = set()
-    records, missing = {}, []
+    pairs, missing = [], []
     for timing in written:
         where = (timing["related_pin"], timing["timing_sense"], timing["when"])
         if where not in states or where in seen:
@@ -213,34 +214,56 @@ def compare_written(path, cell, direct, grid):
                         raise checks.CheckError(f"{path}: {name} {group_name(table)} {side} has {axis} "
                                                 f"{found[axis].tolist()}, not {list(expected)}")
                 reference = np.maximum.reduce([direct[k][table][side] for k in keys])
-                records[f"{name} {group_name(table)} {side}"] = checks.sigma_worst(found["values"], reference)
+                pairs.append((name, table, side, found["values"], reference))
     for where, (name, _) in states.items():
         if where not in seen:
             missing.append(f"{name} (no timing group)")
+    return pairs, missing
+
+
+def compare_written(path, cell, direct, grid):
+    """Every ocv_sigma table of a written library against direct sigma: the worst record of each
+    arc, group and side, and the groups that are missing."""
+    pairs, missing = written_pairs(path, cell, direct, grid)
+    records = {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
+               for name, table, side, values, reference in pairs}
     return records, missing
+
+
+def write_at(project, cell, point, model, sigma_model, path, purpose):
+    """The library of one cell at a point, as predict writes its tables, for a check to read back."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(path, point, project.header,
+                          [library_cell(project, cell, point, model, sigma_model)],
+                          [f"{purpose} of {cell.full_name} at {point.tag}"]
+                          + header_lines(Sampling(project), [cell.full_name], []),
+                          project.waveform_slews())
+    return path
 
 
 def judge_point(project, cell, point, model, sigma_model, folder):
     """The library written at this point, read back, against the same-seed direct run there."""
     sampling = Sampling(project)
     direct = direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
-    path = folder / point.tag / f"{cell.full_name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, point, project.header,
-                          [library_cell(project, cell, point, model, sigma_model)],
-                          [f"held-out sigma gate of {cell.full_name} at {point.tag}"]
-                          + header_lines(sampling, [cell.full_name], []),
-                          project.waveform_slews())
-    return compare_written(path, cell, direct, project.grid(cell))
+    path = write_at(project, cell, point, model, sigma_model, folder / point.tag / f"{cell.full_name}.lib",
+                    "held-out sigma gate")
+    pairs, missing = written_pairs(path, cell, direct, project.grid(cell))
+    records = {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
+               for name, table, side, values, reference in pairs}
+    relative = {}
+    for _, table, _, values, reference in pairs:
+        worst = float(np.max(np.abs(np.asarray(values) - reference) / reference))
+        relative[table] = max(relative.get(table, 0.0), worst)
+    return records, missing, relative
 
 
 def judge_cell(project, cell, model, sigma_model, folder):
     """The held-out sigma gate of one cell at every sigma held-out point."""
-    entry = {"passed": True, "tables": {}, "failed": []}
+    entry = {"passed": True, "tables": {}, "failed": [], "relative_error": {}}
     per_table = {}
     for point in Sampling(project).held_out_points():
         try:
-            records, missing = judge_point(project, cell, point, model, sigma_model, folder)
+            records, missing, relative = judge_point(project, cell, point, model, sigma_model, folder)
         except (FlowError, checks.CheckError, liberty.LibertyError, sigma.SigmaError, CarryError) as error:
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {error}")
@@ -248,6 +271,9 @@ def judge_cell(project, cell, model, sigma_model, folder):
         for name in missing:
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {name} is missing from the written library")
+        # worst relative error of each table kind, for the early and late order check
+        for table, worst in relative.items():
+            entry["relative_error"][table] = max(entry["relative_error"].get(table, 0.0), worst)
         for name, record in records.items():
             record.update(point=[point.vdd, point.temp])
             per_table.setdefault(name, []).append(record)

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -317,3 +318,55 @@ def write_results(folder, held_out, signoff_report, runs_dir, header, wall, ci_c
         (folder / "sigma.md").write_text("\n".join(sigma_lines) + "\n")
     write_inversion_note(folder, held_out, sweep, header)
     return folder
+
+
+def proof_lines(sampling, order, pocv, wiring, header):
+    """The sigma proof: sampling medians, the order check's qualifying entries, OpenSTA's shifts, delvto."""
+    lines = ["# Sigma proof", ""] + header
+    first = next(iter(sampling.values()), None)
+    if first is None:
+        raise checks.CheckError("the sampling report has no cell")
+    lines += [
+        "## Sampling check", "",
+        f"Written sigma at ({first['point'][0]:g} V, {first['point'][1]:g} C) against {first['samples']} samples "
+        f"on seeds {first['seeds'][0]} to {first['seeds'][1]}. The combined sampling error of 50 and "
+        f"{first['samples']} samples is {100 * first['error']:.1f}%, so a factor of 2 lies "
+        f"{math.log(2) / first['error']:.1f} of it away in ln. The limit is k = {first['k']:g}, because a "
+        "two-sided false fail under 1% over about 100 tables of a library build needs 3.9 per table.", "",
+        "| cell | table | median written over check | standard errors | result |",
+        "| --- | --- | --- | --- | --- |"]
+    for name, entry in sampling.items():
+        lines += [f"| {name} | {label} | {t['median_ratio']:.3f} | {t['standard_errors']:.2f} | "
+                  f"{'pass' if t['passed'] else 'MISS'} |" for label, t in entry["tables"].items()]
+        lines += [f"| {name} | miss | | | {failure} |" for failure in entry["failed"]]
+    lines += ["", "## Early and late order", "",
+              "Entries qualify where the same-seed direct run's late over early, or early over late, exceeds "
+              "(1 + e)/(1 - e), e being the held-out sigma gate's worst relative error of that cell and table "
+              "kind. A table with no qualifying entry decides nothing.", "",
+              "| cell | point | arc | table | e | threshold | largest asymmetry | late above | early above | "
+              "wrong order |", "| --- " * 10 + "|"]
+    for name, entry in order.items():
+        lines += [f"| {name} | {t['point']} | {t['arc']} | {t['table']} | {t['error']:.3f} | {t['threshold']:.3f} | "
+                  f"{t['largest_asymmetry']:.3f} | {t['late_above']} | {t['early_above']} | {len(t['wrong'])} |"
+                  for t in entry["tables"]]
+        lines += [f"| {name} | miss | | | | | | | | {failure} |" for failure in entry["failed"]]
+    lines += ["", "## K sigma in OpenSTA", "",
+              f"POCV mode, one-arc path through {Path(pocv['library']).name}, at the middle entry of the arc, "
+              "against K times the written sigma, bound 1%.", "",
+              "| cell | side | edge | K | sigma ns | OpenSTA shift ns | error % |", "| --- " * 7 + "|"]
+    for name, entry in pocv["cells"].items():
+        lines += [f"| {name} | {r['side']} | {r['edge']} | {r['k']:g} | {r['sigma']:.6f} | {r['found']:.6f} | "
+                  f"{r['error_pct']:.3f} |" for r in entry["rows"]]
+        lines += [f"| {name} | miss | | | | | {failure} |" for failure in entry.get("failed", [])]
+    lines += ["", "## Mismatch wiring", "", "Each device's delvto read back by an operating point from the "
+              "sample decks' own setup, against the spread of the kit's model.", ""]
+    from .mismatch import lines as wiring_lines
+    lines += [f"- {line}" for line in wiring_lines(wiring)]
+    return lines + [""]
+
+
+def write_proof_note(folder, sampling, order, pocv, wiring, header):
+    path = Path(folder) / "sigma_proof.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(proof_lines(sampling, order, pocv, wiring, header)))
+    return path

@@ -48,7 +48,7 @@ class Sampling:
         """A cell with side states takes one instance a sample deck, its pairs stepped by alter."""
         return any(arc.has_side_states for arc in cell.arcs)
 
-    def jobs(self, cell, point, grid=None, label="sample"):
+    def jobs(self, cell, point, grid=None, label="sample", seeds=None):
         """The mismatch-free deck and one deck per sample, every arc and state on the whole grid.
 
         The mismatch-free deck is titled as sample 0 like the nominal decks, so that a cell with
@@ -60,7 +60,7 @@ class Sampling:
         pairs = self.pairs(cell)
         form = render_single if self.single_instance(cell) else render
         out = []
-        for k, seed in [(None, None)] + list(enumerate(self.seeds())):
+        for k, seed in [(None, None)] + list(enumerate(seeds or self.seeds())):
             title = 0 if seed is None else f"{k + 1}, seed {seed}"
             deck = form(cell, point, grid, netlist, project.header, project.config, pairs,
                         sample=title, seed=seed)
@@ -80,7 +80,7 @@ class Sampling:
         return self.jobs(cell, point, self.between_grid(cell), label="between")
 
     # STORED SAMPLES
-    def stacked(self, cell, point, grid=None, label="sample"):
+    def stacked(self, cell, point, grid=None, label="sample", seeds=None):
         """Mismatch-free tables and every sample's tables stacked on a first axis, by arc key.
 
         A sample that is missing, failed or did not settle fails the cell at this point and is
@@ -90,7 +90,7 @@ class Sampling:
         grid = grid or project.grid(cell)
         sim = project.config["simulation"]
         nominal, samples = None, []
-        for job in self.jobs(cell, point, grid, label):
+        for job in self.jobs(cell, point, grid, label, seeds):
             seed = job.meta["seed"]
             who = f"{cell.name} {point.tag} " + ("mismatch-free deck" if seed is None else f"seed {seed}")
             values = stored_values(project, job, who)

@@ -8,7 +8,9 @@ from string import Template
 import numpy as np
 import pytest
 
-from pavtfit import deck, flow, kit, measure, pool
+from pavtfit import deck, flow, kit, liberty, measure, pool
+from pavtfit.cells import cell as find_cell
+from pavtfit.deck import Point
 from pavtfit.samples import Sampling
 
 REPO = Path(__file__).resolve().parent.parent
@@ -236,3 +238,25 @@ def judged_model(project, cell, share=0.2):
         {"cells": {cell.full_name: {"passed": True, "failed": [], "model_sha256": digest,
                                     "entry_share": shares}}}))
     return digest
+
+
+# WRITTEN LVF LIBRARY
+LVF_CASE = json.loads((CASES / "inv_1_lvf.json").read_text())
+LVF_POINT = Point(1.80, 25.0)
+
+
+def lvf_library(path, late_scale=1.0, with_sigma=True):
+    """inv_1 of tests/cases/inv_1_lvf.json written by the product's writer, every late sigma times late_scale."""
+    target = find_cell(LVF_CASE["cell"])
+    tables = {flow.arc_key(arc, state): {t: np.array(v) for t, v in LVF_CASE["tables"].items()}
+              for arc in target.arcs for state in arc.states}
+    sigma = None
+    if with_sigma:
+        sigma = {key: {t: {"early": np.array(pair["early"]), "late": late_scale * np.array(pair["late"])}
+                       for t, pair in LVF_CASE["sigma"].items()} for key in tables}
+    entry = {"cell": target, "area": 3.75, "grid": (LVF_CASE["slews"], LVF_CASE["loads"]),
+             "capacitance": {pin: (0.0023, 0.0022) for pin in target.inputs},
+             "arcs": flow.arc_tables(target, tables, sigma)}
+    header = kit.read_header("sky130A", "tt_025C_1v80")
+    liberty.write_library(path, LVF_POINT, header, [entry], ["test"], LVF_CASE["slews"])
+    return path

@@ -338,7 +338,7 @@ def test_bad_training_sample_fails_the_store(sample_project, how, message):
 
 # NOTHING COMPARED
 def test_no_entry_compared_fails(gate, monkeypatch):
-    monkeypatch.setattr(lvf, "compare_written", lambda path, cell, direct, grid: ({}, []))
+    monkeypatch.setattr(lvf, "written_pairs", lambda path, cell, direct, grid: ([], []))
     entry = gate()
     assert not entry["passed"]
     assert "no sigma entry was compared" in entry["failed"]

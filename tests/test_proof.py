@@ -1,0 +1,154 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from pavtfit import flow, proof, sigma
+from pavtfit.cells import cell as find_cell
+
+from conftest import lvf_library
+
+
+# SAMPLING CHECK
+def test_combined_error_by_hand():
+    # 0.78 / sqrt(50) and 0.78 / sqrt(200) together: about 12.3%
+    error = proof.combined_error(50, 200)
+    assert error == pytest.approx(sigma.SE_NORMAL * math.sqrt(0.02 + 0.005))
+    assert 0.12 < error < 0.126
+    assert math.log(2) / error > 5.5
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_median_just_inside_and_just_past_k_errors(sign, factor, passed):
+    error = 0.125
+    ratio = math.exp(sign * factor * proof.SAMPLING_K * error)
+    assert proof.sampling_verdict(ratio, error)[1] is passed
+
+
+@pytest.mark.parametrize("ratio", [2.0, 0.5])
+def test_factor_of_two_fails(ratio):
+    assert not proof.sampling_verdict(ratio, proof.combined_error(50, 200))[1]
+
+
+def test_median_over_entries_in_both_orders():
+    check = np.ones((1, 3))
+    assert proof.median_ratio(np.array([[1.0, 2.0, 10.0]]), check) == 2.0
+    assert proof.median_ratio(np.array([[10.0, 1.0, 2.0]]), check) == 2.0
+
+
+@pytest.mark.parametrize("written, check", [
+    (np.ones((2, 2)), np.ones((2, 3))),
+    (np.ones((2, 2)), np.zeros((2, 2))),
+    (np.full((2, 2), np.nan), np.ones((2, 2))),
+    (np.ones((0, 2)), np.ones((0, 2))),
+])
+def test_garbled_tables_fail(written, check):
+    with pytest.raises(proof.ProofError):
+        proof.median_ratio(written, check)
+
+
+def test_sampling_seeds_must_be_new(config, tmp_path):
+    local = copy.deepcopy(config)
+    local["sigma"]["sampling_seed_base"] = 40
+    with pytest.raises(proof.ProofError, match="overlap"):
+        proof.sampling_settings(flow.Project(local, root=tmp_path))
+    local["sigma"].pop("sampling_point")
+    with pytest.raises(proof.ProofError, match="are needed"):
+        proof.sampling_settings(flow.Project(local, root=tmp_path))
+
+
+# EARLY AND LATE ORDER
+def test_threshold_by_hand():
+    assert proof.order_threshold(0.1) == pytest.approx(1.1 / 0.9)
+    assert proof.order_threshold(1.0) == math.inf
+
+
+def order(written_early, written_late, direct_early, direct_late, error=0.1):
+    return proof.order_entries(*(np.array([[v]]) for v in (written_early, written_late, direct_early, direct_late)),
+                               error)
+
+
+@pytest.mark.parametrize("direct, key", [((1.0, 1.3), "late_above"), ((1.3, 1.0), "early_above")])
+def test_qualified_order_kept_and_swapped(direct, key):
+    kept = order(*direct, *direct)
+    assert kept["qualified"] == kept[key] == 1 and kept["wrong"] == []
+    swapped = order(*direct[::-1], *direct)
+    assert swapped["qualified"] == 1 and swapped["wrong"] == [[0, 0]]
+
+
+def test_below_threshold_decides_nothing():
+    found = order(1.3, 1.0, 1.0, 1.2)
+    assert found["qualified"] == 0 and found["wrong"] == []
+    assert found["largest_asymmetry"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("factor, qualified", [(1 + 1e-9, 1), (1 - 1e-9, 0)])
+def test_just_past_the_threshold(factor, qualified):
+    limit = proof.order_threshold(0.1)
+    assert order(1.0, 2.0, 1.0, limit * factor)["qualified"] == qualified
+
+
+def test_errors_of_e_in_opposite_directions_pass():
+    # late written e low and early e high still keep their order where the direct run qualifies
+    direct_early, direct_late, error = 1.0, 1.3, 0.1
+    found = order(direct_early * (1 + error), direct_late * (1 - error), direct_early, direct_late, error)
+    assert found["qualified"] == 1 and found["wrong"] == []
+
+
+def test_order_of_a_garbled_table_fails():
+    with pytest.raises(proof.ProofError):
+        proof.order_entries(np.ones((2, 2)), np.ones((2, 2)), np.ones((2, 2)), np.zeros((2, 2)), 0.1)
+    with pytest.raises(proof.ProofError):
+        proof.order_entries(np.ones((2, 2)), np.ones((2, 3)), np.ones((2, 2)), np.ones((2, 2)), 0.1)
+
+
+def test_missing_direct_run_fails(sample_project):
+    project, cell = sample_project
+    entry = proof.order_cell(project, cell, None, None, project.build / "check" / "order",
+                             dict.fromkeys(proof.lvf.TABLES, 0.1))
+    assert not entry["passed"]
+    assert any("no run stored" in failure for failure in entry["failed"])
+
+
+def test_gate_errors_must_judge_this_model(config, tmp_path):
+    project = flow.Project(config, root=tmp_path)
+    cell = project.cells(["inv_1"])[0]
+    with pytest.raises(proof.ProofError, match="held_out_sigma.json is missing"):
+        proof.gate_errors(project, cell, "a", "b")
+    reports = tmp_path / "build" / "reports"
+    reports.mkdir(parents=True)
+    gate = {"model_sha256": "a", "sigma_sha256": "b", "relative_error": {"cell_rise": 0.1}}
+    (reports / "held_out_sigma.json").write_text(json.dumps({"cells": {cell.full_name: gate}}))
+    with pytest.raises(proof.ProofError, match="has not judged this model"):
+        proof.gate_errors(project, cell, "a", "c")
+    with pytest.raises(proof.ProofError, match="no relative error of cell_fall"):
+        proof.gate_errors(project, cell, "a", "b")
+
+
+# K SIGMA IN OPENSTA
+def test_pocv_shift_on_a_written_library(tmp_path):
+    entry = proof.pocv_cell(lvf_library(tmp_path / "a.lib"), find_cell("inv_1"), tmp_path / "sta")
+    assert entry["passed"] and len(entry["rows"]) == 8
+    assert {(r["side"], r["edge"], r["k"]) for r in entry["rows"]} == {
+        (side, edge, k) for side in ("early", "late") for edge in ("rise", "fall") for k in (3.0, 4.0)}
+
+
+def test_pocv_shift_of_a_doubled_sigma_fails(tmp_path, monkeypatch):
+    # OpenSTA reads the doubled library, the expected shift comes from the one with true sigma
+    true, doubled = lvf_library(tmp_path / "a.lib"), lvf_library(tmp_path / "b.lib", late_scale=2.0)
+    from pavtfit import pocv
+    run = pocv.run_sta
+    monkeypatch.setattr(pocv, "run_sta", lambda library, *rest, **kw: run(doubled, *rest, **kw))
+    entry = proof.pocv_cell(true, find_cell("inv_1"), tmp_path / "sta")
+    assert not entry["passed"]
+    assert all(not r["passed"] for r in entry["rows"] if r["side"] == "late")
+
+
+def test_pocv_needs_lvf_and_an_arc_without_side_states(tmp_path):
+    with pytest.raises(proof.ProofError, match="has no LVF"):
+        proof.pocv_cell(lvf_library(tmp_path / "a.lib", with_sigma=False), find_cell("inv_1"), tmp_path)
+    with pytest.raises(proof.ProofError, match="without side states"):
+        proof.pocv_cell(lvf_library(tmp_path / "a.lib"), find_cell("mux2_1"), tmp_path)

@@ -44,6 +44,9 @@ The steps can be run one by one:
     .venv/bin/pavtfit validate
     .venv/bin/pavtfit inversion
     .venv/bin/pavtfit sigma
+    .venv/bin/pavtfit sampling
+    .venv/bin/pavtfit order
+    .venv/bin/pavtfit mismatch
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
 
 `characterize --points all` runs the nominal decks of every point set and the sample decks of
@@ -66,6 +69,17 @@ there with the library's seeds, with a bound of 15% or 1 ps, whichever is larger
 (`build/reports/held_out_sigma.md`). `predict` writes
 `build/lib/pavtfit_sky130hd__tt_085C_1v72.lib`. A point outside 1.20 V to 1.95 V or -40 C to
 125 C is written but reported as extrapolated, on the terminal and in the header comment.
+`sampling` compares the written sigma at `sigma.sampling_point` with a run of 200 samples on
+seeds that no other run takes, as the median ratio over each table, within 4 times the combined
+sampling error of both sides (`build/reports/sampling.md`). `order` checks, at the sigma
+held-out points, that written late and early sigma keep the order of the same-seed direct run
+wherever that run's asymmetry is larger than the gate's measured error could turn. `mismatch`
+reads every device's delvto back from inv_1's sample decks by an operating point and compares
+its spread with the kit's model. `pocv --vdd 1.8 --temp 100` times a one-arc path in OpenSTA's
+POCV mode at K = 3 and 4 and compares the shift with K times the written sigma.
+`margin --vdd V --temp T --slew S --load C --k K` prints the early and late delay of every
+written arc at K sigma.
+
 `predict` also prints the temperature inversion flags of every written cell at the requested
 voltage and writes them into the header. Outside 1.20 V to 1.95 V it gives no flag. Only
 cells that passed the held-out check are written, and a sigma cell only with LVF and after its
