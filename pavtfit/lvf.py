@@ -1,4 +1,5 @@
 import hashlib
+import math
 import json
 import zipfile
 
@@ -250,11 +251,28 @@ def judge_point(project, cell, point, model, sigma_model, folder):
     pairs, missing = written_pairs(path, cell, direct, project.grid(cell))
     records = {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
                for name, table, side, values, reference in pairs}
+    # worst relative error per table kind, taken over whichever labelling of early and late fits
+    # an entry better, so that a writer that swaps them cannot widen the order check's threshold
+    sides = {}
+    for name, table, side, values, reference in pairs:
+        sides.setdefault((name, table), {})[side] = (np.asarray(values, dtype=float), reference)
     relative = {}
-    for _, table, _, values, reference in pairs:
-        worst = float(np.max(np.abs(np.asarray(values) - reference) / reference))
+    for (name, table), found in sides.items():
+        if set(found) != set(SIDES):
+            continue
+        worst = unlabelled_error(found["early"][0], found["late"][0], found["early"][1], found["late"][1])
         relative[table] = max(relative.get(table, 0.0), worst)
     return records, missing, relative
+
+
+def unlabelled_error(early, late, direct_early, direct_late):
+    """Worst relative error of a pair of tables, each entry under the labelling of early and late that fits it better."""
+    early, late = np.asarray(early, dtype=float), np.asarray(late, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        kept = np.maximum(np.abs(early - direct_early) / direct_early, np.abs(late - direct_late) / direct_late)
+        swapped = np.maximum(np.abs(late - direct_early) / direct_early, np.abs(early - direct_late) / direct_late)
+        worst = float(np.max(np.minimum(kept, swapped)))
+    return worst if np.isfinite(worst) else math.inf
 
 
 def judge_cell(project, cell, model, sigma_model, folder):

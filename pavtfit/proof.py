@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import checks, liberty, lvf, sigma
+from . import checks, liberty, lvf, margin, sigma
 from .lvf import SIDES
 from .carry import CarryError
 from .deck import Point
@@ -288,11 +288,15 @@ def pocv_cell(library, cell, folder):
     slew, load = float(group["index_1"][i]), float(group["index_2"][j])
     shifted = pocv.shifts(pocv.run_sta(library, cell, arc.pin, slew, load, POCV_QUANTILES, folder))
     rows = []
-    for side in SIDES:
-        for edge in ("rise", "fall"):
-            written = float(sigma_tables[f"ocv_sigma_cell_{edge}"][side]["values"][i, j])
-            for k in POCV_QUANTILES:
-                record = pocv.shift_check(shifted[(side, edge)][k], k * written)
+    for edge in ("rise", "fall"):
+        pair = {side: float(sigma_tables[f"ocv_sigma_cell_{edge}"][side]["values"][i, j]) for side in SIDES}
+        delay = float(timing[0]["tables"][f"cell_{edge}"]["values"][i, j])
+        for k in POCV_QUANTILES:
+            # the product's margin, as a shift from the delay, is what OpenSTA must reproduce
+            early, late = margin.margin(delay, pair["early"], pair["late"], k)
+            for side, expected in (("early", delay - early), ("late", late - delay)):
+                written = pair[side]
+                record = pocv.shift_check(shifted[(side, edge)][k], expected)
                 record.update(side=side, edge=edge, k=k, sigma=written)
                 rows.append(record)
     return {"pin": arc.pin, "slew": slew, "load": load, "rows": rows,

@@ -152,3 +152,17 @@ def test_pocv_needs_lvf_and_an_arc_without_side_states(tmp_path):
         proof.pocv_cell(lvf_library(tmp_path / "a.lib", with_sigma=False), find_cell("inv_1"), tmp_path)
     with pytest.raises(proof.ProofError, match="without side states"):
         proof.pocv_cell(lvf_library(tmp_path / "a.lib"), find_cell("mux2_1"), tmp_path)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_order_error_does_not_grow_when_early_and_late_swap(swap):
+    direct_early, direct_late = np.array([1.0, 2.0]), np.array([1.3, 2.6])
+    early, late = np.array([1.05, 2.0]), np.array([1.3, 2.4])
+    if swap:
+        early, late = late, early
+    assert proof.lvf.unlabelled_error(early, late, direct_early, direct_late) == pytest.approx(0.2 / 2.6)
+
+
+def test_order_error_of_a_zero_direct_sigma_is_infinite():
+    assert proof.lvf.unlabelled_error([1.0], [1.0], np.array([0.0]), np.array([1.0])) == math.inf
+    assert proof.order_threshold(math.inf) == math.inf
