@@ -1179,3 +1179,93 @@ direct flag that decided anything. The rows below give the findings and what was
      - note
      - The check runs at the held-out voltages. The training voltages are reported only.
      - ``doc/design.rst``
+
+Review of the sigma proof
+-------------------------
+
+The sampling, order, mismatch-wiring and K-sigma checks went to one review with only the
+requirements and the design as built, with the CI figures. The rows give its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The order threshold breaks when e reaches 1.
+     - An entry on the 1 ps floor written 2.1 times its direct sigma gives e = 1.1 and a
+       negative threshold.
+     - high
+     - None needed. An e of 1 or more, or an infinite e from a zero direct sigma, gives an
+       infinite threshold, so that table kind decides nothing.
+     - ``tests/test_proof.py::test_threshold_by_hand``,
+       ``test_order_error_of_a_zero_direct_sigma_is_infinite``
+   * - 2
+     - e is measured on the labels it checks.
+     - A real swap of early and late inflates the gate's error and so the threshold, and the
+       fault hides it by copying a correct gate report.
+     - high
+     - The gate's relative error of each entry is taken under whichever labelling of early and
+       late fits it better. With the writer swapped and the gate run again, e stayed at 0.026
+       for cell_rise and the order check still failed inv_1 cell_rise at (1.22 V, -33 C).
+     - ``tests/test_proof.py::test_order_error_does_not_grow_when_early_and_late_swap``
+   * - 3
+     - A cell with no qualifying entry fails.
+     - A correct cell whose asymmetry stays small everywhere fails the library command.
+     - medium
+     - Not changed. A check that decides nothing cannot pass, so such a cell stands as a miss
+       with its largest asymmetries in the report. inv_1 qualified at 1086 entries in CI.
+     - ``build/reports/order.md``
+   * - 4
+     - The combined sampling error assumes normal samples.
+     - A late side skewed at cold low voltage can carry more error than 0.78/sqrt(N).
+     - medium
+     - None yet. k stays 4. The largest distance in CI was 1.49 errors. A per-table error from
+       the samples' influence (``sigma.relative_error``) is the natural next step.
+     - ``build/reports/sampling.md``
+   * - 5
+     - No floor in the sampling check.
+     - Entries under 1 ps follow the floor, and a zero check sigma fails a whole table.
+     - medium
+     - Not changed. The median is not moved by a minority of such entries, and a zero sigma on
+       the check's side is a check that cannot decide, so it fails.
+     - ``tests/test_proof.py::test_garbled_tables_fail``
+   * - 6
+     - The wiring check replaces the deck's control block.
+     - A seed set inside ``.control`` and lost there would pass.
+     - medium
+     - None needed. The seed and mismatch switch are set before ``.control`` and kept byte for
+       byte. delvto read inside real sample decks equalled the check's for seeds 1, 2 and 50.
+     - ``tests/test_mismatch.py``
+   * - 7
+     - Both measured spreads are about 12% high.
+     - 35.75 against 32.19 mV and 16.11 against 14.20 mV.
+     - medium
+     - None. Over 1000 seeds the ratios were 1.029 and 1.007 (a scratch run, not kept), so
+       seeds 1 to 50 are high by chance. A common scale of 1.12 would pass the band.
+     - ``build/reports/mismatch_wiring.md``
+   * - 8
+     - OpenSTA's shift bypasses the margin function.
+     - The margin function is never compared with OpenSTA.
+     - low
+     - The expected shift is now the product's margin less the delay. Arrivals are read with
+       six decimals in ns.
+     - ``pavtfit pocv`` in ``./run tests``
+   * - 9
+     - Stored e may be rounded.
+     - 0.026 stored for 0.0264.
+     - low
+     - None needed. The report stores full precision.
+     - ``build/reports/held_out_sigma.json``
+   * - 10
+     - Items missing from the plan.
+     - The margin command, tests, wiring into ``./run``, CI time, the note and pending rows.
+     - low
+     - Built, and listed in ``doc/design.rst``. The library command has not run them
+       (``plan:library_build``), and CI time stands in ``plan:ci_budget``.
+     - ``./run tests``
