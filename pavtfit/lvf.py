@@ -1,6 +1,6 @@
 import hashlib
-import math
 import json
+import math
 import zipfile
 
 import numpy as np
@@ -226,9 +226,12 @@ def compare_written(path, cell, direct, grid):
     """Every ocv_sigma table of a written library against direct sigma: the worst record of each
     arc, group and side, and the groups that are missing."""
     pairs, missing = written_pairs(path, cell, direct, grid)
-    records = {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
-               for name, table, side, values, reference in pairs}
-    return records, missing
+    return sigma_records(pairs), missing
+
+
+def sigma_records(pairs):
+    return {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
+            for name, table, side, values, reference in pairs}
 
 
 def write_at(project, cell, point, model, sigma_model, path, purpose):
@@ -249,8 +252,7 @@ def judge_point(project, cell, point, model, sigma_model, folder):
     path = write_at(project, cell, point, model, sigma_model, folder / point.tag / f"{cell.full_name}.lib",
                     "held-out sigma gate")
     pairs, missing = written_pairs(path, cell, direct, project.grid(cell))
-    records = {f"{name} {group_name(table)} {side}": checks.sigma_worst(values, reference)
-               for name, table, side, values, reference in pairs}
+    records = sigma_records(pairs)
     # worst relative error per table kind, taken over whichever labelling of early and late fits
     # an entry better, so that a writer that swaps them cannot widen the order check's threshold
     sides = {}

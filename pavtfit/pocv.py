@@ -10,7 +10,6 @@ from .checks import CheckError
 SCRIPT = Path(__file__).with_name("sta") / "pocv.tcl"
 SHIFT_PCT = 1.0
 MEAN_NS = 2e-6      # two steps of the six digits printed
-TIMEOUT_S = 120
 SIDES = {"min": "early", "max": "late"}
 EDGES = ("rise", "fall")
 LINE = re.compile(r"(?P<what>mean|arrival) (?P<kind>min|max) (?P<edge>rise|fall)"
@@ -46,11 +45,8 @@ def run_sta(library, cell, pin, slew, load, quantiles, folder, script=SCRIPT):
     env = dict(os.environ, LIBERTY=str(library), NETLIST=str(folder / "top.v"), FROM=pin.lower(),
                TO=cell.output.lower(), SLEW_NS=repr(float(slew)), LOAD_PF=repr(float(load)),
                QUANTILES=" ".join(repr(q) for q in quantiles))
-    try:
-        proc = subprocess.run([sta, "-exit", "-no_init", "-no_splash", str(script)], env=env,
-                              capture_output=True, text=True, timeout=TIMEOUT_S, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"sta did not finish within {TIMEOUT_S} s on {library}")
+    proc = subprocess.run([sta, "-exit", "-no_init", "-no_splash", str(script)], env=env,
+                          capture_output=True, text=True, cwd=folder)
     (folder / "sta.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         tail = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])

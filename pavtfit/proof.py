@@ -198,11 +198,8 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
 
 # COMMANDS
 def judged_cells(project, args):
-    from .inversion import judged_model
-    held_out = json.loads((project.build / "reports" / "held_out.json").read_text()) \
-        if (project.build / "reports" / "held_out.json").is_file() else None
-    if held_out is None:
-        raise ProofError(f"{project.build / 'reports' / 'held_out.json'} is missing: run pavtfit validate")
+    from .inversion import judged_model, read_held_out
+    held_out = read_held_out(project)
     cells = [c for c in Sampling(project).cells() if args.cells is None or c.name in args.cells]
     out = []
     for cell in cells:
