@@ -4,77 +4,13 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import checks, cluster, heldout, inversion, liberty, lvf, margin, mismatch, pool, proof, sigma
+from . import characterize, checks, cluster, heldout, inversion, liberty, lvf, margin, mismatch, proof, sigma
 from .deck import Point, corner_name
-from .flow import (FlowError, Project, RunFailed, arc_tables, extrapolated, library_path,
+from .flow import (FlowError, Project, RunFailed, extrapolated, library_path,
                    load_config)
 from .carry import CarryError
 from .kit import KitError
 from .samples import Sampling
-
-
-NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit", "inversion")
-SIGMA_SETS = ("sigma_training", "sigma_held_out")
-SAMPLING_SET = "sigma_sampling"
-
-
-def point_set(project, name):
-    sampling = Sampling(project)
-    sets = {"training": project.training_points, "held_out": project.held_out_points,
-            "fresh": project.fresh_points, "third": project.third_points,
-            "kit": project.kit_corner_points, "inversion": lambda: inversion.points(project),
-            "sigma_training": sampling.training_points,
-            "sigma_held_out": sampling.held_out_points}
-    if name not in sets:
-        raise FlowError(f"unknown point set {name}")
-    return sets[name]()
-
-
-def expand_sets(names):
-    """Set names: all for every nominal and sigma set, sigma for the sigma sets."""
-    out = []
-    for name in names:
-        group = {"all": NOMINAL_SETS + SIGMA_SETS + (SAMPLING_SET,),
-                 "sigma": SIGMA_SETS + (SAMPLING_SET,)}.get(name, (name,))
-        out += [n for n in group if n not in out]
-    return out
-
-
-def cmd_characterize(project, args):
-    with cluster.executor(args.scheduler) as executor:
-        return characterize(project, args, executor)
-
-
-def characterize(project, args, executor):
-    nominal, sampled = [], []
-    names = expand_sets(args.points)
-    for name in names:
-        if name == SAMPLING_SET:
-            continue
-        target = sampled if name in SIGMA_SETS else nominal
-        target += [p for p in point_set(project, name) if p not in target]
-    cells = project.cells(args.cells)
-    sampling = Sampling(project)
-    sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
-    extra = [job for c in sigma_cells for p in sampled for job in sampling.jobs(c, p)]
-    if SAMPLING_SET in names:
-        extra += [job for c in sigma_cells for job in proof.sampling_jobs(project, c)]
-    study = sampling.between_point()
-    if args.between and study is not None:
-        extra += [job for c in sigma_cells if c.name == sampling.config.get("between_cell")
-                  for job in sampling.between_jobs(c, study)]
-    jobs = [job for c in cells for p in nominal for job in project.jobs(c, p)] + extra
-    runs = project.build / "runs"
-    count = pool.run_jobs(jobs, runs, project.build / "work", workers=project.workers(),
-                          executor=executor, limit=args.limit, quiet=args.quiet)
-    failed = [(job.label, result["missing_count"], result["errors"][:3]) for job in jobs
-              if (result := pool.load_result(runs, job)) is not None and not result["ok"]]
-    print(f"characterize: {len(cells)} cells at {len(nominal)} points, "
-          f"{len(sigma_cells)} cells by {sampling.count()} samples at {len(sampled)} sigma points, "
-          f"{count} runs simulated")
-    for label, missing, errors in failed:
-        print(f"  failed run: {label}, {missing} measures missing {'; '.join(errors)}")
-    return 1 if failed else 0
 
 
 def fit_one(project, cell):
@@ -278,7 +214,7 @@ def cmd_report(project, args):
     judged_sigma = report.read_report(reports / "held_out_sigma.json") if Sampling(project).cells() else None
     between = report.read_report(reports / "sigma_between.json", required=False)
     deck_forms = report.read_report(Path(args.out) / "deck_forms.json")
-    folder = report.write_results(args.out, held_out, signoff_report, project.build / "runs",
+    folder = report.write_results(args.out, held_out, signoff_report, project.runs,
                                   header, wall, project.config["ci"]["cells"],
                                   judged_sigma, between, deck_forms, sweep)
     print(f"report: {folder}")
@@ -314,7 +250,7 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     p = sub.add_parser("characterize", help="run the ngspice decks of a point set")
     p.add_argument("--points", nargs="+", default=["all"],
-                   help="training, held_out, fresh, third, kit, inversion, sigma_training, "
+                   help="training, held_out, fresh, third, kit, inversion, sigma_training, nominal, "
                         "sigma_held_out, sigma_sampling, sigma or all")
     p.add_argument("--cells", nargs="+")
     p.add_argument("--limit", type=int, help="stop after this many new runs")
@@ -365,7 +301,7 @@ def main(argv=None):
     p.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     args.scheduler = cluster.scheduler_address(args.scheduler)
-    commands = {"characterize": cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
+    commands = {"characterize": characterize.cmd_characterize, "fit": cmd_fit, "predict": cmd_predict,
                 "validate": cmd_validate, "report": cmd_report, "sigma": cmd_sigma, "between": cmd_between,
                 "cells": cmd_cells, "corners": cmd_corners, "inversion": inversion.cmd_inversion,
                 "sampling": proof.cmd_sampling, "order": proof.cmd_order, "margin": margin.cmd_margin, "pocv": proof.cmd_pocv,

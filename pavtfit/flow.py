@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, measure, pool
+from . import fit, kit, measure, pool, store
 from .cells import cell as find_cell
 from .deck import Point, corner_name, ramp_ns, render
 
@@ -49,6 +49,7 @@ class Project:
         self.config = config or load_config()
         self.root = Path(root)
         self.build = self.root / "build"
+        self.runs = store.runs_dir(self.build)
         self.header = kit.read_header(self.config["kit"], self.config["header_corner"])
         self._grids = {}
 
@@ -200,7 +201,7 @@ class Project:
 
 def stored_values(project, job, who):
     """The measures of a stored run; a run that is missing or failed raises RunFailed."""
-    result = pool.load_result(project.build / "runs", job)
+    result = pool.load_result(project.runs, job)
     if result is None:
         raise RunFailed(f"{who}: no run stored (run pavtfit characterize)")
     if not result["ok"]:

@@ -431,7 +431,7 @@ def check(project, cell, point, executor=None, quiet=True):
     config = project.config
     models = kit_models(config["kit"], config.get("process", "tt"), str(kitmod.pdk_root()))
     jobs, devices = wiring_jobs(project, cell, point, models)
-    runs = project.build / "runs"
+    runs = project.runs
     pool.run_jobs(jobs, runs, project.build / "work", workers=project.workers(), executor=executor,
                   quiet=quiet)
     results = [pool.load_result(runs, job) for job in jobs]

@@ -1,5 +1,3 @@
-import hashlib
-import json
 import os
 import shutil
 import socket
@@ -7,11 +5,13 @@ import subprocess
 import sys
 import tempfile
 import threading
+import time
 import uuid
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import store
 from .measure import check_run, problems
 
 SPICEINIT = """set ngbehavior=hsa
@@ -25,10 +25,13 @@ class Job:
     label: str       # cell, point and sample, for the progress line
     deck: str
     meta: dict
+    _key: str = field(default=None, repr=False, compare=False)
 
     @property
     def key(self):
-        return hashlib.sha256(self.deck.encode()).hexdigest()[:24]
+        if self._key is None:
+            self._key = store.key(self.deck)
+        return self._key
 
 
 def usable_cores():
@@ -40,14 +43,11 @@ def usable_cores():
 
 
 def result_path(runs_dir, job):
-    return Path(runs_dir) / f"{job.key}.json"
+    return store.record_path(runs_dir, job)
 
 
 def load_result(runs_dir, job):
-    path = result_path(runs_dir, job)
-    if not path.is_file():
-        return None
-    return json.loads(path.read_text())
+    return store.load(runs_dir, job)
 
 
 def run_folder(work_root):
@@ -68,11 +68,15 @@ def run_folder(work_root):
     raise RuntimeError(f"{socket.gethostname()}: no run folder under {work_root} or {roots[-1]}")
 
 
-def run(job, work_root):
-    """Run one deck in this thread's run folder and give back its result, storing nothing."""
+def run(job, work_root, version=None):
+    """Run one deck in this thread's run folder and give back its result, storing nothing.
+
+    version is the client's ngspice, and a worker with another one refuses the deck.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RuntimeError(f"ngspice is not on PATH of {socket.gethostname()}")
+    store.check_version(version)
     folder = run_folder(work_root)
     (folder / "deck.sp").write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -94,70 +98,110 @@ def run(job, work_root):
     return {"key": job.key, "label": job.label, "meta": job.meta, "ok": ok,
             "returncode": child.returncode, "missing": missing[:50],
             "missing_count": len(missing), "errors": errors[:20], "cpu_s": round(cpu, 3),
-            "worker": f"{socket.gethostname()}:{os.getpid()}", "values": values}
+            "worker": f"{socket.gethostname()}:{os.getpid()}",
+            "ngspice": store.version_line(store.ngspice_version()), "values": values}
 
 
-def store(runs_dir, job, result):
-    """Write a result under its deck hash, through a file of this process that is then renamed."""
-    path = result_path(runs_dir, job)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f"{path.stem}.{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(result))
-    tmp.replace(path)
+def store_result(runs_dir, job, result):
+    """Store a result under its key; the first record of a key stays."""
+    return store.save(runs_dir, job, result)
 
 
 def simulate(job, runs_dir, work_root):
     """Run one deck here and store its result."""
     result = run(job, work_root)
-    store(runs_dir, job, result)
+    store_result(runs_dir, job, result)
     return job.key, result["ok"]
 
 
-def progress(done, total, label, stream=sys.stderr):
-    if not stream.isatty():
-        # a log gets a line every tenth of the job, not a redrawn bar
-        if done == total or done * 10 // total != (done - 1) * 10 // total:
-            stream.write(f"{done}/{total} runs done\n")
-            stream.flush()
-        return
-    width = 30
-    filled = width * done // total if total else width
-    stream.write(f"\r[{'#' * filled}{'.' * (width - filled)}] {done}/{total} {label[:40]:40s}")
-    if done == total:
-        stream.write("\n")
-    stream.flush()
+def clock(seconds):
+    seconds = int(round(seconds))
+    return f"{seconds // 3600}:{seconds % 3600 // 60:02d}:{seconds % 60:02d}"
 
 
-def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, quiet=False):
+class Progress:
+    """Runs done, elapsed time and time left: redrawn on a terminal, a line every 100 runs in a log.
+
+    Time left scales the elapsed time by the estimated CPU of the runs left over that of the
+    runs done, so a cheap first cell does not make an expensive last one look short.
+    """
+
+    EVERY = 100
+
+    def __init__(self, jobs, cost, workers, stream=None, quiet=False):
+        self.stream = stream or sys.stderr
+        self.quiet = quiet
+        self.total = len(jobs)
+        self.cost_left = sum(cost(job) for job in jobs)
+        self.cost_done = 0.0
+        self.cost = cost
+        self.workers = max(1, workers)
+        self.done = 0
+        self.start = time.monotonic()
+
+    def left(self, elapsed):
+        if self.cost_done > 0 and elapsed > 0:
+            return elapsed * self.cost_left / self.cost_done
+        return self.cost_left / self.workers
+
+    def line(self):
+        elapsed = time.monotonic() - self.start
+        return (f"{self.done}/{self.total} runs done, {clock(elapsed)} elapsed, "
+                f"about {clock(self.left(elapsed))} left")
+
+    def step(self, job):
+        self.done += 1
+        spent = self.cost(job)
+        self.cost_done += spent
+        self.cost_left = max(0.0, self.cost_left - spent)
+        if self.quiet:
+            return
+        if self.stream.isatty():
+            self.stream.write(f"\r{self.line()} {job.label[:40]:40s}")
+            if self.done == self.total:
+                self.stream.write("\n")
+        elif self.done % self.EVERY == 0 or self.done == self.total or self.done == 1:
+            self.stream.write(self.line() + "\n")
+        self.stream.flush()
+
+
+def missing(jobs, runs_dir):
+    """The jobs, one a key, that have no readable stored result."""
+    unique = {job.key: job for job in jobs}
+    return [job for job in unique.values() if store.load(runs_dir, job) is None]
+
+
+def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, quiet=False, cost=None):
     """Simulate what has no stored result and give the number of runs stored.
 
     executor is a concurrent.futures executor or a Dask distributed Client, and by default a
     process pool of workers. Workers only run decks, and this process stores every result.
-    limit stops after that many new runs.
+    limit stops after that many new runs. cost gives a job's estimated CPU for the time left.
     """
     runs_dir = Path(runs_dir)
     runs_dir.mkdir(parents=True, exist_ok=True)
     work_root = str(Path(work_root).resolve())
-    unique = {job.key: job for job in jobs}
-    todo = [job for job in unique.values() if not result_path(runs_dir, job).is_file()]
+    todo = missing(jobs, runs_dir)
     if limit is not None:
         todo = todo[:limit]
     total = len(todo)
     if not total:
         return 0
 
+    version = store.ngspice_version()
+    tracker = Progress(todo, cost or (lambda job: 1.0), workers, quiet=quiet)
     own = executor is None
     if own:
         executor = ProcessPoolExecutor(max_workers=max(1, workers))
     if isinstance(executor, Executor):
         completed = as_completed
-        submit = lambda job: executor.submit(run, job, work_root)
+        submit = lambda job: executor.submit(run, job, work_root, version)
     else:
         from distributed import as_completed as dask_completed
         completed = lambda futures: dask_completed(futures, loop=executor.loop)
         # The deck hash names the task on the dashboard, and the added nonce keeps a key of an
         # earlier call, cancelled or not yet forgotten by the scheduler, from standing in for it.
-        submit = lambda job: executor.submit(run, job, work_root,
+        submit = lambda job: executor.submit(run, job, work_root, version,
                                              key=f"ngspice-{job.key}-{uuid.uuid4().hex[:8]}")
 
     futures = {}
@@ -165,12 +209,14 @@ def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, qu
     try:
         futures = {submit(job): job for job in todo}
         for future in completed(list(futures)):
-            result = future.result()
+            try:
+                result = future.result()
+            except store.VersionMismatch as error:
+                raise store.StoreError(str(error)) from None
             job = futures.pop(future)
-            store(runs_dir, job, result)
+            store_result(runs_dir, job, result)
             done += 1
-            if not quiet:
-                progress(done, total, job.label)
+            tracker.step(job)
     finally:
         if own:
             executor.shutdown(wait=True, cancel_futures=True)

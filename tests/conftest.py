@@ -1,5 +1,6 @@
 import copy
 import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,10 +9,13 @@ from string import Template
 import numpy as np
 import pytest
 
-from pavtfit import deck, flow, kit, liberty, measure, pool
+from pavtfit import deck, flow, kit, liberty, measure, pool, store
 from pavtfit.cells import cell as find_cell
 from pavtfit.deck import Point
 from pavtfit.samples import Sampling
+
+# the tests make stores of their own and never read or write a user's run store
+os.environ.pop(store.VARIABLE, None)
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,7 +141,8 @@ def synthetic_values(project, cell, point, job, shift_ns=0.0):
 
 
 def write_result(project, job, values, ok=True, missing=()):
-    result = {"key": job.key, "label": job.label, "meta": job.meta, "ok": ok, "returncode": 0,
+    result = {"key": job.key, "deck_sha256": store.deck_sha256(job.deck), "label": job.label,
+              "meta": job.meta, "ok": ok, "returncode": 0,
               "missing": list(missing), "missing_count": len(missing), "errors": [], "values": values}
     path = pool.result_path(project.build / "runs", job)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -75,7 +75,7 @@ def test_killed_worker_runs_are_rerun_and_stored_once(client, tmp_path, monkeypa
     pids = {pid: address for address, pid in client.run(os.getpid).items()}
     writes = Counter()
     killed = {}
-    store = pool.store
+    store = pool.store_result
 
     def counted(runs_dir, job, result):
         writes[job.key] += 1
@@ -85,7 +85,7 @@ def test_killed_worker_runs_are_rerun_and_stored_once(client, tmp_path, monkeypa
             os.kill(pid, signal.SIGKILL)
         store(runs_dir, job, result)
 
-    monkeypatch.setattr(pool, "store", counted)
+    monkeypatch.setattr(pool, "store_result", counted)
     runs = tmp_path / "runs"
     assert pool.run_jobs(jobs, runs, tmp_path / "work", executor=client, quiet=True) == len(jobs)
 

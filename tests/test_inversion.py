@@ -214,10 +214,11 @@ def test_flags_that_disagree_fail_the_cell(flagged):
     cold, hot = Point(1.24, -40.0), Point(1.24, 125.0)
     for job_cold, job_hot in zip(project.jobs(cell, cold), project.jobs(cell, hot)):
         runs = project.build / "runs"
-        cold_text = flow.pool.result_path(runs, job_cold).read_text()
-        hot_text = flow.pool.result_path(runs, job_hot).read_text()
-        flow.pool.result_path(runs, job_cold).write_text(hot_text)
-        flow.pool.result_path(runs, job_hot).write_text(cold_text)
+        cold_record = flow.pool.load_result(runs, job_cold)
+        hot_record = flow.pool.load_result(runs, job_hot)
+        cold_record["values"], hot_record["values"] = hot_record["values"], cold_record["values"]
+        for job, record in ((job_cold, cold_record), (job_hot, hot_record)):
+            flow.pool.result_path(runs, job).write_text(json.dumps(record))
     entry = heldout.validate(project, [cell])["cells"][cell.full_name]
     assert not entry["passed"]
     assert any(f.startswith("temperature inversion at 1.24 V: A/default cell_") for f in entry["failed"])

@@ -195,9 +195,9 @@ def test_garbled_store_fails_through_check(own_store, models):
     jobs, devices = mismatch.wiring_jobs(project, cell, point, models)
     seeds = Sampling(project).seeds()
     for job, result in zip(jobs, good_results(devices, models, seeds)):
-        pool.store(project.build / "runs", job, dict(result, cpu_s=0.0))
+        pool.store_result(project.build / "runs", job, dict(result, cpu_s=0.0))
     assert mismatch.check(project, cell, point)["passed"]
-    pool.store(project.build / "runs", jobs[9], {"ok": True, "cpu_s": 0.0,
+    pool.store_result(project.build / "runs", jobs[9], {"ok": True, "cpu_s": 0.0,
                                                  "values": {devices[1]["vector"]: -0.01}})
     report = mismatch.check(project, cell, point)
     assert not report["passed"]

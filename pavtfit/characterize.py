@@ -1,0 +1,92 @@
+import sys
+
+from . import cluster, inversion, plan, pool, proof
+from .flow import FlowError
+from .samples import Sampling
+
+NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit", "inversion")
+SIGMA_SETS = ("sigma_training", "sigma_held_out")
+SAMPLING_SET = "sigma_sampling"
+
+
+def point_set(project, name):
+    sampling = Sampling(project)
+    sets = {"training": project.training_points, "held_out": project.held_out_points,
+            "fresh": project.fresh_points, "third": project.third_points,
+            "kit": project.kit_corner_points, "inversion": lambda: inversion.points(project),
+            "sigma_training": sampling.training_points,
+            "sigma_held_out": sampling.held_out_points}
+    if name not in sets:
+        raise FlowError(f"unknown point set {name}")
+    return sets[name]()
+
+
+def expand_sets(names):
+    """Set names: all for every nominal and sigma set, nominal for the nominal sets, sigma for the sigma sets."""
+    out = []
+    for name in names:
+        group = {"all": NOMINAL_SETS + SIGMA_SETS + (SAMPLING_SET,),
+                 "nominal": NOMINAL_SETS,
+                 "sigma": SIGMA_SETS + (SAMPLING_SET,)}.get(name, (name,))
+        out += [n for n in group if n not in out]
+    return out
+
+
+def job_list(project, args):
+    """Nominal jobs of every cell, then the sample decks of each sigma cell in turn; and the counts."""
+    nominal, sampled = [], []
+    names = expand_sets(args.points)
+    for name in names:
+        if name == SAMPLING_SET:
+            continue
+        target = sampled if name in SIGMA_SETS else nominal
+        target += [p for p in point_set(project, name) if p not in target]
+    cells = project.cells(args.cells)
+    sampling = Sampling(project)
+    sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
+    jobs = [job for c in cells for p in nominal for job in project.jobs(c, p)]
+    for c in sigma_cells:
+        jobs += [job for p in sampled for job in sampling.jobs(c, p)]
+        if SAMPLING_SET in names:
+            jobs += proof.sampling_jobs(project, c)
+        study = sampling.between_point()
+        if args.between and study is not None and c.name == sampling.config.get("between_cell"):
+            jobs += sampling.between_jobs(c, study)
+    counts = (len(cells), len(nominal), len(sigma_cells), sampling.count(), len(sampled))
+    return jobs, counts
+
+
+def cmd_characterize(project, args):
+    if args.limit is not None and args.limit < 0:
+        raise FlowError(f"--limit {args.limit}: a count of runs is never negative")
+    with cluster.executor(args.scheduler) as executor:
+        return characterize(project, args, executor)
+
+
+def characterize(project, args, executor, stream=None):
+    stream = stream or sys.stdout
+    jobs, (cells, nominal, sigma_cells, samples, sampled) = job_list(project, args)
+    unique = list({job.key: job for job in jobs}.values())
+    records = {job.key: pool.load_result(project.runs, job) for job in unique}
+    todo = [job for job in unique if records[job.key] is None]
+    estimate = plan.Estimate([r for r in records.values() if r is not None], plan.budget_figures())
+    workers = project.workers()
+    plan.print_plan(plan.summary(unique, todo, estimate), workers, stream)
+    if args.limit is not None and args.limit < len(todo):
+        stream.write(f"plan: --limit {args.limit} runs the first {args.limit} of them\n")
+    stream.flush()
+
+    count = pool.run_jobs(todo, project.runs, project.build / "work", workers=workers,
+                          executor=executor, limit=args.limit, quiet=args.quiet, cost=estimate)
+    for job in todo:
+        records[job.key] = pool.load_result(project.runs, job)
+    left = sum(record is None for record in records.values())
+    failed = [(job.label, r["missing_count"], r["errors"][:3]) for job in unique
+              if (r := records[job.key]) is not None and not r["ok"]]
+    print(f"characterize: {cells} cells at {nominal} points, {sigma_cells} cells by {samples} samples "
+          f"at {sampled} sigma points, {count} runs simulated, {left} decks left", file=stream)
+    for label, missing, errors in failed:
+        print(f"  failed run: {label}, {missing} measures missing {'; '.join(errors)}", file=stream)
+    if failed:
+        return 1
+    return 3 if left else 0
