@@ -21,21 +21,30 @@ def point_set(project, name):
     return sets[name]()
 
 
-def expand_sets(names):
-    """Set names: all for every nominal and sigma set, nominal for the nominal sets, sigma for the sigma sets."""
+def expand_sets(project, names):
+    """Set names: nominal for the sample's nominal sets, sigma for its sigma sets, all for both."""
+    sigma_sets = SIGMA_SETS + ((SAMPLING_SET,) if project.config["sigma"].get("sampling", True) else ())
     out = []
     for name in names:
-        group = {"all": NOMINAL_SETS + SIGMA_SETS + (SAMPLING_SET,),
-                 "nominal": NOMINAL_SETS,
-                 "sigma": SIGMA_SETS + (SAMPLING_SET,)}.get(name, (name,))
+        group = {"all": tuple(project.nominal_sets()) + sigma_sets,
+                 "nominal": tuple(project.nominal_sets()),
+                 "sigma": sigma_sets}.get(name, (name,))
         out += [n for n in group if n not in out]
     return out
+
+
+def cheapest_first(cells, estimate):
+    """Sigma cells by the estimated CPU of one sample deck, so the first libraries with LVF come soonest."""
+    def cost(cell):
+        per_sample = estimate.per_sample.get(cell.name)
+        return per_sample if per_sample is not None else float("inf")
+    return sorted(cells, key=cost)
 
 
 def job_list(project, args):
     """Nominal jobs of every cell, then the sample decks of each sigma cell in turn; and the counts."""
     nominal, sampled = [], []
-    names = expand_sets(args.points)
+    names = expand_sets(project, args.points)
     for name in names:
         if name == SAMPLING_SET:
             continue
@@ -43,7 +52,8 @@ def job_list(project, args):
         target += [p for p in point_set(project, name) if p not in target]
     cells = project.cells(args.cells)
     sampling = Sampling(project)
-    sigma_cells = [c for c in sampling.cells() if args.cells is None or c in cells]
+    sigma_cells = cheapest_first([c for c in sampling.cells() if args.cells is None or c in cells],
+                                 plan.Estimate([], plan.budget_figures()))
     jobs = [job for c in cells for p in nominal for job in project.jobs(c, p)]
     for c in sigma_cells:
         jobs += [job for p in sampled for job in sampling.jobs(c, p)]

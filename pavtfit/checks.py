@@ -67,3 +67,12 @@ def lvf_complete(timing):
     if missing:
         arc = timing["related_pin"] + (f" when {timing['when']}" if timing["when"] else "")
         raise CheckError(f"timing of {arc}: no {', '.join(missing)}")
+
+
+def print_verdict(label, name, entry, prefix, summary):
+    """One line per cell with its worst record, and its failures under it; 1 for a miss."""
+    worst = summary(merge(entry["tables"].values())) if entry["tables"] else "nothing compared"
+    print(f"{label}: {name} {'pass' if entry['passed'] else 'MISS'} {worst}")
+    for failure in entry["failed"]:
+        print(f"  {prefix}{failure}")
+    return 0 if entry["passed"] else 1

@@ -67,13 +67,32 @@ class Project:
     def third_points(self):
         return [Point(v, t) for v, t in self.config["points"].get("third", [])]
 
-    def judged_sets(self):
-        """Every point set that validate judges, in the order the sets were chosen."""
-        return {"held_out": self.held_out_points(), "fresh": self.fresh_points(),
-                "third": self.third_points()}
-
     def kit_corner_points(self):
         return [parse_corner(name) for name in self.config["points"]["kit_corners"]]
+
+    def judged_kit_points(self):
+        """Kit corners that are not training points; the others are the fitted runs themselves."""
+        training = self.training_points()
+        return [p for p in self.kit_corner_points() if p not in training]
+
+    def judged_sets(self):
+        """The point sets that validate judges, by name, in the configured order."""
+        sets = {"held_out": self.held_out_points, "fresh": self.fresh_points,
+                "third": self.third_points, "kit": self.judged_kit_points}
+        names = self.config["points"].get("judged")
+        if not isinstance(names, list) or not names:
+            raise FlowError("configuration: points.judged must be a list of point set names")
+        unknown = [name for name in names if name not in sets]
+        if unknown:
+            raise FlowError(f"configuration: points.judged has {unknown[0]}, not one of {', '.join(sets)}")
+        if len(set(names)) < len(names):
+            raise FlowError("configuration: points.judged names a set twice")
+        return {name: sets[name]() for name in names}
+
+    def nominal_sets(self):
+        """Names of the nominal point sets the sample characterizes."""
+        names = ["training"] + list(self.judged_sets()) + ["kit", "inversion"]
+        return list(dict.fromkeys(names))
 
     def cells(self, names=None):
         return [find_cell(name) for name in (names or self.config["cells"])]

@@ -8,6 +8,8 @@ from .flow import FlowError, RunFailed, arc_tables
 
 def validate(project, cells):
     sets = project.judged_sets()
+    if not any(sets.values()):
+        raise FlowError(f"the judged point sets {', '.join(sets)} hold no point")
     report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
               "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
               "cells": {}}

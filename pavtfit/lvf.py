@@ -5,9 +5,9 @@ import zipfile
 
 import numpy as np
 
-from . import checks, fit, liberty, sigma
+from . import checks, fit, liberty, lvf_expected, sigma
 from .carry import CarryError, SplineGrid
-from .flow import TABLE_KIND, TABLES, FlowError, RunFailed, arc_key, arc_tables, default_key
+from .flow import TABLE_KIND, TABLES, FlowError, RunFailed, arc_key, arc_tables
 from .kit import cell_area
 from .samples import Sampling
 
@@ -127,8 +127,8 @@ class SigmaModel:
         return out
 
 
-def header_lines(sampling, cells_with_sigma, cells_without):
-    """What a library's header says of its LVF tables."""
+def header_lines(sampling, cells_with_sigma, cells_without, reasons=()):
+    """What a library's header says of its LVF tables; reasons say why sigma cells carry none."""
     count = sampling.count()
     seeds = sampling.seeds()
     vdds, temps = sampling.axes()
@@ -147,6 +147,7 @@ def header_lines(sampling, cells_with_sigma, cells_without):
         lines.append("LVF: no cell of this library carries ocv_sigma tables.")
     if cells_without:
         lines.append(f"No LVF (sigma not run yet): {', '.join(cells_without)}.")
+    lines += [f"No LVF: {reason}." for reason in reasons]
     return lines
 
 
@@ -173,11 +174,9 @@ def direct_sigma(samples, count):
 def arc_states(cell):
     """The written arc's name and the arc keys it stands for, by (pin, sense, when)."""
     out = {}
-    for arc in cell.arcs:
-        out[(arc.pin, arc.sense, None)] = (default_key(cell, arc), [arc_key(arc, state) for state in arc.states])
-        if arc.has_side_states:
-            for state in arc.states:
-                out[(arc.pin, arc.sense, state.when)] = (arc_key(arc, state), [arc_key(arc, state)])
+    for (pin, sense, when), (name, _) in lvf_expected.written_arcs(cell).items():
+        arc = next(a for a in cell.arcs if (a.pin, a.sense) == (pin, sense))
+        out[(pin, sense, when)] = (name, [name] if when else [arc_key(arc, state) for state in arc.states])
     return out
 
 
@@ -185,16 +184,16 @@ def arc_states(cell):
 def written_pairs(path, cell, direct, grid):
     """Each ocv_sigma table of a written library beside its direct sigma, by arc key, on grid's axes.
 
-    Gives (name, table, side, written, direct) for every table found, and the groups that are
-    missing. A default arc is paired with the largest direct sigma over its side states at each
-    entry.
+    Gives (name, table, side, written, direct) for every table found, and a line for each expected
+    group that is missing. A default arc is paired with the largest direct sigma over its side
+    states at each entry.
     """
     written = liberty.read_lvf(path).get(cell.full_name)
     if written is None:
         raise checks.CheckError(f"{path} has no cell {cell.full_name}")
     states = arc_states(cell)
     seen = set()
-    pairs, missing = [], []
+    pairs = []
     for timing in written:
         where = (timing["related_pin"], timing["timing_sense"], timing["when"])
         if where not in states or where in seen:
@@ -206,7 +205,6 @@ def written_pairs(path, cell, direct, grid):
             for side in SIDES:
                 found = timing["sigma"].get(group_name(table), {}).get(side)
                 if found is None:
-                    missing.append(f"{name} {group_name(table)} {side}")
                     continue
                 # values on other indexes can have the right shape and still be wrong everywhere
                 for axis, expected in zip(("index_1", "index_2"), grid):
@@ -216,10 +214,7 @@ def written_pairs(path, cell, direct, grid):
                                                 f"{found[axis].tolist()}, not {list(expected)}")
                 reference = np.maximum.reduce([direct[k][table][side] for k in keys])
                 pairs.append((name, table, side, found["values"], reference))
-    for where, (name, _) in states.items():
-        if where not in seen:
-            missing.append(f"{name} (no timing group)")
-    return pairs, missing
+    return pairs, lvf_expected.missing(cell, written)
 
 
 def compare_written(path, cell, direct, grid):
@@ -281,16 +276,22 @@ def judge_cell(project, cell, model, sigma_model, folder):
     """The held-out sigma gate of one cell at every sigma held-out point."""
     entry = {"passed": True, "tables": {}, "failed": [], "relative_error": {}}
     per_table = {}
-    for point in Sampling(project).held_out_points():
+    sampling = Sampling(project)
+    for point in sampling.held_out_points():
+        beyond = lvf_expected.outside_span(sampling, point)
+        if beyond:
+            entry["passed"] = False
+            entry["failed"].append(f"{point.tag}: no LVF is written there, so nothing is judged: {beyond}")
+            continue
         try:
             records, missing, relative = judge_point(project, cell, point, model, sigma_model, folder)
         except (FlowError, checks.CheckError, liberty.LibertyError, sigma.SigmaError, CarryError) as error:
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {error}")
             continue
-        for name in missing:
+        for line in missing:
             entry["passed"] = False
-            entry["failed"].append(f"{point.tag}: {name} is missing from the written library")
+            entry["failed"].append(f"{point.tag}: {line}")
         # worst relative error of each table kind, for the early and late order check
         for table, worst in relative.items():
             entry["relative_error"][table] = max(entry["relative_error"].get(table, 0.0), worst)
@@ -399,6 +400,8 @@ def write_gate_report(folder, report):
                          f"{'pass' if record['passed'] else 'MISS'} |")
         for failure in entry["failed"]:
             lines.append(f"| {name} | miss | | | | | | {failure} |")
+        if entry.get("excused"):
+            lines.append(f"| {name} | excused | | | | | | {entry['excused']} |")
     shifts = [(name, tag, record) for name, entry in report["cells"].items()
               for tag, record in entry.get("mean_shift", {}).items()]
     if shifts:

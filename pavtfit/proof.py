@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import checks, liberty, lvf, margin, sigma
+from . import checks, liberty, lvf, lvf_expected, margin, sigma
 from .lvf import SIDES
 from .carry import CarryError
 from .deck import Point
@@ -73,6 +73,10 @@ def sampling_cell(project, cell, model, sigma_model, folder):
     error = combined_error(library_count, count)
     entry = {"point": [point.vdd, point.temp], "samples": count, "seeds": [seeds[0], seeds[-1]],
              "error": error, "k": SAMPLING_K, "tables": {}, "failed": [], "passed": True}
+    beyond = lvf_expected.outside_span(Sampling(project), point)
+    if beyond:
+        entry.update(passed=False, failed=[f"no LVF is written at the sampling point, so nothing is judged: {beyond}"])
+        return entry
     try:
         stacked = Sampling(project).stacked(cell, point, label="sampling", seeds=seeds)[1]
         check = lvf.direct_sigma(stacked, count)
@@ -82,9 +86,9 @@ def sampling_cell(project, cell, model, sigma_model, folder):
     except (RunFailed, sigma.SigmaError, CarryError, checks.CheckError, liberty.LibertyError) as error:
         entry.update(passed=False, failed=[str(error)])
         return entry
-    for name in missing:
+    for line in missing:
         entry["passed"] = False
-        entry["failed"].append(f"{name} is missing from the written library")
+        entry["failed"].append(line)
     for name, table, side, written, reference in pairs:
         label = f"{name} {lvf.group_name(table)} {side}"
         try:
@@ -153,6 +157,11 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
     entry = {"tables": [], "failed": [], "passed": True, "errors": errors}
     pairs_by_point = {}
     for point in sampling.held_out_points():
+        beyond = lvf_expected.outside_span(sampling, point)
+        if beyond:
+            entry["passed"] = False
+            entry["failed"].append(f"{point.tag}: no LVF is written there, so nothing is judged: {beyond}")
+            continue
         try:
             direct = lvf.direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
             path = lvf.write_at(project, cell, point, model, sigma_model,
@@ -164,7 +173,7 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
             continue
         if missing:
             entry["passed"] = False
-            entry["failed"] += [f"{point.tag}: {name} is missing from the written library" for name in missing]
+            entry["failed"] += [f"{point.tag}: {line}" for line in missing]
         pairs_by_point[point] = pairs
     slews, loads = project.grid(cell)
     for point, pairs in pairs_by_point.items():
@@ -198,14 +207,27 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
 
 # COMMANDS
 def judged_cells(project, args):
+    """(cell, model, sigma model, digest, why there is no sigma model) of each sigma cell asked for."""
     from .inversion import judged_model, read_held_out
     held_out = read_held_out(project)
     cells = [c for c in Sampling(project).cells() if args.cells is None or c.name in args.cells]
     out = []
     for cell in cells:
         model = judged_model(project, cell, held_out)
-        out.append((cell, model, lvf.SigmaModel(project, cell), project.model(cell)[1]))
+        try:
+            sigma_model, reason = lvf.SigmaModel(project, cell), None
+        except FlowError as error:
+            sigma_model, reason = None, str(error)
+        out.append((cell, model, sigma_model, project.model(cell)[1], reason))
     return out
+
+
+def print_excused(label, name, entry):
+    """The line of a cell whose missing LVF its plan:lvf row excuses; False for any other entry."""
+    if not entry.get("excused"):
+        return False
+    print(f"{label}: {name} excused, {entry['excused']}")
+    return True
 
 
 def report(project, name, title, entries, lines):
@@ -215,12 +237,23 @@ def report(project, name, title, entries, lines):
     (folder / f"{name}.md").write_text("\n".join([f"# {title}", ""] + lines) + "\n")
 
 
-def cmd_sampling(project, args):
+def cmd_sampling(project, args, pending=lvf_expected.PENDING):
     entries, lines, status = {}, [], 0
-    for cell, model, sigma_model, _ in judged_cells(project, args):
-        entry = sampling_cell(project, cell, model, sigma_model, project.build / "check" / "sampling")
+    excused = lvf_expected.excused_cells(pending)
+    point, count, seeds = sampling_settings(project)
+    error = combined_error(Sampling(project).count(), count)
+    settings = {"point": [point.vdd, point.temp], "samples": count, "seeds": [seeds[0], seeds[-1]],
+                "error": error, "k": SAMPLING_K}
+    for cell, model, sigma_model, _, reason in judged_cells(project, args):
+        if sigma_model is None:
+            entry = dict(lvf_expected.without_lvf(cell, reason, excused, pending), **settings)
+        else:
+            entry = sampling_cell(project, cell, model, sigma_model, project.build / "check" / "sampling")
         entries[cell.full_name] = entry
         status |= 0 if entry["passed"] else 1
+        if print_excused("sampling", cell.full_name, entry):
+            lines.append(f"| {cell.full_name} | excused | | | {entry['excused']} |")
+            continue
         print(f"sampling: {cell.full_name} {'pass' if entry['passed'] else 'MISS'}"
               + (f", worst {max(t['standard_errors'] for t in entry['tables'].values()):.2f} standard errors"
                  if entry["tables"] else ""))
@@ -229,8 +262,6 @@ def cmd_sampling(project, args):
         lines += [f"| {cell.full_name} | {label} | {t['median_ratio']:.3f} | {t['standard_errors']:.2f} | "
                   f"{'pass' if t['passed'] else 'MISS'} |" for label, t in entry["tables"].items()]
         lines += [f"| {cell.full_name} | miss | | | {failure} |" for failure in entry["failed"]]
-    point, count, seeds = sampling_settings(project)
-    error = combined_error(Sampling(project).count(), count)
     head = [f"Written sigma at {point.tag} against {count} samples on seeds {seeds[0]} to {seeds[-1]}, as the "
             f"median over each table of written over check sigma. The combined sampling error is "
             f"{100 * error:.1f}% and the limit is {SAMPLING_K:g} of it in ln.", "",
@@ -239,13 +270,20 @@ def cmd_sampling(project, args):
     return status
 
 
-def cmd_order(project, args):
+def cmd_order(project, args, pending=lvf_expected.PENDING):
     entries, lines, status = {}, [], 0
-    for cell, model, sigma_model, digest in judged_cells(project, args):
-        errors = gate_errors(project, cell, digest, sigma_model.sha256)
-        entry = order_cell(project, cell, model, sigma_model, project.build / "check" / "order", errors)
+    excused = lvf_expected.excused_cells(pending)
+    for cell, model, sigma_model, digest, reason in judged_cells(project, args):
+        if sigma_model is None:
+            entry = dict(lvf_expected.without_lvf(cell, reason, excused, pending), tables=[])
+        else:
+            errors = gate_errors(project, cell, digest, sigma_model.sha256)
+            entry = order_cell(project, cell, model, sigma_model, project.build / "check" / "order", errors)
         entries[cell.full_name] = entry
         status |= 0 if entry["passed"] else 1
+        if print_excused("order", cell.full_name, entry):
+            lines.append(f"| {cell.full_name} | excused | | | | | | | | {entry['excused']} |")
+            continue
         qualified = sum(t["qualified"] for t in entry["tables"])
         print(f"order: {cell.full_name} {'pass' if entry['passed'] else 'MISS'}, {qualified} entries qualified")
         for failure in entry["failed"]:

@@ -11,7 +11,9 @@ from pathlib import Path
 
 VARIABLE = "PAVTFIT_RUNS"
 KEY_LENGTH = 24
-INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+# .lib FILE SECTION includes, while .lib SECTION alone opens a section of a library file
+INCLUDE = re.compile(r'^[ \t]*(?:\.(?:include|inc)[ \t]+"?([^"\s]+)"?|\.lib[ \t]+"?([^"\s]+)"?[ \t]+\w+)',
+                     re.IGNORECASE | re.MULTILINE)
 REQUIRED = ("key", "deck_sha256", "ok", "values")
 
 
@@ -64,34 +66,46 @@ _digests = {}
 _lock = threading.Lock()
 
 
-def file_digest(path, seen=()):
-    """sha256 of a file and, in order, of every file it includes in turn."""
-    path = Path(path).resolve()
+def own_digest(path):
+    """sha256 of one file and the names it includes, cached while the file is unchanged."""
     try:
         stat = path.stat()
-        stamp = (stat.st_mtime_ns, stat.st_size)
     except OSError:
         raise StoreError(f"{path} is included by a deck but cannot be read")
+    stamp = (stat.st_mtime_ns, stat.st_ctime_ns, stat.st_size, stat.st_ino)
     with _lock:
         cached = _digests.get(path)
     if cached and cached[0] == stamp:
-        return cached[1]
+        return cached[1], cached[2]
+    text = path.read_bytes()
+    value = (hashlib.sha256(text).hexdigest(), included_names(text.decode(errors="replace")))
+    with _lock:
+        _digests[path] = (stamp,) + value
+    return value
+
+
+def file_digest(path, seen=()):
+    """sha256 of a file and, in order, of every file it includes in turn."""
+    path = Path(path).resolve()
     if path in seen:
         raise StoreError(f"{path} includes itself")
-    text = path.read_bytes()
-    digest = hashlib.sha256(text)
-    for name in INCLUDE.findall(text.decode(errors="replace")):
+    own, names = own_digest(path)
+    if not names:
+        return own
+    digest = hashlib.sha256(own.encode())
+    for name in names:
         digest.update(file_digest(path.parent / name, seen + (path,)).encode())
-    value = digest.hexdigest()
-    with _lock:
-        _digests[path] = (stamp, value)
-    return value
+    return digest.hexdigest()
+
+
+def included_names(text):
+    return [include or library for include, library in INCLUDE.findall(text)]
 
 
 def includes(deck, folder=None):
     """Every file the deck includes, by the path it names, with its digest."""
     base = Path(folder) if folder else Path.cwd()
-    return {name: file_digest(base / name) for name in INCLUDE.findall(deck)}
+    return {name: file_digest(base / name) for name in included_names(deck)}
 
 
 def key(deck, version=None):

@@ -5,7 +5,8 @@ import json
 import numpy as np
 import pytest
 
-from pavtfit import cli, flow, heldout, inversion
+from pavtfit import flow, heldout, inversion
+from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point
 from pavtfit.inversion import INVERTED, MIXED, NORMAL, UNDECIDED
 
@@ -242,7 +243,7 @@ def test_missing_held_out_report_fails(config, tmp_path):
 
 def predict(project, capsys, vdd, temp):
     out = project.root / "out.lib"
-    assert cli.cmd_predict(project, argparse.Namespace(vdd=vdd, temp=temp, cells=["inv_1"], out=out)) == 0
+    assert cmd_predict(project, argparse.Namespace(vdd=vdd, temp=temp, cells=["inv_1"], out=out)) == 0
     return capsys.readouterr().out, out.read_text()
 
 

@@ -197,6 +197,8 @@ def test_garbled_store_fails_through_check(own_store, models):
     for job, result in zip(jobs, good_results(devices, models, seeds)):
         pool.store_result(project.build / "runs", job, dict(result, cpu_s=0.0))
     assert mismatch.check(project, cell, point)["passed"]
+    # the store keeps the first record of a key, so the good one goes first
+    pool.result_path(project.build / "runs", jobs[9]).unlink()
     pool.store_result(project.build / "runs", jobs[9], {"ok": True, "cpu_s": 0.0,
                                                  "values": {devices[1]["vector"]: -0.01}})
     report = mismatch.check(project, cell, point)

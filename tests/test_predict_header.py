@@ -3,7 +3,8 @@ import copy
 
 import pytest
 
-from pavtfit import cli, flow, lvf
+from pavtfit import flow, lvf
+from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point
 from pavtfit.samples import Sampling
 
@@ -51,7 +52,7 @@ def fitted(synthetic_store):
 
 def predict(project, capsys, vdd, temp):
     out = project.root / f"at_{vdd}_{temp}.lib"
-    assert cli.cmd_predict(project, argparse.Namespace(vdd=vdd, temp=temp, cells=["inv_1"], out=out)) == 0
+    assert cmd_predict(project, argparse.Namespace(vdd=vdd, temp=temp, cells=["inv_1"], out=out)) == 0
     text = out.read_text()
     assert 'cell ("sky130_fd_sc_hd__inv_1")' in text
     return capsys.readouterr().out, text

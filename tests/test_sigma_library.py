@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from scipy.interpolate import CubicSpline
 
-from pavtfit import cli, flow, liberty, lvf
+from pavtfit import flow, liberty, lvf
+from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point, ramp_ns
 from pavtfit.flow import FlowError
 from pavtfit.samples import Sampling
@@ -237,7 +238,7 @@ def predict(project, gate=None):
         (project.build / "reports" / "held_out_sigma.json").write_text(
             json.dumps({"cells": {"sky130_fd_sc_hd__inv_1": gate}}))
     out = project.root / "out.lib"
-    assert cli.cmd_predict(project, argparse.Namespace(vdd=1.87, temp=100.0, cells=None, out=out)) == 0
+    assert cmd_predict(project, argparse.Namespace(vdd=1.87, temp=100.0, cells=None, out=out)) == 0
     return out.read_text()
 
 

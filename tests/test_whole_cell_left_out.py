@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from pavtfit import cli, flow
+from pavtfit import predict, flow
 
 from conftest import REPO
 
@@ -25,7 +25,7 @@ def predict_with_report(config, tmp_path, change, vdd, temp):
     project = flow.Project(local, root=tmp_path)
     out = tmp_path / "out.lib"
     args = argparse.Namespace(vdd=vdd, temp=temp, cells=None, out=out)
-    assert cli.cmd_predict(project, args) == 0
+    assert predict.cmd_predict(project, args) == 0
     return out.read_text()
 
 
@@ -60,7 +60,7 @@ def test_predict_stops_without_held_out_report(config, tmp_path):
     project = flow.Project(config, root=tmp_path)
     args = argparse.Namespace(vdd=1.80, temp=25.0, cells=None, out=tmp_path / "out.lib")
     with pytest.raises(flow.FlowError, match="held_out.json is missing"):
-        cli.cmd_predict(project, args)
+        predict.cmd_predict(project, args)
 
 
 def test_predict_stops_without_sigma_report(config, tmp_path):
@@ -69,4 +69,4 @@ def test_predict_stops_without_sigma_report(config, tmp_path):
     project = flow.Project(config, root=tmp_path)
     args = argparse.Namespace(vdd=1.80, temp=25.0, cells=None, out=tmp_path / "out.lib")
     with pytest.raises(flow.FlowError, match="held_out_sigma.json is missing"):
-        cli.cmd_predict(project, args)
+        predict.cmd_predict(project, args)

@@ -1,0 +1,41 @@
+from concurrent.futures import ProcessPoolExecutor
+
+from . import lvf, lvf_expected
+from .carry import CarryError
+from .flow import RunFailed
+from .samples import Sampling
+
+
+def fit_one(project, cell):
+    """The nominal fit, and for a sigma cell its training samples, of one cell."""
+    lines = []
+    try:
+        lines.append(f"fit: {cell.name} -> {project.fit_cell(cell)}")
+    except RunFailed as error:
+        # an older model of this cell must not outlive the runs that failed
+        (project.build / "model" / f"{cell.full_name}.json").unlink(missing_ok=True)
+        lvf.model_path(project, cell).unlink(missing_ok=True)
+        return f"fit: {cell.name} not fitted: {error}", 1
+    if cell in Sampling(project).cells():
+        counts = lvf_expected.sample_store(project, cell)
+        if counts["stored"] < counts["decks"]:
+            # a build stopped by --limit continues later, and until then the cell is nominal only
+            lvf.model_path(project, cell).unlink(missing_ok=True)
+            lines.append(f"fit: {lvf_expected.incomplete_note(cell, counts)}")
+            return "\n".join(lines), 0
+        try:
+            lines.append(f"fit: {cell.name} sigma samples -> {lvf.store_training(project, cell)}")
+        except (RunFailed, CarryError) as error:
+            lvf.model_path(project, cell).unlink(missing_ok=True)
+            lines.append(f"fit: {cell.name} has no sigma: {error}")
+            return "\n".join(lines), 1
+    return "\n".join(lines), 0
+
+
+def cmd_fit(project, args):
+    cells = project.cells(args.cells)
+    with ProcessPoolExecutor(max_workers=max(1, min(project.workers(), len(cells)))) as executor:
+        results = list(executor.map(fit_one, [project] * len(cells), cells))
+    for line, _ in results:
+        print(line)
+    return max(status for _, status in results)
