@@ -5,8 +5,8 @@ pavtfit follows the architecture of the project (extract, simulate, fit, write, 
 nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and for LVF sigma of the
 cells whose sample decks have been run. This note gives what the built flow does where it
 differs from that plan or where the plan left a choice open, with the runs that led to each
-choice. Rings, temperature inversion flags, mapping, the sigma proofs and the peer studies are
-not built yet and stand in ``signoff/pending`` under ``plan``.
+choice. Rings, mapping and the peer studies are not built yet and stand in
+``signoff/pending`` under ``plan``.
 
 Runs and decks
 --------------
@@ -60,6 +60,62 @@ Until this form, one run held one slew row, with an instance, source and load fo
 instance count, because every instance shares the time step. At 1.80 V and 25 C, the 245
 instances of a21oi_1 in one circuit took 56 s, the 49 instances of its A1 arc 3.5 s, and one
 row of 7 instances 0.17 s.
+
+Run store
+~~~~~~~~~
+
+The whole library takes about 70 CPU hours from an empty store, more than one session of this
+machine, so the store lives where ``PAVTFIT_RUNS`` points (default ``build/runs``) and a later
+session goes on from it. A record is named by a hash of the deck text, of the content of every
+file the deck includes and of those files' own includes, and of the whole ``ngspice
+--version`` text. A store kept across checkouts, machines or a change of the model files
+therefore never hands a run of one model or simulator to another. The client sends its
+version with every deck, and a worker whose ngspice differs raises one line and runs nothing.
+The hash of an included file is cached by its modification time, size and inode, so keying
+the 2703 sample decks of a cell reads each model file once.
+
+A record is written to a name of the writing thread and linked to its final name. A link
+fails where the name exists, so two processes on one store never replace each other's records
+and each deck is stored once, by whichever finished first. They can still run the same deck
+at the same time, because nothing claims a deck before it runs. A record that is not JSON or
+lacks a field is renamed to ``NAME.json.unreadable-N``, named on the terminal and run again.
+A record whose deck text differs from the job's (its full sha256 is stored beside the values)
+stops the command, because then the store itself is suspect.
+
+A refactor that changed a deck's text would lose every stored run of it.
+``tests/cases/deck_hashes.json``, written by ``tests/cases/deck_hashes.py`` from committed
+netlists in ``tests/fixtures/extracted``, holds the text hashes of 24 nominal and sample decks
+(inv_1, and a21oi_1 in the single-instance form) and ``tests/test_store.py`` renders them
+again. The hashes of commit c14d48f and of the run store change agreed.
+
+``characterize`` reads every record of its job list once, prints the decks by cell and form
+with those stored and the CPU hours left, and then runs the rest. The estimate takes the mean
+stored CPU of the same cell and form, and where none is stored the per-sample figures of
+``doc/results/budget.md`` (nominal decks by the CPU per grid entry there). The progress line
+scales the elapsed time by the estimated CPU left over that done, because a cheap cell runs
+first.
+
+Library command
+~~~~~~~~~~~~~~~
+
+``./run library`` works in the order a user needs results. It runs every nominal deck, fits,
+runs the held-out and inversion checks, writes the nominal library at every held-out point and
+kit corner with ``predict --nominal`` and signs it off with ``signoff/pavtfit-nominal.toml``
+(the library's cells and corners without the committed LVF sample and the faults). Then it runs
+the sample decks cell by cell, cheapest first by the budget's CPU per sample, each cell's
+sampling-check decks after its own, and the decks of the study between entries. It fits
+again, runs the sigma checks, writes the libraries with LVF and signs off with
+``signoff/pavtfit-library.toml``. ``--limit N`` stops the sample decks after N new runs, and the
+command still writes and signs off what is complete and then exits non-zero with the decks
+left.
+
+A sigma cell whose sample decks are not all stored is fitted and written with nominal tables
+only. Its header gives the stored share and the CPU hours left, and it must stand in
+``signoff/pending`` as ``plan:lvf:CELL``, because the held-out sigma, order and sampling checks
+take the arcs and the eight LVF groups they expect from the cell and arc table and fail on any
+that the written library lacks. Only a cell with no LVF at all is excused by such a row. A
+point outside the span of the sigma training grid gets nominal tables only, because the end
+pieces of the spline follow no physics of the cell.
 
 Step settings of the stepped deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -15,6 +15,8 @@ findings. The sections below follow the order of the reviews:
 - the plan's third round on sigma from full-grid samples (rows 18 to 21)
 - the review of the plan to leave out a region of the sigma training grid around a missed
   sigma held-out point
+- the plan's fourth round on the library build across sessions and the CI levers (rows 22 to
+  25)
 
 The 4 by 4 sigma grid of table entries, its surface and gate, and the V/T fit of raw sigma were
 retired after the sixth review. Sigma now comes from sample decks of the whole delay grid at
@@ -59,7 +61,8 @@ First review of the plan
      - - ``tests/test_negative_delay.py::test_measured_negative`` (-22.5 ps on our
          extracted inv_1 at 1.80 V and 25 C)
        - ``tests/test_negative_delay.py::test_negative_delay_predicted_at_held_out_point``
-         (the same entry at each held-out point against its direct run)
+         (the same entry at each held-out point against a run of that entry alone, because
+         CI runs no nominal deck at the held-out points since row 24)
        - ``tests/test_fit.py::test_fit_off_grid`` and
          ``tests/test_fit.py::test_negative_delay_entry_is_negative`` (synthetic entries that
          stay negative or change sign)
@@ -192,8 +195,9 @@ First review of the plan
        and corner, and each fault reruns checks in copies. CI came to 35 to 45 minutes on
        2 cores.
      - low
-     - Built. CI signs off the CI sample at four corners (tt_025C_1v80, tt_100C_1v80,
-       tt_110C_1v88 and tt_040C_1v24). The tc1 fault names one arcs item at one corner
+     - Built. CI signs off the CI sample at four corners (tt_025C_1v80, tt_100C_1v80 and,
+       since row 24, tt_n22C_1v45 and tt_115C_1v93 of the third set; before that tt_110C_1v88
+       and tt_040C_1v24). The tc1 fault names one arcs item at one corner
        (``arcs:sky130_fd_sc_hd__inv_1/tt_100C_1v80/delay/A-Y/fall``).
      - ``./run tests``, which ``.ci/run`` calls. In the last ``signoff run
        signoff/pavtfit.toml`` here the checks took 65 s in all, 53 s of it on the two
@@ -1269,3 +1273,87 @@ requirements and the design as built, with the CI figures. The rows give its fin
      - Built, and listed in ``doc/design.rst``. The library command has not run them
        (``plan:library_build``), and CI time stands in ``plan:ci_budget``.
      - ``./run tests``
+
+
+Fourth round of the plan: the library build across sessions
+-----------------------------------------------------------
+
+Rows 22 to 25 of the plan's review cover the run store outside the checkout, the order of the
+library command, the rule that sigma is never extrapolated and the CI levers. The reviewer had
+only the requirements and the plan and worked cases by arithmetic. Row 26 (case analysis and
+``when`` arcs in timed paths) belongs to the mapping and timed-path part, which is not built
+(``plan:mapping``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The CI levers leave two-core CI at the edge of 60 minutes.
+     - From the run at f3aed1e: 1683 sample decks (71 CPU minutes), 240 a21oi_1 nominal decks
+       (29) and 3 more give 102 CPU minutes, 59 minutes on two idle cores.
+     - high
+     - Built, all three levers together. CI's sigma grid is the library's lines from 1.20 V
+       to 1.50 V by every temperature line (``[ci] sigma_training_vdd``), with the CI sigma
+       held-out points (1.22 V, -33 C), (1.26 V, 10 C) and (1.42 V, 55 C) inside it. The
+       sampling check runs in the library command only (``[ci] sampling = false``). CI judges
+       the third set and the kit corner tt_100C_1v80 (``[ci] judged``). CI is timed on two
+       otherwise idle cores on a clean clone, and a figure over 50 minutes stands in
+       ``plan:ci_budget`` with its measurement.
+     - - The two-core time of a clean clone in ``doc/results/budget.md``
+       - ``tests/test_ci_levers.py::test_ci_sigma_grid_is_the_library_lines_up_to_1v50``
+       - ``tests/test_ci_levers.py::test_ci_judges_third_and_kit_and_skips_sampling``
+   * - 23
+     - A sigma cell or arc without LVF passes every sigma check.
+     - A library command stopped by ``--limit`` with a21oi_1 partly stored writes a21oi_1
+       nominal only, and the sigma checks, which judged the groups the file held, passed it.
+       A writer that drops one ``when`` arc's LVF passed the same way.
+     - high
+     - Built. The held-out sigma, order and sampling checks take the arcs they expect from
+       the cell and arc table and the eight LVF groups of each, and fail on any group the
+       written library lacks. A sigma cell with no LVF passes only where it stands as
+       ``plan:lvf:CELL`` in ``signoff/pending``, and a cell that has LVF but lacks part of it
+       always fails. A held-out point outside the sigma span fails its check. A library
+       command stopped by ``--limit`` exits non-zero with the decks left. The planted patch
+       ``tests/faults/lvf_when_arc_dropped.patch`` drops the LVF of a21oi_1 B1 when
+       ``!A1&A2`` in the writer and is a ``[[fault]]`` of ``signoff/pavtfit-library.toml``,
+       because a21oi_1 has no LVF in CI.
+     - - ``tests/test_lvf_expected.py::test_gate_fails_a_cell_without_lvf_or_row``
+       - ``tests/test_lvf_expected.py::test_when_arc_without_lvf_fails``
+       - ``tests/test_lvf_expected.py::test_planted_when_arc_fault_is_caught``
+       - ``tests/test_run_script.py::test_decks_left_still_sign_off_and_fail``
+       - The ``lvf_when_arc_dropped`` fault in ``./run library``
+   * - 24
+     - CI judged a nominal set that had shaped the fit.
+     - The held-out set shaped the fit form, so a change of form that suits its seven points
+       would pass every landing, and three of the off-grid CI corners were held-out points.
+     - medium
+     - Built. CI judges the third set, chosen last, with the inversion voltages and the kit
+       corner that is not a training point. Its off-grid corners are (1.45 V, -22 C), inside
+       the CI sigma span, so it carries LVF, and (1.93 V, 115 C), in the last interval of both
+       axes, which carries none. The held-out and fresh sets are judged by the library command.
+     - - ``tests/test_ci_levers.py::test_ci_corners_are_kit_corners_and_third_set_points``
+       - ``tests/test_ci_levers.py::test_judged_kit_set_leaves_out_a_training_corner``
+   * - 25
+     - The store key leaves out what a deck includes.
+     - A build resumed on another machine, or after the models change, reused stored runs
+       whose deck text names the model files by path only, so runs on two model versions or
+       two ngspice builds would mix, and a ``PAVTFIT_RUNS`` exported where CI runs would let
+       CI reuse stored runs.
+     - high
+     - Built. A record's name hashes the deck text, the content of every file the deck
+       includes (and of the files those include) and the whole of ``ngspice --version``. A
+       worker whose ngspice differs from the client's refuses every deck with one line.
+       ``./run tests`` sets ``PAVTFIT_RUNS`` to its own ``build/runs``.
+     - - ``tests/test_store.py::test_key_follows_included_files``
+       - ``tests/test_store.py::test_key_follows_simulator_version``
+       - ``tests/test_store.py::test_worker_with_other_ngspice_refuses``
+       - ``tests/test_run_script.py::test_tests_command_uses_its_own_store``
+       - ``tests/test_store.py::test_rendered_decks_keep_their_text`` (a refactor that
+         changes a deck's text would lose its stored runs)

@@ -277,12 +277,7 @@ def judge_cell(project, cell, model, sigma_model, folder):
     entry = {"passed": True, "tables": {}, "failed": [], "relative_error": {}}
     per_table = {}
     sampling = Sampling(project)
-    for point in sampling.held_out_points():
-        beyond = lvf_expected.outside_span(sampling, point)
-        if beyond:
-            entry["passed"] = False
-            entry["failed"].append(f"{point.tag}: no LVF is written there, so nothing is judged: {beyond}")
-            continue
+    for point in lvf_expected.judged_points(sampling, entry):
         try:
             records, missing, relative = judge_point(project, cell, point, model, sigma_model, folder)
         except (FlowError, checks.CheckError, liberty.LibertyError, sigma.SigmaError, CarryError) as error:

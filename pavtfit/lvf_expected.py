@@ -64,6 +64,19 @@ def outside_span(sampling, point):
             f"{low_v:g} V to {high_v:g} V by {low_t:g} C to {high_t:g} C, and sigma is never extrapolated")
 
 
+def judged_points(sampling, entry):
+    """The sigma held-out points inside the span; each point outside fails the entry."""
+    inside = []
+    for point in sampling.held_out_points():
+        beyond = outside_span(sampling, point)
+        if beyond:
+            entry["passed"] = False
+            entry["failed"].append(f"{point.tag}: no LVF is written there, so nothing is judged: {beyond}")
+        else:
+            inside.append(point)
+    return inside
+
+
 # PLAN:LVF ROWS
 def excused_cells(path=PENDING):
     """Full names of the cells that stand as plan:lvf:CELL in the pending list."""

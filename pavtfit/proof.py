@@ -156,12 +156,7 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
     sampling = Sampling(project)
     entry = {"tables": [], "failed": [], "passed": True, "errors": errors}
     pairs_by_point = {}
-    for point in sampling.held_out_points():
-        beyond = lvf_expected.outside_span(sampling, point)
-        if beyond:
-            entry["passed"] = False
-            entry["failed"].append(f"{point.tag}: no LVF is written there, so nothing is judged: {beyond}")
-            continue
+    for point in lvf_expected.judged_points(sampling, entry):
         try:
             direct = lvf.direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
             path = lvf.write_at(project, cell, point, model, sigma_model,

@@ -89,7 +89,11 @@ def sigma_rows(judged_sigma):
     if not tags:
         raise checks.CheckError("the held-out sigma report has no point")
     rows = []
+    if all(entry.get("excused") for entry in judged_sigma["cells"].values()):
+        raise checks.CheckError("no sigma table in the held-out sigma report, every cell is excused")
     for cell, entry in judged_sigma["cells"].items():
+        if entry.get("excused"):
+            continue
         if not entry["tables"]:
             why = "; ".join(entry.get("failed", [])) or "no table judged"
             raise checks.CheckError(f"{cell}: no sigma table in the held-out sigma report ({why})")
@@ -336,6 +340,8 @@ def proof_lines(sampling, order, pocv, wiring, header):
         "| cell | table | median written over check | standard errors | result |",
         "| --- | --- | --- | --- | --- |"]
     for name, entry in sampling.items():
+        if entry.get("excused"):
+            lines.append(f"| {name} | excused | | | {entry['excused']} |")
         lines += [f"| {name} | {label} | {t['median_ratio']:.3f} | {t['standard_errors']:.2f} | "
                   f"{'pass' if t['passed'] else 'MISS'} |" for label, t in entry["tables"].items()]
         lines += [f"| {name} | miss | | | {failure} |" for failure in entry["failed"]]
@@ -346,6 +352,8 @@ def proof_lines(sampling, order, pocv, wiring, header):
               "| cell | point | arc | table | e | threshold | largest asymmetry | late above | early above | "
               "wrong order |", "| --- " * 10 + "|"]
     for name, entry in order.items():
+        if entry.get("excused"):
+            lines.append(f"| {name} | excused | | | | | | | | {entry['excused']} |")
         lines += [f"| {name} | {t['point']} | {t['arc']} | {t['table']} | {t['error']:.3f} | {t['threshold']:.3f} | "
                   f"{t['largest_asymmetry']:.3f} | {t['late_above']} | {t['early_above']} | {len(t['wrong'])} |"
                   for t in entry["tables"]]

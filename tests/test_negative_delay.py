@@ -24,10 +24,10 @@ def test_measured_negative(bench, simulate):
 
 @pytest.mark.build
 @pytest.mark.parametrize("vdd, temp", HELD_OUT)
-def test_negative_delay_predicted_at_held_out_point(vdd, temp):
+def test_negative_delay_predicted_at_held_out_point(vdd, temp, bench, simulate):
+    # CI runs no nominal deck at the held-out points, so the entry is simulated here alone
     model_path = BUILD / "model" / f"{INVERTER}.json"
     assert model_path.is_file(), f"{model_path} is missing: run the build first"
-    assert (BUILD / "runs").is_dir(), f"{BUILD / 'runs'} is missing: run the build first"
 
     project = flow.Project(flow.load_config(REPO / "pavtfit.toml"), root=REPO)
     cell = project.cells(["inv_1"])[0]
@@ -36,7 +36,9 @@ def test_negative_delay_predicted_at_held_out_point(vdd, temp):
     i = model["grid"]["slews"].index(SLEW)
     j = model["grid"]["loads"].index(LOAD)
     predicted = project.predicted(cell, point, model)[0]["A/none"]["cell_fall"][i:i + 1, j:j + 1]
-    direct = project.measured(cell, point)[0]["A/none"]["cell_fall"][i:i + 1, j:j + 1]
+    result = simulate(bench.deck(point, [SLEW], [LOAD]))
+    assert result["ok"], result["missing"]
+    direct = bench.tables(result["values"], point, [SLEW], [LOAD])["cell_fall"]
     record = checks.worst(predicted, direct)
     assert record["passed"], (f"({vdd} V, {temp} C): predicted {record['predicted'] * 1e3:.2f} ps, "
                               f"direct {record['direct'] * 1e3:.2f} ps, {record['ratio']:.2f} of the bound")

@@ -120,6 +120,16 @@ def test_sigma_worst_per_point_in_both_orders(first, second, where):
     assert rows[("cell_fall", "tt_n22C_1v225")][1]["ratio"] == 0.1
 
 
+def test_sigma_rows_pass_over_an_excused_cell():
+    data = judged(0.3, 0.7)
+    data["cells"]["sky130_fd_sc_hd__mux2_1"] = {"passed": True, "excused": "no LVF, plan:lvf row", "tables": {},
+                                                "failed": []}
+    assert sigma_by_point(data) == sigma_by_point(judged(0.3, 0.7))
+    del data["cells"]["sky130_fd_sc_hd__cell"]
+    with pytest.raises(checks.CheckError, match="no sigma table"):
+        report.sigma_rows(data)
+
+
 def test_sigma_point_missing_a_group_fails():
     data = judged(0.3, 0.7)
     records = data["cells"]["sky130_fd_sc_hd__cell"]["by_point"]["tt_045C_1v33"]

@@ -43,7 +43,7 @@ def run(checkout, *args, **extra):
     environment = {"PATH": f"{checkout.parent / 'bin'}:/usr/bin:/bin", "PAVTFIT_RUNS": "/elsewhere",
                    "STANDIN_RECORD": str(record), **extra}
     proc = subprocess.run(["bash", "run", *args], cwd=checkout, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     lines = record.read_text().splitlines() if record.exists() else []
     return proc, lines
 

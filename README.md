@@ -9,19 +9,23 @@ that `signoff extract` gives. The kit's shipped tables serve only as a reference
 
 Built now: nominal cell_rise, cell_fall, rise_transition and fall_transition and pin
 capacitance for inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and LVF ocv_sigma tables
-(early and late, in ns, on the delay tables' grid) for inv_1, inv_4, nand2_1, nor2_1 and
-a21oi_1. mux2_1 has no LVF yet (`plan:lvf` in `signoff/pending`). Sigma comes from 50 mismatch
-samples a point, one deck per sample holding every arc, side state and grid entry, run at every
-point of the 8 by 6 sigma training grid. A cell with side states has one instance in its sample
-deck, with its inputs stepped by `alter`. Each sample is carried to the
-requested point by a tensor spline over voltage and temperature, and sigma is taken there from
-the carried samples. The held-out sigma gate (`pavtfit sigma`) compares the written tables with
-direct statistical runs at five sigma held-out points. Every library names, in its header, the
-cells and tables whose delay falls as temperature rises at its voltage (temperature inversion),
-and `pavtfit validate` checks those flags against direct runs at -40 C and 125 C at the held-out
-voltages. The CI sample is inv_1 and a21oi_1
-for the nominal tables and inv_1 for LVF (`[ci]` in `pavtfit.toml`). What is not built
-yet is listed in `signoff/pending`.
+(early and late, in ns, on the delay tables' grid) for every sigma cell of `[sigma] cells`
+whose sample decks are all stored and whose held-out sigma gate passed. A sigma cell whose
+sample decks are not all stored yet is written with nominal tables only, its header says how
+many are stored and the CPU hours left, and it stands in `signoff/pending` as `plan:lvf:CELL`.
+Sigma comes from 50 mismatch samples a point, one deck per sample holding every arc, side
+state and grid entry, run at every point of the 8 by 6 sigma training grid. A cell with side
+states has one instance in its sample deck, with its inputs stepped by `alter`. Each sample is
+carried to the requested point by a tensor spline over voltage and temperature, and sigma is
+taken there from the carried samples. Sigma is never extrapolated: a point outside the span of
+the sigma training grid gets nominal tables only, and its header says why. The held-out sigma
+gate (`pavtfit sigma`) compares the written tables with direct statistical runs at five sigma
+held-out points, and it fails a sigma cell or arc whose LVF is missing unless the cell stands
+as `plan:lvf:CELL`. Every library names, in its header, the cells and tables whose delay falls
+as temperature rises at its voltage (temperature inversion), and `pavtfit validate` checks
+those flags against direct runs at -40 C and 125 C at the held-out voltages. The CI sample is
+inv_1 and a21oi_1 for the nominal tables and inv_1 for LVF (`[ci]` in `pavtfit.toml`). What
+is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -31,8 +35,8 @@ distributed and pytest). ngspice runs one worker per core that the process may u
 
 | command | what it does |
 | --- | --- |
-| `./run library` | extracts the cells, runs every training, held-out and kit-corner point and the sample decks of the sigma cells at every sigma training and held-out point, fits, runs the held-out nominal check, the temperature inversion check at the six held-out voltages and the held-out sigma gate, sweeps the inversion flags, writes a library at each held-out point and kit corner, runs the study of sigma between table entries, and signs the libraries off with `signoff run signoff/pavtfit-library.toml` |
-| `./run tests` | builds the CI sample afresh (every point set, and inv_1's sample decks at the sigma training points and three sigma held-out points), runs the tests, the held-out check, the inversion check at 1.24 V and 1.88 V and the sigma gate, writes the four CI corners, runs `signoff run signoff/pavtfit.toml` and prints `signoff/pending` |
+| `./run library [--limit N]` | extracts the cells and runs every nominal deck, fits, runs the held-out nominal check and the temperature inversion check, writes the nominal library (`predict --nominal`) at each held-out point and kit corner and signs it off with `signoff run signoff/pavtfit-nominal.toml`. Then it runs the sample decks cell by cell, cheapest first, with the sampling check's and the between study's decks, fits again, runs the held-out sigma gate and the order, sampling, mismatch and POCV checks, writes the libraries with LVF, runs the study of sigma between table entries, and signs off with `signoff run signoff/pavtfit-library.toml`. `--limit N` stops the sample decks after N new runs, still writes and signs off what is complete, and exits non-zero with the decks left |
+| `./run tests` | builds the CI sample afresh in its own store under `build/runs` (it ignores `PAVTFIT_RUNS`): the training points, the third point set, the kit corners, the inversion voltages 1.24 V and 1.88 V, and inv_1's sample decks on the sigma lines from 1.20 V to 1.50 V and at three sigma held-out points. It runs the held-out check on the third set and the kit corner tt_100C_1v80, the inversion check, the sigma gate, the order and mismatch checks, writes the four CI corners, runs POCV at (1.45 V, -22 C), the tests and `signoff run signoff/pavtfit.toml`, and prints `signoff/pending` |
 
 `.ci/run` calls `./run tests`.
 
@@ -50,14 +54,17 @@ The steps can be run one by one:
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
 
 `characterize --points all` runs the nominal decks of every point set and the sample decks of
-the sigma training and held-out points (`--points sigma` runs the sample decks alone, and
-`--between` adds the decks of the study between table entries). `fit` fits the nominal tables
+the sigma training and held-out points, with the sampling check's decks where the sample runs
+that check (`--points nominal` runs the nominal decks alone, `--points sigma` the sample decks
+alone, and `--between` adds the decks of the study between table entries). It exits 3 when
+`--limit` left decks to run. `fit` fits the nominal tables
 and stores the training samples of each sigma cell in `build/model/CELL.sigma.npz`. `between`
 writes the library at `sigma.between_point` and compares its sigma, looked up between the table
 entries, with direct runs there (`build/reports/sigma_between.md`), as a study.
 
-`validate` judges every entry of every written arc at three point sets (`points.held_out`,
-`points.fresh` and `points.third`), against direct runs, with a bound of 5% or 2 ps, whichever
+`validate` judges every entry of every written arc at the point sets of `points.judged`
+(`held_out`, `fresh` and `third` for the library, and `third` with the kit corner that is not
+a training point for CI, by `[ci] judged`), against direct runs, with a bound of 5% or 2 ps, whichever
 is larger, and reports each set's worst apart. It then checks the temperature inversion flags
 of every delay table against direct runs at -40 C and 125 C at `points.inversion_vdd`
 (`build/reports/inversion.md`). A flag that the direct runs give firmly must equal the model's,
@@ -86,6 +93,32 @@ cells that passed the held-out check are written, and a sigma cell only with LVF
 sigma gate passed. A cell that missed is left out whole and named in the header with its
 measured error. A cell whose sample decks have not been run is written with nominal tables
 only and named in the header.
+
+## Run store and the library build
+
+Every run's result is a record in the run store, a folder named by `PAVTFIT_RUNS` (default
+`build/runs`). A record's name is a hash of the deck text, of the content of every file that the
+deck includes (the model files) and of `ngspice --version`, so one store can serve several
+checkouts, sessions and machines without mixing models or simulators. Records are written
+under a temporary name and linked in, so two processes on one store lose nothing and the first
+record of a deck stays. A record that cannot be read is named on the terminal, set aside as
+`NAME.json.unreadable-N` and run again, and a record that holds another deck's run stops the
+command.
+
+The whole library takes about 70 CPU hours from an empty store, so we keep its store outside
+the checkout and let the library command continue from it:
+
+    export PAVTFIT_RUNS=/var/lib/pavtfit/runs
+    ./run library --limit 2000      # run at most 2000 sample decks, then write what is complete
+
+Before it runs anything, `characterize` prints the decks it will run, those already stored and
+the CPU hours left by cell and deck form, taken from the stored CPU of the same cell and form
+or, where none is stored, from `doc/results/budget.md`. While it runs, a line gives the runs
+done, the elapsed time and the time left, every 100 runs in a log and redrawn on a terminal.
+
+A user's first library needs only the nominal part: `./run library --limit 0` runs every
+nominal deck, writes and signs off the nominal libraries, and leaves every sample deck for
+later. `pavtfit predict --vdd V --temp T` then writes a library at the user's own point.
 
 ## Running on a cluster
 
@@ -130,4 +163,4 @@ signed off.
 | `signoff/` | signoff configurations, their locked limits, `pending` |
 | `tests/` | pytest suite, `cases/` inputs, `faults/` planted patches |
 | `doc/` | design notes (`design.rst`), `design_review.rst`, `results/` (written by `pavtfit report` after a build) |
-| `lib/` | the CI sample's library at tt_100C_1v80, and in `lib/library/` the library command's at tt_025C_1v80, both rebuilt and compared by signoff |
+| `lib/` | the CI sample's library at tt_n22C_1v45 (inside the CI sigma span, so it carries inv_1's LVF), and in `lib/library/` the library command's at tt_025C_1v80, both rebuilt and compared by signoff |
