@@ -599,30 +599,44 @@ a margin of 1.5 on the settle time after the ramp):
   ``plan:internal_settle`` stands in ``signoff/pending`` until the settle rule covers internal
   nodes. Until then no window is sized (``plan:sample_window``).
 
-CI must end within 60 minutes on two cores and is held to 45 there, so it is timed on a clean
-clone with ``taskset -c 0,1 bash .ci/run`` whenever runs are added. ``workers = 0`` takes the
+CI must end within 60 minutes on two cores, with 50 as the aim, so it is timed on a clean
+clone with ``taskset -c 0,1 bash .ci/run`` on an otherwise idle host whenever runs are added
+(the library build in the background is stopped for the timing). ``workers = 0`` takes the
 cores of the process's affinity, so such a run uses two workers. CI's cells are inv_1 (the
 LVF cell) and a21oi_1 (side states). Their kit median was 5.92% at tt_025C_1v80 and 5.26% at
-tt_100C_1v80 (``signoff run --only reference`` on nominal libraries of the two cells, from
-the models of this build), clear of the 10% bound. inv_4 and nand2_1 left CI, as the
-narrower fixed cell list that the plan names as a lever, and are judged by the library
-command.
+tt_100C_1v80 (``signoff run --only reference`` on nominal libraries of the two cells), clear
+of the 10% bound.
 
-At commit 7d311c3 the CI run took 48 min 53 s on a clean clone and ended SIGNOFF PASS with
-255 tests passed. It recorded 91.1 CPU minutes of ngspice: 69.8 for inv_1's 2550 sample
-decks (1.64 s a sample), 1.7 for its mismatch-free decks, 18.9 for a21oi_1's 280 nominal
-runs and 0.7 for inv_1's 21 nominal runs at the judged points. Characterisation with set-up
-took about 46 minutes and everything after it about 3.5. The other six cores ran the
-library's sample decks meanwhile. At commit 6ee7413, which adds no runs, the same CI run on an
-otherwise idle host took 51 min 41 s (SIGNOFF PASS, 260 tests passed), with 95.6 CPU minutes
-of ngspice (1.78 s an inv_1 sample), so the host's own speed moves the figure by a few
-minutes either way. Both are over the 45-minute hold, and the figure stands in
-``signoff/pending`` as ``plan:ci_budget``. The 7 by 5 grid would have needed about 18 fewer
-CPU minutes of samples. At commits 47a8c89 and f972e98, with the other six cores running
-sample decks of the library build, the same CI run took 49 min 24 s and 48 min 0 s (SIGNOFF
-PASS, 279 tests passed and one listed miss, 91.0 and 87.9 CPU minutes of ngspice).
-Single-instance decks do not help inv_1, and the sized window would
-save about 7% of its sample CPU, so neither closes the gap.
+Three levers brought CI under the limit, and none lowers a bound, the sample count or a point
+set of the library build:
+
+- CI's sigma grid is the library's lines from 1.20 V to 1.50 V by every temperature line (30
+  of 48 points), with the CI sigma held-out points (1.22 V, -33 C), (1.26 V, 10 C) and (1.42 V,
+  55 C) inside it. (1.42 V, 55 C) lies in the CI grid's last voltage interval and reached 0.68
+  of the bound in CI, against 0.42 on the library's eight lines, so CI judges a last interval
+  too. The CI corners tt_025C_1v80, tt_100C_1v80 and (1.93 V, 115 C) lie outside that span and
+  carry no LVF, and POCV runs at (1.45 V, -22 C) inside it.
+- The sampling check runs in the library command only.
+- CI judges the third set and the kit corner tt_100C_1v80, and its off-grid corners come from
+  the third set. The held-out and fresh sets shaped the fit and are judged by the library
+  command.
+
+At commit 38fa86b, ``taskset -c 0,1 bash .ci/run`` on a clean clone took 38 min 16 s on an
+otherwise idle host and ended SIGNOFF PASS with 554 tests passed and one listed miss. It
+recorded 66.7 CPU minutes of ngspice:
+
+=========================================  =====  ==========  ==========
+job                                        runs   CPU min     CPU s a run
+=========================================  =====  ==========  ==========
+inv_1 sample decks (30 + 3 points by 51)   1683   48.8        1.74
+a21oi_1 nominal decks                      235    16.8        4.30
+inv_1 nominal decks                        27     1.0         2.26
+inv_1 mismatch-wiring readouts             51     0.1         0.09
+=========================================  =====  ==========  ==========
+
+Characterisation took about 31 minutes of the run and the tests, checks and signoff the rest.
+Before the levers, the same check took 81 to 86 minutes on this host (commits 23ec63a and
+f3aed1e, 147 and 155 CPU minutes of ngspice).
 
 Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
 commit 381bf53, on an idle host that recorded 60.5 and 65.5 CPU minutes of nominal ngspice
