@@ -5,8 +5,8 @@ pavtfit follows the architecture of the project (extract, simulate, fit, write, 
 nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and for LVF sigma of the
 cells whose sample decks have been run. This note gives what the built flow does where it
 differs from that plan or where the plan left a choice open, with the runs that led to each
-choice. Rings, mapping and the peer studies are not built yet and stand in
-``signoff/pending`` under ``plan``.
+choice. Mapping and the peer studies are not built yet and stand in ``signoff/pending``
+under ``plan``.
 
 Runs and decks
 --------------

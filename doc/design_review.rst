@@ -168,13 +168,18 @@ First review of the plan
        10, so a ring at 00 runs 34% faster than OpenSTA's period. Holding A1 = A2 = 1 stops
        the ring. mux2_1 through A0 with A1 = 0 is 9% faster than its table (A1 = 1).
      - high
-     - Partly built. Side states are written as ``when`` arcs next to the default arc, so a
-       ring held in one state can be timed from the arc of that state. The rings are not
-       built yet (``plan:rings``). mux2_1 has since been characterised, and its row
+     - Built. Side states are written as ``when`` arcs next to the default arc. Each ring in
+       ``rings/`` holds its side inputs in the state of the slowest arc (a21oi_1 through A1
+       with A2 = 1 and B1 = 0, mux2_1 through A0 with S = 0 and A1 = 1 and one inv_1), and
+       OpenSTA times it with those inputs as case constants, so a ring held in another state
+       is timed on that state's ``when`` arc. mux2_1 has since been characterised, and its row
        ``plan:mux2_1`` is gone.
      - - ``tests/test_side_states.py::test_default_arc_of_a21oi_b1``
        - ``tests/test_sta_side_states.py::test_min_delay_takes_fastest_side_state``
-       - The ring period gate has nothing yet (``plan:rings``).
+       - ``tests/test_rings.py::test_rings_tie_the_states_of_the_slow_arcs``
+       - ``tests/test_rings.py::test_side_inputs_choose_the_when_arc`` (a mux2_1 ring with
+         A1 = 0 times on its ``when`` arc, 8.9% faster than the default arc)
+       - The ring-period gate in ``./run tests`` and ``./run library``
    * - 10
      - The full-build CPU budget was low by about two times.
      - Windows at 1.20 V and -40 C are three times longer (65 ms per grid point), and eight

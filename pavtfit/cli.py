@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import (characterize, checks, cluster, configuration, fitting, heldout, inversion, margin, mismatch, plan,
-               predict, proof, sigma_gate, store)
+               predict, proof, ring_gate, sigma_gate, store)
 from .flow import FlowError, Project, load_config
 from .kit import KitError
 from .samples import Sampling
@@ -110,6 +110,11 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, help="with --temp, a point other than sigma.wiring_point")
     p.add_argument("--temp", type=float)
     p.add_argument("--quiet", action="store_true")
+    p = sub.add_parser("rings", help="ring periods: the gate at the sample's corners, one point, or the sweep")
+    p.add_argument("--vdd", type=float, help="with --temp, print OpenSTA's period of every ring at this point")
+    p.add_argument("--temp", type=float)
+    p.add_argument("--sweep", action="store_true", help="predicted periods over the domain as CSV and PNG")
+    p.add_argument("--netlists", action="store_true", help="write rings/ from the ring table and [rings]")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
@@ -125,7 +130,7 @@ def main(argv=None):
                 "validate": cmd_validate, "report": cmd_report, "sigma": sigma_gate.cmd_sigma, "between": sigma_gate.cmd_between,
                 "cells": cmd_cells, "corners": configuration.cmd_corners, "inversion": inversion.cmd_inversion,
                 "sampling": proof.cmd_sampling, "order": proof.cmd_order, "margin": margin.cmd_margin, "pocv": proof.cmd_pocv,
-                "mismatch": mismatch.cmd_mismatch}
+                "mismatch": mismatch.cmd_mismatch, "rings": ring_gate.cmd_rings}
     try:
         config = configuration.for_sample(load_config(args.config), args.sample)
         project = Project(config)

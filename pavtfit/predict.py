@@ -4,6 +4,7 @@ from . import inversion, liberty, lvf, lvf_expected, sigma
 from .carry import CarryError
 from .deck import Point, corner_name
 from .flow import FlowError, extrapolated, library_path
+from .ring_gate import ring_miss
 from .samples import Sampling
 
 
@@ -51,6 +52,9 @@ def cmd_predict(project, args):
             continue
         if not checked["passed"]:
             left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
+            continue
+        if missed := ring_miss(project, cell, digest):
+            left_out.append(f"{cell.full_name}: {missed}")
             continue
         sigma_model, note = None, None
         if cell in sigma_cells and with_lvf:

@@ -35,8 +35,8 @@ distributed and pytest). ngspice runs one worker per core that the process may u
 
 | command | what it does |
 | --- | --- |
-| `./run library [--limit N]` | extracts the cells and runs every nominal deck, fits, runs the held-out nominal check and the temperature inversion check, writes the nominal library (`predict --nominal`) at each held-out point and kit corner and signs it off with `signoff run signoff/pavtfit-nominal.toml`. Then it runs the sample decks cell by cell, cheapest first, with the sampling check's and the between study's decks, fits again, runs the held-out sigma gate and the order, sampling, mismatch and POCV checks, writes the libraries with LVF, runs the study of sigma between table entries, and signs off with `signoff run signoff/pavtfit-library.toml`. `--limit N` stops the sample decks after N new runs, still writes and signs off what is complete, and exits non-zero with the decks left |
-| `./run tests` | builds the CI sample afresh in its own store under `build/runs` (it ignores `PAVTFIT_RUNS`): the training points, the third point set, the kit corners, the inversion voltages 1.24 V and 1.88 V, and inv_1's sample decks on the sigma lines from 1.20 V to 1.50 V and at three sigma held-out points. It runs the held-out check on the third set and the kit corner tt_100C_1v80, the inversion check, the sigma gate, the order and mismatch checks, writes the four CI corners, runs POCV at (1.45 V, -22 C), the tests and `signoff run signoff/pavtfit.toml`, and prints `signoff/pending` |
+| `./run library [--limit N]` | extracts the cells and runs every nominal deck, fits, runs the held-out nominal check and the temperature inversion check, writes the nominal library (`predict --nominal`) at each held-out point and kit corner and signs it off with `signoff run signoff/pavtfit-nominal.toml`. Then it runs the sample decks cell by cell, cheapest first, with the sampling check's and the between study's decks, fits again, runs the held-out sigma gate and the order, sampling, mismatch and POCV checks, writes the libraries with LVF, runs the ring-period gate, runs the study of sigma between table entries, and signs off with `signoff run signoff/pavtfit-library.toml`. `--limit N` stops the sample decks after N new runs, still writes and signs off what is complete, and exits non-zero with the decks left |
+| `./run tests` | builds the CI sample afresh in its own store under `build/runs` (it ignores `PAVTFIT_RUNS`): the training points, the third point set, the kit corners, the inversion voltages 1.24 V and 1.88 V, and inv_1's sample decks on the sigma lines from 1.20 V to 1.50 V and at three sigma held-out points. It runs the held-out check on the third set and the kit corner tt_100C_1v80, the inversion check, the sigma gate, the order and mismatch checks, writes the four CI corners, runs the ring-period gate of inv_1 and a21oi_1 there, runs POCV at (1.45 V, -22 C), the tests and `signoff run signoff/pavtfit.toml`, and prints `signoff/pending` |
 
 `.ci/run` calls `./run tests`.
 
@@ -52,6 +52,7 @@ The steps can be run one by one:
     .venv/bin/pavtfit order
     .venv/bin/pavtfit mismatch
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
+    .venv/bin/pavtfit rings
 
 `characterize --points all` runs the nominal decks of every point set and the sample decks of
 the sigma training and held-out points, with the sampling check's decks where the sample runs
@@ -86,6 +87,19 @@ its spread with the kit's model. `pocv --vdd 1.8 --temp 100` times a one-arc pat
 POCV mode at K = 3 and 4 and compares the shift with K times the written sigma.
 `margin --vdd V --temp T --slew S --load C --k K` prints the early and late delay of every
 written arc at K sigma.
+
+`rings` runs the ring-period gate. Every cell has a ring of 11 stages of its own in `rings/`
+(a Verilog netlist opened at n0 and a SPEF with 1 fF on every net, both written by
+`pavtfit rings --netlists` from one table in `pavtfit/rings.py`), with its side inputs held in
+the state that the timed arc carries. ngspice runs the closed ring on the extracted netlists
+with the same wire capacitance and takes the mean period of 5 cycles after 3 settling cycles.
+OpenSTA times the opened ring from the library written at the point and the SPEF, with the
+slew at n0 set to the ring's own over 3 passes, and writes and reads back its SDF. Each ring
+must agree within 10% at every corner of the sample (`build/reports/rings.md`), and a cell
+whose ring misses is left out of the libraries. `rings --vdd V --temp T` prints OpenSTA's
+period and frequency of every ring at that point, from the library written there, and
+`rings --sweep` writes the predicted period over the domain (50 mV by 5 C) as
+`build/reports/ring_sweep.csv` and `ring_sweep.png`.
 
 `predict` also prints the temperature inversion flags of every written cell at the requested
 voltage and writes them into the header. Outside 1.20 V to 1.95 V it gives no flag. Only
@@ -161,6 +175,7 @@ signed off.
 | `pavtfit/sta/` | OpenSTA scripts |
 | `pavtfit.toml` | cells, point sets, grid refinement, simulation settings, CI sample |
 | `signoff/` | signoff configurations, their locked limits, `pending` |
+| `rings/` | ring netlists and their SPEF, written by `pavtfit rings --netlists` |
 | `tests/` | pytest suite, `cases/` inputs, `faults/` planted patches |
 | `doc/` | design notes (`design.rst`), `design_review.rst`, `results/` (written by `pavtfit report` after a build) |
 | `lib/` | the CI sample's library at tt_n22C_1v45 (inside the CI sigma span, so it carries inv_1's LVF), and in `lib/library/` the library command's at tt_025C_1v80, both rebuilt and compared by signoff |
