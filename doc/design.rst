@@ -635,6 +635,9 @@ inv_1 mismatch-wiring readouts             51     0.1         0.09
 =========================================  =====  ==========  ==========
 
 Characterisation took about 31 minutes of the run and the tests, checks and signoff the rest.
+The ring-period gate came next. At commit 333ac65, with the rings of inv_1 and a21oi_1 at the
+four CI corners (8 ring runs, 1.4 CPU minutes), the same timing took 40 min 33 s with 68.3 CPU
+minutes of ngspice, SIGNOFF PASS and 643 tests passed with one listed miss.
 Before the levers, the same check took 81 to 86 minutes on this host (commits 23ec63a and
 f3aed1e, 147 and 155 CPU minutes of ngspice).
 

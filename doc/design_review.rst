@@ -1311,8 +1311,9 @@ only the requirements and the plan and worked cases by arithmetic. Row 26 (case 
        the third set and the kit corner tt_100C_1v80 (``[ci] judged``). CI is timed on two
        otherwise idle cores on a clean clone, and a figure over 50 minutes stands in
        ``plan:ci_budget`` with its measurement.
-     - - ``taskset -c 0,1 bash .ci/run`` on a clean clone of 38fa86b on an idle host:
-         38 min 16 s, 66.7 CPU minutes of ngspice, SIGNOFF PASS (``doc/design.rst``, Budget)
+     - - ``taskset -c 0,1 bash .ci/run`` on a clean clone on an idle host: 38 min 16 s at
+         38fa86b and, with the rings, 40 min 33 s at 333ac65, SIGNOFF PASS both times
+         (``doc/design.rst``, Budget)
        - ``tests/test_ci_levers.py::test_ci_sigma_grid_is_the_library_lines_up_to_1v50``
        - ``tests/test_ci_levers.py::test_ci_judges_third_and_kit_and_skips_sampling``
    * - 23
