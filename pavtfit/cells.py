@@ -73,8 +73,15 @@ CELLS = {
 }
 
 
+class UnknownCell(KeyError):
+    """A KeyError, for the callers that catch one, that prints as its plain message."""
+
+    def __str__(self):
+        return self.args[0]
+
+
 def cell(name):
-    short = name[len(PREFIX):] if name.startswith(PREFIX) else name
+    short = name[len(PREFIX):] if isinstance(name, str) and name.startswith(PREFIX) else name
     if short not in CELLS:
-        raise KeyError(f"unknown cell {name}")
+        raise UnknownCell(f"unknown cell {name}, not one of {', '.join(CELLS)}")
     return CELLS[short]

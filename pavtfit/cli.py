@@ -3,8 +3,9 @@ import json
 import sys
 from pathlib import Path
 
-from . import (characterize, checks, cluster, configuration, fitting, heldout, inversion, margin, mismatch, plan,
-               predict, proof, ring_gate, sigma_gate, store)
+from . import (carry, characterize, checks, cluster, configuration, fitting, heldout, inversion, liberty, margin,
+               measure, mismatch, plan, predict, proof, ring_gate, sigma, sigma_gate, store)
+from .cells import UnknownCell
 from .flow import FlowError, Project, load_config
 from .kit import KitError
 from .samples import Sampling
@@ -79,8 +80,8 @@ def main(argv=None):
     p = sub.add_parser("fit", help="fit every table entry over the training points")
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("predict", help="write a Liberty file at one point")
-    p.add_argument("--vdd", type=float, required=True)
-    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--vdd", type=configuration.finite, required=True)
+    p.add_argument("--temp", type=configuration.finite, required=True)
     p.add_argument("--cells", nargs="+")
     p.add_argument("--out", type=Path)
     p.add_argument("--nominal", action="store_true", help="nominal tables only for every cell, whatever the sigma state")
@@ -95,24 +96,25 @@ def main(argv=None):
     p = sub.add_parser("order", help="order of written early and late sigma against the same-seed direct runs")
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("pocv", help="OpenSTA's POCV shift on a one-arc path against K times the written sigma")
-    p.add_argument("--vdd", type=float, required=True)
-    p.add_argument("--temp", type=float, required=True)
+    p.add_argument("--vdd", type=configuration.finite, required=True)
+    p.add_argument("--temp", type=configuration.finite, required=True)
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("margin", help="early and late delay of every written arc at K sigma, at one slew and load")
-    p.add_argument("--vdd", type=float, required=True)
-    p.add_argument("--temp", type=float, required=True)
-    p.add_argument("--k", type=float, default=margin.DEFAULT_K)
-    p.add_argument("--slew", type=float, required=True, help="input transition in ns")
-    p.add_argument("--load", type=float, required=True, help="output load in pF")
+    p.add_argument("--vdd", type=configuration.finite, required=True)
+    p.add_argument("--temp", type=configuration.finite, required=True)
+    p.add_argument("--k", type=configuration.finite, default=margin.DEFAULT_K)
+    p.add_argument("--slew", type=configuration.finite, required=True, help="input transition in ns")
+    p.add_argument("--load", type=configuration.finite, required=True, help="output load in pF")
     p.add_argument("--cells", nargs="+")
     p = sub.add_parser("mismatch", help="each device's delvto read back from the sample decks against the kit's spread")
     p.add_argument("--cell", help="cell to check (default sigma.wiring_cell)")
-    p.add_argument("--vdd", type=float, help="with --temp, a point other than sigma.wiring_point")
-    p.add_argument("--temp", type=float)
+    p.add_argument("--vdd", type=configuration.finite, help="with --temp, a point other than sigma.wiring_point")
+    p.add_argument("--temp", type=configuration.finite)
     p.add_argument("--quiet", action="store_true")
     p = sub.add_parser("rings", help="ring periods: the gate at the sample's corners, one point, or the sweep")
-    p.add_argument("--vdd", type=float, help="with --temp, print OpenSTA's period of every ring at this point")
-    p.add_argument("--temp", type=float)
+    p.add_argument("--vdd", type=configuration.finite,
+                   help="with --temp, print OpenSTA's period of every ring at this point")
+    p.add_argument("--temp", type=configuration.finite)
     p.add_argument("--sweep", action="store_true", help="predicted periods over the domain as CSV and PNG")
     p.add_argument("--netlists", action="store_true", help="write rings/ from the ring table and [rings]")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
@@ -134,8 +136,16 @@ def main(argv=None):
     try:
         config = configuration.for_sample(load_config(args.config), args.sample)
         project = Project(config)
+
+        # cell names of the command line
+        if getattr(args, "cells", None):
+            project.cells(args.cells)
+        if getattr(args, "cell", None):
+            project.cells([args.cell])
+
         return commands[args.command](project, args)
-    except (FlowError, KitError, checks.CheckError, store.StoreError, plan.PlanError) as error:
+    except (FlowError, KitError, UnknownCell, checks.CheckError, store.StoreError, plan.PlanError,
+            liberty.LibertyError, measure.MeasureError, sigma.SigmaError, carry.CarryError) as error:
         print(f"pavtfit: {error}", file=sys.stderr)
         return 2
 

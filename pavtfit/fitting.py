@@ -12,10 +12,8 @@ def fit_one(project, cell):
     try:
         lines.append(f"fit: {cell.name} -> {project.fit_cell(cell)}")
     except RunFailed as error:
-        # an older model of this cell must not outlive the runs that failed
-        (project.build / "model" / f"{cell.full_name}.json").unlink(missing_ok=True)
-        lvf.model_path(project, cell).unlink(missing_ok=True)
-        return f"fit: {cell.name} not fitted: {error}", 1
+        # the model files stay as they were, and the held-out reports name the models they judged
+        return f"fit: {cell.name} not fitted, its model files are left as they were: {error}", 1
     if cell in Sampling(project).cells():
         counts = lvf_expected.sample_store(project, cell)
         if counts["stored"] < counts["decks"]:

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -25,14 +26,29 @@ class RunFailed(FlowError):
 
 
 def load_config(path=None):
+    # imported here because configuration imports this module
+    from . import configuration
+
     if path is None:
         local = Path("pavtfit.toml")
         path = local if local.is_file() else PACKAGE_ROOT / "pavtfit.toml"
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    for key in ("kit", "cells", "points", "simulation", "domain"):
-        if key not in config:
-            raise FlowError(f"{path}: no '{key}'")
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode()
+        config = tomllib.loads(text)
+    except FileNotFoundError:
+        raise FlowError(f"configuration {path}: no such file")
+    except IsADirectoryError:
+        raise FlowError(f"configuration {path} is a folder, not a file")
+    except OSError as error:
+        raise FlowError(f"configuration {path}: {error.strerror or error}")
+    except UnicodeDecodeError as error:
+        raise FlowError(f"configuration {path}: not UTF-8 text (byte {error.start})")
+    except tomllib.TOMLDecodeError as error:
+        # tomllib names no line when the file stops inside a value
+        where = str(error).replace("(at end of document)", f"(at the end, line {len(text.splitlines())})")
+        raise FlowError(f"configuration {path}: {where}")
+    configuration.check(config, path)
     return config
 
 
@@ -119,7 +135,23 @@ class Project:
         path = self.build / "extracted" / f"{cell.full_name}.spice"
         if not path.is_file():
             raise FlowError(f"{path} is missing: run 'signoff extract signoff/pavtfit-library.toml'")
-        return path.read_text()
+        text = path.read_text()
+        if not text.strip():
+            raise FlowError(f"{path} is empty: run 'signoff extract signoff/pavtfit-library.toml'")
+        lines = [line.split() for line in text.splitlines()]
+        heads = [words for words in lines if len(words) > 1 and words[0].lower() == ".subckt"
+                 and words[1] == cell.full_name]
+        if not heads:
+            raise FlowError(f"{path} has no .subckt {cell.full_name}")
+        ports = heads[0][2:]
+        missing = [port for port in cell.ports() if port not in ports]
+        if missing:
+            raise FlowError(f"{path}: .subckt {cell.full_name} has no port {', '.join(missing)}")
+        extra = [port for port in ports if port not in cell.ports()]
+        if extra:
+            raise FlowError(f"{path}: .subckt {cell.full_name} has port {', '.join(extra)}, "
+                            f"which {cell.full_name} does not have")
+        return text
 
     def jobs(self, cell, point):
         """One run per arc and side state, holding its whole grid."""
@@ -185,7 +217,12 @@ class Project:
                     [(p.vdd, p.temp) for p in points], values, "linear")
         path = self.build / "model" / f"{cell.full_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(model, indent=1))
+        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+        try:
+            temporary.write_text(json.dumps(model, indent=1))
+            os.replace(temporary, path)
+        finally:
+            temporary.unlink(missing_ok=True)
         return path
 
     def grid_shape(self, cell):

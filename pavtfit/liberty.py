@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -103,8 +104,16 @@ def write_library(path, point, header, cells, comments, waveform_slews):
         out += cell_group(entry)
     out.append("}")
     text = "\n".join(out) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+
+    # a failed write must leave an earlier library at path as it was
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        with open(temporary, "w") as handle:
+            handle.write(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
     return text
 
 

@@ -64,6 +64,9 @@ def library_margins(path, names, slew, load, k):
                                     "in the header)")
         if not cells[name]:
             raise checks.CheckError(f"{path}: {name} has no timing group")
+        if not any(timing["sigma"] for timing in cells[name]):
+            raise checks.CheckError(f"{path} has no LVF for {name}, its timing groups have no "
+                                    "ocv_sigma_cell_rise or other sigma table")
         for timing in cells[name]:
             try:
                 by_edge = arc_margin(timing, slew, load, k)
@@ -83,6 +86,9 @@ def cmd_margin(project, args):
         cells = project.cells(args.cells) if args.cells else Sampling(project).cells()
     except KeyError as error:
         raise FlowError(error.args[0])
+    if not cells:
+        raise FlowError("margin: no cell to read, the configuration has no sigma cells, so name them "
+                        "with --cells")
     try:
         rows = library_margins(path, [cell.full_name for cell in cells], args.slew, args.load, args.k)
     except (liberty.LibertyError, checks.CheckError) as error:

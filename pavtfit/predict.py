@@ -1,6 +1,7 @@
 import json
+import math
 
-from . import inversion, liberty, lvf, lvf_expected, sigma
+from . import inversion, liberty, library_check, lvf, lvf_expected, sigma
 from .carry import CarryError
 from .deck import Point, corner_name
 from .flow import FlowError, extrapolated, library_path
@@ -14,8 +15,13 @@ NOMINAL_NOTE = ("written by predict --nominal, which gives every cell nominal ta
 
 def cmd_predict(project, args):
     """args.nominal (predict --nominal) writes nominal tables only, and asks for no held-out sigma report."""
+    if not (math.isfinite(args.vdd) and math.isfinite(args.temp)):
+        raise FlowError(f"predict: --vdd {args.vdd} --temp {args.temp} is not a finite point")
     point = Point(args.vdd, args.temp)
     nominal_only = getattr(args, "nominal", False)
+    path = library_path(project, point) if args.out is None else args.out
+    if path.is_dir():
+        raise FlowError(f"predict: --out {path} is a folder, not a library file")
     report = read_report(project, "held_out.json", "validate")
     sampling = Sampling(project)
     sigma_cells = sampling.cells()
@@ -82,9 +88,24 @@ def cmd_predict(project, args):
     comments += flags
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
     comments += lvf.header_lines(sampling, with_sigma, without_sigma, reasons)
-    path = library_path(project, point) if args.out is None else args.out
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, point, project.header, cells, comments, project.waveform_slews())
+
+    # CHECK BEFORE WRITING
+    where = f"{corner_name(point.vdd, point.temp)} ({point.vdd:g} V, {point.temp:g} C)"
+    if not cells:
+        raise FlowError(f"predict: every cell is left out at {where}, so {path} is not written "
+                        f"({'; '.join(left_out)})")
+    try:
+        library_check.check_cells(cells)
+    except library_check.LibraryCheckError as error:
+        raise FlowError(f"predict: refused at {where}, {error}; {path} is not written")
+
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        liberty.write_library(path, point, project.header, cells, comments, project.waveform_slews())
+    except liberty.LibertyError as error:
+        raise FlowError(f"predict: refused at {where}, {error}; {path} is not written")
+    except OSError as error:
+        raise FlowError(f"predict: cannot write {path} ({error.strerror or error})")
     for line in left_out:
         print(f"predict: left out {line}")
     for reason in reasons:

@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,7 @@ from pavtfit.samples import Sampling
 
 from conftest import CASES, NOMINAL_TEMP, NOMINAL_VDD, REPO, judged_model, store_point, store_samples
 from test_sigma_gate import MODEL, POINTS, Written, predicted, samples_with, target
+
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 EXCUSED = CASES / "pending_lvf"           # inv_1 and mux2_1 stand as plan:lvf
@@ -349,10 +351,11 @@ def test_complete_store_with_a_missed_gate_is_left_out(gate_passed):
     entry = json.loads((project.build / "reports" / "held_out_sigma.json").read_text())["cells"][INVERTER]
     write_gate(project, {INVERTER: dict(entry, passed=False, failed=["A/default ocv_sigma_cell_fall late: 16.00%"])})
     out = project.root / "out.lib"
-    predict.cmd_predict(project, argparse.Namespace(vdd=1.5, temp=50.0, cells=None, out=out))
-    text = out.read_text()
-    assert f'cell ("{INVERTER}")' not in text
-    assert f"Left out: {INVERTER}: held-out sigma miss, A/default ocv_sigma_cell_fall late: 16.00%" in text
+    # the cell is the project's only one, so predict refuses and writes nothing
+    with pytest.raises(FlowError, match=re.escape(f"{INVERTER}: held-out sigma miss, "
+                                                  "A/default ocv_sigma_cell_fall late: 16.00%")):
+        predict.cmd_predict(project, argparse.Namespace(vdd=1.5, temp=50.0, cells=None, out=out))
+    assert not out.exists()
 
 
 # PLANTED FAULT

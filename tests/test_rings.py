@@ -2,6 +2,7 @@ import argparse
 import copy
 import functools
 import json
+import re
 import shutil
 
 import numpy as np
@@ -11,6 +12,7 @@ from pavtfit import configuration, flow, liberty, ring_gate, ring_spice, ring_st
 from pavtfit.deck import Point
 from pavtfit.predict import cmd_predict
 from pavtfit.rings import RINGS, Ring, RingError
+from pavtfit.flow import FlowError
 
 from conftest import REPO, judged_model
 
@@ -473,10 +475,11 @@ def write_rings(project, digest, passed):
 def test_predict_leaves_out_a_cell_whose_ring_missed(fitted):
     project, digest = fitted
     write_rings(project, digest, passed=False)
-    text = predict_text(project)
-    assert 'cell ("sky130_fd_sc_hd__inv_1")' not in text
-    assert ("Left out: sky130_fd_sc_hd__inv_1: ring period miss, ring_inv_1 tt_100C_1v80: OpenSTA 1.1300 ns, "
-            "ngspice 1.0200 ns, +10.78%") in text
+    # the cell is the project's only one, so predict refuses and writes nothing
+    with pytest.raises(FlowError, match=re.escape("sky130_fd_sc_hd__inv_1: ring period miss, ring_inv_1 "
+                                                  "tt_100C_1v80: OpenSTA 1.1300 ns, ngspice 1.0200 ns, +10.78%")):
+        predict_text(project)
+    assert not (project.root / "out.lib").exists()
 
 
 def test_predict_keeps_a_cell_whose_ring_passed_or_judged_another_model(fitted):

@@ -3,6 +3,7 @@ import copy
 import itertools
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -260,7 +261,7 @@ def test_predict_writes_lvf_where_the_gate_passed(judged):
 def test_predict_leaves_out_a_cell_the_gate_did_not_pass(judged, change, reason):
     project, cell, gate = judged
     change(gate)
-    text = predict(project, gate)
-    assert f'cell ("{cell.full_name}")' not in text
-    assert not any(f'{group} ("' in text for group in liberty.SIGMA_GROUPS)
-    assert f"Left out: {cell.full_name}: {reason}" in text
+    # the cell is the project's only one, so predict refuses and writes nothing
+    with pytest.raises(flow.FlowError, match=re.escape(f"{cell.full_name}: {reason}")):
+        predict(project, gate)
+    assert not (project.root / "out.lib").exists()
