@@ -64,9 +64,9 @@ row of 7 instances 0.17 s.
 Run store
 ~~~~~~~~~
 
-The whole library takes about 70 CPU hours from an empty store, more than one session of this
+The whole library takes about 70 CPU hours from an empty store, more than a working day of this
 machine, so the store lives where ``PAVTFIT_RUNS`` points (default ``build/runs``) and a later
-session goes on from it. A record is named by a hash of the deck text, of the content of every
+build goes on from it. A record is named by a hash of the deck text, of the content of every
 file the deck includes and of those files' own includes, and of the whole ``ngspice
 --version`` text. A store kept across checkouts, machines or a change of the model files
 therefore never hands a run of one model or simulator to another. The client sends its

@@ -104,13 +104,12 @@ def capacitance_row(slew_axis):
     return len(slew_axis) // 2
 
 
-def instance_lines(cell, ports, arc, state, pwl, load):
-    name = instance_name(arc, state)
-    levels = dict(state.levels)
+def port_nets(cell, ports, pin, levels, input_net, output_net):
+    """Nets of an instance's ports: the switching pin, side inputs tied by level, supplies and the output."""
     pins = []
     for port in ports:
-        if port == arc.pin:
-            pins.append(f"a_{name}")
+        if port == pin:
+            pins.append(input_net)
         elif port in levels:
             pins.append("vpwr" if levels[port] else "0")
         elif port in ("VGND", "VNB"):
@@ -118,9 +117,15 @@ def instance_lines(cell, ports, arc, state, pwl, load):
         elif port in ("VPWR", "VPB"):
             pins.append("vpwr")
         elif port == cell.output:
-            pins.append(f"y_{name}")
+            pins.append(output_net)
         else:
             raise ValueError(f"{cell.name}: port {port} has no level")
+    return pins
+
+
+def instance_lines(cell, ports, arc, state, pwl, load):
+    name = instance_name(arc, state)
+    pins = port_nets(cell, ports, arc.pin, dict(state.levels), f"a_{name}", f"y_{name}")
     lines = [f"x_{name} {' '.join(pins)} {cell.full_name}",
              f"va_{name} a_{name} 0 pwl({pwl})",
              f"cl_{name} y_{name} 0 {load:.9g}p"]

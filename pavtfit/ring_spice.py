@@ -4,7 +4,7 @@ from string import Template
 from . import kit as kitmod
 from . import pool
 from .cells import cell as find_cell
-from .deck import DECKS, subckt_ports
+from .deck import DECKS, port_nets, subckt_ports
 from .rings import OPEN_NET, RingError, nets, settings, stages, describe
 
 # The window holds this many times the cycles that OpenSTA's period needs, so that a ring up to
@@ -40,21 +40,11 @@ def stage_lines(ring, chain, netlists):
     for stage in chain:
         if stage.cell.name not in netlists:
             raise RingError(f"{ring.name}: no netlist of {stage.cell.full_name}")
-        levels = dict(stage.ties)
-        pins = []
-        for port in subckt_ports(netlists[stage.cell.name], stage.cell):
-            if port == stage.pin:
-                pins.append(stage.input)
-            elif port in levels:
-                pins.append("vpwr" if levels[port] else "0")
-            elif port in ("VGND", "VNB"):
-                pins.append("0")
-            elif port in ("VPWR", "VPB"):
-                pins.append("vpwr")
-            elif port == stage.cell.output:
-                pins.append(stage.output)
-            else:
-                raise RingError(f"{ring.name}: port {port} of {stage.cell.full_name} has no level")
+        ports = subckt_ports(netlists[stage.cell.name], stage.cell)
+        try:
+            pins = port_nets(stage.cell, ports, stage.pin, dict(stage.ties), stage.input, stage.output)
+        except ValueError as error:
+            raise RingError(f"{ring.name}: {error}")
         lines.append(f"x{stage.name} {' '.join(pins)} {stage.cell.full_name}")
     return lines
 
