@@ -92,12 +92,17 @@ def pwl_points(slew, vdd, header, sim):
 def subckt_ports(netlist_text, cell):
     for line in netlist_text.splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell.full_name:
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.full_name:
             ports = words[2:]
-            if sorted(ports) != sorted(cell.ports()):
-                raise ValueError(f"{cell.full_name}: netlist ports {ports} differ from {cell.ports()}")
+            missing = [port for port in cell.ports() if port not in ports]
+            if missing:
+                raise ValueError(f".subckt {cell.full_name} has no port {', '.join(missing)}")
+            extra = [port for port in ports if port not in cell.ports()]
+            if extra:
+                raise ValueError(f".subckt {cell.full_name} has port {', '.join(extra)}, "
+                                 f"which {cell.full_name} does not have")
             return ports
-    raise ValueError(f"no .subckt {cell.full_name} in the netlist")
+    raise ValueError(f"has no .subckt {cell.full_name}")
 
 
 def capacitance_row(slew_axis):

@@ -1,6 +1,5 @@
 import hashlib
 import json
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -9,7 +8,8 @@ import numpy as np
 
 from . import fit, kit, measure, pool, store
 from .cells import cell as find_cell
-from .deck import Point, corner_name, ramp_ns, render
+from .deck import Point, corner_name, ramp_ns, render, subckt_ports
+from .files import replace_text
 
 PACKAGE_ROOT = Path(__file__).resolve().parent.parent
 TABLES = measure.TABLES
@@ -138,19 +138,10 @@ class Project:
         text = path.read_text()
         if not text.strip():
             raise FlowError(f"{path} is empty: run 'signoff extract signoff/pavtfit-library.toml'")
-        lines = [line.split() for line in text.splitlines()]
-        heads = [words for words in lines if len(words) > 1 and words[0].lower() == ".subckt"
-                 and words[1] == cell.full_name]
-        if not heads:
-            raise FlowError(f"{path} has no .subckt {cell.full_name}")
-        ports = heads[0][2:]
-        missing = [port for port in cell.ports() if port not in ports]
-        if missing:
-            raise FlowError(f"{path}: .subckt {cell.full_name} has no port {', '.join(missing)}")
-        extra = [port for port in ports if port not in cell.ports()]
-        if extra:
-            raise FlowError(f"{path}: .subckt {cell.full_name} has port {', '.join(extra)}, "
-                            f"which {cell.full_name} does not have")
+        try:
+            subckt_ports(text, cell)
+        except ValueError as error:
+            raise FlowError(f"{path} {error}" if str(error).startswith("has no") else f"{path}: {error}")
         return text
 
     def jobs(self, cell, point):
@@ -217,12 +208,7 @@ class Project:
                     [(p.vdd, p.temp) for p in points], values, "linear")
         path = self.build / "model" / f"{cell.full_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-        try:
-            temporary.write_text(json.dumps(model, indent=1))
-            os.replace(temporary, path)
-        finally:
-            temporary.unlink(missing_ok=True)
+        replace_text(path, json.dumps(model, indent=1))
         return path
 
     def grid_shape(self, cell):

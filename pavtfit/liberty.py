@@ -1,10 +1,10 @@
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from .deck import corner_name, ramp_ns
+from .files import replace_text
 
 DIGITS = 7
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -104,16 +104,8 @@ def write_library(path, point, header, cells, comments, waveform_slews):
         out += cell_group(entry)
     out.append("}")
     text = "\n".join(out) + "\n"
-
     # a failed write must leave an earlier library at path as it was
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w") as handle:
-            handle.write(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+    replace_text(path, text)
     return text
 
 
