@@ -140,6 +140,9 @@ def cell_group(entry):
         out.append(f'        timing_sense : "{timing["sense"]}";')
         if timing.get("when"):
             out.append(f'        when : "{timing["when"]}";')
+            # the same condition in SDF's terms (the kit's Verilog specify blocks use this form), so
+            # that OpenSTA's write_sdf puts it in COND and read_sdf gives each when arc its own delay
+            out.append(f'        sdf_cond : "{timing["when"]}";')
         for kind in TABLES:
             out += table_block(kind, template_name(cell), slews, loads, timing["tables"][kind], 8)
         if timing.get("sigma"):
@@ -310,10 +313,10 @@ def read_table(group, source, sigma):
 
 
 def read_timing(group, source, templates):
-    timing = {"related_pin": None, "timing_sense": None, "when": None, "tables": {}, "sigma": {},
-              "line": group.line}
+    timing = {"related_pin": None, "timing_sense": None, "when": None, "sdf_cond": None,
+              "tables": {}, "sigma": {}, "line": group.line}
     for name, values, line in group.attributes:
-        if name not in ("related_pin", "timing_sense", "when") or timing[name] is not None:
+        if name not in ("related_pin", "timing_sense", "when", "sdf_cond") or timing[name] is not None:
             raise LibertyError(f"{source}:{line}: {name} is not read in a timing group")
         if len(values) != 1:
             raise LibertyError(f"{source}:{line}: {name} must have one value")
@@ -321,6 +324,9 @@ def read_timing(group, source, templates):
     for name in ("related_pin", "timing_sense"):
         if timing[name] is None:
             raise LibertyError(f"{source}:{group.line}: timing group without {name}")
+    if timing["sdf_cond"] != timing["when"]:
+        raise LibertyError(f"{source}:{group.line}: sdf_cond {timing['sdf_cond']} is not the "
+                           f"when condition {timing['when']}")
     for child in group.groups:
         sigma = child.kind in SIGMA_GROUPS
         if child.kind not in TABLES and not sigma:

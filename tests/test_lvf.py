@@ -100,6 +100,27 @@ def test_when_arcs_keep_their_sigma(tmp_path, header):
                                            arc["sigma"][table][sigma_type], rtol=1e-4)
 
 
+def test_when_arcs_carry_sdf_cond(tmp_path, header):
+    # write_sdf takes COND from sdf_cond, so each when arc has the same condition for SDF, in the
+    # form of the kit's Verilog specify blocks; the default arc has neither
+    target, arcs = arcs_of("a21oi_1")
+    text = write(tmp_path / "a.lib", header, (target, arcs))
+    whens = re.findall(r'when : "([^"]*)";\n *sdf_cond : "([^"]*)";', text)
+    assert sorted(w for w, _ in whens) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert all(w == s for w, s in whens)
+    assert text.count("sdf_cond") == 3
+
+
+@pytest.mark.parametrize("old, new", [('sdf_cond : "!A1&A2";', 'sdf_cond : "A1&!A2";'),
+                                      ('        sdf_cond : "!A1&A2";\n', '')],
+                         ids=["other_condition", "missing"])
+def test_sdf_cond_that_is_not_the_when_fails(tmp_path, header, old, new):
+    target, arcs = arcs_of("a21oi_1")
+    text = write(tmp_path / "a.lib", header, (target, arcs))
+    with pytest.raises(LibertyError, match="is not the when condition"):
+        liberty.read_lvf(changed(tmp_path, text, old, new))
+
+
 def test_arc_without_sigma_unchanged(tmp_path, header, full):
     _, with_sigma = full
     plain = write(tmp_path / "plain.lib", header, arcs_of("inv_1"))

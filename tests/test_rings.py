@@ -119,8 +119,12 @@ def test_side_inputs_choose_the_when_arc(tmp_path):
     assert timed == pytest.approx(by_condition, rel=1e-5)
     assert abs(by_default - by_condition) > 0.02 * by_condition
 
-    # OpenSTA 3.1.0 writes every A0 to X arc as an IOPATH without COND, so the SDF read back times
-    # this ring on the default arc. The read-back check must catch that.
+    # Each when arc's IOPATH carries its sdf_cond as COND, but OpenSTA 3.1.0 writes the default arc
+    # as an IOPATH without COND (SDF's CONDELSE is not written), and read_sdf puts that on every arc
+    # between the pins, keeping the greater, so the SDF read back times this ring on the default
+    # arc. The read-back check must catch that.
+    sdf = (tmp_path / f"{faster.name}.sdf").read_text()
+    assert "(COND !A1&!S\n" in sdf and "(COND A1&!S\n" in sdf
     assert sum(record["sdf"]) == pytest.approx(by_default, rel=1e-5)
     with pytest.raises(RingError, match="the SDF read back gives"):
         ring_sta.period(record, caps, faster.name)
