@@ -342,9 +342,16 @@ further checks prove the LVF tables in other ways, each in ``./run`` after the g
   tt_mm section and the device expressions give (within 3.5 standard errors of a standard
   deviation of 50 samples), a mean near zero and no correlation between devices.
 - K sigma. ``pavtfit margin`` gives the delay plus K sigma late and less K sigma early of a
-  written arc. ``pavtfit pocv`` times a one-arc path of each sigma cell without side states in
-  OpenSTA's POCV mode (set before ``read_liberty``) at K = 3 and 4 and needs the shift of both
-  edges and sides within 1% of K times the written sigma at the arc's middle entry.
+  written arc. ``pavtfit pocv`` times a one-arc path of each sigma cell in OpenSTA's POCV mode
+  (set before ``read_liberty``) at K = 3 and 4 and needs the shift of both edges and sides
+  within 1% of K times the written sigma at the arc's middle entry. The arc has no side
+  states where the cell has one. Otherwise (mux2_1) the first state of the first pin with side
+  states is held by ``set_case_analysis``, OpenSTA then times that state's ``when`` arc, and
+  its sigma is the one compared (A0 with A1 = 0 and S = 0). A pin with arcs of both senses is
+  never chosen, because the report does not name the arc it took. The arrival at quantile 0
+  must also equal the chosen arc's delay, so a path through another arc fails. A cell that
+  carries no LVF at all is excused by its ``plan:lvf`` row as in the sigma checks, and a cell
+  with part of its LVF fails.
 
 ``doc/results/sigma_proof.md`` gives the figures of the CI sample. The library command runs
 the same checks on every sigma cell but has not run since they were built

@@ -7,6 +7,7 @@ from .samples import Sampling
 NOMINAL_SETS = ("training", "held_out", "fresh", "third", "kit", "inversion")
 SIGMA_SETS = ("sigma_training", "sigma_held_out")
 SAMPLING_SET = "sigma_sampling"
+INTERRUPTED = 130   # the shell's status of a command stopped by SIGINT
 
 
 def point_set(project, name):
@@ -86,8 +87,14 @@ def characterize(project, args, executor, stream=None):
         stream.write(f"plan: --limit {args.limit} runs the first {args.limit} of them\n")
     stream.flush()
 
-    count = pool.run_jobs(todo, project.runs, project.build / "work", workers=workers,
-                          executor=executor, limit=args.limit, quiet=args.quiet, cost=estimate)
+    try:
+        count = pool.run_jobs(todo, project.runs, project.build / "work", workers=workers,
+                              executor=executor, limit=args.limit, quiet=args.quiet, cost=estimate)
+    except KeyboardInterrupt:
+        stored = sum(pool.result_path(project.runs, job).is_file() for job in todo)
+        print(f"characterize: interrupted with {stored} new runs stored, and the next characterize "
+              f"continues from the run store", file=sys.stderr)
+        return INTERRUPTED
     for job in todo:
         records[job.key] = pool.load_result(project.runs, job)
     left = sum(record is None for record in records.values())

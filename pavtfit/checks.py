@@ -4,14 +4,19 @@ import numpy as np
 
 from .liberty import SIGMA_GROUPS, SIGMA_TYPES
 
-BOUND_PCT = 5.0
+# BOUNDS
+BOUND_PCT = 5.0     # held-out nominal, and capacitance alone
 BOUND_PS = 2.0
-SIGMA_PCT = 15.0
+SIGMA_PCT = 15.0    # held-out sigma
 SIGMA_PS = 1.0
 
 
 class CheckError(Exception):
     pass
+
+
+def bound_text(pct, ps):
+    return f"{pct:g}% or {ps:g} ps, whichever is larger"
 
 
 def entry_errors(predicted, direct, pct=BOUND_PCT, ps=BOUND_PS):

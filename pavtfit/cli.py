@@ -1,10 +1,12 @@
 import argparse
 import json
+import os
+import signal
 import sys
 from pathlib import Path
 
 from . import (carry, characterize, checks, cluster, configuration, fitting, heldout, inversion, liberty, margin,
-               measure, mismatch, plan, predict, proof, ring_gate, sigma, sigma_gate, store)
+               measure, mismatch, path_gate, plan, predict, proof, ring_gate, sigma, sigma_gate, store)
 from .cells import UnknownCell
 from .flow import FlowError, Project, load_config
 from .kit import KitError
@@ -59,8 +61,14 @@ def cmd_cells(project, args):
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    # a bad option gives one line like every other bad input, and -h gives the usage
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} -h)\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pavtfit")
+    parser = Parser(prog="pavtfit")
     parser.add_argument("--config", help="configuration file (default: the embedded pavtfit.toml)")
     parser.add_argument("--sample", choices=("library", "ci"), default="library",
                         help="the cells of the whole library or of the CI sample")
@@ -117,6 +125,10 @@ def main(argv=None):
     p.add_argument("--temp", type=configuration.finite)
     p.add_argument("--sweep", action="store_true", help="predicted periods over the domain as CSV and PNG")
     p.add_argument("--netlists", action="store_true", help="write rings/ from the ring table and [rings]")
+    p = sub.add_parser("paths", help="the design mapped with each library, OpenSTA against ngspice at the sample's corners")
+    p.add_argument("--vdd", type=configuration.finite, help="with --temp, judge the path at this point alone")
+    p.add_argument("--temp", type=configuration.finite)
+    p.add_argument("--sigma", action="store_true", help="the path sigma study, POCV against mismatch samples")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
@@ -132,22 +144,38 @@ def main(argv=None):
                 "validate": cmd_validate, "report": cmd_report, "sigma": sigma_gate.cmd_sigma, "between": sigma_gate.cmd_between,
                 "cells": cmd_cells, "corners": configuration.cmd_corners, "inversion": inversion.cmd_inversion,
                 "sampling": proof.cmd_sampling, "order": proof.cmd_order, "margin": margin.cmd_margin, "pocv": proof.cmd_pocv,
-                "mismatch": mismatch.cmd_mismatch, "rings": ring_gate.cmd_rings}
+                "mismatch": mismatch.cmd_mismatch, "rings": ring_gate.cmd_rings,
+                "paths": path_gate.cmd_paths}
     try:
         config = configuration.for_sample(load_config(args.config), args.sample)
         project = Project(config)
 
-        # cell names of the command line
+        # cell names of the command line, a cell named twice taken once
         if getattr(args, "cells", None):
-            project.cells(args.cells)
+            args.cells = [cell.name for cell in dict.fromkeys(project.cells(args.cells))]
         if getattr(args, "cell", None):
             project.cells([args.cell])
 
-        return commands[args.command](project, args)
+        status = commands[args.command](project, args)
     except (FlowError, KitError, UnknownCell, checks.CheckError, store.StoreError, plan.PlanError,
             liberty.LibertyError, measure.MeasureError, sigma.SigmaError, carry.CarryError) as error:
         print(f"pavtfit: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("pavtfit: interrupted", file=sys.stderr)
+        status = characterize.INTERRUPTED
+    if status == characterize.INTERRUPTED and argv is None:
+        end_by_sigint()
+    return status
+
+
+def end_by_sigint():
+    # As a program, pavtfit ends by SIGINT itself after Ctrl-C. bash goes on to the next line of a
+    # script after a child that exits 130, and would start the next step of ./run library.
+    sys.stdout.flush()
+    sys.stderr.flush()
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    os.kill(os.getpid(), signal.SIGINT)
 
 
 if __name__ == "__main__":

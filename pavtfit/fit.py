@@ -3,6 +3,8 @@ import itertools
 
 import numpy as np
 
+from .checks import BOUND_PCT, BOUND_PS
+
 # the voltage variable is 1/V: delays follow it more closely than V near threshold,
 # which halved the leave-one-out error over the training points
 X_MID, X_SPAN = (1 / 1.20 + 1 / 1.95) / 2, (1 / 1.20 - 1 / 1.95) / 2
@@ -19,7 +21,6 @@ MAX_ORDER = 3
 ORDERS = [orders for orders in itertools.product(range(MAX_VOLTAGE_ORDER + 1), range(MAX_VOLTAGE_ORDER + 1),
                                                  range(-1, MAX_ORDER + 1), range(-1, MAX_ORDER + 1))
           if not (orders[2] < 0 <= orders[3])]
-DELAY_PCT, DELAY_PS = 5.0, 2.0
 
 
 def voltage_variable(vdd):
@@ -64,8 +65,8 @@ def from_fit_space(z, kind, ramp_half):
     return z
 
 
-def error_scale(values, kind, bound=(DELAY_PCT, DELAY_PS)):
-    """The held-out bound for each value: 5% or 2 ps for times, 5% for capacitance."""
+def error_scale(values, kind, bound=(BOUND_PCT, BOUND_PS)):
+    """The held-out bound for each value, with no floor in ps for capacitance."""
     pct, ps = bound
     if kind == "linear":
         return pct / 100.0 * np.abs(values)
@@ -142,7 +143,7 @@ def held_back_fit(matrix, weight, z, stacks):
     return coef, np.concatenate(z_out, axis=1)
 
 
-def fit_entries(points, values, kind, ramp_half=None, bound=(DELAY_PCT, DELAY_PS), offset=None):
+def fit_entries(points, values, kind, ramp_half=None, bound=(BOUND_PCT, BOUND_PS), offset=None):
     """Fit every entry (columns of values) over the training points.
 
     Orders are chosen per entry by the error at each interior voltage column and temperature

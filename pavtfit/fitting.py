@@ -1,9 +1,10 @@
 from concurrent.futures import ProcessPoolExecutor
 
-from . import lvf, lvf_expected
+from . import lvf_expected
 from .carry import CarryError
 from .flow import RunFailed
 from .samples import Sampling
+from .sigma_model import model_path, store_training
 
 
 def fit_one(project, cell):
@@ -18,13 +19,13 @@ def fit_one(project, cell):
         counts = lvf_expected.sample_store(project, cell)
         if counts["stored"] < counts["decks"]:
             # a build stopped by --limit continues later, and until then the cell is nominal only
-            lvf.model_path(project, cell).unlink(missing_ok=True)
+            model_path(project, cell).unlink(missing_ok=True)
             lines.append(f"fit: {lvf_expected.incomplete_note(cell, counts)}")
             return "\n".join(lines), 0
         try:
-            lines.append(f"fit: {cell.name} sigma samples -> {lvf.store_training(project, cell)}")
+            lines.append(f"fit: {cell.name} sigma samples -> {store_training(project, cell)}")
         except (RunFailed, CarryError) as error:
-            lvf.model_path(project, cell).unlink(missing_ok=True)
+            model_path(project, cell).unlink(missing_ok=True)
             lines.append(f"fit: {cell.name} has no sigma: {error}")
             return "\n".join(lines), 1
     return "\n".join(lines), 0

@@ -1,28 +1,17 @@
-import hashlib
-import json
 import re
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, measure, pool, store
+from . import fit, kit, measure, pool, records, store
 from .cells import cell as find_cell
 from .deck import Point, corner_name, ramp_ns, render, subckt_ports
-from .files import replace_text
+from .errors import FlowError, RunFailed
+from .liberty import DELAYS, SIGMA_TYPES, TABLES
 
 PACKAGE_ROOT = Path(__file__).resolve().parent.parent
-TABLES = measure.TABLES
-TABLE_KIND = {"cell_rise": "delay", "cell_fall": "delay",
-              "rise_transition": "positive", "fall_transition": "positive"}
-
-
-class FlowError(Exception):
-    pass
-
-
-class RunFailed(FlowError):
-    pass
+TABLE_KIND = {table: "delay" if table in DELAYS else "positive" for table in TABLES}
 
 
 def load_config(path=None):
@@ -206,10 +195,7 @@ class Project:
                 values = np.array([[m[1][pin][column]] for m in measured])
                 model["capacitance"][f"{pin}/{edge}"] = fit.fit_entries(
                     [(p.vdd, p.temp) for p in points], values, "linear")
-        path = self.build / "model" / f"{cell.full_name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        replace_text(path, json.dumps(model, indent=1))
-        return path
+        return records.write(self.build / "model" / f"{cell.full_name}.json", model)
 
     def grid_shape(self, cell):
         slews, loads = self.grid(cell)
@@ -217,12 +203,10 @@ class Project:
 
     def model(self, cell):
         path = self.build / "model" / f"{cell.full_name}.json"
-        if not path.is_file():
-            raise FlowError(f"{path} is missing: run pavtfit fit")
-        model = json.loads(path.read_text())
+        model = records.read(path, "fit", {"grid": dict, "tables": dict, "capacitance": dict}, error=FlowError)
         if model.get("form") != fit.FORM:
             raise FlowError(f"{path} was fitted in another form: run pavtfit fit")
-        return model, hashlib.sha256(path.read_bytes()).hexdigest()
+        return model, records.digest(path)
 
     # EVALUATE
     def predicted(self, cell, point, model=None):
@@ -269,7 +253,7 @@ def largest_sigma(sigma_by_state):
     from independent instances, so the default arc does not take the slowest state's sigma.
     """
     states = list(sigma_by_state.values())
-    return {table: {side: np.maximum.reduce([s[table][side] for s in states]) for side in ("early", "late")}
+    return {table: {side: np.maximum.reduce([s[table][side] for s in states]) for side in SIGMA_TYPES}
             for table in TABLES}
 
 

@@ -1,8 +1,6 @@
-import json
-
 import numpy as np
 
-from . import checks, inversion
+from . import checks, inversion, records
 from .flow import FlowError, RunFailed, arc_tables
 
 
@@ -10,7 +8,7 @@ def validate(project, cells):
     sets = project.judged_sets()
     if not any(sets.values()):
         raise FlowError(f"the judged point sets {', '.join(sets)} hold no point")
-    report = {"bound": f"{checks.BOUND_PCT}% or {checks.BOUND_PS} ps, whichever is larger",
+    report = {"bound": checks.bound_text(checks.BOUND_PCT, checks.BOUND_PS),
               "sets": {name: [[p.vdd, p.temp] for p in points] for name, points in sets.items()},
               "cells": {}}
     for cell in cells:
@@ -68,9 +66,8 @@ def validate(project, cells):
 
 
 def write_held_out(project, report):
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "held_out.json").write_text(json.dumps(report, indent=1))
+    folder = records.folder(project.build)
+    records.write(folder / "held_out.json", report)
     names = list(report["sets"])
     lines = ["# Held-out nominal check", "",
              f"Bound: {report['bound']}, at every entry of every table, at the points of each set: "

@@ -1,12 +1,10 @@
-import json
-
 import numpy as np
 
-from . import checks
+from . import checks, records
 from .deck import Point
 from .flow import FlowError, RunFailed, arc_tables
+from .liberty import DELAYS
 
-DELAY_TABLES = ("cell_rise", "cell_fall")
 INVERTED, NORMAL, MIXED, UNDECIDED = "inverted", "normal", "mixed", "undecided"
 SWEEP_STEP = 0.05          # V
 CHANGE_STEP = 0.001        # V, where bisection of a flag change stops
@@ -91,7 +89,7 @@ def decisions(cell, cold_tables, hot_tables, shares):
     hot_arcs = {arc["key"]: arc["tables"] for arc in arc_tables(cell, hot_tables)}
     out = {}
     for arc in arc_tables(cell, cold_tables):
-        for table in DELAY_TABLES:
+        for table in DELAYS:
             name = f"{arc['key']}/{table}"
             if name not in shares:
                 raise InversionError(f"{cell.full_name}: no held-out share of {name}")
@@ -211,7 +209,7 @@ def judge(project, cell, model, shares, entry):
 
 
 def write_report(project, held_out):
-    folder = project.build / "reports"
+    folder = records.folder(project.build)
     folder.mkdir(parents=True, exist_ok=True)
     low, high = temperature_ends(project)
     lines = ["# Temperature inversion check", "",
@@ -294,7 +292,7 @@ def judged_model(project, cell, held_out):
     """The model that the held-out report passed, or the reason there is none."""
     model, digest = project.model(cell)
     entry = held_out["cells"].get(cell.full_name)
-    if entry is None or entry.get("model_sha256") != digest:
+    if not records.judges(entry, digest):
         raise InversionError(f"{cell.full_name}: the held-out check has not judged this model")
     if not entry["passed"]:
         raise InversionError(f"{cell.full_name}: held-out miss, {'; '.join(entry['failed'])}")
@@ -302,10 +300,8 @@ def judged_model(project, cell, held_out):
 
 
 def read_held_out(project):
-    path = project.build / "reports" / "held_out.json"
-    if not path.is_file():
-        raise InversionError(f"{path} is missing: run pavtfit validate")
-    return json.loads(path.read_text())
+    return records.read(records.report_path(project.build, "held_out"), "validate", {"cells": dict},
+                        error=InversionError)
 
 
 def cmd_inversion(project, args):
@@ -322,9 +318,7 @@ def cmd_inversion(project, args):
             continue
         report["cells"][cell.full_name] = result
         print_sweep(cell.full_name, result)
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "inversion_sweep.json").write_text(json.dumps(report, indent=1))
+    records.write(records.report_path(project.build, "inversion_sweep"), report)
     return status
 
 

@@ -7,9 +7,19 @@ from .deck import corner_name, ramp_ns
 from .files import replace_text
 
 DIGITS = 7
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# TABLE NAMES
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")   # in the order written
+DELAYS = ("cell_rise", "cell_fall")
+TRANSITIONS = ("rise_transition", "fall_transition")
 SIGMA_TYPES = ("early", "late")
-SIGMA_GROUPS = tuple(f"ocv_sigma_{table}" for table in TABLES)
+
+
+def sigma_group(table):
+    return f"ocv_sigma_{table}"
+
+
+SIGMA_GROUPS = tuple(sigma_group(table) for table in TABLES)
 
 
 class LibertyError(Exception):
@@ -175,7 +185,7 @@ def sigma_blocks(cell, timing, slews, loads):
                                    f"{len(slews)} by {len(loads)}")
             if not np.isfinite(values).all() or (values < 0).any():
                 raise LibertyError(f"{where}: a sigma is not finite or is negative")
-            block = table_block(f"ocv_sigma_{kind}", template_name(cell), slews, loads, values, 8)
+            block = table_block(sigma_group(kind), template_name(cell), slews, loads, values, 8)
             block.insert(1, f'{" " * 10}sigma_type : "{sigma_type}";')
             out += block
     return out

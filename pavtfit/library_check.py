@@ -2,10 +2,7 @@ import math
 
 import numpy as np
 
-from .liberty import TABLES
-
-DELAYS = ("cell_rise", "cell_fall")
-TRANSITIONS = ("rise_transition", "fall_transition")
+from .liberty import TABLES, TRANSITIONS
 
 
 class LibraryCheckError(Exception):

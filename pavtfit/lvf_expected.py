@@ -5,13 +5,13 @@ import numpy as np
 
 from . import plan, pool, store
 from .cells import CELLS
-from .flow import PACKAGE_ROOT, TABLES, FlowError, arc_key, arc_tables
+from .flow import PACKAGE_ROOT, FlowError, arc_key, arc_tables
+from .liberty import SIGMA_GROUPS, SIGMA_TYPES, TABLES
 from .samples import Sampling
 
 PENDING = PACKAGE_ROOT / "signoff" / "pending"
 ROW = "plan:lvf:"
-SIDES = ("early", "late")
-GROUPS = tuple((f"ocv_sigma_{table}", side) for table in TABLES for side in SIDES)
+GROUPS = tuple((group, side) for group in SIGMA_GROUPS for side in SIGMA_TYPES)
 FULL_NAMES = {cell.full_name for cell in CELLS.values()}
 
 

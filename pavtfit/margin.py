@@ -3,11 +3,10 @@ import math
 from . import checks, liberty
 from .deck import Point
 from .flow import FlowError, library_path
-from .lvf import bilinear
+from .liberty import DELAYS, SIGMA_TYPES, sigma_group
+from .lookup import bilinear
 from .samples import Sampling
 
-EDGES = ("cell_rise", "cell_fall")
-SIDES = ("early", "late")
 DEFAULT_K = 3.0
 
 
@@ -31,11 +30,12 @@ def arc_name(timing):
 def arc_margin(timing, slew, load, k):
     """Margin of a timing group of read_lvf at slew (ns) and load (pF), by edge."""
     out = {}
-    for edge in EDGES:
-        pair = timing["sigma"].get(f"ocv_sigma_{edge}", {})
-        missing = [side for side in SIDES if side not in pair]
+    for edge in DELAYS:
+        group = sigma_group(edge)
+        pair = timing["sigma"].get(group, {})
+        missing = [side for side in SIGMA_TYPES if side not in pair]
         if missing:
-            raise checks.CheckError(f"{arc_name(timing)} has no ocv_sigma_{edge} {' or '.join(missing)}")
+            raise checks.CheckError(f"{arc_name(timing)} has no {group} {' or '.join(missing)}")
 
         def at(table, name):
             try:
@@ -46,8 +46,8 @@ def arc_margin(timing, slew, load, k):
                                         f"to {table['index_2'][-1]:g} pF)")
 
         delay = at(timing["tables"][edge], edge)
-        sigma_early = at(pair["early"], f"ocv_sigma_{edge} early")
-        sigma_late = at(pair["late"], f"ocv_sigma_{edge} late")
+        sigma_early = at(pair["early"], f"{group} early")
+        sigma_late = at(pair["late"], f"{group} late")
         early, late = margin(delay, sigma_early, sigma_late, k)
         out[edge] = {"delay": delay, "sigma_early": sigma_early, "sigma_late": sigma_late,
                      "early": early, "late": late}
@@ -66,7 +66,7 @@ def library_margins(path, names, slew, load, k):
             raise checks.CheckError(f"{path}: {name} has no timing group")
         if not any(timing["sigma"] for timing in cells[name]):
             raise checks.CheckError(f"{path} has no LVF for {name}, its timing groups have no "
-                                    "ocv_sigma_cell_rise or other sigma table")
+                                    f"{sigma_group(DELAYS[0])} or other sigma table")
         for timing in cells[name]:
             try:
                 by_edge = arc_margin(timing, slew, load, k)

@@ -4,9 +4,9 @@ import re
 import numpy as np
 
 from .deck import capacitance_row, entry_name
+from .liberty import TABLES
 
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class MeasureError(Exception):
@@ -50,7 +50,7 @@ def check_run(deck_text, log_text):
 
 
 def entry_tables(values, cell, arc, state, point, grid, header, sim):
-    """cell_rise, cell_fall, rise_transition, fall_transition in ns for one arc and state."""
+    """The four delay and transition tables in ns for one arc and state."""
     slews, loads = grid
     derate = header.thresholds["slew_derate_from_library"]
     vdd = point.vdd

@@ -1,6 +1,5 @@
 import ast
 import functools
-import json
 import math
 import re
 from itertools import combinations
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import cluster, kit as kitmod, pool
+from . import cluster, kit as kitmod, pool, records
 from .cells import cell as find_cell
 from .deck import Point
 from .flow import FlowError, extrapolated
@@ -471,8 +470,7 @@ def lines(report):
 
 def write_report(folder, report):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{REPORT}.json").write_text(json.dumps(report, indent=1))
+    records.write(folder / f"{REPORT}.json", report)
     seeds = report["seeds"]
     ff = report["false_fail"]
     text = ["# Mismatch wiring", "",
@@ -516,5 +514,5 @@ def cmd_mismatch(project, args):
         report = check(project, cell, point, executor, quiet=getattr(args, "quiet", False))
     for line in lines(report):
         print(line)
-    write_report(project.build / "reports", report)
+    write_report(records.folder(project.build), report)
     return 0 if report["passed"] else 1

@@ -30,8 +30,23 @@ def netlist(cell, pin):
             "endmodule\n")
 
 
-def run_sta(library, cell, pin, slew, load, quantiles, folder, script=SCRIPT):
-    """Arrivals of the arc from pin at slew (ns) and load (pF), at quantile 0 and each of quantiles."""
+def case_levels(cell, pin, levels):
+    """CASE for pocv.tcl: each side input held by case analysis as its port and level."""
+    words = []
+    for side, level in levels:
+        if side not in cell.inputs or side == pin:
+            raise CheckError(f"{cell.full_name} has no side input {side} for the arc from {pin}")
+        if level not in (0, 1):
+            raise CheckError(f"{cell.full_name} {side} held at {level}, not 0 or 1")
+        words += [side.lower(), str(level)]
+    return " ".join(words)
+
+
+def run_sta(library, cell, pin, slew, load, quantiles, folder, script=SCRIPT, levels=()):
+    """Arrivals of the arc from pin at slew (ns) and load (pF), at quantile 0 and each of quantiles.
+
+    levels holds (pin, 0 or 1) pairs that case analysis puts on the side inputs.
+    """
     library = Path(library).resolve()
     if not library.is_file():
         raise CheckError(f"{library} is missing")
@@ -44,7 +59,7 @@ def run_sta(library, cell, pin, slew, load, quantiles, folder, script=SCRIPT):
     (folder / "top.v").write_text(netlist(cell, pin))
     env = dict(os.environ, LIBERTY=str(library), NETLIST=str(folder / "top.v"), FROM=pin.lower(),
                TO=cell.output.lower(), SLEW_NS=repr(float(slew)), LOAD_PF=repr(float(load)),
-               QUANTILES=" ".join(repr(q) for q in quantiles))
+               QUANTILES=" ".join(repr(q) for q in quantiles), CASE=case_levels(cell, pin, levels))
     proc = subprocess.run([sta, "-exit", "-no_init", "-no_splash", str(script)], env=env,
                           capture_output=True, text=True, cwd=folder)
     (folder / "sta.log").write_text(proc.stdout + proc.stderr)

@@ -1,5 +1,6 @@
 import os
 import shutil
+import signal
 import socket
 import subprocess
 import sys
@@ -19,6 +20,8 @@ set ng_nomodcheck
 set num_threads=1
 """
 
+interrupted = False   # set in a pool worker by Ctrl-C
+
 
 @dataclass
 class Job:
@@ -32,6 +35,21 @@ class Job:
         if self._key is None:
             self._key = store.key(self.deck)
         return self._key
+
+
+class Interrupted(Exception):
+    """A deck that Ctrl-C stopped or kept from starting, which gives no result to store."""
+
+
+def note_interrupt(signum, frame):
+    global interrupted
+    interrupted = True
+
+
+def worker_start():
+    # A worker only notes Ctrl-C, so that it prints no traceback and starts no deck queued
+    # behind the running one. ngspice still gets the default action and stops at once.
+    signal.signal(signal.SIGINT, note_interrupt)
 
 
 def usable_cores():
@@ -77,6 +95,8 @@ def run(job, work_root, version=None):
     if ngspice is None:
         raise RuntimeError(f"ngspice is not on PATH of {socket.gethostname()}")
     store.check_version(version)
+    if interrupted:
+        raise Interrupted(f"{job.label}: not started after Ctrl-C")
     folder = run_folder(work_root)
     (folder / "deck.sp").write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -88,6 +108,8 @@ def run(job, work_root, version=None):
                                  stdin=subprocess.DEVNULL, stdout=out, stderr=err)
         _, status, usage = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
+    if interrupted or child.returncode == -signal.SIGINT:
+        raise Interrupted(f"{job.label}: stopped by Ctrl-C")
     cpu = usage.ru_utime + usage.ru_stime
     log = ((folder / "ngspice.out").read_text(errors="replace")
            + (folder / "ngspice.err").read_text(errors="replace"))
@@ -164,6 +186,12 @@ class Progress:
             self.stream.write(self.line() + "\n")
         self.stream.flush()
 
+    def close(self):
+        """End a line left open on a terminal by a run that stops early."""
+        if not self.quiet and 0 < self.done < self.total and self.stream.isatty():
+            self.stream.write("\n")
+            self.stream.flush()
+
 
 def missing(jobs, runs_dir):
     """The jobs, one a key, that have no readable stored result."""
@@ -177,9 +205,13 @@ def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, qu
     executor is a concurrent.futures executor or a Dask distributed Client, and by default a
     process pool of workers. Workers only run decks, and this process stores every result.
     limit stops after that many new runs. cost gives a job's estimated CPU for the time left.
+    Ctrl-C raises KeyboardInterrupt once the pool has stopped, and no run it cut short is stored.
     """
     runs_dir = Path(runs_dir)
-    runs_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        runs_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise store.StoreError(f"run store {runs_dir} cannot be made ({error.strerror or error})")
     work_root = str(Path(work_root).resolve())
     todo = missing(jobs, runs_dir)
     if limit is not None:
@@ -192,7 +224,7 @@ def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, qu
     tracker = Progress(todo, cost or (lambda job: 1.0), workers, quiet=quiet)
     own = executor is None
     if own:
-        executor = ProcessPoolExecutor(max_workers=max(1, workers))
+        executor = ProcessPoolExecutor(max_workers=max(1, workers), initializer=worker_start)
     if isinstance(executor, Executor):
         completed = as_completed
         submit = lambda job: executor.submit(run, job, work_root, version)
@@ -213,10 +245,15 @@ def run_jobs(jobs, runs_dir, work_root, workers=1, executor=None, limit=None, qu
                 result = future.result()
             except store.VersionMismatch as error:
                 raise store.StoreError(str(error)) from None
+            except Interrupted:
+                raise KeyboardInterrupt from None
             job = futures.pop(future)
             store_result(runs_dir, job, result)
             done += 1
             tracker.step(job)
+    except KeyboardInterrupt:
+        tracker.close()
+        raise
     finally:
         if own:
             executor.shutdown(wait=True, cancel_futures=True)

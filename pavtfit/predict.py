@@ -1,12 +1,13 @@
-import json
 import math
 
-from . import inversion, liberty, library_check, lvf, lvf_expected, sigma
+from . import inversion, liberty, library_check, lvf_expected, records, sigma
 from .carry import CarryError
 from .deck import Point, corner_name
 from .flow import FlowError, extrapolated, library_path
+from .path_gate import path_miss
 from .ring_gate import ring_miss
 from .samples import Sampling
+from .sigma_model import SigmaModel, header_lines, library_cell
 
 
 NOMINAL_NOTE = ("written by predict --nominal, which gives every cell nominal tables only whatever its "
@@ -22,7 +23,7 @@ def cmd_predict(project, args):
     path = library_path(project, point) if args.out is None else args.out
     if path.is_dir():
         raise FlowError(f"predict: --out {path} is a folder, not a library file")
-    report = read_report(project, "held_out.json", "validate")
+    report = read_report(project, "held_out", "validate")
     sampling = Sampling(project)
     sigma_cells = sampling.cells()
     asked = project.cells(args.cells)
@@ -35,7 +36,7 @@ def cmd_predict(project, args):
     elif asked_sigma and (beyond := lvf_expected.outside_span(sampling, point)):
         reasons.append(beyond)
     with_lvf = asked_sigma and not reasons
-    judged_sigma = read_report(project, "held_out_sigma.json", "sigma") if with_lvf else {"cells": {}}
+    judged_sigma = read_report(project, "held_out_sigma", "sigma") if with_lvf else {"cells": {}}
 
     notes = extrapolated(project, point)
     for note in notes:
@@ -53,13 +54,16 @@ def cmd_predict(project, args):
         except FlowError as error:
             left_out.append(f"{cell.full_name}: {error}")
             continue
-        if checked is None or checked.get("model_sha256") != digest:
+        if not records.judges(checked, digest):
             left_out.append(f"{cell.full_name}: the held-out check has not judged this model")
             continue
         if not checked["passed"]:
             left_out.append(f"{cell.full_name}: held-out miss, {'; '.join(checked['failed'])}")
             continue
         if missed := ring_miss(project, cell, digest):
+            left_out.append(f"{cell.full_name}: {missed}")
+            continue
+        if missed := path_miss(project, cell, digest, point):
             left_out.append(f"{cell.full_name}: {missed}")
             continue
         sigma_model, note = None, None
@@ -73,7 +77,7 @@ def cmd_predict(project, args):
                     continue
                 note = lvf_expected.incomplete_note(cell, store)
         try:
-            cells.append(lvf.library_cell(project, cell, point, model, sigma_model))
+            cells.append(library_cell(project, cell, point, model, sigma_model))
         except (FlowError, sigma.SigmaError, CarryError) as error:
             left_out.append(f"{cell.full_name}: no tables at this point, {error}")
             continue
@@ -87,7 +91,7 @@ def cmd_predict(project, args):
     flags = inversion.header_lines(project, point.vdd, flagged, report)
     comments += flags
     comments += [f"Left out: {line}" for line in left_out] or ["Left out: none."]
-    comments += lvf.header_lines(sampling, with_sigma, without_sigma, reasons)
+    comments += header_lines(sampling, with_sigma, without_sigma, reasons)
 
     # CHECK BEFORE WRITING
     where = f"{corner_name(point.vdd, point.temp)} ({point.vdd:g} V, {point.temp:g} C)"
@@ -124,10 +128,10 @@ def passed_sigma(project, cell, digest, gate):
     read again.
     """
     try:
-        sigma_model = lvf.SigmaModel(project, cell)
+        sigma_model = SigmaModel(project, cell)
     except FlowError as error:
         return None, str(error)
-    if gate is None or gate.get("model_sha256") != digest or gate.get("sigma_sha256") != sigma_model.sha256:
+    if not records.judges(gate, digest, sigma_model.sha256):
         return None, "the held-out sigma gate has not judged this model"
     if not gate["passed"]:
         return None, f"held-out sigma miss, {'; '.join(gate['failed'])}"
@@ -135,7 +139,4 @@ def passed_sigma(project, cell, digest, gate):
 
 
 def read_report(project, name, command):
-    path = project.build / "reports" / name
-    if not path.is_file():
-        raise FlowError(f"{path} is missing: run pavtfit {command} before predict")
-    return json.loads(path.read_text())
+    return records.read(records.report_path(project.build, name), command, {"cells": dict})

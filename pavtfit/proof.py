@@ -1,14 +1,16 @@
-import json
 import math
 
 import numpy as np
 
-from . import checks, liberty, lvf, lvf_expected, margin, sigma
-from .lvf import SIDES
+from . import checks, liberty, lvf_expected, records, sigma
 from .carry import CarryError
 from .deck import Point
 from .flow import FlowError, RunFailed
+from .liberty import SIGMA_TYPES, TABLES, sigma_group
+from .pocv_check import cmd_pocv  # the command line takes it from here
 from .samples import Sampling
+from .sigma_gate import write_at, written_pairs
+from .sigma_model import SigmaModel
 
 # false fails under 1% over about 100 LVF tables of a library build: two-sided, 1% / 100 per table
 # needs 3.9 standard errors, so 4
@@ -72,17 +74,18 @@ def sampling_cell(project, cell, model, sigma_model, folder):
     library_count = Sampling(project).count()
     error = combined_error(library_count, count)
     entry = {"point": [point.vdd, point.temp], "samples": count, "seeds": [seeds[0], seeds[-1]],
-             "error": error, "k": SAMPLING_K, "tables": {}, "failed": [], "passed": True}
+             "library_samples": library_count, "error": error, "k": SAMPLING_K, "tables": {}, "failed": [],
+             "passed": True}
     beyond = lvf_expected.outside_span(Sampling(project), point)
     if beyond:
         entry.update(passed=False, failed=[f"no LVF is written at the sampling point, so nothing is judged: {beyond}"])
         return entry
     try:
         stacked = Sampling(project).stacked(cell, point, label="sampling", seeds=seeds)[1]
-        check = lvf.direct_sigma(stacked, count)
-        path = lvf.write_at(project, cell, point, model, sigma_model,
+        check = sigma.direct_sigma(stacked, count)
+        path = write_at(project, cell, point, model, sigma_model,
                             folder / point.tag / f"{cell.full_name}.lib", "sampling check")
-        pairs, missing = lvf.written_pairs(path, cell, check, project.grid(cell))
+        pairs, missing = written_pairs(path, cell, check, project.grid(cell))
     except (RunFailed, sigma.SigmaError, CarryError, checks.CheckError, liberty.LibertyError) as error:
         entry.update(passed=False, failed=[str(error)])
         return entry
@@ -90,7 +93,7 @@ def sampling_cell(project, cell, model, sigma_model, folder):
         entry["passed"] = False
         entry["failed"].append(line)
     for name, table, side, written, reference in pairs:
-        label = f"{name} {lvf.group_name(table)} {side}"
+        label = f"{name} {sigma_group(table)} {side}"
         try:
             ratio = median_ratio(written, reference)
             distance, passed = sampling_verdict(ratio, error)
@@ -137,14 +140,12 @@ def order_entries(written_early, written_late, direct_early, direct_late, error)
 
 def gate_errors(project, cell, model_digest, sigma_digest):
     """Worst relative sigma error per table kind, as the held-out sigma gate measured it on this model."""
-    path = project.build / "reports" / "held_out_sigma.json"
-    if not path.is_file():
-        raise ProofError(f"{path} is missing: run pavtfit sigma")
-    gate = json.loads(path.read_text())["cells"].get(cell.full_name)
-    if gate is None or gate.get("model_sha256") != model_digest or gate.get("sigma_sha256") != sigma_digest:
+    path = records.report_path(project.build, "held_out_sigma")
+    gate = records.read(path, "sigma", {"cells": dict}, error=ProofError)["cells"].get(cell.full_name)
+    if not records.judges(gate, model_digest, sigma_digest):
         raise ProofError(f"{cell.full_name}: the held-out sigma gate has not judged this model")
     errors = gate.get("relative_error") or {}
-    missing = [table for table in lvf.TABLES if table not in errors]
+    missing = [table for table in TABLES if table not in errors]
     if missing:
         raise ProofError(f"{cell.full_name}: the held-out sigma report has no relative error of {', '.join(missing)}")
     return errors
@@ -158,10 +159,10 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
     pairs_by_point = {}
     for point in lvf_expected.judged_points(sampling, entry):
         try:
-            direct = lvf.direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
-            path = lvf.write_at(project, cell, point, model, sigma_model,
+            direct = sigma.direct_sigma(sampling.stacked(cell, point)[1], sampling.count())
+            path = write_at(project, cell, point, model, sigma_model,
                                 folder / point.tag / f"{cell.full_name}.lib", "early and late order check")
-            pairs, missing = lvf.written_pairs(path, cell, direct, project.grid(cell))
+            pairs, missing = written_pairs(path, cell, direct, project.grid(cell))
         except (RunFailed, sigma.SigmaError, CarryError, checks.CheckError, liberty.LibertyError) as error:
             entry["passed"] = False
             entry["failed"].append(f"{point.tag}: {error}")
@@ -176,14 +177,14 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
         for name, table, side, written, reference in pairs:
             by_arc.setdefault((name, table), {})[side] = (written, reference)
         for (name, table), sides in by_arc.items():
-            if set(sides) != {"early", "late"}:
+            if set(sides) != set(SIGMA_TYPES):
                 continue
             try:
                 found = order_entries(sides["early"][0], sides["late"][0], sides["early"][1],
                                       sides["late"][1], errors[table])
             except ProofError as error:
                 entry["passed"] = False
-                entry["failed"].append(f"{point.tag} {name} {lvf.group_name(table)}: {error}")
+                entry["failed"].append(f"{point.tag} {name} {sigma_group(table)}: {error}")
                 continue
             found.update(point=point.tag, arc=name, table=table, error=errors[table])
             entry["tables"].append(found)
@@ -191,7 +192,7 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
                 i, j = found["wrong"][0]
                 entry["passed"] = False
                 entry["failed"].append(
-                    f"{point.tag} {name} {lvf.group_name(table)}: written early and late are in the other "
+                    f"{point.tag} {name} {sigma_group(table)}: written early and late are in the other "
                     f"order at {len(found['wrong'])} of {found['qualified']} qualifying entries, first at "
                     f"{slews[i]:.4g} ns, {loads[j]:.4g} pF")
     if not any(t["qualified"] for t in entry["tables"]) and entry["passed"]:
@@ -204,13 +205,13 @@ def order_cell(project, cell, model, sigma_model, folder, errors):
 def judged_cells(project, args):
     """(cell, model, sigma model, digest, why there is no sigma model) of each sigma cell asked for."""
     from .inversion import judged_model, read_held_out
+    cells = Sampling(project).cells(args.cells)
     held_out = read_held_out(project)
-    cells = [c for c in Sampling(project).cells() if args.cells is None or c.name in args.cells]
     out = []
     for cell in cells:
         model = judged_model(project, cell, held_out)
         try:
-            sigma_model, reason = lvf.SigmaModel(project, cell), None
+            sigma_model, reason = SigmaModel(project, cell), None
         except FlowError as error:
             sigma_model, reason = None, str(error)
         out.append((cell, model, sigma_model, project.model(cell)[1], reason))
@@ -226,9 +227,8 @@ def print_excused(label, name, entry):
 
 
 def report(project, name, title, entries, lines):
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.json").write_text(json.dumps(entries, indent=1))
+    folder = records.folder(project.build)
+    records.write(folder / f"{name}.json", entries)
     (folder / f"{name}.md").write_text("\n".join([f"# {title}", ""] + lines) + "\n")
 
 
@@ -238,7 +238,7 @@ def cmd_sampling(project, args, pending=lvf_expected.PENDING):
     point, count, seeds = sampling_settings(project)
     error = combined_error(Sampling(project).count(), count)
     settings = {"point": [point.vdd, point.temp], "samples": count, "seeds": [seeds[0], seeds[-1]],
-                "error": error, "k": SAMPLING_K}
+                "library_samples": Sampling(project).count(), "error": error, "k": SAMPLING_K}
     for cell, model, sigma_model, _, reason in judged_cells(project, args):
         if sigma_model is None:
             entry = dict(lvf_expected.without_lvf(cell, reason, excused, pending), **settings)
@@ -294,69 +294,4 @@ def cmd_order(project, args, pending=lvf_expected.PENDING):
             "| cell | point | arc | table | e | threshold | largest asymmetry | late above | early above | "
             "wrong order |", "| --- " * 10 + "|"]
     report(project, "order", "Early and late order check", entries, head + lines)
-    return status
-
-
-# K SIGMA IN OPENSTA
-POCV_QUANTILES = (3.0, 4.0)
-
-
-def pocv_cell(library, cell, folder):
-    """OpenSTA's POCV shift on a one-arc path at the middle entry, against K times the written sigma."""
-    from . import pocv
-    arc = cell.arcs[0]
-    if arc.has_side_states:
-        raise ProofError(f"{cell.full_name}: the one-arc path needs an arc without side states")
-    timing = [t for t in liberty.read_lvf(library).get(cell.full_name, []) if t["related_pin"] == arc.pin]
-    if len(timing) != 1:
-        raise ProofError(f"{library}: {cell.full_name} has {len(timing)} timing groups from {arc.pin}")
-    sigma_tables = timing[0]["sigma"]
-    group = sigma_tables.get("ocv_sigma_cell_rise", {}).get("late")
-    if group is None:
-        raise ProofError(f"{library}: {cell.full_name} has no LVF")
-    i, j = len(group["index_1"]) // 2, len(group["index_2"]) // 2
-    slew, load = float(group["index_1"][i]), float(group["index_2"][j])
-    shifted = pocv.shifts(pocv.run_sta(library, cell, arc.pin, slew, load, POCV_QUANTILES, folder))
-    rows = []
-    for edge in ("rise", "fall"):
-        pair = {side: float(sigma_tables[f"ocv_sigma_cell_{edge}"][side]["values"][i, j]) for side in SIDES}
-        delay = float(timing[0]["tables"][f"cell_{edge}"]["values"][i, j])
-        for k in POCV_QUANTILES:
-            # the product's margin, as a shift from the delay, is what OpenSTA must reproduce
-            early, late = margin.margin(delay, pair["early"], pair["late"], k)
-            for side, expected in (("early", delay - early), ("late", late - delay)):
-                written = pair[side]
-                record = pocv.shift_check(shifted[(side, edge)][k], expected)
-                record.update(side=side, edge=edge, k=k, sigma=written)
-                rows.append(record)
-    return {"pin": arc.pin, "slew": slew, "load": load, "rows": rows,
-            "passed": all(r["passed"] for r in rows)}
-
-
-def cmd_pocv(project, args):
-    from .flow import library_path
-    point = Point(args.vdd, args.temp)
-    library = library_path(project, point).resolve()
-    entries, status = {}, 0
-    cells = [c for c in Sampling(project).cells() if args.cells is None or c.name in args.cells]
-    for cell in cells:
-        try:
-            entry = pocv_cell(library, cell, (project.build / "check" / "pocv" / cell.name).resolve())
-        except (ProofError, checks.CheckError, liberty.LibertyError) as error:
-            entry = {"passed": False, "failed": [str(error)], "rows": []}
-        entries[cell.full_name] = entry
-        status |= 0 if entry["passed"] else 1
-        print(f"pocv: {cell.full_name} {'pass' if entry['passed'] else 'MISS'}")
-        for row in entry["rows"]:
-            print(f"  {row['side']} {row['edge']} K = {row['k']:g}: OpenSTA {row['found']:.6f} ns, "
-                  f"K sigma {row['expected']:.6f} ns ({row['error_pct']:.3f}%)")
-        for failure in entry.get("failed", []):
-            print(f"  {failure}")
-    lines = [f"OpenSTA's POCV shift of the arrival on a one-arc path through {library.name}, at the middle "
-             "entry of each arc, against K times the written sigma there, bound 1%.", "",
-             "| cell | side | edge | K | sigma ns | OpenSTA shift ns | K sigma ns | error % |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    lines += [f"| {name} | {r['side']} | {r['edge']} | {r['k']:g} | {r['sigma']:.6f} | {r['found']:.6f} | "
-              f"{r['expected']:.6f} | {r['error_pct']:.3f} |" for name, e in entries.items() for r in e["rows"]]
-    report(project, "pocv", "K sigma in OpenSTA", {"library": str(library), "cells": entries}, lines)
     return status

@@ -1,12 +1,12 @@
-import json
 import math
 import re
 from pathlib import Path
 
-from . import checks, inversion
+from . import checks, inversion, records
 from .deck import corner_name
+from .liberty import TABLES, sigma_group
 
-TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance")
+TABLE_TYPES = TABLES + ("capacitance",)
 
 
 def held_out_rows(report, point_set=None):
@@ -41,7 +41,7 @@ def run_budget(runs_dir):
     total_runs, total_cpu = 0, 0.0
     per_point, per_cell, per_sample = {}, {}, {}
     for path in Path(runs_dir).glob("*.json"):
-        result = json.loads(path.read_text())
+        result = records.read(path, "characterize", error=checks.CheckError)
         if "cpu_s" not in result:
             raise checks.CheckError(f"{path} has no CPU time (stored before CPU was recorded)")
         total_runs += 1
@@ -63,16 +63,8 @@ def run_budget(runs_dir):
 
 
 # SIGMA NOTE
-SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
 def read_report(path, required=True):
-    path = Path(path)
-    if not path.is_file():
-        if required:
-            raise checks.CheckError(f"{path} is missing")
-        return None
-    return json.loads(path.read_text())
+    return records.read(path, error=checks.CheckError, required=required)
 
 
 def held_out_tags(judged_sigma):
@@ -101,14 +93,14 @@ def sigma_rows(judged_sigma):
         if not by_point:
             raise checks.CheckError(f"{cell}: the held-out sigma report has no record per point "
                                     "(judged before by_point was recorded)")
-        for table in SIGMA_TABLES:
+        for table in TABLES:
             for tag in tags:
                 named = [(key, r) for key, r in by_point.get(tag, {}).items()
-                         if key.rsplit(" ", 2)[1] == f"ocv_sigma_{table}"]
+                         if key.rsplit(" ", 2)[1] == sigma_group(table)]
                 if not named:
                     why = "; ".join(failure.split(": ", 1)[1] for failure in entry.get("failed", [])
                                     if failure.startswith(f"{tag}: "))
-                    raise checks.CheckError(f"{cell}: no ocv_sigma_{table} at {tag} in the held-out "
+                    raise checks.CheckError(f"{cell}: no {sigma_group(table)} at {tag} in the held-out "
                                             "sigma report" + (f" ({why})" if why else ""))
                 key, top = max(named, key=lambda item: item[1]["ratio"])
                 arc, _, side = key.rsplit(" ", 2)
@@ -206,16 +198,19 @@ def deck_form_lines(probe):
 def inversion_lines(held_out, sweep, header):
     """Flags per cell, arc and delay table at each training and inversion voltage, model then direct."""
     letters = {"inverted": "I", "normal": "N", "mixed": "M", "undecided": "U"}
+    if "bound" not in held_out:
+        raise checks.CheckError("the held-out report has no bound: run pavtfit validate again")
     lines = ["# Temperature inversion", ""] + header + [
         "Each flag compares the delays at -40 C and 125 C of every entry of a written delay table "
         "(I inverted, N normal, M mixed, U undecided). An entry whose swing is within its held-out error, "
-        "the entry's worst share of the 5% or 2 ps bound taken at both ends, decides nothing. Each cell "
-        "gives the model's flag and then the direct runs' flag. The held-out voltages (marked h) are "
+        f"the entry's worst share of the bound ({held_out['bound']}) taken at both ends, decides nothing. "
+        "Each cell gives the model's flag and then the direct runs' flag. The held-out voltages (marked h) are "
         "judged. Where a direct flag is firm (every model within the swing's error would give it) the "
         "model's flag must equal it, a disagreement is marked !, and a flag that is not firm is marked ~ "
         "and not judged. At the training "
         "voltages the direct runs are the fitted runs themselves. The change voltages come from "
-        "`pavtfit inversion` (50 mV sweep, bisected to 1 mV).", ""]
+        f"`pavtfit inversion` ({1e3 * inversion.SWEEP_STEP:g} mV sweep, bisected to "
+        f"{1e3 * inversion.CHANGE_STEP:g} mV).", ""]
     for name, entry in held_out["cells"].items():
         result = entry.get("inversion")
         if not result or not result["rows"]:
@@ -278,7 +273,7 @@ def write_results(folder, held_out, signoff_report, runs_dir, header, wall, ci_c
               for name in sets}
     lines = ["# Held-out nominal error", ""] + header + [
         "Every entry of every written arc (default and per side state) against direct nominal runs "
-        f"at each point set. Bound: {held_out['bound']} (5% for capacitance). The sets are "
+        f"at each point set. Bound: {held_out['bound']} (with no ps floor for capacitance). The sets are "
         + "; ".join(f"{name} {points}" for name, points in sets.items()) + ".", "",
         "| cell | table | " + " | ".join(f"share of bound, {name}" for name in sets)
         + " | worst % | worst ps | at (V, C) |",
@@ -330,12 +325,15 @@ def proof_lines(sampling, order, pocv, wiring, header):
     first = next(iter(sampling.values()), None)
     if first is None:
         raise checks.CheckError("the sampling report has no cell")
+    if "library_samples" not in first:
+        raise checks.CheckError("the sampling report has no library sample count (written before it was "
+                                "recorded): run pavtfit sampling again")
     lines += [
         "## Sampling check", "",
         f"Written sigma at ({first['point'][0]:g} V, {first['point'][1]:g} C) against {first['samples']} samples "
-        f"on seeds {first['seeds'][0]} to {first['seeds'][1]}. The combined sampling error of 50 and "
-        f"{first['samples']} samples is {100 * first['error']:.1f}%, so a factor of 2 lies "
-        f"{math.log(2) / first['error']:.1f} of it away in ln. The limit is k = {first['k']:g}, because a "
+        f"on seeds {first['seeds'][0]} to {first['seeds'][1]}. The combined sampling error of "
+        f"{first['library_samples']} and {first['samples']} samples is {100 * first['error']:.1f}%, so a factor "
+        f"of 2 lies {math.log(2) / first['error']:.1f} of it away in ln. The limit is k = {first['k']:g}, because a "
         "two-sided false fail under 1% over about 100 tables of a library build needs 3.9 per table.", "",
         "| cell | table | median written over check | standard errors | result |",
         "| --- | --- | --- | --- | --- |"]

@@ -1,9 +1,8 @@
-import json
 import math
 import re
 import subprocess
 
-from . import cluster, pool, ring_spice
+from . import cluster, pool, records, ring_spice
 from .cells import cell as find_cell
 from .deck import Point
 from .flow import FlowError, library_path
@@ -137,7 +136,7 @@ def gate(project, points, executor=None, ring_dir=RINGS_DIR, previous=None):
 def carried(entry, before):
     """A cell that an earlier ring miss left out of the libraries keeps the errors measured then,
     because it cannot be timed again until its model changes."""
-    if not before or before.get("passed", True) or before.get("model_sha256") != entry["model_sha256"]:
+    if not records.judges(before, entry["model_sha256"]) or before.get("passed", True):
         return
     entry.update(failed=list(before.get("failed") or []), worst=entry["worst"] or before.get("worst"),
                  carried=True)
@@ -145,34 +144,22 @@ def carried(entry, before):
 
 # REPORT
 def read_report(project, required=True):
-    path = project.build / "reports" / f"{REPORT}.json"
-    if not path.is_file():
-        if required:
-            raise RingError(f"{path} is missing: run pavtfit rings")
-        return None
-    try:
-        report = json.loads(path.read_text())
-        cells = report["cells"]
-        if not isinstance(cells, dict):
-            raise TypeError
-    except (ValueError, KeyError, TypeError):
-        raise RingError(f"{path} cannot be read: run pavtfit rings again") from None
-    return report
+    return records.read(records.report_path(project.build, REPORT), "rings", {"cells": dict}, error=RingError,
+                        required=required)
 
 
 def ring_miss(project, cell, digest):
     """Why predict leaves the cell out after its ring missed with this model, else None."""
     report = read_report(project, required=False)
     entry = report["cells"].get(cell.full_name) if report else None
-    if not entry or entry.get("model_sha256") != digest or entry.get("passed"):
+    if not records.judges(entry, digest) or entry.get("passed"):
         return None
     return "ring period miss, " + "; ".join(entry.get("failed") or ["no reason recorded"])
 
 
 def write_report(project, sample, points, rows, entries, earlier=None):
     """rings.json and rings.md; the entries of cells outside this sample stay as the last run left them."""
-    folder = project.build / "reports"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = records.folder(project.build)
     setting = settings(project.config)
     kept = [{key: value for key, value in row.items() if key != "opensta"} | (
         {"slew_ns": row["opensta"]["slew_ns"], "passes_ns": row["opensta"]["passes"]} if "opensta" in row else {})
@@ -180,7 +167,7 @@ def write_report(project, sample, points, rows, entries, earlier=None):
     cells = {name: entry for name, entry in (earlier or {}).items() if name not in entries} | entries
     report = {"sample": sample, "bound_pct": BOUND_PCT, "settings": setting,
               "points": [[p.vdd, p.temp] for p in points], "cells": cells, "rows": kept}
-    (folder / f"{REPORT}.json").write_text(json.dumps(report, indent=1))
+    records.write(folder / f"{REPORT}.json", report)
 
     lines = ["# Ring periods", "",
              f"`pavtfit --sample {sample} rings` at commit {commit()} timed each ring of {setting['stages']} "

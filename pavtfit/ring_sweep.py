@@ -6,7 +6,7 @@ import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import predict
+from . import predict, records
 from .deck import Point
 from .flow import Project
 from .ring_gate import missing_cells
@@ -60,7 +60,7 @@ def cmd_sweep(project, args):
                              initargs=(project.config, project.root)) as executor:
         periods = list(executor.map(sweep_point, points, chunksize=4))
 
-    folder = project.build / "reports"
+    folder = records.folder(project.build)
     folder.mkdir(parents=True, exist_ok=True)
     table = write_table(folder / "ring_sweep.csv", points, periods, rings)
     plot = plot_sweep(points, periods, rings, folder / "ring_sweep.png")

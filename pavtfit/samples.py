@@ -3,7 +3,7 @@ import numpy as np
 from . import measure, pool
 from .cells import cell as find_cell
 from .deck import Point, render, render_single
-from .flow import TABLES, RunFailed, arc_key, stored_values
+from .flow import TABLES, FlowError, RunFailed, arc_key, stored_values
 
 
 class Sampling:
@@ -30,8 +30,17 @@ class Sampling:
         where = self.config.get("between_point")
         return Point(*where) if where else None
 
-    def cells(self):
-        return [find_cell(name) for name in self.config["cells"]]
+    def cells(self, names=None):
+        """The sigma cells, or those of names, where a cell that is not a sigma cell is an error."""
+        cells = [find_cell(name) for name in self.config["cells"]]
+        if names is None:
+            return cells
+        asked = [find_cell(name) for name in names]
+        for cell in asked:
+            if cell not in cells:
+                known = ", ".join(c.name for c in cells) or "none"
+                raise FlowError(f"{cell.name} has no sigma in this configuration, whose sigma cells are {known}")
+        return [cell for cell in cells if cell in asked]
 
     def count(self):
         return int(self.config["samples"])

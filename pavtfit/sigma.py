@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .liberty import SIGMA_TYPES, TABLES
+
 # relative standard error of a one-sided sigma about the sample mean, for normal samples
 # (delta method: var(sigma^2) = (5 - 8/pi) sigma^4 / N)
 SE_NORMAL = 0.5 * math.sqrt(5.0 - 8.0 / math.pi)
@@ -31,6 +33,17 @@ def one_sided(samples, count=None):
     late = np.sqrt(2.0 / n * np.where(d > 0, d * d, 0.0).sum(axis=0))
     early = np.sqrt(2.0 / n * np.where(d < 0, d * d, 0.0).sum(axis=0))
     return mean, early, late
+
+
+def sides(samples, count=None):
+    """Sigma early and late by side name."""
+    _, early, late = one_sided(samples, count)
+    return dict(zip(SIGMA_TYPES, (early, late)))
+
+
+def direct_sigma(samples, count):
+    """Sigma early and late of every table, by arc key, from the stacked samples of one point."""
+    return {key: {table: sides(by_table[table], count) for table in TABLES} for key, by_table in samples.items()}
 
 
 def influence(samples, count=None):

@@ -154,6 +154,10 @@ def load(runs, job):
         raw = path.read_bytes()
     except FileNotFoundError:
         return None
+    except NotADirectoryError:
+        raise StoreError(f"run store {runs} is not a folder")
+    except OSError as error:
+        raise StoreError(f"{path} cannot be read ({error.strerror or error})")
     try:
         record = json.loads(raw)
     except (ValueError, UnicodeDecodeError) as error:
@@ -178,14 +182,16 @@ def save(runs, job, result):
     path.parent.mkdir(parents=True, exist_ok=True)
     record = dict(result, key=job.key, deck_sha256=deck_sha256(job.deck))
     tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    with open(tmp, "w") as handle:
-        json.dump(record, handle)
-        handle.flush()
-        os.fsync(handle.fileno())
+
+    # the temporary file is removed whatever happens, so Ctrl-C during the dump leaves no stray file
     try:
+        with open(tmp, "w") as handle:
+            json.dump(record, handle)
+            handle.flush()
+            os.fsync(handle.fileno())
         os.link(tmp, path)
         return True
     except FileExistsError:
         return False
     finally:
-        tmp.unlink()
+        tmp.unlink(missing_ok=True)

@@ -5,6 +5,7 @@ import pytest
 
 from conftest import REPO
 from pavtfit import cells, cli, configuration, flow
+from pavtfit.samples import Sampling
 
 COMMITTED = REPO / "pavtfit.toml"
 CELL_LINE = 'cells = ["inv_1", "inv_4", "nand2_1", "nor2_1", "a21oi_1", "mux2_1"]\n\n[domain]'
@@ -63,8 +64,21 @@ def test_non_finite_point_exits_2(argv, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main(argv)
     assert stop.value.code == 2
-    last = capsys.readouterr().err.splitlines()[-1]
-    assert "not a finite number" in last and "Traceback" not in last
+    assert "not a finite number" in one_line(capsys)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["characterize", "--limit", "x"], "argument --limit: invalid int value: 'x'"),
+    (["characterize", "--lim"], "argument --limit: expected one argument"),
+    (["predict", "--vdd", "1.8"], "the following arguments are required: --temp"),
+    (["nokit"], "argument command: invalid choice: 'nokit'"),
+])
+def test_bad_option_gives_one_line(argv, message, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv)
+    assert stop.value.code == 2
+    line = one_line(capsys)
+    assert message in line and line.endswith(" -h)"), line
 
 
 # CELL NAMES
@@ -85,12 +99,42 @@ def test_unknown_cell_exits_2_listing_the_known_cells(argv, capsys):
     assert all(name in line for name in cells.CELLS)
 
 
+@pytest.mark.parametrize("command", ["sigma", "sampling", "order"])
+@pytest.mark.parametrize("name", ["a21oi_1", cells.PREFIX + "a21oi_1"])
+def test_cell_without_sigma_exits_2(tmp_path, monkeypatch, capsys, command, name):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["--sample", "ci", command, "--cells", "inv_1", name]) == 2
+    assert one_line(capsys) == "pavtfit: a21oi_1 has no sigma in this configuration, whose sigma cells are inv_1"
+    assert not (tmp_path / "build").exists()
+
+
+def test_sigma_cells_by_short_and_full_name(config):
+    local = configuration.for_sample(copy.deepcopy(config), "library")
+    sampling = Sampling(flow.Project(local))
+    assert sampling.cells(None) == sampling.cells() == [cells.cell(name) for name in local["sigma"]["cells"]]
+    # the configured order, whatever the order asked
+    for asked in (["nand2_1", cells.PREFIX + "inv_1"], [cells.PREFIX + "inv_1", "nand2_1"]):
+        assert sampling.cells(asked) == [cells.cell("inv_1"), cells.cell("nand2_1")]
+    local["sigma"]["cells"] = []
+    with pytest.raises(flow.FlowError, match="inv_1 has no sigma in this configuration, whose sigma cells are none"):
+        Sampling(flow.Project(local)).cells(["inv_1"])
+
+
 def test_cell_lookup_takes_short_and_full_names():
     assert cells.cell("inv_1") is cells.cell(cells.PREFIX + "inv_1")
     with pytest.raises(KeyError, match="unknown cell nokit"):
         cells.cell("nokit")
     with pytest.raises(cells.UnknownCell):
         cells.cell(cells.PREFIX + "nokit")
+
+
+# COUNTS
+@pytest.mark.parametrize("limit", ["-1", "-1000"])
+def test_negative_limit_exits_2(tmp_path, monkeypatch, capsys, limit):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["characterize", "--points", "training", "--cells", "inv_1", "--limit", limit]) == 2
+    assert one_line(capsys) == f"pavtfit: --limit {limit}: a count of runs is never negative"
+    assert not (tmp_path / "build").exists()
 
 
 # CONFIGURATION FILE

@@ -5,11 +5,12 @@ import json
 import numpy as np
 import pytest
 
-from pavtfit import cli, fitting, flow, kit, liberty, library_check, lvf, margin, pool
+from pavtfit import cli, fitting, flow, kit, liberty, library_check, margin, pool
 from pavtfit.cells import cell as find_cell
 from pavtfit.checks import CheckError
 from pavtfit.deck import Point
 from pavtfit.predict import cmd_predict
+from pavtfit.sigma_model import model_path
 
 from conftest import LVF_CASE, judged_model, lvf_library
 
@@ -262,7 +263,7 @@ def test_failed_fit_leaves_the_model_files(synthetic_store):
     project, cell = synthetic_store
     model = project.fit_cell(cell)
     before = model.read_bytes()
-    sigma_model = lvf.model_path(project, cell)
+    sigma_model = model_path(project, cell)
     sigma_model.write_bytes(b"earlier sigma model")
 
     # a changed netlist gives new decks, which have no stored runs

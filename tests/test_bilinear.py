@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pavtfit.checks import CheckError
-from pavtfit.lvf import bilinear
+from pavtfit.lookup import bilinear
 
 SLEWS = [0.01, 0.05, 0.2, 0.5]
 LOADS = [0.001, 0.01, 0.05, 0.1]

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from pavtfit import flow, heldout, inversion
+from pavtfit import flow, heldout, inversion, liberty
 from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point
 from pavtfit.inversion import INVERTED, MIXED, NORMAL, UNDECIDED
@@ -288,7 +288,7 @@ def test_inv_1_flags_against_its_stored_runs(config):
     cold, _ = project.measured(cell, Point(vdd, -40.0))
     hot, _ = project.measured(cell, Point(vdd, 125.0))
     key = "A/" + cell.arcs[0].states[0].tag
-    for table in inversion.DELAY_TABLES:
+    for table in liberty.DELAYS:
         share = np.array(entry["entry_share"][f"A/default/{table}"])
         c, h = cold[key][table], hot[key][table]
         error = share * (np.maximum(0.05 * abs(c), 0.002) + np.maximum(0.05 * abs(h), 0.002))

@@ -9,10 +9,11 @@ import tomllib
 
 import pytest
 
-from pavtfit import flow, liberty, lvf, lvf_expected, predict, proof, sigma_gate
+from pavtfit import flow, liberty, lvf_expected, predict, proof, sigma_gate
 from pavtfit.deck import Point
 from pavtfit.flow import FlowError
 from pavtfit.samples import Sampling
+from pavtfit.sigma_model import SigmaModel, store_training
 
 from conftest import CASES, NOMINAL_TEMP, NOMINAL_VDD, REPO, judged_model, store_point, store_samples
 from test_sigma_gate import MODEL, POINTS, Written, predicted, samples_with, target
@@ -177,7 +178,7 @@ def gate(sample_project, tmp_path, monkeypatch):
 
     def judge(name):
         cell = project.cells([name])[0]
-        return lvf.judge_cell(project, cell, MODEL, Written(cell), tmp_path / "gate")
+        return sigma_gate.judge_cell(project, cell, MODEL, Written(cell), tmp_path / "gate")
     return project, judge
 
 
@@ -247,9 +248,9 @@ def gate_passed(nominal_judged):
     """inv_1 with every sample stored, its sigma file, and a held-out sigma report that passed both."""
     project, cell, digest = nominal_judged
     store_sigma(project, cell)
-    lvf.store_training(project, cell)
+    store_training(project, cell)
     write_gate(project, {INVERTER: {"passed": True, "failed": [], "tables": {}, "model_sha256": digest,
-                                    "sigma_sha256": lvf.SigmaModel(project, cell).sha256}})
+                                    "sigma_sha256": SigmaModel(project, cell).sha256}})
     return project, cell
 
 
@@ -364,7 +365,7 @@ import argparse, sys
 from pathlib import Path
 import numpy as np
 import pavtfit
-from pavtfit import flow, lvf, sigma_gate
+from pavtfit import flow, sigma as estimator, sigma_gate
 from pavtfit.samples import Sampling
 
 root, config, pending = map(Path, sys.argv[1:4])
@@ -385,9 +386,9 @@ class Stored:
 
 # the direct runs and the written samples are the same stub, so a correct writer passes
 Sampling.stacked = lambda self, cell, point, *rest, **named: (None, None)
-lvf.direct_sigma = lambda samples, count: sigma
-lvf.mean_shift = lambda project, cell, point: {"failed": "no mean shift on stub samples"}
-lvf.SigmaModel = Stored
+estimator.direct_sigma = lambda samples, count: sigma
+sigma_gate.mean_shift = lambda project, cell, point: {"failed": "no mean shift on stub samples"}
+sigma_gate.SigmaModel = Stored
 project.model = lambda cell: ({"grid": {"slews": grid[0], "loads": grid[1]}}, "0" * 64)
 project.predicted = lambda cell, point, model=None: (
     {key: {table: np.full((3, 2), 0.1) for table in flow.TABLES} for key in keys},

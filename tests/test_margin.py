@@ -4,7 +4,7 @@ import copy
 import numpy as np
 import pytest
 
-from pavtfit import flow, margin
+from pavtfit import flow, liberty, margin
 from pavtfit.checks import CheckError
 from pavtfit.flow import FlowError
 from pavtfit.liberty import LibertyError
@@ -53,7 +53,7 @@ def rows_by_edge(path, slew, load, k=3.0):
 
 def test_on_an_entry(library):
     rows = rows_by_edge(library, SLEWS[I], LOADS[J], 4.0)
-    for edge in margin.EDGES:
+    for edge in liberty.DELAYS:
         delay = LVF_CASE["tables"][edge][I][J]
         pair = LVF_CASE["sigma"][edge]
         assert rows[edge]["early"] == pytest.approx(delay - 4.0 * pair["early"][I][J], abs=1e-9)
@@ -72,7 +72,7 @@ def test_between_entries_is_bilinear(library):
                 + (1 - u) * v * values[I, J + 1] + u * v * values[I + 1, J + 1])
 
     rows = rows_by_edge(library, slew, load)
-    for edge in margin.EDGES:
+    for edge in liberty.DELAYS:
         pair = LVF_CASE["sigma"][edge]
         delay = hand(LVF_CASE["tables"][edge])
         assert rows[edge]["delay"] == pytest.approx(delay, abs=1e-9)

@@ -3,10 +3,11 @@ import copy
 
 import pytest
 
-from pavtfit import flow, lvf
+from pavtfit import flow
 from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point
 from pavtfit.samples import Sampling
+from pavtfit.sigma_model import header_lines
 
 from conftest import judged_model
 
@@ -16,7 +17,7 @@ INSIDE = "Extrapolated: no, the point is inside the fit domain."
 # LVF LINES
 def test_header_states_samples_seeds_estimator_and_error(config, tmp_path):
     project = flow.Project(config, root=tmp_path)
-    lines = lvf.header_lines(Sampling(project), ["sky130_fd_sc_hd__inv_1"], ["sky130_fd_sc_hd__a21oi_1"])
+    lines = header_lines(Sampling(project), ["sky130_fd_sc_hd__inv_1"], ["sky130_fd_sc_hd__a21oi_1"])
     text = "\n".join(lines)
     assert "ocv_sigma early and late of sky130_fd_sc_hd__inv_1, in ns, from 50 mismatch samples a point" in text
     assert "seeds 1 to 50" in text
@@ -30,14 +31,14 @@ def test_header_states_samples_seeds_estimator_and_error(config, tmp_path):
 def test_header_follows_the_configuration(config, tmp_path):
     local = copy.deepcopy(config)
     local["sigma"].update(samples=100, seed_base=101)
-    text = "\n".join(lvf.header_lines(Sampling(flow.Project(local, root=tmp_path)), ["inv_1"], []))
+    text = "\n".join(header_lines(Sampling(flow.Project(local, root=tmp_path)), ["inv_1"], []))
     assert "from 100 mismatch samples" in text and "seeds 101 to 200" in text
     assert "about 0.78/sqrt(N), 8% at N = 100" in text
     assert "No LVF" not in text
 
 
 def test_header_without_sigma_cells(config, tmp_path):
-    lines = lvf.header_lines(Sampling(flow.Project(config, root=tmp_path)), [], ["inv_1"])
+    lines = header_lines(Sampling(flow.Project(config, root=tmp_path)), [], ["inv_1"])
     assert lines == ["LVF: no cell of this library carries ocv_sigma tables.", "No LVF (sigma not run yet): inv_1."]
 
 

@@ -5,10 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pavtfit import flow, proof, sigma
-from pavtfit.cells import cell as find_cell
-
-from conftest import lvf_library
+from pavtfit import flow, liberty, proof, sigma, sigma_gate
 
 
 # SAMPLING CHECK
@@ -108,7 +105,7 @@ def test_order_of_a_garbled_table_fails():
 def test_missing_direct_run_fails(sample_project):
     project, cell = sample_project
     entry = proof.order_cell(project, cell, None, None, project.build / "check" / "order",
-                             dict.fromkeys(proof.lvf.TABLES, 0.1))
+                             dict.fromkeys(liberty.TABLES, 0.1))
     assert not entry["passed"]
     assert any("no run stored" in failure for failure in entry["failed"])
 
@@ -124,34 +121,8 @@ def test_gate_errors_must_judge_this_model(config, tmp_path):
     (reports / "held_out_sigma.json").write_text(json.dumps({"cells": {cell.full_name: gate}}))
     with pytest.raises(proof.ProofError, match="has not judged this model"):
         proof.gate_errors(project, cell, "a", "c")
-    with pytest.raises(proof.ProofError, match="no relative error of cell_fall"):
+    with pytest.raises(proof.ProofError, match="no relative error of rise_transition, cell_fall, fall_transition"):
         proof.gate_errors(project, cell, "a", "b")
-
-
-# K SIGMA IN OPENSTA
-def test_pocv_shift_on_a_written_library(tmp_path):
-    entry = proof.pocv_cell(lvf_library(tmp_path / "a.lib"), find_cell("inv_1"), tmp_path / "sta")
-    assert entry["passed"] and len(entry["rows"]) == 8
-    assert {(r["side"], r["edge"], r["k"]) for r in entry["rows"]} == {
-        (side, edge, k) for side in ("early", "late") for edge in ("rise", "fall") for k in (3.0, 4.0)}
-
-
-def test_pocv_shift_of_a_doubled_sigma_fails(tmp_path, monkeypatch):
-    # OpenSTA reads the doubled library, the expected shift comes from the one with true sigma
-    true, doubled = lvf_library(tmp_path / "a.lib"), lvf_library(tmp_path / "b.lib", late_scale=2.0)
-    from pavtfit import pocv
-    run = pocv.run_sta
-    monkeypatch.setattr(pocv, "run_sta", lambda library, *rest, **kw: run(doubled, *rest, **kw))
-    entry = proof.pocv_cell(true, find_cell("inv_1"), tmp_path / "sta")
-    assert not entry["passed"]
-    assert all(not r["passed"] for r in entry["rows"] if r["side"] == "late")
-
-
-def test_pocv_needs_lvf_and_an_arc_without_side_states(tmp_path):
-    with pytest.raises(proof.ProofError, match="has no LVF"):
-        proof.pocv_cell(lvf_library(tmp_path / "a.lib", with_sigma=False), find_cell("inv_1"), tmp_path)
-    with pytest.raises(proof.ProofError, match="without side states"):
-        proof.pocv_cell(lvf_library(tmp_path / "a.lib"), find_cell("mux2_1"), tmp_path)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -160,9 +131,9 @@ def test_order_error_does_not_grow_when_early_and_late_swap(swap):
     early, late = np.array([1.05, 2.0]), np.array([1.3, 2.4])
     if swap:
         early, late = late, early
-    assert proof.lvf.unlabelled_error(early, late, direct_early, direct_late) == pytest.approx(0.2 / 2.6)
+    assert sigma_gate.unlabelled_error(early, late, direct_early, direct_late) == pytest.approx(0.2 / 2.6)
 
 
 def test_order_error_of_a_zero_direct_sigma_is_infinite():
-    assert proof.lvf.unlabelled_error([1.0], [1.0], np.array([0.0]), np.array([1.0])) == math.inf
+    assert sigma_gate.unlabelled_error([1.0], [1.0], np.array([0.0]), np.array([1.0])) == math.inf
     assert proof.order_threshold(math.inf) == math.inf

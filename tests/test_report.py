@@ -3,7 +3,9 @@ import json
 
 import pytest
 
-from pavtfit import checks, cli, flow, report
+from pavtfit import checks, cli, flow, liberty, report
+
+BOUND = checks.bound_text(checks.BOUND_PCT, checks.BOUND_PS)
 
 
 def record(ratio, point):
@@ -31,7 +33,7 @@ def test_worst_of_one_set():
     data["cells"]["cell"]["by_set"]["third"] = {"A/a11/cell_rise": record(0.9, [1.93, 115])}
     rows = {table: top for _, table, top in report.held_out_rows(data, "held_out")}
     assert rows["cell_rise"]["ratio"] == 0.6
-    with pytest.raises(checks.CheckError, match="no cell_fall record .* third"):
+    with pytest.raises(checks.CheckError, match="no rise_transition record .* third"):
         report.held_out_rows(data, "third")
 
 
@@ -88,7 +90,7 @@ POINTS = {"tt_n22C_1v225": [1.225, -22.0], "tt_045C_1v33": [1.33, 45.0], "tt_100
 
 def judged(first, second):
     by_point = {tag: {f"A/default ocv_sigma_{t} {side}": gate_record(0.1, point)
-                      for t in report.SIGMA_TABLES for side in ("early", "late")}
+                      for t in liberty.TABLES for side in ("early", "late")}
                 for tag, point in POINTS.items()}
     by_point["tt_n22C_1v225"]["A/default ocv_sigma_cell_rise early"] = gate_record(first, POINTS["tt_n22C_1v225"])
     by_point["tt_n22C_1v225"]["B/b1 ocv_sigma_cell_rise late"] = gate_record(second, POINTS["tt_n22C_1v225"])
@@ -211,7 +213,7 @@ def test_deck_form_probe_incomplete_fails():
 
 def test_inversion_note_gives_model_and_direct_flags_and_changes():
     row = {"arc": "A/default", "table": "cell_fall", "agrees": True}
-    held_out = {"cells": {"inv_1": {"failed": [], "inversion": {
+    held_out = {"bound": BOUND, "cells": {"inv_1": {"failed": [], "inversion": {
         "rows": [dict(row, vdd=1.24, model="mixed", direct="mixed"),
                  dict(row, vdd=1.88, model="normal", direct="mixed", agrees=False),
                  dict(row, table="cell_rise", vdd=1.24, model="inverted", direct="mixed", gated=False)],
@@ -226,6 +228,12 @@ def test_inversion_note_gives_model_and_direct_flags_and_changes():
     assert "| A/default | cell_rise |  | I/M ~ |  | not swept |" in text
     assert "| cell | | M/M | I/M | N/M | none |" in text
     assert "nand2_1: not judged (temperature inversion: no held-out share)." in text
+    assert "worst share of the bound (5% or 2 ps, whichever is larger)" in text
+    assert "(50 mV sweep, bisected to 1 mV)" in text
+
+    del held_out["bound"]
+    with pytest.raises(checks.CheckError, match="the held-out report has no bound"):
+        report.inversion_lines(held_out, sweep, ["header"])
 
 
 def test_inversion_note_alone_needs_both_reports(config, tmp_path):
@@ -234,9 +242,32 @@ def test_inversion_note_alone_needs_both_reports(config, tmp_path):
                               signoff=None, wall=[])
     reports = tmp_path / "build" / "reports"
     reports.mkdir(parents=True)
-    (reports / "held_out.json").write_text(json.dumps({"cells": {}}))
+    (reports / "held_out.json").write_text(json.dumps({"bound": BOUND, "cells": {}}))
     with pytest.raises(checks.CheckError, match="inversion_sweep.json is missing"):
         cli.cmd_report(project, args)
     (reports / "inversion_sweep.json").write_text(json.dumps({"cells": {}}))
     assert cli.cmd_report(project, args) == 0
     assert "after `pavtfit validate` at commit" in (tmp_path / "notes" / "inversion.md").read_text()
+
+
+# SIGMA PROOF NOTE
+def sampling_entry(**changes):
+    entry = {"point": [1.55, 40.0], "samples": 200, "seeds": [100001, 100200], "library_samples": 30,
+             "error": 0.16, "k": 4.0, "tables": {}, "failed": [], "passed": True}
+    return {key: value for key, value in {**entry, **changes}.items() if value is not None}
+
+
+WIRING = {"devices": {}, "correlation": {"pairs": []}, "seeds": [1, 30], "cell": "inv_1", "point": [1.8, 25.0],
+          "passed": True, "runs": 31, "cpu_s": 60.0, "failed": []}
+
+
+def test_proof_note_takes_the_library_sample_count_from_the_record():
+    text = "\n".join(report.proof_lines({"inv_1": sampling_entry()}, {}, {"library": "a.lib", "cells": {}},
+                                        WIRING, []))
+    assert "The combined sampling error of 30 and 200 samples is 16.0%" in text
+
+
+def test_proof_note_without_the_library_sample_count_fails():
+    with pytest.raises(checks.CheckError, match="the sampling report has no library sample count"):
+        report.proof_lines({"inv_1": sampling_entry(library_samples=None)}, {}, {"library": "a.lib", "cells": {}},
+                           WIRING, [])

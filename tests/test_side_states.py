@@ -1,7 +1,7 @@
 import numpy as np
 
 from pavtfit import cells, flow
-from pavtfit.measure import TABLES
+from pavtfit.liberty import TABLES
 
 
 def tables(first, second):
@@ -32,7 +32,8 @@ def test_default_arc_of_a21oi_b1():
     for other in cell.arcs[:2]:
         by_key[flow.arc_key(other, other.states[0])] = tables(0.0, 0.0)
     written = {entry["key"]: entry for entry in flow.arc_tables(cell, by_key)}
-    np.testing.assert_array_equal(written["B1/default"]["tables"]["cell_fall"], [[0.80, 1.20]])
+    np.testing.assert_array_equal(written["B1/default"]["tables"]["cell_fall"],
+                                  np.array([[0.40, 0.60]]) * (TABLES.index("cell_fall") + 1))
     assert written["B1/default"]["when"] is None
     for state in arc.states:
         assert written[flow.arc_key(arc, state)]["when"] == state.when

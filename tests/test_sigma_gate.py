@@ -3,9 +3,10 @@ import copy
 import numpy as np
 import pytest
 
-from pavtfit import checks, flow, liberty, lvf, pool, sigma
+from pavtfit import checks, flow, liberty, pool, sigma, sigma_gate
 from pavtfit.deck import Point
 from pavtfit.samples import Sampling
+from pavtfit.sigma_model import model_path, store_training
 
 from conftest import SAMPLE_GRID, sample_values, store_samples, write_result
 
@@ -77,7 +78,7 @@ def gate(sample_project, tmp_path, monkeypatch):
 
     def judge(name="inv_1", spoil=None):
         cell = project.cells([name])[0]
-        return lvf.judge_cell(project, cell, MODEL, Written(cell, spoil), tmp_path / "gate")
+        return sigma_gate.judge_cell(project, cell, MODEL, Written(cell, spoil), tmp_path / "gate")
     return judge
 
 
@@ -258,19 +259,19 @@ def test_compare_written_refuses(sample_project, tmp_path):
              "arcs": arcs}
     path = tmp_path / "a.lib"
     liberty.write_library(path, POINTS[0], project.header, [entry], ["test"], SAMPLE_GRID[0])
-    records, missing = lvf.compare_written(path, cell, direct, SAMPLE_GRID)
+    records, missing = sigma_gate.compare_written(path, cell, direct, SAMPLE_GRID)
     assert missing == [] and len(records) == 8 and all(r["passed"] for r in records.values())
 
     with pytest.raises(checks.CheckError, match="no cell"):
-        lvf.compare_written(path, flow.find_cell("inv_4"), direct, SAMPLE_GRID)
+        sigma_gate.compare_written(path, flow.find_cell("inv_4"), direct, SAMPLE_GRID)
     liberty.write_library(path, POINTS[0], project.header, [dict(entry, arcs=arcs + arcs)], ["test"],
                           SAMPLE_GRID[0])
     with pytest.raises(checks.CheckError, match="timing group .* twice: \\('A', 'negative_unate', None\\)"):
-        lvf.compare_written(path, cell, direct, SAMPLE_GRID)
+        sigma_gate.compare_written(path, cell, direct, SAMPLE_GRID)
     liberty.write_library(path, POINTS[0], project.header, [entry], ["test"], SAMPLE_GRID[0])
     path.write_text(path.read_text().replace('related_pin : "A";', 'related_pin : "B";', 1))
     with pytest.raises(checks.CheckError, match="timing group .* \\('B', 'negative_unate', None\\)"):
-        lvf.compare_written(path, cell, direct, SAMPLE_GRID)
+        sigma_gate.compare_written(path, cell, direct, SAMPLE_GRID)
 
 
 def test_judge_point_writes_the_header(gate, tmp_path):
@@ -310,10 +311,10 @@ def test_bad_sample_fails_the_cell(sample_project, tmp_path, monkeypatch, how, m
     spoil_run(project, cell, bad, seed, how)
 
     # the good point is written with its own direct sigma, so that it passes
-    direct = lvf.direct_sigma(sampling.stacked(cell, good)[1], 5)
+    direct = sigma.direct_sigma(sampling.stacked(cell, good)[1], 5)
     written = Written(cell)
     written.at = lambda point: direct if point == good else pytest.fail("sigma asked for at the bad point")
-    entry = lvf.judge_cell(project, cell, MODEL, written, tmp_path / "gate")
+    entry = sigma_gate.judge_cell(project, cell, MODEL, written, tmp_path / "gate")
     who = "seed 3" if seed else "mismatch-free deck"
     assert not entry["passed"]
     assert len(entry["tables"]) == 8 and all(r["passed"] for r in entry["tables"].values())
@@ -332,13 +333,13 @@ def test_bad_training_sample_fails_the_store(sample_project, how, message):
     bad = Point(1.50, 125.0)
     spoil_run(project, cell, bad, 4, how)
     with pytest.raises(flow.RunFailed, match=f"inv_1 {bad.tag} seed 4: .*{message}"):
-        lvf.store_training(project, cell)
-    assert not lvf.model_path(project, cell).exists()
+        store_training(project, cell)
+    assert not model_path(project, cell).exists()
 
 
 # NOTHING COMPARED
 def test_no_entry_compared_fails(gate, monkeypatch):
-    monkeypatch.setattr(lvf, "written_pairs", lambda path, cell, direct, grid: ([], []))
+    monkeypatch.setattr(sigma_gate, "written_pairs", lambda path, cell, direct, grid: ([], []))
     entry = gate()
     assert not entry["passed"]
     assert "no sigma entry was compared" in entry["failed"]
@@ -364,7 +365,7 @@ def test_mean_shift_against_hand(sample_project, monkeypatch, first, second):
     project, _ = sample_project
     project.config["sigma"]["samples"] = 4
     shifted_store(monkeypatch, {"cell_rise": first, "fall_transition": second})
-    record = lvf.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])
+    record = sigma_gate.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])
     largest = max(first, second)
     assert record["largest"]["shift_ps"] == pytest.approx(largest, abs=1e-9)
     assert record["largest"]["table"].endswith("cell_rise" if first > second else "fall_transition")
@@ -376,4 +377,4 @@ def test_mean_shift_needs_every_sample(sample_project, monkeypatch):
     project.config["sigma"]["samples"] = 5
     shifted_store(monkeypatch, {})
     with pytest.raises(sigma.SigmaError, match="4 samples where 5"):
-        lvf.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])
+        sigma_gate.mean_shift(project, project.cells(["inv_1"])[0], POINTS[0])

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 from scipy.interpolate import CubicSpline
 
-from pavtfit import flow, liberty, lvf
+from pavtfit import flow, liberty
+from pavtfit.sigma_model import SigmaModel, library_cell, model_path, store_training
 from pavtfit.predict import cmd_predict
 from pavtfit.deck import Point, ramp_ns
 from pavtfit.flow import FlowError
@@ -40,7 +41,7 @@ def store_every_point(project, cell, points=None):
 def stored(sample_project):
     project, cell = sample_project
     store_every_point(project, cell)
-    lvf.store_training(project, cell)
+    store_training(project, cell)
     return project, cell
 
 
@@ -64,7 +65,7 @@ def test_training_points_are_the_sigma_grid(sample_project):
 
     # only the sigma grid's runs are stored, and they are all that store_training reads
     store_every_point(project, cell, expected)
-    path = lvf.store_training(project, cell)
+    path = store_training(project, cell)
     with np.load(path) as stored:
         assert stored["A/none/cell_fall"].shape == (3, 3, 5) + (3, 2)
 
@@ -72,7 +73,7 @@ def test_training_points_are_the_sigma_grid(sample_project):
 def test_stored_samples_in_fit_space(stored):
     project, cell = stored
     point = Point(1.50, -40.0)
-    with np.load(lvf.model_path(project, cell)) as data:
+    with np.load(model_path(project, cell)) as data:
         delays = data["A/none/cell_rise"][1, 0]
         transitions = data["A/none/fall_transition"][1, 0]
     slews, loads = SAMPLE_GRID
@@ -90,9 +91,9 @@ def test_stored_samples_in_fit_space(stored):
 ])
 def test_stale_sigma_file_refused(stored, change, stale):
     project, cell = stored
-    lvf.SigmaModel(project, cell)
+    SigmaModel(project, cell)
     with pytest.raises(FlowError, match=f"stored with other .*{stale}"):
-        lvf.SigmaModel(with_config(project, change), cell)
+        SigmaModel(with_config(project, change), cell)
 
 
 def test_sigma_file_of_another_grid_refused(stored):
@@ -100,31 +101,31 @@ def test_sigma_file_of_another_grid_refused(stored):
     other = with_config(project, lambda c: None)
     other.grid = lambda c: (SAMPLE_GRID[0], [0.001, 0.02])
     with pytest.raises(FlowError, match="loads"):
-        lvf.SigmaModel(other, cell)
+        SigmaModel(other, cell)
 
 
 def test_missing_sigma_file_refused(sample_project):
     project, cell = sample_project
     with pytest.raises(FlowError, match="is missing"):
-        lvf.SigmaModel(project, cell)
+        SigmaModel(project, cell)
 
 
 def test_garbled_sigma_file_refused(stored):
     project, cell = stored
-    path = lvf.model_path(project, cell)
+    path = model_path(project, cell)
     path.write_bytes(path.read_bytes()[:2000])
     with pytest.raises(FlowError, match="cannot be read"):
-        lvf.SigmaModel(project, cell)
+        SigmaModel(project, cell)
 
 
 def test_sigma_file_without_a_table_refused(stored):
     project, cell = stored
-    path = lvf.model_path(project, cell)
+    path = model_path(project, cell)
     with np.load(path) as data:
         arrays = {name: data[name] for name in data.files if name != "A/none/rise_transition"}
     np.savez(path, **arrays)
     with pytest.raises(FlowError, match="A/none/rise_transition"):
-        lvf.SigmaModel(project, cell)
+        SigmaModel(project, cell)
 
 
 # DEFAULT ARC
@@ -206,7 +207,7 @@ def test_written_entry_against_hand(stored, tmp_path, monkeypatch, point):
     nominal = {"A/none": {t: np.full((3, 2), 0.1) for t in flow.TABLES}}
     monkeypatch.setattr(project, "predicted", lambda c, p, m: (nominal, {"A": (0.002, 0.002)}))
     model = {"grid": {"slews": SAMPLE_GRID[0], "loads": SAMPLE_GRID[1]}}
-    entry = lvf.library_cell(project, cell, point, model, lvf.SigmaModel(project, cell))
+    entry = library_cell(project, cell, point, model, SigmaModel(project, cell))
     path = tmp_path / "one.lib"
     liberty.write_library(path, point, project.header, [entry], ["test"], project.waveform_slews())
 
@@ -229,7 +230,7 @@ def judged(stored):
     digest = judged_model(project, cell)
     reports = project.build / "reports"
     gate = {"passed": True, "failed": [], "tables": {}, "model_sha256": digest,
-            "sigma_sha256": lvf.SigmaModel(project, cell).sha256}
+            "sigma_sha256": SigmaModel(project, cell).sha256}
     (reports / "held_out_sigma.json").write_text(json.dumps({"cells": {cell.full_name: gate}}))
     return project, cell, gate
 

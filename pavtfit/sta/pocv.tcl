@@ -1,6 +1,6 @@
 # arrival at TO through one arc under POCV, earliest and latest, at quantile 0 and each of QUANTILES
-# usage: sta -exit -no_init -no_splash pocv.tcl with LIBERTY, NETLIST, FROM, TO, SLEW_NS, LOAD_PF and
-# QUANTILES in the environment
+# usage: sta -exit -no_init -no_splash pocv.tcl with LIBERTY, NETLIST, FROM, TO, SLEW_NS, LOAD_PF,
+# QUANTILES and CASE (port and level pairs, maybe empty) in the environment
 
 # set_pocv_mode after a report crashed OpenSTA 3.1.0 (exit 139), so the mode is set before anything is read
 sta::set_pocv_mode normal
@@ -15,6 +15,17 @@ set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 set_input_transition $::env(SLEW_NS) [all_inputs]
 set_load $::env(LOAD_PF) $to
+
+# SIDE INPUTS
+# OpenSTA times the when arc whose condition holds under case analysis, and the default arc without it.
+foreach {port level} $::env(CASE) {
+  set held [get_ports -quiet $port]
+  if {$held eq ""} {
+    puts "pocv: no port $port to hold at $level"
+    exit 1
+  }
+  set_case_analysis $level $held
+}
 
 # MEAN
 # The arrival property of a path point is the mean under POCV, whatever the quantile.

@@ -1,0 +1,6 @@
+class FlowError(Exception):
+    pass
+
+
+class RunFailed(FlowError):
+    pass

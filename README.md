@@ -84,7 +84,8 @@ held-out points, that written late and early sigma keep the order of the same-se
 wherever that run's asymmetry is larger than the gate's measured error could turn. `mismatch`
 reads every device's delvto back from inv_1's sample decks by an operating point and compares
 its spread with the kit's model. `pocv --vdd 1.8 --temp 100` times a one-arc path in OpenSTA's
-POCV mode at K = 3 and 4 and compares the shift with K times the written sigma.
+POCV mode at K = 3 and 4 and compares the shift with K times the written sigma. A cell whose
+arcs all have side states is timed on a `when` arc with its side inputs held by case analysis.
 `margin --vdd V --temp T --slew S --load C --k K` prints the early and late delay of every
 written arc at K sigma.
 
