@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import (carry, characterize, checks, cluster, configuration, fitting, heldout, inversion, liberty, margin,
-               measure, mismatch, path_gate, plan, predict, proof, ring_gate, sigma, sigma_gate, store)
+               measure, mismatch, path_gate, peer, plan, predict, proof, ring_gate, sigma, sigma_gate, store)
 from .cells import UnknownCell
 from .flow import FlowError, Project, load_config
 from .kit import KitError
@@ -129,6 +129,10 @@ def main(argv=None):
     p.add_argument("--vdd", type=configuration.finite, help="with --temp, judge the path at this point alone")
     p.add_argument("--temp", type=configuration.finite)
     p.add_argument("--sigma", action="store_true", help="the path sigma study, POCV against mismatch samples")
+    p = sub.add_parser("peer", help="CharLib on the same netlists, models, thresholds and grid, compared entry by entry")
+    p.add_argument("--cells", nargs="+")
+    p.add_argument("--points", nargs="+", help="corner names (tt_025C_1v80) or vdd:temp, by default tt_025C_1v80 and 1.72:85")
+    p.add_argument("--out", default="doc/results", help="folder of peer.md")
     sub.add_parser("between", help="study of sigma between the entries of the written tables at one point")
     sub.add_parser("cells", help="print the full names of the sample's cells")
     sub.add_parser("corners", help="print the sample's library corners as vdd:temp")
@@ -145,7 +149,7 @@ def main(argv=None):
                 "cells": cmd_cells, "corners": configuration.cmd_corners, "inversion": inversion.cmd_inversion,
                 "sampling": proof.cmd_sampling, "order": proof.cmd_order, "margin": margin.cmd_margin, "pocv": proof.cmd_pocv,
                 "mismatch": mismatch.cmd_mismatch, "rings": ring_gate.cmd_rings,
-                "paths": path_gate.cmd_paths}
+                "paths": path_gate.cmd_paths, "peer": peer.cmd_peer}
     try:
         config = configuration.for_sample(load_config(args.config), args.sample)
         project = Project(config)

@@ -35,6 +35,7 @@ def checkout(tmp_path):
     stand_in(tmp_path / "bin" / "signoff", SIGNOFF)
     stand_in(root / ".venv" / "bin" / "python", PYTHON)
     stand_in(root / ".venv" / "bin" / "pip", RECORD)
+    stand_in(root / ".venv-charlib" / "bin" / "python", RECORD)
     return root
 
 
