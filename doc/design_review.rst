@@ -1286,8 +1286,8 @@ Fourth round of the plan: the library build across sessions
 Rows 22 to 25 of the plan's review cover the run store outside the checkout, the order of the
 library command, the rule that sigma is never extrapolated and the CI levers. The reviewer had
 only the requirements and the plan and worked cases by arithmetic. Row 26 (case analysis and
-``when`` arcs in timed paths) belongs to the mapping and timed-path part, which is not built
-(``plan:mapping``).
+``when`` arcs in timed paths) belongs to the mapping and timed-path part and was added when
+that part was built.
 
 .. list-table::
    :header-rows: 1
@@ -1364,3 +1364,135 @@ only the requirements and the plan and worked cases by arithmetic. Row 26 (case 
        - ``tests/test_run_script.py::test_tests_command_uses_its_own_store``
        - ``tests/test_store.py::test_rendered_decks_keep_their_text`` (a refactor that
          changes a deck's text would lose its stored runs)
+   * - 26
+     - Case analysis might not make OpenSTA time a ``when`` arc.
+     - A path through a21oi_1 B1 with A1 A2 = 00 timed on the default arc (the slowest state),
+       34% slower than that state, would miss the 10% timed-path gate. A probe refuted it (B1 to
+       Y rising at 0.1 ns and 10 fF gave 0.444, 0.596 and 0.651 ns for A1 A2 = 00, 01 and 10
+       under case analysis).
+     - none (refuted by a run)
+     - No change to the method. The design's vector holds its first stage (a21oi_1 B1) at
+       A1 A2 = 00, so the timed path passes a ``when`` arc that is not the slowest state.
+     - ``tests/test_paths.py::test_when_arc_stage_delay_is_its_table_value``: that stage's
+       delay equals the ``!A1&!A2`` arc's table value at the input ramp and its load, and
+       differs from the default arc's (0.1094 against 0.1510 ns on the rising output at
+       1.80 V and 25 C)
+
+
+Review of the timed paths, the CharLib peer and the third CI cell
+-----------------------------------------------------------------
+
+This review covered the plan of the round that built the Yosys mapping and timed paths, the
+path sigma study, the CharLib peer, ``sdf_cond`` in the writer, the POCV check on a ``when``
+arc, and nor2_1 in the CI sample. The reviewer had only the requirements and the plan, and
+probed OpenSTA 3.1.0, Yosys 0.69 and ngspice-45 with toy libraries of made-up values, where
+the rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A cell left out of a library breaks the mapping.
+     - A library without a21oi_1 mapped the design to nand2_1, inv_1 and nor2_1 in a probe, so
+       it no longer matches the committed SPEF, and a CI library without a21oi_1 has two cell
+       classes, which abc refuses. A miss of a path cell at one point therefore fails the
+       mapping there as well.
+     - high
+     - None in the method. A cell is only left out after a miss that already fails the library
+       command, and the mapping then fails with one line (abc's refusal, or a netlist that does
+       not match the SPEF), so nothing passes that should fail. A pin swap by abc (A1 for A2) would fail against the SPEF in the same
+       loud way, and none has been seen.
+     - ``tests/test_paths.py::test_design_maps_to_the_chain_of_the_spef``,
+       ``tests/test_paths.py::test_ci_library_refusal_is_named``
+   * - 2
+     - OpenSTA takes the slew after a ``when`` arc from the default arc.
+     - a21oi_1 B1 with A1 A2 = 00 under case analysis: the max path used that arc's delay but
+       the default arc's output slew, so the next stage is timed at the slowest state's slew
+       (0.1293 against 0.0837 ns at s1 of the design at 1.80 V and 25 C, in the committed
+       library).
+     - high
+     - None in OpenSTA. The timed paths stay within 10% with it (worst +4.15% rising at
+       1.45 V and -22 C, before this round's changes), the hand sum of the tests follows the
+       same rule, and the behaviour stands as a listed miss.
+     - ``tests/test_paths.py::test_when_arc_stage_slew_is_its_table_value`` (listed miss)
+   * - 3
+     - The SDF read-back reason was wrong, and the default arc's place decides it.
+     - In the probe the last IOPATH of a pin in the file won, not the greater. With the
+       default arc written first in the cell, ``write_sdf`` put its IOPATH without COND last,
+       and it overrode every COND, so a ``when`` arc read back the default arc's delay.
+     - medium
+     - Built. The writer puts each pin's default arc after its ``when`` arcs, and with
+       ``sdf_cond`` each ``when`` arc keeps its own delay on read-back. The timed-path check
+       now judges the SDF path against the path timed from the library (0.01%), as the ring
+       check does for its period, and the mux2_1 ring's read-back agrees (2.947542 against
+       2.947543 ns rising in a probe on the committed library).
+     - ``tests/test_rings.py::test_side_inputs_choose_the_when_arc``,
+       ``tests/test_paths.py::test_sdf_is_written_and_read_back``,
+       ``tests/test_paths.py::test_sdf_read_back_just_past_the_limit``,
+       ``tests/test_lvf_expected.py::test_written_arcs_of_the_side_state_cells``
+   * - 4
+     - CI time was to be measured for nor2_1 alone.
+     - nor2_1's nominal decks, the timed paths at four corners, the 50 path mismatch decks and
+       CharLib on inv_1 all add runs.
+     - medium
+     - CI is timed with all of them together on a clean clone with ``taskset -c 0,1``.
+     - The CI timing in ``doc/results/budget.md``
+   * - 5
+     - CharLib's ngspice might run with several threads.
+     - PySpice's shared ngspice starts its own threads unless told otherwise, which inflates
+       CharLib's CPU and CI time.
+     - medium
+     - Built. Each CharLib run has a folder of its own with a ``.spiceinit`` that sets
+       ``num_threads=1``, the runner checks that libngspice read it, and CPU is taken from
+       ``wait4`` on CharLib's process.
+     - ``tests/test_peer.py::test_charlib_runs_through_the_adapter``
+   * - 6
+     - The CI path sigma study might compare different paths.
+     - OpenSTA's sigma covers the last three inverters only, while ngspice would measure the
+       whole path.
+     - medium
+     - None needed. ngspice measures the same part (from the 50% crossing of the net before
+       it to the output's 50%), and POCV runs in an OpenSTA process of its own with the mode
+       set before ``read_liberty``.
+     - ``pavtfit paths --sigma`` in ``./run tests``
+   * - 7
+     - ``flatten`` skips modules marked ``keep_hierarchy``.
+     - The mapped netlist stays hierarchical, and ``opt_clean`` alone leaves assigns.
+     - low
+     - Built as the fix says: ``setattr -mod -unset keep_hierarchy``, ``flatten``,
+       ``opt_clean -purge``, and any assign left fails the mapping check.
+     - ``tests/test_paths.py::test_design_maps_to_the_chain_of_the_spef``
+   * - 8
+     - The third CI cell was chosen by its measured kit error.
+     - nor2_1 was taken over nand2_1 after a reference run gave 6.01% against 6.49%.
+     - low
+     - The reason is the specification's note that inv_1 and nand2_1 sit near the kit-median
+       bound, and nor2_1's series pull-up adds a topology the CI sample lacked. Both figures
+       were far inside 10%, so the score decided nothing.
+     - ``signoff run signoff/pavtfit.toml`` in CI
+   * - 9
+     - The POCV check on a ``when`` arc has a tight tolerance and a loose premise.
+     - The quantile-0 arrival must equal the arc's table delay within 2e-6 ns, the 14-point
+       slew axis has no middle entry, and mux2_1's default A0 and A1 arcs are not timed by
+       this check.
+     - low
+     - The 2e-6 ns is two steps of the six digits that OpenSTA prints, against tables written
+       with more digits. The entry is the one at index 7 of 14 slews and 6 of 13 loads (the
+       upper middle of an even axis). The default arcs of mux2_1 are covered by the held-out
+       sigma gate, not by POCV.
+     - ``tests/test_pocv.py``
+   * - 10
+     - The path's input transition might be taken as the full ramp.
+     - ``set_input_transition`` must be the table slew, 0.6 of the 0 to 100% ramp that ngspice
+       applies, or the first stage is timed at 1.67 times its slew.
+     - low
+     - None needed. The ngspice ramp is made from the input transition by the decks' own
+       ``ramp_ns`` with the kit's thresholds and derate.
+     - ``tests/test_paths.py`` (the hand sum of stage delays)

@@ -277,17 +277,20 @@ def arc_tables(cell, tables, sigma_tables=None):
     written = []
     for arc in cell.arcs:
         by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
-        default = default_key(cell, arc)
-        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default,
-                        "tables": slowest({s.tag: t for s, t in by_state.items()})})
-        if sigma_tables is not None:
-            written[-1]["sigma"] = largest_sigma({s.tag: sigma_of(arc_key(arc, s)) for s in arc.states})
         if arc.has_side_states:
             for state, state_tables in by_state.items():
                 written.append({"pin": arc.pin, "sense": arc.sense, "when": state.when,
                                 "key": arc_key(arc, state), "tables": state_tables})
                 if sigma_tables is not None:
                     written[-1]["sigma"] = sigma_of(arc_key(arc, state))
+
+        # The default arc goes after its when arcs. OpenSTA 3.1.0's write_sdf writes the arcs of
+        # a pin in the reverse order, so the default's IOPATH, which has no COND, comes first,
+        # and read_sdf, where the last IOPATH of a pin wins, keeps each when arc's own delay.
+        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default_key(cell, arc),
+                        "tables": slowest({s.tag: t for s, t in by_state.items()})})
+        if sigma_tables is not None:
+            written[-1]["sigma"] = largest_sigma({s.tag: sigma_of(arc_key(arc, s)) for s in arc.states})
     return written
 
 

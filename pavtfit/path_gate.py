@@ -11,6 +11,7 @@ from .path_spice import measured_delays
 from .path_sta import EDGES, check_wires, parse, run_sta, timing
 from .paths import DESIGN, DESIGNS_DIR, PathError, cells_on, describe, files, load_design
 from .ring_gate import sample_corners
+from .ring_sta import SDF_PCT
 
 BOUND_PCT = 10.0
 REPORT = "paths"
@@ -31,8 +32,19 @@ def time_point(project, point, folder, library=None, design_dir=DESIGNS_DIR, poc
     (folder / "sta.log").write_text(text)
     found = parse(text, pocv)
     check_wires(found, caps)
+    timed = timing(found, stages, setting)
+    check_sdf(timed)
     return {"library": library, "netlist": netlist, "setting": setting, "stages": stages, "caps": caps,
-            "found": found, "timed": timing(found, stages, setting)}
+            "found": found, "timed": timed}
+
+
+def check_sdf(timed, pct=SDF_PCT):
+    """The path read back from the SDF must be the path timed from the library, edge by edge."""
+    for edge in EDGES:
+        delay, sdf = timed[edge]["delay_ns"], timed[edge]["sdf_ns"]
+        if not (math.isfinite(sdf) and abs(sdf - delay) <= pct / 100.0 * delay):
+            raise PathError(f"the SDF read back gives {sdf:.6f} ns against {delay:.6f} ns on the {edge} "
+                            f"output edge")
 
 
 # VERDICT

@@ -30,10 +30,11 @@ Z = [-0.6, -0.4, -0.2, 0.1, 2.1]
 # EXPECTED ARCS
 def test_written_arcs_of_the_side_state_cells():
     labels = lambda name: [label for _, label in lvf_expected.written_arcs(flow.find_cell(name)).values()]
-    assert labels("a21oi_1") == ["A1/default", "A2/default", "B1/default", "B1/a10a20 (when !A1&!A2)",
-                                 "B1/a10a21 (when !A1&A2)", "B1/a11a20 (when A1&!A2)"]
-    assert labels("mux2_1") == ["A0/default", "A0/a10s0 (when !A1&!S)", "A0/a11s0 (when A1&!S)",
-                                "A1/default", "A1/a00s1 (when !A0&S)", "A1/a01s1 (when A0&S)",
+    # each pin's when arcs come before its default arc
+    assert labels("a21oi_1") == ["A1/default", "A2/default", "B1/a10a20 (when !A1&!A2)",
+                                 "B1/a10a21 (when !A1&A2)", "B1/a11a20 (when A1&!A2)", "B1/default"]
+    assert labels("mux2_1") == ["A0/a10s0 (when !A1&!S)", "A0/a11s0 (when A1&!S)", "A0/default",
+                                "A1/a00s1 (when !A0&S)", "A1/a01s1 (when A0&S)", "A1/default",
                                 "S/positive/default", "S/negative/default"]
     assert labels("inv_1") == ["A/default"]
     assert len(lvf_expected.GROUPS) == 8

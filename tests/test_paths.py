@@ -174,6 +174,20 @@ def test_when_arc_stage_delay_is_its_table_value(timed):
             assert abs(default - conditioned) > 0.2 * conditioned
 
 
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 takes the slew after a when arc from the default arc "
+                                       "(the slowest state), not from the arc whose condition holds")
+def test_when_arc_stage_slew_is_its_table_value(timed):
+    # the slew that s1 hands to s2 should be the !A1&!A2 arc's transition at s1's slew and load
+    setting, stages, caps, found, result = timed
+    first, second = stages[0], stages[1]
+    for edge in ("rise", "fall"):
+        stage_out = paths.net_edges(stages, result[edge]["input_edge"])[first.output]
+        row = result[edge]["stages"][0]
+        load = pin_capacitance(LIBRARY, second.cell.full_name, second.pin)[stage_out] + caps[first.output] * 1e-3
+        table = timing(LIBRARY, first.cell.full_name, "B1", "!A1&!A2")[f"{stage_out}_transition"]
+        assert row["slew_ns"] == pytest.approx(bilinear(table, setting["input_transition_ns"], load), abs=2e-6)
+
+
 def hand_delay(stages, setting, caps, edge_at_input):
     """The path delay from the tables: each stage's delay from the arc that its side levels select,
     at the slew it is driven with and the pin and wire load it drives.
@@ -208,10 +222,21 @@ def test_path_delay_is_the_hand_sum_of_stage_delays(timed):
 
 
 def test_sdf_is_written_and_read_back(timed):
-    # read_sdf puts the default arc's IOPATH on every B1 to Y arc, so the SDF times s1 on the slowest state
+    # the default arc is written after its when arcs, so the SDF keeps s1 and s4 on their when arcs
     result = timed[4]
     for edge in ("rise", "fall"):
-        assert result[edge]["sdf_ns"] >= result[edge]["delay_ns"]
+        assert result[edge]["sdf_ns"] == pytest.approx(result[edge]["delay_ns"], rel=1e-5)
+
+
+@pytest.mark.parametrize("sdf_ns, passed", [(0.5, True), (0.50005, True), (0.500051, False),
+                                            (0.499949, False), (float("nan"), False)])
+def test_sdf_read_back_just_past_the_limit(sdf_ns, passed):
+    timed = {"rise": {"delay_ns": 0.5, "sdf_ns": sdf_ns}, "fall": {"delay_ns": 0.4, "sdf_ns": 0.4}}
+    if passed:
+        path_gate.check_sdf(timed)
+    else:
+        with pytest.raises(PathError, match="the SDF read back gives"):
+            path_gate.check_sdf(timed)
 
 
 def sta_output(pocv=False):

@@ -313,7 +313,7 @@ def test_part_of_the_lvf_fails(tmp_path, drop):
 
 def test_one_table_short_fails(tmp_path):
     arcs = mux_arcs()
-    del arcs[1]["sigma"]["fall_transition"]
+    del arcs[0]["sigma"]["fall_transition"]
     entry = judge(write_mux(tmp_path / "a.lib", arcs), MUX, tmp_path)
     assert not entry["passed"]
     assert entry["failed"] == [f"A0/a10s0 (when !A1&!S) ocv_sigma_fall_transition {side} is missing from the "

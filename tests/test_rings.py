@@ -119,15 +119,13 @@ def test_side_inputs_choose_the_when_arc(tmp_path):
     assert timed == pytest.approx(by_condition, rel=1e-5)
     assert abs(by_default - by_condition) > 0.02 * by_condition
 
-    # Each when arc's IOPATH carries its sdf_cond as COND, but OpenSTA 3.1.0 writes the default arc
-    # as an IOPATH without COND (SDF's CONDELSE is not written), and read_sdf puts that on every arc
-    # between the pins, keeping the greater, so the SDF read back times this ring on the default
-    # arc. The read-back check must catch that.
+    # Each when arc's IOPATH carries its sdf_cond as COND, and the default arc, written after its
+    # when arcs, comes first in the SDF without COND, so the ring read back keeps the when arc
     sdf = (tmp_path / f"{faster.name}.sdf").read_text()
     assert "(COND !A1&!S\n" in sdf and "(COND A1&!S\n" in sdf
-    assert sum(record["sdf"]) == pytest.approx(by_default, rel=1e-5)
-    with pytest.raises(RingError, match="the SDF read back gives"):
-        ring_sta.period(record, caps, faster.name)
+    assert sdf.index("(IOPATH A0 X") < sdf.index("(COND A1&!S")
+    assert sum(record["sdf"]) == pytest.approx(by_condition, rel=1e-5)
+    ring_sta.period(record, caps, faster.name)
 
 
 # OPENSTA

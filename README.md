@@ -23,20 +23,25 @@ gate (`pavtfit sigma`) compares the written tables with direct statistical runs 
 held-out points, and it fails a sigma cell or arc whose LVF is missing unless the cell stands
 as `plan:lvf:CELL`. Every library names, in its header, the cells and tables whose delay falls
 as temperature rises at its voltage (temperature inversion), and `pavtfit validate` checks
-those flags against direct runs at -40 C and 125 C at the held-out voltages. The CI sample is
-inv_1 and a21oi_1 for the nominal tables and inv_1 for LVF (`[ci]` in `pavtfit.toml`). What
-is not built yet is listed in `signoff/pending`.
+those flags against direct runs at -40 C and 125 C at the held-out voltages. Each written
+library maps a small design in Yosys, and OpenSTA's path delay on it must agree with a
+transistor-level run of the same netlist within 10%. CharLib runs beside pavtfit as a peer on
+the same netlists, grid and thresholds. The CI sample is inv_1, nor2_1 and a21oi_1 for the
+nominal tables and inv_1 for LVF (`[ci]` in `pavtfit.toml`). nor2_1 is there because abc
+refuses a library of fewer than three cell classes. What is not built yet is listed in
+`signoff/pending`.
 
 ## Commands
 
 Both commands set up a fresh machine themselves (a venv in `.venv` with numpy, scipy,
-distributed and pytest). ngspice runs one worker per core that the process may use, so
+distributed, matplotlib, PyYAML and pytest, and CharLib 1.0.0 with PySpice 1.5 in a venv of its
+own, `.venv-charlib`, because CharLib asks for numpy below 2). ngspice runs one worker per core that the process may use, so
 `taskset -c 0,1 ./run tests` runs two.
 
 | command | what it does |
 | --- | --- |
-| `./run library [--limit N]` | extracts the cells and runs every nominal deck, fits, runs the held-out nominal check and the temperature inversion check, writes the nominal library (`predict --nominal`) at each held-out point and kit corner and signs it off with `signoff run signoff/pavtfit-nominal.toml`. Then it runs the sample decks cell by cell, cheapest first, with the sampling check's and the between study's decks, fits again, runs the held-out sigma gate and the order, sampling, mismatch and POCV checks, writes the libraries with LVF, runs the ring-period gate, runs the study of sigma between table entries, and signs off with `signoff run signoff/pavtfit-library.toml`. `--limit N` stops the sample decks after N new runs, still writes and signs off what is complete, and exits non-zero with the decks left |
-| `./run tests` | builds the CI sample afresh in its own store under `build/runs` (it ignores `PAVTFIT_RUNS`): the training points, the third point set, the kit corners, the inversion voltages 1.24 V and 1.88 V, and inv_1's sample decks on the sigma lines from 1.20 V to 1.50 V and at three sigma held-out points. It runs the held-out check on the third set and the kit corner tt_100C_1v80, the inversion check, the sigma gate, the order and mismatch checks, writes the four CI corners, runs the ring-period gate of inv_1 and a21oi_1 there, runs POCV at (1.45 V, -22 C), the tests and `signoff run signoff/pavtfit.toml`, and prints `signoff/pending` |
+| `./run library [--limit N]` | extracts the cells and runs every nominal deck, fits, runs the held-out nominal check and the temperature inversion check, writes the nominal library (`predict --nominal`) at each held-out point and kit corner, runs the ring and timed-path gates and the CharLib peer study on it, and signs it off with `signoff run signoff/pavtfit-nominal.toml`. Then it runs the sample decks cell by cell, cheapest first, with the sampling check's and the between study's decks, fits again, runs the held-out sigma gate and the order, sampling, mismatch and POCV checks, writes the libraries with LVF, runs the ring-period gate and the timed-path gate, the path sigma study, the study of sigma between table entries, and signs off with `signoff run signoff/pavtfit-library.toml`. `--limit N` stops the sample decks after N new runs, still writes and signs off what is complete, and exits non-zero with the decks left |
+| `./run tests` | builds the CI sample afresh in its own store under `build/runs` (it ignores `PAVTFIT_RUNS`): the training points, the third point set, the kit corners, the inversion voltages 1.24 V and 1.88 V, and inv_1's sample decks on the sigma lines from 1.20 V to 1.50 V and at three sigma held-out points. It runs the held-out check on the third set and the kit corner tt_100C_1v80, the inversion check, the sigma gate, the order and mismatch checks, writes the four CI corners, runs the ring-period gate of its three cells and the timed-path gate there, the path sigma study at (1.45 V, -22 C), CharLib on inv_1 at tt_025C_1v80, runs POCV at (1.45 V, -22 C), the tests and `signoff run signoff/pavtfit.toml`, and prints `signoff/pending` |
 
 `.ci/run` calls `./run tests`.
 
@@ -53,6 +58,8 @@ The steps can be run one by one:
     .venv/bin/pavtfit mismatch
     .venv/bin/pavtfit predict --vdd 1.72 --temp 85
     .venv/bin/pavtfit rings
+    .venv/bin/pavtfit paths
+    .venv/bin/pavtfit peer
 
 `characterize --points all` runs the nominal decks of every point set and the sample decks of
 the sigma training and held-out points, with the sampling check's decks where the sample runs
@@ -108,6 +115,81 @@ cells that passed the held-out check are written, and a sigma cell only with LVF
 sigma gate passed. A cell that missed is left out whole and named in the header with its
 measured error. A cell whose sample decks have not been run is written with nominal tables
 only and named in the header.
+
+## Mapping and timed paths
+
+`designs/path_chain.v` is a chain of seven stages from `in` to `out` (a21oi_1 through B1, an
+inverter, a21oi_1 through A1, a21oi_1 through B1 and three inverters). Each stage is a module of
+its own marked `keep_hierarchy`, so abc maps every stage alone and cannot fold the inverters
+into each other. `designs/path_chain.toml` holds the input ramp, the load at `out`, the wire
+capacitance and the levels of the side inputs, and `designs/path_chain.spef` puts that wire
+capacitance on every net a cell drives. The vector holds the first stage at A1 A2 = 00, the
+fastest state of a21oi_1 B1, so OpenSTA must time a `when` arc that is not the default arc.
+
+`pavtfit paths` does the following at each corner of the sample:
+
+1. Yosys maps the design with the library that predict wrote there (`read_liberty -lib`,
+   `synth`, `abc -liberty` with the script `strash; amap; topo`, because abc's default `&nf`
+   crashed on every library we write), and the mapped netlist must hold only that library's
+   cells, with no generic gate, no assign and no pin tied to a constant.
+2. OpenSTA times the mapped netlist from that library and the SPEF, with the side inputs under
+   `set_case_analysis`, writes SDF and reads SPEF and SDF back with no warning.
+3. ngspice runs the same mapped netlist on the extracted netlists with the same ramp, load and
+   wire capacitance, and the path delays of each output edge must agree within 10%. A corner
+   that misses is listed with its error, and the path's cells are left out of that corner's
+   library when predict runs again.
+
+`pavtfit paths --vdd V --temp T` judges one point, and `pavtfit paths --sigma` runs the path
+sigma study: OpenSTA's POCV late and early sigma of the path against 50 mismatch samples of the
+transistor-level path, listed where they differ by more than 15% or 1 ps. Where a cell of the
+path has no LVF (a21oi_1 in CI), the study times the last stages whose cells all carry it. The
+results go to `build/reports/paths.md` and `build/reports/path_sigma.md`.
+
+## CharLib as a peer
+
+`pavtfit peer` runs CharLib 1.0.0 (PyPI `charlib`) on the same extracted netlists, model subset,
+thresholds and 14 by 13 grid as pavtfit, and compares every table entry with pavtfit's library
+at the same point. By default it runs every cell at tt_025C_1v80, where both tools simulate, and
+at (1.72 V, 85 C), where pavtfit predicts and CharLib simulates:
+
+    .venv/bin/python -m pavtfit predict --vdd 1.80 --temp 25
+    .venv/bin/python -m pavtfit predict --vdd 1.72 --temp 85
+    .venv/bin/python -m pavtfit peer
+    .venv/bin/python -m pavtfit peer --cells inv_1 --points tt_025C_1v80 --out build/reports
+
+The study writes `doc/results/peer.md` (or `--out`), `build/reports/peer.json` and the
+histograms in `build/reports/peer.png`, one panel per table kind with both points. A difference
+is CharLib over pavtfit minus one. The study has no bound of its own. It fails only when CharLib
+cannot run at all, when an entry of either tool has no partner, or when a direct run fails. A
+cell that CharLib cannot characterise is listed in the note with CharLib's own message.
+
+CharLib runs in `.venv-charlib` (`PAVTFIT_CHARLIB_PYTHON` names its Python) on PyPI's PySpice
+1.5. CharLib 1.0.0 was written for its author's PySpice fork, which hands back the results of
+`.meas` lines as `result['prop_in_out']`. PySpice 1.5 runs the same deck but drops those
+results, so CharLib fails on its first result. We keep PyPI's release and patch one method at
+import in `pavtfit/peer_charlib.py`: after each run in shared mode, the adapter reads the
+measurement lines that ngspice printed and answers CharLib's lookups by name. A measure that is
+missing or not a finite number stops that cell with one line. The same patch drops the
+waveforms CharLib never reads and removes each circuit from libngspice after its run, because
+PySpice keeps every circuit loaded (inv_1's grid grew CharLib's process to 2.6 GB without it,
+0.2 GB with it, with the same tables). We chose the adapter because the fork is not on PyPI.
+
+Three more things are set around CharLib, because it cannot be told them:
+
+- CharLib knows only the supply and ground ports and leaves every other port on one floating
+  net. The netlist it gets is therefore a wrapper that ties VPB to VPWR and VNB to VGND around
+  the unchanged extracted subcircuit.
+- Each cell runs in a process and run folder of its own (`build/peer/POINT/CELL`), whose
+  `.spiceinit` sets `num_threads=1`. The runner checks that libngspice read it.
+- CharLib applies the index slew as the 0 to 100% time of its input ramp. With the kit's 20% and
+  80% slew thresholds and a derate of 1.0 the index is the 20 to 80% time, so CharLib's input
+  ramp is 0.6 of the table's. We hand CharLib our grid unchanged and report the effect.
+
+Where the two tools differ by more than 5% or 2 ps, a deck of our own
+(`pavtfit/decks/peer_entry.sp`) simulates that entry in every side state of the pin, with our
+ramp and with CharLib's. The tool that lies beyond 5% or 2 ps of that run is off, and the note
+gives the cause of each kind of difference. CPU of both tools comes from inv_1 at tt_025C_1v80
+in the same run, one tool after the other on the same cores.
 
 ## Run store and the library build
 
@@ -171,12 +253,28 @@ signed off.
 
 | path | holds |
 | --- | --- |
-| `pavtfit/` | kit header reader, cell and arc table, deck rendering, pool, measurement, fit, Liberty writer, held-out check |
+| `pavtfit/` | the package (modules below) |
 | `pavtfit/decks/` | SPICE deck template |
 | `pavtfit/sta/` | OpenSTA scripts |
 | `pavtfit.toml` | cells, point sets, grid refinement, simulation settings, CI sample |
 | `signoff/` | signoff configurations, their locked limits, `pending` |
 | `rings/` | ring netlists and their SPEF, written by `pavtfit rings --netlists` |
+| `designs/` | the timed-path design, its vector and settings, and its SPEF |
 | `tests/` | pytest suite, `cases/` inputs, `faults/` planted patches |
 | `doc/` | design notes (`design.rst`), `design_review.rst`, `results/` (written by `pavtfit report` after a build) |
 | `lib/` | the CI sample's library at tt_n22C_1v45 (inside the CI sigma span, so it carries inv_1's LVF), and in `lib/library/` the library command's at tt_025C_1v80, both rebuilt and compared by signoff |
+
+The package's modules, by job:
+
+| job | modules |
+| --- | --- |
+| command line, configuration | `cli`, `configuration` (the schema of `pavtfit.toml`), `flow` (the project, its point sets and paths), `errors`, `records` (every report and model file under `build/`) |
+| cells and decks | `cells` (cell, arc and side-state table), `kit` (kit header), `deck` and `decks/` (SPICE templates), `samples` (sample decks and their point sets) |
+| running ngspice | `characterize` (job lists, the plan), `plan` (CPU left), `pool` (workers, progress, Ctrl-C), `store` (the run store), `cluster` (Dask) |
+| measuring and fitting | `measure`, `fit`, `fitting`, `heldout` (the held-out nominal check), `inversion`, `checks` (bounds and entry errors), `carry` (the spline that carries a sample to a point) |
+| sigma | `sigma` (estimator), `sigma_model` (stored samples, carried to a point), `sigma_gate` (held-out sigma, the study between entries), `lvf_expected` (the groups each check expects), `proof` (sampling and order), `mismatch`, `pocv`, `pocv_check`, `margin` |
+| writing libraries | `predict`, `liberty` (writer, reader, table and group names), `lookup` (bilinear lookup), `library_check` (finite, positive, nondecreasing in load), `files` (write and rename) |
+| rings | `rings`, `ring_spice`, `ring_sta`, `ring_gate`, `ring_sweep` |
+| mapping and timed paths | `mapping` (Yosys), `paths` (design, vector, SPEF), `path_sta`, `path_spice`, `path_gate`, `path_sigma` |
+| CharLib peer | `peer`, `peer_charlib` (runner and PySpice adapter), `peer_direct` (deciding runs), `peer_report` |
+| notes | `report` (doc/results) |
