@@ -1,12 +1,16 @@
 pavtfit design as built
 =======================
 
-pavtfit follows the architecture of the project (extract, simulate, fit, write, verify) for
-nominal timing of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and for LVF sigma of the
-cells whose sample decks have been run. This note gives what the built flow does where it
-differs from that plan or where the plan left a choice open, with the runs that led to each
-choice. Mapping and the peer studies are not built yet and stand in ``signoff/pending``
-under ``plan``.
+pavtfit follows the architecture of the project (extract, simulate, fit, write, verify). As
+built today it writes nominal tables of inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1 at
+any point of the domain, LVF sigma for every sigma cell whose sample decks are stored and whose
+gate passed, and the temperature inversion flags of each cell in the library header. Each
+written library is judged against direct runs at held-out points, by ring oscillators of every
+cell, by a mapped design timed in OpenSTA against the same netlist in ngspice, and by signoff.
+CharLib runs beside it as a peer. This note gives what the built flow does where it differs
+from that plan or where the plan left a choice open, with the runs that led to each choice. What
+is not built stands in ``signoff/pending`` under ``plan``, and measured times are in
+``doc/results/budget.md``.
 
 Runs and decks
 --------------
@@ -360,9 +364,17 @@ the same checks on every sigma cell but has not run since they were built
 Liberty
 -------
 
-- Every pin with several side states gets a default arc with the slowest state at every
-  entry, and one arc per side state with its own ``when``. OpenSTA then takes the fastest
-  state for minimum delay, so hold paths see it.
+- Every pin with several side states gets one arc per side state with its own ``when`` and
+  ``sdf_cond`` (the same expression, in the form of the kit's Verilog specify conditions), and
+  after them a default arc with the slowest state at every entry. OpenSTA then takes the
+  fastest state for minimum delay, so hold paths see it.
+- The default arc comes last because of SDF. OpenSTA 3.1.0's ``write_sdf`` writes a pin's arcs
+  in the reverse order and puts COND only on arcs with ``sdf_cond``, and ``read_sdf`` keeps the
+  last IOPATH of a pin, an IOPATH without COND applying to every arc. With the default arc
+  first in the cell, its IOPATH came last in the SDF and overrode every ``when`` arc, so the
+  mux2_1 ring read back 0.04 to 0.30% slow and the cell was left out of the library command's
+  libraries (``./run library --limit 0`` at commit 22631a4). With the default arc last, the ring
+  read back 2.947542 against 2.947543 ns (``tests/test_rings.py``).
 - The header's ``normalized_driver_waveform`` is the ramp that the decks apply, written on the
   refined slew axis at 0, 20, 50, 80 and 100% of the swing. Its 0 to 100% time is the slew
   times ``slew_derate_from_library`` over the 20% to 80% share (slew / 0.6 here). The kit's
@@ -610,9 +622,10 @@ CI must end within 60 minutes on two cores, with 50 as the aim, so it is timed o
 clone with ``taskset -c 0,1 bash .ci/run`` on an otherwise idle host whenever runs are added
 (the library build in the background is stopped for the timing). ``workers = 0`` takes the
 cores of the process's affinity, so such a run uses two workers. CI's cells are inv_1 (the
-LVF cell) and a21oi_1 (side states). Their kit median was 5.92% at tt_025C_1v80 and 5.26% at
-tt_100C_1v80 (``signoff run --only reference`` on nominal libraries of the two cells), clear
-of the 10% bound.
+LVF cell), a21oi_1 (side states) and nor2_1 (nominal only, the third cell class that abc needs
+to map the timed-path design, see Timed paths). The kit median of inv_1 and a21oi_1 was 5.92%
+at tt_025C_1v80 and 5.26% at tt_100C_1v80 (``signoff run --only reference`` on nominal
+libraries of the two cells), and 6.01% at tt_025C_1v80 with nor2_1, clear of the 10% bound.
 
 Three levers brought CI under the limit, and none lowers a bound, the sample count or a point
 set of the library build:
@@ -651,6 +664,78 @@ f3aed1e, 147 and 155 CPU minutes of ngspice).
 Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
 commit 381bf53, on an idle host that recorded 60.5 and 65.5 CPU minutes of nominal ngspice
 for four CI cells. The host's own speed moved those by several minutes.
+
+Timed paths
+-----------
+
+The design (``designs/path_chain.v``) is a chain rather than a tree, so that one input vector
+switches exactly one path and every other input is a case constant. The vector holds the first
+stage (a21oi_1 B1) at A1 A2 = 00, the fastest of its three states, and the fourth at A1 A2 = 01.
+OpenSTA must therefore time a ``when`` arc that is not the default arc, and a test compares
+that stage's delay with the ``when`` arc's table value.
+
+Every stage stays in a module of its own through ``synth`` and ``abc``, and is then flattened
+(``setattr -mod -unset keep_hierarchy``, ``flatten``, ``opt_clean -purge``) with each instance
+named after the net it drives (``n1_gate`` drives ``n1``). The mapped netlist of every library
+that holds inv_1 and a21oi_1 is then the same, so one SPEF serves every corner, and a library
+that maps the design otherwise fails because its netlist no longer matches the SPEF.
+
+abc needed two settings:
+
+- Its default script for ``-liberty`` (``&nf``) crashed on every library we write, none of
+  which holds a buffer, while the kit's own library mapped with it. The mapping runs
+  ``strash; amap; topo``.
+- abc refuses a library of fewer than three cell classes. The CI sample was inv_1 and a21oi_1,
+  so nor2_1 joined it with nominal tables only. The specification notes that inv_1 and nand2_1
+  sit near the kit-median bound, and nor2_1's series pull-up is a topology the CI sample
+  lacked. signoff's reference figure at tt_025C_1v80 (``--only reference`` on the committed
+  library cut to these cells) was 5.92% for inv_1 and a21oi_1 and 6.01% with nor2_1.
+
+OpenSTA 3.1.0 needs three workarounds here:
+
+- The arcs from held pins are disabled, as in the rings, because case analysis alone still
+  lets their slew reach the output.
+- A ``when`` arc's delay comes from that arc, but its output slew comes from the default arc
+  (the slowest state) on the max path, 0.1293 against 0.0837 ns after the first stage at
+  1.80 V and 25 C. The hand sum in the tests follows the same rule, and a test of the slew
+  stands as a listed miss.
+- Asking for the output net's wire capacitance before ``set_load`` dropped that wire from the
+  last stage's load, so the script reads the wire capacitance after timing.
+
+OpenSTA writes SDF for the mapped design and reads SPEF and SDF back. Any warning fails the
+run, and the path read back from the SDF must equal the path timed from the library within
+0.01%. ngspice measures each output edge from the input's 50% to the output's 50%, with the
+output within 2% of its rail before the next input edge. The gate is 10% for every path and
+edge. A point that misses is listed with its error, and its cells are left out of that point's
+library when predict runs again (``path_miss`` in ``pavtfit/path_gate.py``, beside
+``ring_miss``).
+
+The path sigma study runs at the CI corner inside the sigma span and at every sigma held-out
+point in the library command. OpenSTA times the path in POCV mode (late sigma is the arrival
+at quantile 1 less the mean on the max path, early sigma the mean less the arrival at
+quantile 1 on the min path), and ngspice runs the path once for each of the 50 seeds with
+device mismatch. Where a cell of the path carries no LVF, the study times the last stages whose
+cells all carry it, from the net before them, in both tools. In CI only inv_1 carries LVF, so
+the study times the three inverters from ``n4`` to ``out``.
+
+CharLib peer
+------------
+
+``pavtfit peer`` runs CharLib 1.0.0 under PyPI's PySpice 1.5 with an adapter of our own
+(``pavtfit/peer_charlib.py``) that reads the ``.meas`` results from ngspice's output, which the
+PySpice release drops. CharLib runs in a venv of its own (``.venv-charlib``), because it asks
+for numpy below 2, and in a process of its own per cell and point, so its CPU is taken with
+``wait4`` like ngspice's, and a crash of libngspice stops only that cell. The runner leaves its
+own folder off ``sys.path``, because ``pavtfit/liberty.py`` would otherwise stand in for the
+liberty-parser package.
+
+CharLib leaves every port other than supply and ground on one floating net, so its netlist is a
+wrapper that ties the wells to the rails around the extracted subcircuit. It applies the index
+slew as the 0 to 100% ramp, 0.6 of the Liberty ramp, and for a pin with side states it keeps the
+state of largest mean delay over the grid. For a pin with arcs of both senses (mux2_1 S), it
+writes one timing group, which we compare with the per-entry slowest of pavtfit's two. Its
+``!`` in a function becomes Python's ``not``, which is a syntax error after ``&``, so negated
+pins are handed to it in parentheses.
 
 Verification
 ------------
