@@ -6,6 +6,8 @@ import json
 import numpy as np
 
 from . import cluster, lvf_expected, pool, sigma
+from .checks import SIGMA_PCT as BOUND_PCT
+from .checks import SIGMA_PS as BOUND_PS
 from .flow import FlowError, library_path
 from .liberty import LibertyError, read_lvf
 from .path_gate import commit, time_point
@@ -16,8 +18,6 @@ from .paths import DESIGN, PathError, describe
 from .ring_gate import sample_corners
 from .samples import Sampling
 
-BOUND_PCT = 15.0
-BOUND_PS = 1.0
 REPORT = "path_sigma"
 SIDES = ("late", "early")
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import checks
 from .deck import corner_name
 from .files import replace_text
 from .liberty import TABLES
@@ -62,7 +63,7 @@ def verdict_lines(result):
              "| --- | --- | --- | ---: | --- |"]
     for (point, cause, tool), where in sorted(counts.items()):
         lines.append(f"| {point} | {cause} | {tool} | {len(where)} | {where[0]} |")
-    shares = [abs(record["charlib"] - record["ramped"]) / max(0.05 * abs(record["ramped"]), 0.002)
+    shares = [abs(record["charlib"] - record["ramped"]) / max(checks.BOUND_PCT / 100.0 * abs(record["ramped"]), checks.BOUND_PS * 1e-3)
               for entry in result["compared"] for tables in entry["pins"].values()
               for s in tables.values() for record in s["verdicts"]]
     lines += ["", f"At these {len(shares)} entries, CharLib against our direct run with CharLib's ramp in the "
