@@ -1410,7 +1410,7 @@ the rows say so.
        not match the SPEF), so nothing passes that should fail. A pin swap by abc (A1 for A2) would fail against the SPEF in the same
        loud way, and none has been seen.
      - ``tests/test_paths.py::test_design_maps_to_the_chain_of_the_spef``,
-       ``tests/test_paths.py::test_ci_library_refusal_is_named``
+       ``tests/test_paths.py::test_two_class_library_refusal_is_named``
    * - 2
      - OpenSTA takes the slew after a ``when`` arc from the default arc.
      - a21oi_1 B1 with A1 A2 = 00 under case analysis: the max path used that arc's delay but

@@ -143,7 +143,8 @@ def charlib_python():
 
 def run_charlib(project, cell, point):
     """CharLib on one cell at one point, in a process of its own; its CPU comes from wait4."""
-    target = write_run_folder(project, cell, point)
+    # CharLib runs inside its folder, so the folder is handed to it by its whole path
+    target = write_run_folder(project, cell, point).resolve()
     python = charlib_python()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()

@@ -85,8 +85,11 @@ def test_ctrl_c_during_characterize(tmp_path):
     runs = tmp_path / "build" / "runs"
     # a shell script around it must stop at Ctrl-C as well, as ./run library does
     shell = '"$0" -c "$1"; echo "next step"'
+    # A job started with & by a script ignores SIGINT, and bash keeps an ignored signal ignored, so
+    # the shell gets SIGINT's default action here as it has on a terminal, wherever pytest runs.
     proc = subprocess.Popen(["bash", "-c", shell, sys.executable, script], cwd=tmp_path, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         assert wait_for(lambda: len(list(runs.glob("*.json"))) == len(QUICK), 60), "no quick deck stored in 60 s"
         time.sleep(0.5)

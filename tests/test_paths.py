@@ -14,7 +14,7 @@ from conftest import CASES, REPO
 from test_rings import bilinear, pin_capacitance, timing
 
 LIBRARY = REPO / "lib" / "library" / "pavtfit_sky130hd__tt_025C_1v80.lib"   # six cells at 1.80 V, 25 C
-CI_LIBRARY = REPO / "lib" / "pavtfit_sky130hd__tt_n22C_1v45.lib"            # inv_1 and a21oi_1
+CI_LIBRARY = REPO / "lib" / "pavtfit_sky130hd__tt_n22C_1v45.lib"            # inv_1, nor2_1 and a21oi_1
 POINT = Point(1.80, 25.0)
 DESIGN = paths.files()
 
@@ -52,15 +52,30 @@ def test_vector_puts_a_state_other_than_the_slowest_on_the_path(mapped):
     assert stages[0].pin == "B1" and stages[0].when == "!A1&!A2"
 
 
-@pytest.mark.xfail(strict=True, reason="abc (Yosys 0.69) refuses a library of 2 cell classes, so the CI "
-                                       "library of inv_1 and a21oi_1 cannot be mapped")
 def test_ci_library_maps(tmp_path):
-    mapping.map_design(CI_LIBRARY, DESIGN["verilog"], paths.DESIGN, tmp_path)
+    netlist, _ = mapping.map_design(CI_LIBRARY, DESIGN["verilog"], paths.DESIGN, tmp_path)
+    assert sorted({i.cell for i in netlist.instances}) == ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_1"]
 
 
-def test_ci_library_refusal_is_named(tmp_path):
+def without_cell(library, name, path):
+    """The library with one cell group cut out."""
+    text = library.read_text()
+    start = text.index(f'  cell ("sky130_fd_sc_hd__{name}")')
+    depth, end = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+        end += 1
+    path.write_text(text[:start] + text[end + 2:])
+    return path
+
+
+def test_two_class_library_refusal_is_named(tmp_path):
+    # abc refuses a library of inv_1 and a21oi_1 alone, which is why nor2_1 is in the CI sample
+    two = without_cell(CI_LIBRARY, "nor2_1", tmp_path / "two.lib")
     with pytest.raises(MappingError, match="fewer than three cell classes, and this one has 2"):
-        mapping.map_design(CI_LIBRARY, DESIGN["verilog"], paths.DESIGN, tmp_path)
+        mapping.map_design(two, DESIGN["verilog"], paths.DESIGN, tmp_path)
 
 
 def test_generic_gate_fails_the_mapping_check(tmp_path):

@@ -1,5 +1,6 @@
 import copy
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -205,7 +206,9 @@ def test_grid_handed_to_charlib_is_ours(project):
 def small_project(config, extracted, tmp_path, monkeypatch):
     local = copy.deepcopy(config)
     shutil.copytree(extracted / "build" / "extracted", tmp_path / "build" / "extracted")
-    project = flow.Project(local, root=tmp_path)
+    # a project rooted at ".", as ./run makes it, so that CharLib is handed a relative folder
+    monkeypatch.chdir(tmp_path)
+    project = flow.Project(local, root=Path("."))
     monkeypatch.setattr(project, "grid", lambda cell: ([0.0151824, 1.244], [0.00133517]))
     return project
 
