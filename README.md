@@ -215,7 +215,13 @@ done, the elapsed time and the time left, every 100 runs in a log and redrawn on
 
 A user's first library needs only the nominal part: `./run library --limit 0` runs every
 nominal deck, writes and signs off the nominal libraries, and leaves every sample deck for
-later. `pavtfit predict --vdd V --temp T` then writes a library at the user's own point.
+later. `pavtfit predict --vdd V --temp T` then writes a library at the user's own point. The
+1156 nominal decks of the six cells took 3.2 CPU hours from an empty store in this machine's
+session of 2026-12-24 (38.7 minutes of wall time on six of its eight cores, with a two-core CI
+run and test suites beside them), so on eight idle cores they need about 25 minutes by their
+CPU. That figure on eight idle cores was not measured. The fit, the held-out and inversion
+checks and the nominal libraries at all eight points then took about six minutes (in the same
+session, `./run library --limit 0` from a full store), and one `predict` about three seconds.
 
 ## Running on a cluster
 
