@@ -641,29 +641,11 @@ set of the library build:
   the third set. The held-out and fresh sets shaped the fit and are judged by the library
   command.
 
-At commit 38fa86b, ``taskset -c 0,1 bash .ci/run`` on a clean clone took 38 min 16 s on an
-otherwise idle host and ended SIGNOFF PASS with 554 tests passed and one listed miss. It
-recorded 66.7 CPU minutes of ngspice:
-
-=========================================  =====  ==========  ==========
-job                                        runs   CPU min     CPU s a run
-=========================================  =====  ==========  ==========
-inv_1 sample decks (30 + 3 points by 51)   1683   48.8        1.74
-a21oi_1 nominal decks                      235    16.8        4.30
-inv_1 nominal decks                        27     1.0         2.26
-inv_1 mismatch-wiring readouts             51     0.1         0.09
-=========================================  =====  ==========  ==========
-
-Characterisation took about 31 minutes of the run and the tests, checks and signoff the rest.
-The ring-period gate came next. At commit 333ac65, with the rings of inv_1 and a21oi_1 at the
-four CI corners (8 ring runs, 1.4 CPU minutes), the same timing took 40 min 33 s with 68.3 CPU
-minutes of ngspice, SIGNOFF PASS and 643 tests passed with one listed miss.
-Before the levers, the same check took 81 to 86 minutes on this host (commits 23ec63a and
-f3aed1e, 147 and 155 CPU minutes of ngspice).
-
-Earlier timings, with the 4 by 4 sigma grid: 40 min 33 s at commit 8b70dd6 and 43 min 23 s at
-commit 381bf53, on an idle host that recorded 60.5 and 65.5 CPU minutes of nominal ngspice
-for four CI cells. The host's own speed moved those by several minutes.
+The measured times of CI and of the library command, with the commit and the load of the host
+for each, are in ``doc/results/budget.md``. In this session CI was timed only beside a library
+build or the library command on the other six cores, where every ngspice run takes up to 1.8
+times its CPU on an idle host, so the CI time on an idle host stands open in
+``plan:ci_budget``.
 
 Timed paths
 -----------
