@@ -10,6 +10,7 @@ RAMPS = ("liberty", "charlib")
 DIRECT_RELTOL = 1e-6
 DIRECT_STEP_NS = 0.001
 SETTLE_NS = 0.5
+CHUNK = 12                  # disputed entries a direct deck, two ramps each
 
 
 class PeerError(FlowError):
@@ -154,33 +155,47 @@ def windows_for(project, cell, tables, entries):
     return out
 
 
+def chunks(entries, size=CHUNK):
+    """The disputed entries of one pin in decks of at most size entries, so that the pool spreads them over cores."""
+    return [entries[k:k + size] for k in range(0, len(entries), size)]
+
+
 def judge(project, cell, point, compared, trained):
     """Direct runs of every disputed entry; gives the verdicts by pin, table and entry."""
     disputes = disputed_entries(compared)
     jobs = {}
     for pin, entries in disputes.items():
         windows = windows_for(project, cell, compared[pin], entries)
-        text = direct_deck(project, cell, pin, point, entries, windows)
-        jobs[pin] = pool.Job(f"peer {cell.name} {pin} {point.tag}", text, {"cell": cell.name, "pin": pin})
+        for k, part in enumerate(chunks(entries)):
+            text = direct_deck(project, cell, pin, point, part, windows)
+            jobs[(pin, k)] = (part, pool.Job(f"peer {cell.name} {pin} {point.tag} {k}", text,
+                                             {"cell": cell.name, "pin": pin}))
     if not jobs:
         return {}, 0
     runs = project.build / "peer" / "runs"
-    pool.run_jobs(list(jobs.values()), runs, project.build / "peer" / "work", workers=project.workers(), quiet=True)
-    verdicts = {}
-    for pin, job in jobs.items():
+    pool.run_jobs([job for _, job in jobs.values()], runs, project.build / "peer" / "work",
+                  workers=project.workers(), quiet=True)
+    direct = {}
+    for (pin, _), (part, job) in jobs.items():
         result = store.load(runs, job)
         if result is None or not result["ok"]:
             detail = "no result" if result is None else ", ".join(result["missing"][:3] + result["errors"][:2])
             raise PeerError(f"{cell.name} {pin} at {point.tag}: the direct run failed ({detail})")
-        direct = direct_values(result["values"], project, cell, pin, point, disputes[pin])
-        instances = sorted({instance for _, instance in direct})
+        values = direct_values(result["values"], project, cell, pin, point, part)
+        for key, tables in values.items():
+            mine = direct.setdefault(pin, {}).setdefault(key, {name: {} for name in TABLES})
+            for name, entries in tables.items():
+                mine[name].update(entries)
+    verdicts = {}
+    for pin in disputes:
+        instances = sorted({instance for _, instance in direct[pin]})
         for name, table in compared[pin].items():
             share = checks.entry_errors(table["charlib"], table["pavtfit"])[0]
             for i, j in disputes[pin]:
                 if share[i, j] <= 1.0:
                     continue
-                plain = [direct[("liberty", k)][name][(i, j)] for k in instances]
-                ramped = [direct[("charlib", k)][name][(i, j)] for k in instances]
+                plain = [direct[pin][("liberty", k)][name][(i, j)] for k in instances]
+                ramped = [direct[pin][("charlib", k)][name][(i, j)] for k in instances]
                 record = verdict(float(table["charlib"][i, j]), float(table["pavtfit"][i, j]), plain, ramped, trained)
                 record.update(entry=[i, j], charlib=float(table["charlib"][i, j]), pavtfit=float(table["pavtfit"][i, j]))
                 verdicts.setdefault(pin, {}).setdefault(name, []).append(record)

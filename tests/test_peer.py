@@ -99,6 +99,14 @@ def test_disputed_just_past_each_limit():
     assert peer.summary(beyond, ours, [0.1], [0.001, 0.002])["disputed"] == 2
 
 
+
+def test_disputed_entries_split_into_decks_in_order():
+    entries = [(i, j) for i in range(5) for j in range(5)]
+    parts = peer_direct.chunks(entries, 12)
+    assert [len(part) for part in parts] == [12, 12, 1]
+    assert [entry for part in parts for entry in part] == entries
+    assert peer_direct.chunks([], 12) == []
+
 # FAILURES
 def test_missing_charlib_result_fails_with_one_line(tmp_path):
     with pytest.raises(peer_charlib.PeerRunError) as error:
