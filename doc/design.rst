@@ -642,10 +642,13 @@ set of the library build:
   command.
 
 The measured times of CI and of the library command, with the commit and the load of the host
-for each, are in ``doc/results/budget.md``. In this session CI was timed only beside a library
-build or the library command on the other six cores, where every ngspice run takes up to 1.8
-times its CPU on an idle host, so the CI time on an idle host stands open in
-``plan:ci_budget``.
+for each, are in ``doc/results/budget.md``. At commit d34a003, with nor2_1, the timed paths and
+the CharLib peer in CI, ``taskset -c 0,1 bash .ci/run`` on a clean clone took 45 min 2 s on an
+otherwise idle host (RC 0, SIGNOFF PASS, 951 tests passed and 2 listed misses), with 73.5 CPU
+minutes of ngspice in its run store. That is inside the 60-minute limit and the 50-minute aim,
+and 2 s over the 45-minute hold of the review's rows, so ``plan:ci_budget`` keeps the figure.
+Beside a library build on the other six cores, the same CI took 75 min 11 s at commit e69b386,
+where every ngspice run took up to 1.8 times its CPU on an idle host.
 
 Timed paths
 -----------
