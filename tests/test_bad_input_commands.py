@@ -121,6 +121,47 @@ def test_ctrl_c_during_characterize(tmp_path):
     assert [job.label for job in pool.missing(jobs, runs)] == [f"rc long {ohms}" for ohms in LONG]
 
 
+# each fitting worker writes a mark and sleeps, so that Ctrl-C comes while every worker is busy
+INTERRUPTED_FIT = """
+import sys, time
+from pathlib import Path
+from pavtfit import cli, fitting
+def slow(project, cell):
+    (Path({marks!r}) / cell.name).write_text("started")
+    time.sleep(60)
+    return "fit: " + cell.name, 0
+fitting.fit_one = slow
+sys.argv = ["pavtfit", "--config", {config!r}, "fit", "--cells", "inv_1", "nand2_1"]
+sys.exit(cli.main())
+"""
+
+
+def test_ctrl_c_during_fit(tmp_path):
+    text = (REPO / "pavtfit.toml").read_text()
+    config = tmp_path / "pavtfit.toml"
+    config.write_text(text.replace("workers = 0", "workers = 2", 1))
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    script = INTERRUPTED_FIT.format(marks=str(marks), config=str(config))
+    proc = subprocess.Popen([sys.executable, "-c", script], cwd=tmp_path, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, start_new_session=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    try:
+        assert wait_for(lambda: len(list(marks.iterdir())) == 2, 60), "the two fitting workers did not start in 60 s"
+        os.killpg(proc.pid, signal.SIGINT)
+        start = time.monotonic()
+        out, err = proc.communicate(timeout=60)
+        stopped = time.monotonic() - start
+    finally:
+        if proc.poll() is None:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+    assert proc.returncode == -signal.SIGINT, err
+    assert err == "pavtfit: interrupted\n"
+    assert out == ""
+    assert stopped < 4.0, f"{stopped:.1f} s from Ctrl-C to exit"
+    assert wait_for(lambda: not group_alive(proc.pid), 5), "a fitting worker outlived the command"
+
 def test_worker_starts_no_deck_after_ctrl_c(tmp_path, monkeypatch):
     monkeypatch.setattr(pool, "interrupted", True)
     with pytest.raises(pool.Interrupted, match="rc 100: not started after Ctrl-C"):
