@@ -218,10 +218,12 @@ nominal deck, writes and signs off the nominal libraries, and leaves every sampl
 later. `pavtfit predict --vdd V --temp T` then writes a library at the user's own point. The
 1156 nominal decks of the six cells took 3.2 CPU hours from an empty store in this machine's
 session of 2026-12-24 (38.7 minutes of wall time on six of its eight cores, with a two-core CI
-run and test suites beside them), so on eight idle cores they need about 25 minutes by their
-CPU. That figure on eight idle cores was not measured. The fit, the held-out and inversion
-checks and the nominal libraries at all eight points then took about six minutes (in the same
-session, `./run library --limit 0` from a full store), and one `predict` about three seconds.
+run and test suites beside them). In the next session (commit fcc3cfc), 1155 of them took 18 min
+17 s of wall time on all eight cores, with a sample build beside them at lower priority
+(`nice -n 10`); on eight idle cores they were not timed. The fit, the held-out and inversion
+checks and the nominal libraries at all eight points then took about six minutes (in the first
+of those sessions, `./run library --limit 0` from a full store), and one `predict` about three
+seconds.
 
 ## Running on a cluster
 
