@@ -641,8 +641,12 @@ set of the library build:
   the third set. The held-out and fresh sets shaped the fit and are judged by the library
   command.
 
-The measured times of CI and of the library command, with the commit and the load of the host
-for each, are in ``doc/results/budget.md``. At commit d34a003, with nor2_1, the timed paths and
+Earlier measured times of CI and of the library command, with the commit and the load of the
+host for each, and the CPU per sample deck of every cell, which ``pavtfit/plan.py`` reads as its
+estimate where no run of a cell is stored, are in ``doc/results/budget.md`` (commit 47a8c89, from
+a store that held the sample decks of five cells). The library command at commit fcc3cfc stored
+the sample decks of inv_1 and nand2_1 alone, so its budget note would have lost the figures of
+the other cells and was not committed. At commit d34a003, with nor2_1, the timed paths and
 the CharLib peer in CI, ``taskset -c 0,1 bash .ci/run`` on a clean clone took 45 min 2 s on an
 otherwise idle host (RC 0, SIGNOFF PASS, 951 tests passed and 2 listed misses), with 73.5 CPU
 minutes of ngspice in its run store. That is inside the 60-minute limit and the 50-minute aim,
