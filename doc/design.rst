@@ -680,6 +680,25 @@ abc needed two settings:
   lacked. signoff's reference figure at tt_025C_1v80 (``--only reference`` on the committed
   library cut to these cells) was 5.92% for inv_1 and a21oi_1 and 6.01% with nor2_1.
 
+The select lines test what a chain cannot, a net that fans out to many pins of one cell. An
+inv_1 drives the S pins of 12 or 16 mux2_1, with A0 A1 held at 01 or 10 on every mux, so the
+load of the net is mostly S pin capacitance and both senses of S are timed. The cells are placed
+by name in ``designs/select_line12.v`` and ``select_line16.v``, because abc maps a 2:1 mux to
+nand2_1 and inv_1 and never to mux2_1, and could map the driver to inv_4. The other muxes are
+branches off the path. The trace therefore accepts instances whose inputs are nets of the path
+or held inputs and whose outputs load nothing, and it still requires exactly one route of
+instances from input to output and one driver a net. The cells of every instance, branches
+included, count as the case's cells when a miss leaves cells out.
+
+A pin with arcs of both senses (mux2_1 S, positive_unate with A0 A1 = 01 and negative_unate with
+10) is written like a pin with side states: a ``when`` arc with ``sdf_cond`` for each arc's state,
+then the arcs without ``when``. OpenSTA 3.1.0 writes an arc without ``when`` into SDF with no
+COND, and read_sdf gives such an IOPATH to every arc of the pin, whatever its sense, with the
+last one winning. Without the ``when`` arcs, the select line with A0 A1 = 10 read back the
+positive_unate delay (0.4433 against 0.4926 ns at tt_025C_1v80). The writer puts all of a pin's
+``when`` arcs before its default arcs, so the defaults come first in the SDF and each COND then
+sets its own arc.
+
 OpenSTA 3.1.0 needs three workarounds here:
 
 - The arcs from held pins are disabled, as in the rings, because case analysis alone still

@@ -43,6 +43,15 @@ class Cell:
     def ports(self):
         return list(self.inputs) + ["VGND", "VNB", "VPB", "VPWR", self.output]
 
+    def has_when_arcs(self, arc):
+        """Whether the arc is written with a when arc for each side state as well as its default arc.
+
+        A pin with arcs of both senses (mux2_1 S) takes them too, although each arc has one state,
+        because OpenSTA writes arcs without a when into SDF with no COND, and read_sdf then gives
+        both senses the delay of the IOPATH it reads last.
+        """
+        return arc.has_side_states or sum(other.pin == arc.pin for other in self.arcs) > 1
+
 
 def _state(**levels):
     return State(tuple(sorted(levels.items())))

@@ -16,6 +16,7 @@ CI_KEYS = {
     "sigma_training_vdd": ("sigma", "training_vdd"),
     "sigma_held_out": ("sigma", "held_out"),
     "sampling": ("sigma", "sampling"),
+    "paths": ("paths", "cases"),
 }
 CI_ONLY = ("corners",)
 
@@ -81,6 +82,8 @@ POINT = Kind("a point [vdd, temp] of two numbers", is_point)
 POINTS = Kind("a list of points [vdd, temp]", lambda v: is_list(v, is_point))
 SLEWS = Kind("a list of slews (positive numbers)", lambda v: is_list(v, lambda s: is_number(s) and s > 0))
 NAMES = Kind("a list of point set names", lambda v: is_list(v, lambda s: isinstance(s, str)))
+CASES = Kind("a list of timed-path case names (files designs/NAME.toml)",
+              lambda v: is_list(v, lambda s: isinstance(s, str) and s.isidentifier(), 1))
 CORNERS = Kind("a list of corner names such as tt_025C_1v80", lambda v: is_list(v, is_corner))
 CELL = Kind(f"a cell name, one of {KNOWN_CELLS}", is_cell)
 CELL_LIST = Kind(f"a list of cell names, each one of {KNOWN_CELLS}", lambda v: is_list(v, is_cell, 1))
@@ -136,6 +139,7 @@ SECTIONS = {
         "sigma_training_vdd": (VOLTAGES, False),
         "sigma_held_out": (POINTS, False),
         "sampling": (FLAG, False),
+        "paths": (CASES, False),
     }),
     "grid": (False, {
         "geometric_midpoints": (FLAG, False),
@@ -147,6 +151,9 @@ SECTIONS = {
         "settle_cycles": (COUNT, True),
         "cycles": (COUNT, True),
         "slew_iterations": (COUNT, True),
+    }),
+    "paths": (False, {
+        "cases": (CASES, True),
     }),
     "simulation": (True, {
         "half_window_ns": (POSITIVE, True),

@@ -264,7 +264,8 @@ def default_key(cell, arc):
 
 
 def arc_tables(cell, tables, sigma_tables=None):
-    """Written arcs: the default arc of each pin, and one arc per side state where there are several.
+    """Written arcs: the default arc of each pin and sense, and one arc per side state where the cell
+    writes when arcs for it (several states, or a pin with arcs of both senses).
 
     With sigma_tables (by arc key, table and side) every arc also carries its sigma, and an arc
     key or table missing from them is an error.
@@ -274,23 +275,27 @@ def arc_tables(cell, tables, sigma_tables=None):
             raise FlowError(f"{cell.name} {key}: no sigma for every table")
         return sigma_tables[key]
 
+    # The default arcs of a pin go after all of its when arcs. OpenSTA 3.1.0's write_sdf writes
+    # the arcs of a pin in the reverse order, and read_sdf gives an IOPATH without COND to every
+    # arc of the pin, whatever its sense, with the last IOPATH winning. So the defaults come first
+    # in the SDF and each when arc then keeps its own delay from its COND.
     written = []
-    for arc in cell.arcs:
-        by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
-        if arc.has_side_states:
-            for state, state_tables in by_state.items():
+    for pin in dict.fromkeys(arc.pin for arc in cell.arcs):
+        arcs = [arc for arc in cell.arcs if arc.pin == pin]
+        for arc in arcs:
+            if not cell.has_when_arcs(arc):
+                continue
+            for state in arc.states:
                 written.append({"pin": arc.pin, "sense": arc.sense, "when": state.when,
-                                "key": arc_key(arc, state), "tables": state_tables})
+                                "key": arc_key(arc, state), "tables": tables[arc_key(arc, state)]})
                 if sigma_tables is not None:
                     written[-1]["sigma"] = sigma_of(arc_key(arc, state))
-
-        # The default arc goes after its when arcs. OpenSTA 3.1.0's write_sdf writes the arcs of
-        # a pin in the reverse order, so the default's IOPATH, which has no COND, comes first,
-        # and read_sdf, where the last IOPATH of a pin wins, keeps each when arc's own delay.
-        written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default_key(cell, arc),
-                        "tables": slowest({s.tag: t for s, t in by_state.items()})})
-        if sigma_tables is not None:
-            written[-1]["sigma"] = largest_sigma({s.tag: sigma_of(arc_key(arc, s)) for s in arc.states})
+        for arc in arcs:
+            by_state = {state: tables[arc_key(arc, state)] for state in arc.states}
+            written.append({"pin": arc.pin, "sense": arc.sense, "when": None, "key": default_key(cell, arc),
+                            "tables": slowest({s.tag: t for s, t in by_state.items()})})
+            if sigma_tables is not None:
+                written[-1]["sigma"] = largest_sigma({s.tag: sigma_of(arc_key(arc, s)) for s in arc.states})
     return written
 
 

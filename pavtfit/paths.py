@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,8 +10,9 @@ from .flow import PACKAGE_ROOT, FlowError
 from .rings import RingError, wire_caps
 
 DESIGNS_DIR = PACKAGE_ROOT / "designs"
-DESIGN = "path_chain"
+DESIGN = "path_chain"      # the case of the path sigma study, and of every sample without [paths]
 PATH_KEYS = {"input": str, "output": str, "input_transition_ns": float, "load_pf": float, "wire_ff": float}
+NAME = re.compile(r"[A-Za-z_]\w*")
 FLIP = {"rise": "fall", "fall": "rise"}
 
 
@@ -31,9 +33,8 @@ class Stage:
 
     @property
     def when(self):
-        """The when of the arc that case analysis selects, None where the arc has one state."""
-        arc = self.arc
-        return self.state.when if arc.has_side_states else None
+        """The when of the arc that case analysis selects, None where the cell writes no when arc for it."""
+        return self.state.when if self.cell.has_when_arcs(self.arc) else None
 
     @property
     def arc(self):
@@ -42,8 +43,23 @@ class Stage:
 
 # FILES
 def files(folder=DESIGNS_DIR, name=DESIGN):
+    """The netlist and SPEF of a design, and the case file of the same name."""
     folder = Path(folder)
     return {"verilog": folder / f"{name}.v", "vector": folder / f"{name}.toml", "spef": folder / f"{name}.spef"}
+
+
+def case_files(case, folder=DESIGNS_DIR):
+    """A case's settings and files; its [path] design names the netlist and SPEF it times."""
+    setting = read_vector(Path(folder) / f"{case}.toml")
+    return setting, dict(files(folder, setting["design"]), vector=Path(folder) / f"{case}.toml")
+
+
+def cases(config):
+    """The timed-path cases of a configuration, in its order."""
+    names = config.get("paths", {}).get("cases", [DESIGN])
+    if len(set(names)) < len(names):
+        raise PathError("configuration: paths.cases names a case twice")
+    return list(names)
 
 
 def read_vector(path):
@@ -61,10 +77,13 @@ def read_vector(path):
     section, levels = data.get("path"), data.get("vector")
     if not isinstance(section, dict) or not isinstance(levels, dict):
         raise PathError(f"{path}: needs a [path] and a [vector] section")
-    unknown = sorted(set(section) - set(PATH_KEYS))
+    unknown = sorted(set(section) - set(PATH_KEYS) - {"design"})
     if unknown:
         raise PathError(f"{path}: unknown key path.{unknown[0]}")
-    setting = {}
+    design = section.get("design", path.stem)
+    if not isinstance(design, str) or not NAME.fullmatch(design):
+        raise PathError(f"{path}: path.design is {design!r}, not a module name")
+    setting = {"design": design}
     for key, kind in PATH_KEYS.items():
         value = section.get(key)
         if value is None:
@@ -95,8 +114,10 @@ def cell_of(instance):
 def trace(netlist, setting):
     """The stages from the input port to the output port, each with the side state the vector gives it.
 
-    Every net on the path must load exactly one stage, and every side input must be a port held by
-    the vector, so that the path is the only one that switches.
+    Exactly one chain of instances may lead from the input to the output, and every side input of
+    a stage must be a port held by the vector. A net of the chain may also drive instances off the
+    path (the other loads of a select line), whose inputs are nets of the chain or held ports and
+    whose outputs load nothing, so that they load the path without feeding it.
     """
     vector = setting["vector"]
     ports = set(netlist.inputs)
@@ -109,16 +130,23 @@ def trace(netlist, setting):
     if setting["output"] not in netlist.outputs:
         raise PathError(f"{netlist.module} has no output {setting['output']}")
 
-    stages, net, seen = [], setting["input"], set()
-    while net != setting["output"]:
-        loads = [(i, pin) for i in netlist.instances for pin, n in i.pins.items()
-                 if n == net and pin != cell_of(i).output]
-        if len(loads) != 1:
-            raise PathError(f"net {net} loads {len(loads)} pins, so the path from {setting['input']} is not one chain")
-        instance, pin = loads[0]
-        if instance.name in seen:
-            raise PathError(f"the path passes {instance.name} twice")
-        seen.add(instance.name)
+    loads, drivers = {}, {}
+    for instance in netlist.instances:
+        for pin, net in instance.pins.items():
+            if pin != cell_of(instance).output:
+                loads.setdefault(net, []).append((instance, pin))
+            else:
+                drivers.setdefault(net, []).append(instance.name)
+    shared = sorted(net for net, names in drivers.items() if len(names) > 1 or net in ports)
+    if shared:
+        raise PathError(f"net {shared[0]} has more than one driver")
+    routes = chains(setting["input"], setting["output"], loads)
+    if len(routes) != 1:
+        raise PathError(f"{len(routes)} routes lead from {setting['input']} to {setting['output']}, "
+                        f"so the path is not one chain")
+
+    stages, net = [], setting["input"]
+    for instance, pin in routes[0]:
         cell = cell_of(instance)
         levels = []
         for side in cell.inputs:
@@ -139,10 +167,46 @@ def trace(netlist, setting):
         output = instance.pins.get(cell.output)
         stages.append(Stage(instance.name, cell, pin, net, output, levels, state, arc.sense == "negative_unate"))
         net = output
-    unused = sorted({i.name for i in netlist.instances} - seen)
-    if unused:
-        raise PathError(f"instances off the path: {', '.join(unused)}")
+    check_branches(netlist, stages, vector, loads)
     return stages
+
+
+def chains(start, end, loads):
+    """Every route of (instance, pin) from net start to net end through the instances' outputs."""
+    found = []
+
+    def walk(net, route):
+        if net == end:
+            found.append(list(route))
+            return
+        for instance, pin in loads.get(net, []):
+            if any(instance is passed for passed, _ in route):
+                raise PathError(f"the path passes {instance.name} twice")
+            route.append((instance, pin))
+            walk(instance.pins.get(cell_of(instance).output), route)
+            route.pop()
+
+    walk(start, [])
+    return found
+
+
+def check_branches(netlist, stages, vector, loads):
+    """Instances off the path may only load it: inputs on path nets or held ports, outputs loading nothing."""
+    on_path = {stage.instance for stage in stages}
+    path_nets = {stages[0].input} | {stage.output for stage in stages}
+    for instance in netlist.instances:
+        if instance.name in on_path:
+            continue
+        cell = cell_of(instance)
+        for pin in cell.inputs:
+            net = instance.pins.get(pin)
+            if net not in path_nets and net not in vector:
+                raise PathError(f"{instance.name} is off the path and its {pin} is on {net}, which is neither "
+                                f"a net of the path nor an input that the vector holds")
+        output = instance.pins.get(cell.output)
+        if loads.get(output):
+            raise PathError(f"{instance.name} is off the path and drives {output}, which loads "
+                            f"{len(loads[output])} pins")
 
 
 def output_edge(stages, input_edge):
@@ -224,14 +288,14 @@ def checked_spef(netlist, setting, path):
         raise PathError(str(error)) from None
 
 
-def load_design(netlist, folder=DESIGNS_DIR, name=DESIGN):
-    """Settings, stages and wire capacitance of a mapped netlist of the design."""
-    paths = files(folder, name)
-    setting = read_vector(paths["vector"])
+def load_design(netlist, folder=DESIGNS_DIR, case=DESIGN):
+    """Settings, stages and wire capacitance of a case on the mapped netlist of its design."""
+    setting, paths = case_files(case, folder)
     stages = trace(netlist, setting)
     caps = checked_spef(netlist, setting, paths["spef"])
     return setting, stages, caps
 
 
-def cells_on(stages):
-    return sorted({stage.cell.full_name for stage in stages})
+def cells_on(netlist):
+    """Every cell of the mapped netlist, the branches off the path too, because their pins load it."""
+    return sorted({cell_of(instance).full_name for instance in netlist.instances})

@@ -35,6 +35,7 @@ def test_written_arcs_of_the_side_state_cells():
                                  "B1/a10a21 (when !A1&A2)", "B1/a11a20 (when A1&!A2)", "B1/default"]
     assert labels("mux2_1") == ["A0/a10s0 (when !A1&!S)", "A0/a11s0 (when A1&!S)", "A0/default",
                                 "A1/a00s1 (when !A0&S)", "A1/a01s1 (when A0&S)", "A1/default",
+                                "S/a00a11 (when !A0&A1)", "S/a01a10 (when A0&!A1)",
                                 "S/positive/default", "S/negative/default"]
     assert labels("inv_1") == ["A/default"]
     assert len(lvf_expected.GROUPS) == 8

@@ -393,12 +393,16 @@ def test_path_without_delay_fails():
 
 def test_path_miss_leaves_its_cells_out_at_that_point(tmp_path, config):
     project = flow.Project(config, root=tmp_path)
-    cell = project.cells(["a21oi_1"])[0]
+    cell, inverter = project.cells(["a21oi_1", "inv_1"])
     (tmp_path / "build" / "reports").mkdir(parents=True)
-    entry = {"passed": False, "failed": ["tt_025C_1v80 rise: +12.00%"], "cells": [cell.full_name],
-             "model_sha256": {cell.full_name: "abc"}}
-    (tmp_path / "build" / "reports" / "paths.json").write_text(json.dumps({"points": {"tt_025C_1v80": entry}}))
+    entry = {"case": "path_chain", "passed": False, "failed": ["path_chain tt_025C_1v80 rise: +12.00%"],
+             "cells": [cell.full_name], "model_sha256": {cell.full_name: "abc"}}
+    passed = {"case": "select12_a01", "passed": True, "failed": [], "cells": [inverter.full_name],
+              "model_sha256": {inverter.full_name: "abc"}}
+    report = {"points": {"tt_025C_1v80": {"passed": False, "cases": {"path_chain": entry, "select12_a01": passed}}}}
+    (tmp_path / "build" / "reports" / "paths.json").write_text(json.dumps(report))
     assert "+12.00%" in path_gate.path_miss(project, cell, "abc", POINT)
+    assert path_gate.path_miss(project, inverter, "abc", POINT) is None
     assert path_gate.path_miss(project, cell, "other", POINT) is None
     assert path_gate.path_miss(project, cell, "abc", Point(1.8, 100.0)) is None
     assert path_gate.path_miss(project, project.cells(["inv_4"])[0], "abc", POINT) is None
@@ -425,13 +429,14 @@ def test_real_path_against_opensta(two_cells, config, monkeypatch):
     library.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(LIBRARY, library)
     monkeypatch.setattr(project, "model", lambda cell: ({}, "0" * 64))
-    rows, entries = path_gate.gate(project, [POINT])
+    rows, entries = path_gate.gate(project, [POINT], names=["path_chain"])
     assert [r["edge"] for r in rows] == ["rise", "fall"]
     for found in rows:
         assert found["error_pct"] is not None, found.get("failed")
         assert abs(found["error_pct"]) <= path_gate.BOUND_PCT, found
     assert entries[POINT.tag]["passed"]
-    assert entries[POINT.tag]["cells"] == ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_1"]
+    assert entries[POINT.tag]["cases"]["path_chain"]["cells"] == ["sky130_fd_sc_hd__a21oi_1",
+                                                                   "sky130_fd_sc_hd__inv_1"]
 
 
 # PATH SIGMA

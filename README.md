@@ -126,7 +126,19 @@ capacitance and the levels of the side inputs, and `designs/path_chain.spef` put
 capacitance on every net a cell drives. The vector holds the first stage at A1 A2 = 00, the
 fastest state of a21oi_1 B1, so OpenSTA must time a `when` arc that is not the default arc.
 
-`pavtfit paths` does the following at each corner of the sample:
+Each timed-path case is a file `designs/NAME.toml` (`[paths] cases` in `pavtfit.toml`), whose
+`design` key names the Verilog and SPEF it times (by default its own name). Besides the chain,
+the library sample times four select lines: an inv_1 driving the S pins of 12 or 16 mux2_1
+(`designs/select_line12.v` and `select_line16.v`), with A0 A1 = 01 on every mux, so that X
+follows S (`select12_a01`, `select16_a01`), or 10, so that X inverts S (`select12_a10`,
+`select16_a10`). The path runs from `in` to the first mux's X with 5 fF there, the other X pins
+carry only their wire, and every net has 2 fF. The cells are placed by name, because abc maps a
+2:1 mux to nand2_1 and inv_1. The CI sample holds no mux2_1, so CI times the chain alone
+(`[ci] paths`). A case may have branches off its path, instances whose inputs are nets of the
+path or held inputs and whose outputs load nothing, but exactly one route of instances may lead
+from its input to its output.
+
+`pavtfit paths` does the following for every case at each corner of the sample:
 
 1. Yosys maps the design with the library that predict wrote there (`read_liberty -lib`,
    `synth`, `abc -liberty` with the script `strash; amap; topo`, because abc's default `&nf`
@@ -135,9 +147,9 @@ fastest state of a21oi_1 B1, so OpenSTA must time a `when` arc that is not the d
 2. OpenSTA times the mapped netlist from that library and the SPEF, with the side inputs under
    `set_case_analysis`, writes SDF and reads SPEF and SDF back with no warning.
 3. ngspice runs the same mapped netlist on the extracted netlists with the same ramp, load and
-   wire capacitance, and the path delays of each output edge must agree within 10%. A corner
-   that misses is listed with its error, and the path's cells are left out of that corner's
-   library when predict runs again.
+   wire capacitance, and the path delays of each output edge must agree within 10%. A case
+   that misses is listed with its error at that corner, and the cells of its netlist are left
+   out of that corner's library when predict runs again.
 
 `pavtfit paths --vdd V --temp T` judges one point, and `pavtfit paths --sigma` runs the path
 sigma study: OpenSTA's POCV late and early sigma of the path against 50 mismatch samples of the
