@@ -56,8 +56,11 @@ several threads still records each run's own time.
 - Pin capacitance is the charge drawn from the input source over one edge, divided by the
   swing. The charge is integrated on a node of its own (a current-controlled source into
   1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C. It
-  is measured in the transient of the first load of the middle slew row, in the run of the
-  arc's first state.
+  is measured in the transient of the first load of the middle slew row, in the run of every
+  arc and side state of the pin. The middle of the least and largest value of each edge is
+  written. mux2_1 S draws 22% more with A0 A1 = 01 than with 10 (4.123 against 3.389 fF rising
+  at 1.80 V and 25 C), and a select line that fans out to its S pins takes either state, so
+  the middle leaves each state within half the spread.
 
 Until this form, one run held one slew row, with an instance, source and load for each of the
 13 loads in a single transient (14 runs per arc and state). ngspice time grows faster than the

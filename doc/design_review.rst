@@ -1496,3 +1496,84 @@ the rows say so.
      - None needed. The ngspice ramp is made from the input transition by the decks' own
        ``ramp_ns`` with the kit's thresholds and derate.
      - ``tests/test_paths.py`` (the hand sum of stage delays)
+
+Review of the select lines and pin capacitance over every state
+---------------------------------------------------------------
+
+The plan for the select-line cases, the ``when`` arcs of mux2_1 S and the pin capacitance
+taken over every arc and side state went to one review with only the requirements and the
+plan. The reviewer ran nothing, and the error figures of rows 1 and 2 are its arithmetic from
+the runs that the requirements quote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The middle of the states leaves less margin than the plan said, and other corners were
+       not run.
+     - At N = 16 the middle puts A0 A1 = 01 near -6.5% and 10 near +2% at 25 C, and a line of
+       40 S pins near -9%. A wider spread at a cold corner could pass 10%.
+     - high
+     - The middle is kept, because the largest value moves the 10 lines to +7.5% at N = 16 and
+       past 10% sooner. The four lines run at every corner of the library command. No check of
+       the state spread is built (``plan:paths:select_lines`` holds any miss), and no 40-pin
+       line was run.
+     - The timed-path gate in ``./run library``
+   * - 2
+     - A miss deletes cells, and the rerun cannot map the case.
+     - A select line that misses at one corner takes inv_1 and mux2_1 out of that library, so
+       every case there fails to map. Branch cells were not counted as the case's cells.
+     - high
+     - A case that cannot be mapped after a miss keeps the errors measured before it
+       (``carried``, per case). Every instance's cell counts as the case's cell, branches
+       included.
+     - ``tests/test_select_lines.py::test_branch_cells_are_cells_of_the_case``,
+       ``tests/test_paths.py::test_earlier_miss_is_kept_while_its_cells_are_out``
+   * - 3
+     - Missing files, CI coverage and the pending row.
+     - A missing case file might pass, CI runs no select line, and a non-strict listed miss
+       would turn green unseen.
+     - medium
+     - A missing case, Verilog or SPEF file fails the case. CI times the four lines on the
+       committed ``lib/library`` against ngspice and checks the charge of both S states in
+       ngspice. The listed miss was strict while it stood.
+     - ``tests/test_select_lines.py::test_missing_case_file_fails``,
+       ``tests/test_select_lines.py::test_select_lines_against_ngspice_on_the_committed_library``,
+       ``tests/test_capacitance.py::test_mux2_1_in_ngspice``
+   * - 4
+     - The held-out check cannot catch a wrong capacitance rule.
+     - Written and direct values come from the same rule, so a dropped state passes.
+     - medium
+     - None in the held-out check, which judges the fit. The rule is held by tests on
+       fabricated and simulated charges of every state.
+     - ``tests/test_capacitance.py``
+   * - 5
+     - The SDF round trip is exact only because of the order of the arcs.
+     - read_sdf gives an IOPATH without COND to every arc of the pin, so the default written
+       last would set the other sense.
+     - medium
+     - The writer puts every ``when`` arc of a pin before its default arcs, so the defaults
+       come first in the SDF. The default S arcs stay, because the peer and signoff read them.
+     - ``tests/test_select_lines.py::test_sdf_of_either_select_line_reads_back_its_own_arc``
+   * - 6
+     - The trace accepts netlists it should refuse.
+     - A branch output on the path's output net, and a net that drives two pins of one
+       instance on the path.
+     - medium
+     - A net with more than one driver fails, and routes are counted by pin, so two pins of
+       one instance on the path give two routes.
+     - ``tests/test_select_lines.py::test_branch_driving_the_path_output_fails``,
+       ``tests/test_select_lines.py::test_path_through_two_inputs_of_one_instance_fails``
+   * - 7
+     - The driver is not pinned.
+     - abc could map the behavioural inverter to inv_4 and the SPEF would still match.
+     - medium
+     - The select lines place inv_1 and mux2_1 by name.
+     - ``tests/test_select_lines.py::test_select_line_maps_to_the_cells_of_its_spef``

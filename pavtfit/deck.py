@@ -134,12 +134,11 @@ def instance_lines(cell, ports, arc, state, pwl, load):
     lines = [f"x_{name} {' '.join(pins)} {cell.full_name}",
              f"va_{name} a_{name} 0 pwl({pwl})",
              f"cl_{name} y_{name} 0 {load:.9g}p"]
-    if state == arc.states[0]:
-        # the source's charge is integrated on a node of its own, so that the step control
-        # keeps it accurate; integ over the stored points was 5% off at 1.2 V and -40 C
-        lines += [f"fq_{name} 0 q_{name} va_{name} 1",
-                  f"cq_{name} q_{name} 0 1p",
-                  f"rq_{name} q_{name} 0 1e15"]
+    # the source's charge is integrated on a node of its own, so that the step control
+    # keeps it accurate; integ over the stored points was 5% off at 1.2 V and -40 C
+    lines += [f"fq_{name} 0 q_{name} va_{name} 1",
+              f"cq_{name} q_{name} 0 1p",
+              f"rq_{name} q_{name} 0 1e15"]
     return lines
 
 
@@ -179,10 +178,9 @@ def render(cell, point, grid, netlist_text, header, config, pairs, sample=0, see
                 # entry reads back the ramp and the load it was simulated with
                 steps += input_measures(name, f"v(a_{instance})", vdd, header, sim)
                 steps += [f"let cload_{name} = @cl_{instance}[capacitance]", f"print cload_{name}"]
-                if j == 0 and i == capacitance_row(slew_axis) and state == arc.states[0]:
+                if j == 0 and i == capacitance_row(slew_axis):
                     for tag, at in (("q0", first - 0.05), ("q1", second - 0.05), ("q2", stop - 0.05)):
-                        steps.append(f"meas tran {tag}_{name} find v(q_{instance_name(arc, state)}) "
-                                     f"at={at:.6f}n")
+                        steps.append(f"meas tran {tag}_{name} find v(q_{instance}) at={at:.6f}n")
             # destroy all keeps memory flat and also drops this entry's plot. Without it, the
             # measures after a transient that ngspice refused read the entry before and pass.
             steps.append("destroy all")

@@ -153,19 +153,20 @@ class Project:
     # MEASURE
     def measured(self, cell, point):
         """Tables by arc key, and pin capacitance, from the stored runs of this point."""
+        # imported here because capacitance imports this module
+        from . import capacitance
+
         values = {job.meta["arc"]: stored_values(self, job, job.label) for job in self.jobs(cell, point)}
         grid = self.grid(cell)
         sim = self.config["simulation"]
-        tables, caps = {}, {}
+        tables = {}
         try:
             for arc in cell.arcs:
                 for state in arc.states:
                     key = arc_key(arc, state)
                     tables[key] = measure.entry_tables(values[key], cell, arc, state, point,
                                                        grid, self.header, sim)
-                # the charge is measured in the run of the arc's first state
-                caps[arc.pin] = measure.pin_capacitance(values[arc_key(arc, arc.states[0])], cell, arc,
-                                                        grid, point)
+            caps = capacitance.written(values, cell, grid, point)
         except measure.MeasureError as error:
             raise RunFailed(f"{cell.name} {point.tag}: {error}")
         return tables, caps

@@ -85,16 +85,22 @@ def entry_tables(values, cell, arc, state, point, grid, header, sim):
     return out
 
 
-def pin_capacitance(values, cell, arc, grid, point):
-    """rise and fall capacitance in pF, charge over swing."""
+def pin_capacitance(values, cell, arc, state, grid, point):
+    """Rise and fall capacitance in pF of the switching pin in the run of one side state, charge over swing."""
     slews, _ = grid
-    name = entry_name(arc, arc.states[0], capacitance_row(slews), 0)
+    name = entry_name(arc, state, capacitance_row(slews), 0)
+    who = f"{cell.name} {arc.pin} {state.tag}"
     try:
         q0, q1, q2 = (values[f"{tag}_{name}"] for tag in ("q0", "q1", "q2"))
     except KeyError as missing:
-        raise MeasureError(f"{cell.name} {arc.pin}: charge measure {missing} missing")
+        raise MeasureError(f"{who}: charge measure {missing} missing")
+
     # v(q) is the charge drawn from the source in pC, over a 1 pF integrator
-    return abs(q1 - q0) / point.vdd, abs(q2 - q1) / point.vdd
+    rise, fall = abs(q1 - q0) / point.vdd, abs(q2 - q1) / point.vdd
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{who}: {edge} capacitance {value:.6g} pF from the charge measures of {name}")
+    return rise, fall
 
 
 def check_side_levels(values, cell, arc, state, grid, point):

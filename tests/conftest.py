@@ -85,7 +85,7 @@ class Bench:
                                     self.project.header, self.project.config["simulation"])
 
     def capacitance(self, values, point, slews, loads):
-        return measure.pin_capacitance(values, self.cell, self.arc, (slews, loads), point)
+        return measure.pin_capacitance(values, self.cell, self.arc, self.state, (slews, loads), point)
 
 
 @pytest.fixture(scope="session")
@@ -134,7 +134,7 @@ def synthetic_values(project, cell, point, job, shift_ns=0.0):
                 f"islew_{name}": slew * 1e-9,
                 f"cload_{name}": load * 1e-12,
             })
-            if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
+            if j == 0 and i == deck.capacitance_row(slews):
                 values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
                                f"q2_{name}": 0.0})
     return values
@@ -200,7 +200,7 @@ def sample_values(project, cell, point, scale=1.0):
                     values.update({f"side_{pin.lower()}_{name}": level * point.vdd
                                    for pin, level in state.levels})
                     # the mismatch-free deck of a one-arc cell is also its nominal run
-                    if j == 0 and i == deck.capacitance_row(slews) and state == arc.states[0]:
+                    if j == 0 and i == deck.capacitance_row(slews):
                         values.update({f"q0_{name}": 0.0, f"q1_{name}": capacitance * point.vdd,
                                        f"q2_{name}": 0.0})
     return values

@@ -72,10 +72,9 @@ def test_several_pairs_in_one_deck(bench):
         for i in range(3):
             for j in range(2):
                 assert f"meas tran rdelay_{deck.entry_name(arc, state, i, j)} " in text
-    first = deck.instance_name(arc, arc.states[0])
     charges = [line.split()[2] for line in lines if line.startswith("meas tran q")]
-    assert charges == [f"q{k}_{first}_1_0" for k in range(3)]
-    assert sum(line.startswith("fq_") for line in lines) == 1
+    assert charges == [f"q{k}_{deck.instance_name(arc, state)}_1_0" for state in arc.states for k in range(3)]
+    assert sum(line.startswith("fq_") for line in lines) == 3
     assert "seed=7" in text and ".param MC_MM_SWITCH=1 " in text
 
     with pytest.raises(ValueError, match="twice"):
