@@ -693,6 +693,12 @@ or held inputs and whose outputs load nothing, and it still requires exactly one
 instances from input to output and one driver a net. The cells of every instance, branches
 included, count as the case's cells when a miss leaves cells out.
 
+In ``./run library --limit 0`` at commit 0659d06 (``doc/results/paths.md``) the four lines
+passed at all eight corners. Lines with A0 A1 = 01 time fast and lines with 10 slow, because
+S is written at the middle of its two states: the worst rows were select16_a01 rising at
+-7.61% at (1.28 V, 0 C) and select16_a10 rising at +3.24% at (1.88 V, 110 C). At tt_025C_1v80
+select16_a01 rising is -6.19% and select16_a10 +2.49%.
+
 A pin with arcs of both senses (mux2_1 S, positive_unate with A0 A1 = 01 and negative_unate with
 10) is written like a pin with side states: a ``when`` arc with ``sdf_cond`` for each arc's state,
 then the arcs without ``when``. OpenSTA 3.1.0 writes an arc without ``when`` into SDF with no

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from pavtfit import configuration, flow, liberty, mapping, path_gate, path_sta, paths
+from pavtfit import configuration, flow, mapping, path_gate, path_sta, paths
 from pavtfit.deck import Point
 from pavtfit.liberty import TABLES
 from pavtfit.paths import PathError
@@ -187,37 +187,14 @@ def test_s_of_mux2_1_is_written_with_a_when_arc_for_each_sense():
 
 @pytest.mark.parametrize("case, when", [("select12_a01", "!A0&A1"), ("select12_a10", "A0&!A1")])
 def test_sdf_of_either_select_line_reads_back_its_own_arc(tmp_path, case, when):
-    # a library with the S when arcs in the writer's order, from the committed one's mux2_1 tables
-    written = write_with_when_arcs(tmp_path / "when.lib")
     design = paths.files(name="select_line12")
-    netlist, mapped = mapping.map_design(written, design["verilog"], "select_line12", tmp_path)
+    netlist, mapped = mapping.map_design(LIBRARY, design["verilog"], "select_line12", tmp_path)
     setting, stages, caps = paths.load_design(netlist, case=case)
-    text = path_sta.run_sta(written, mapped, "select_line12", design["spef"], tmp_path / "s.sdf", setting, sorted(caps))
+    text = path_sta.run_sta(LIBRARY, mapped, "select_line12", design["spef"], tmp_path / "s.sdf", setting, sorted(caps))
     timed = path_sta.timing(path_sta.parse(text), stages, setting)
     path_gate.check_sdf(timed)
     assert timed["rise"]["stages"][1]["when"] == when
     assert f"COND {when}" in (tmp_path / "s.sdf").read_text()
-
-
-def write_with_when_arcs(path):
-    """The committed library with the when arcs that the writer now adds to mux2_1 S."""
-    text = LIBRARY.read_text()
-    if 'when : "A0&!A1"' in text:
-        shutil.copy(LIBRARY, path)
-        return path
-    start = text.index('cell ("sky130_fd_sc_hd__mux2_1")')
-    body = text[start:]
-    conditioned = ""
-    for sense, when in (("positive_unate", "!A0&A1"), ("negative_unate", "A0&!A1")):
-        head = f'      timing () {{\n        related_pin : "S";\n        timing_sense : "{sense}";\n'
-        at = body.index(head)
-        group = body[at:body.index("\n      }\n", at) + len("\n      }\n")]
-        conditioned += group.replace(head, head + f'        when : "{when}";\n        sdf_cond : "{when}";\n')
-    first = body.index('        related_pin : "S";') - len("      timing () {\n")
-    body = body[:first] + conditioned + body[first:]
-    path.write_text(text[:start] + body)
-    liberty.read_lvf(path)
-    return path
 
 
 # GATE
@@ -253,9 +230,6 @@ def select_cells(tmp_path_factory):
     return root
 
 
-@pytest.mark.xfail(strict=True, reason="the committed library writes S of mux2_1 from the A0 = 1, A1 = 0 state "
-                   "and no when arc on S: select12_a01 rise -10.64%, select16_a01 rise -12.06%, and the SDF of "
-                   "the a10 lines reads back the positive_unate arc (listed in signoff/pending)")
 def test_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
     project = flow.Project(copy.deepcopy(config), root=select_cells)
     library = flow.library_path(project, POINT)
