@@ -548,8 +548,9 @@ with the other cells' runs stored (``doc/results/sigma.md``). a21oi_1 passed the
 five points on every default and ``when`` arc, with a worst share of 0.39 (13.4%, 0.39 ps, at
 (1.42 V, 55 C)), and the four other cells passed with the shares above. Every library of that
 build carries LVF for the five cells and ends SIGNOFF PASS. mux2_1 is written with nominal
-tables only (``plan:lvf:sky130_fd_sc_hd__mux2_1``). ``lib/library/`` holds that build's library
-at tt_025C_1v80, which the library command rebuilds and signoff compares.
+tables only (``plan:lvf:sky130_fd_sc_hd__mux2_1``). ``lib/library/`` holds the library at
+tt_025C_1v80 of ``./run library --limit 0`` at commit 0659d06, which carries LVF for inv_1 and
+nand2_1 only (``plan:library_build``). The library command rebuilds it and signoff compares.
 
 Sigma between entries
 ~~~~~~~~~~~~~~~~~~~~~
