@@ -90,7 +90,8 @@ def gate(project, points, executor=None, design_dir=DESIGNS_DIR, previous=None, 
             try:
                 timed = time_point(project, point, project.build / "paths" / case / point.tag,
                                    design_dir=design_dir, case=case)
-                entry.update(cells=cells_on(timed["netlist"]), path=describe(timed["stages"]))
+                entry.update(cells=cells_on(timed["netlist"]), path=describe(timed["stages"]),
+                             design=timed["setting"]["design"])
                 job = spice_job(project, timed["netlist"], timed["stages"], timed["setting"], timed["caps"], point)
                 jobs.append((case, point, timed, job))
                 for edge in EDGES:
@@ -160,7 +161,7 @@ def carried(entry, before):
         return
     entry.update(failed=list(before.get("failed") or []), worst=entry["worst"] or before.get("worst"),
                  cells=before.get("cells") or [], model_sha256=before.get("model_sha256") or {},
-                 path=before.get("path"), passed=False, carried=True)
+                 path=before.get("path"), design=before.get("design"), passed=False, carried=True)
 
 
 # REPORT
@@ -215,7 +216,7 @@ def write_report(project, sample, points, rows, entries, command=None):
     for entry in entries.values():
         for case, found in entry["cases"].items():
             if found.get("path") and case not in described:
-                described[case] = found["path"]
+                described[case] = (found.get("design"), found["path"])
     names = list(dict.fromkeys(row["case"] for row in rows))
     lines = ["# Timed paths", "",
              f"`{command or f'pavtfit --sample {sample} paths'}` at commit {commit()} mapped the design of "
@@ -227,8 +228,8 @@ def write_report(project, sample, points, rows, entries, command=None):
              f"given and not judged.", "",
              "| case | design | path |", "| --- | --- | --- |"]
     for case in names:
-        design = case_files(case)[0]["design"] if (DESIGNS_DIR / f"{case}.toml").is_file() else ""
-        lines.append(f"| {case} | designs/{design}.v | {described.get(case, 'not mapped')} |")
+        design, path = described.get(case, (None, "not mapped"))
+        lines.append(f"| {case} | {f'designs/{design}.v' if design else ''} | {path} |")
     lines += ["", "| case | point | output edge | OpenSTA ns | ngspice ns | error % | SDF read back ns | "
               "ngspice CPU s | result |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

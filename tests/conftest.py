@@ -33,19 +33,24 @@ def config():
     return flow.load_config(REPO / "pavtfit.toml")
 
 
-@pytest.fixture(scope="session")
-def extracted(tmp_path_factory):
-    # inv_1 is extracted afresh into a folder of our own, so that no test leans on build/
+def extract_cells(root, names):
+    """signoff extract of the named cells into root/build/extracted; root is the project root."""
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
-    root = tmp_path_factory.mktemp("extract")
     target = root / "build" / "extracted"
-    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", INVERTER,
+    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", *names,
                            "--to", str(target), "--out", str(root / "signoff"), "-j", "1"],
                           cwd=REPO, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert (target / f"{INVERTER}.spice").is_file(), f"signoff extract wrote no {INVERTER}.spice"
+    for name in names:
+        assert (target / f"{name}.spice").is_file(), f"signoff extract wrote no {name}.spice"
     return root
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    # inv_1 is extracted afresh into a folder of our own, so that no test leans on build/
+    return extract_cells(tmp_path_factory.mktemp("extract"), [INVERTER])
 
 
 @pytest.fixture(scope="session")

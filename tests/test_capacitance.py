@@ -2,12 +2,10 @@ import copy
 import dataclasses
 import itertools
 import math
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import REPO, synthetic_values, write_result
+from conftest import REPO, extract_cells, synthetic_values, write_result
 from pavtfit import capacitance, cells, deck, flow, kit, measure
 from pavtfit.deck import Point
 from pavtfit.errors import RunFailed
@@ -183,15 +181,8 @@ def test_every_state_deck_measures_its_charge(config, header, cell, pin, count):
 
 @pytest.fixture(scope="module")
 def mux_netlist(tmp_path_factory):
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    root = tmp_path_factory.mktemp("mux2_1")
-    target = root / "build" / "extracted"
-    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", MUX.full_name,
-                           "--to", str(target), "--out", str(root / "signoff"), "-j", "1"],
-                          cwd=REPO, capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return (target / f"{MUX.full_name}.spice").read_text()
+    root = extract_cells(tmp_path_factory.mktemp("mux2_1"), [MUX.full_name])
+    return (root / "build" / "extracted" / f"{MUX.full_name}.spice").read_text()
 
 
 def test_mux2_1_in_ngspice(config, header, simulate, mux_netlist):

@@ -1,7 +1,6 @@
 import copy
 import json
 import shutil
-import subprocess
 
 import pytest
 
@@ -10,7 +9,7 @@ from pavtfit.deck import Point
 from pavtfit.mapping import MappingError
 from pavtfit.paths import PathError
 
-from conftest import CASES, REPO
+from conftest import CASES, REPO, extract_cells
 from test_rings import bilinear, pin_capacitance, timing
 
 LIBRARY = REPO / "lib" / "library" / "pavtfit_sky130hd__tt_025C_1v80.lib"   # six cells at 1.80 V, 25 C
@@ -410,15 +409,8 @@ def test_path_miss_leaves_its_cells_out_at_that_point(tmp_path, config):
 
 @pytest.fixture(scope="module")
 def two_cells(tmp_path_factory):
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    root = tmp_path_factory.mktemp("extract_paths")
-    names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a21oi_1"]
-    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", *names, "--to",
-                           str(root / "build" / "extracted"), "--out", str(root / "signoff"), "-j", "1"],
-                          cwd=REPO, capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return root
+    return extract_cells(tmp_path_factory.mktemp("extract_paths"),
+                         ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a21oi_1"])
 
 
 def test_real_path_against_opensta(two_cells, config, monkeypatch):

@@ -1,6 +1,5 @@
 import copy
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -10,7 +9,7 @@ from pavtfit.deck import Point
 from pavtfit.liberty import TABLES
 from pavtfit.paths import PathError
 
-from conftest import REPO
+from conftest import REPO, extract_cells
 
 LIBRARY = REPO / "lib" / "library" / "pavtfit_sky130hd__tt_025C_1v80.lib"   # six cells at 1.80 V, 25 C
 POINT = Point(1.80, 25.0)
@@ -219,15 +218,8 @@ def test_point_fails_when_one_case_misses_in_either_order():
 
 @pytest.fixture(scope="module")
 def select_cells(tmp_path_factory):
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    root = tmp_path_factory.mktemp("extract_select")
-    names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1"]
-    proc = subprocess.run([signoff, "extract", "signoff/pavtfit-library.toml", *names, "--to",
-                           str(root / "build" / "extracted"), "--out", str(root / "signoff"), "-j", "1"],
-                          cwd=REPO, capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return root
+    return extract_cells(tmp_path_factory.mktemp("extract_select"),
+                         ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1"])
 
 
 def test_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
