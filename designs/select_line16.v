@@ -1,4 +1,5 @@
 // An inverter drives the select pins of sixteen mux2_1, and the path runs to the first mux's output.
+// Written by designs/select_lines.py.
 
 module select_line16 (in, a0, a1, x0, x1, x2, x3, x4, x5, x6, x7, x8, x9, x10, x11, x12, x13, x14, x15);
   input in, a0, a1;

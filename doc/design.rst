@@ -685,9 +685,12 @@ abc needed two settings:
   library cut to these cells) was 5.92% for inv_1 and a21oi_1 and 6.01% with nor2_1.
 
 The select lines test what a chain cannot, a net that fans out to many pins of one cell. An
-inv_1 drives the S pins of 12 or 16 mux2_1, with A0 A1 held at 01 or 10 on every mux, so the
-load of the net is mostly S pin capacitance and both senses of S are timed. The cells are placed
-by name in ``designs/select_line12.v`` and ``select_line16.v``, because abc maps a 2:1 mux to
+inv_1 drives the S pins of 12, 16 or 47 mux2_1, with A0 A1 held at 01 or 10 on every mux, so the
+load of the net is mostly S pin capacitance and both senses of S are timed. 47 pins are the most
+that keep the net inside inv_1's load axis (47 x 3.752 fF + 2 fF = 178 fF of 181.3 fF); those two
+lines take a 0.01 ns input, the first entry of the slew axis, and 10 fF at the first X. The cells
+are placed by name in ``designs/select_line12.v``, ``select_line16.v`` and ``select_line47.v``
+(written with their SPEF by ``designs/select_lines.py``), because abc maps a 2:1 mux to
 nand2_1 and inv_1 and never to mux2_1, and could map the driver to inv_4. The other muxes are
 branches off the path. The trace therefore accepts instances whose inputs are nets of the path
 or held inputs and whose outputs load nothing, and it still requires exactly one route of
@@ -698,7 +701,10 @@ In ``./run library --limit 0`` at commit 0659d06 (``doc/results/paths.md``) the 
 passed at all eight corners. Lines with A0 A1 = 01 time fast and lines with 10 slow, because
 S is written at the middle of its two states: the worst rows were select16_a01 rising at
 -7.61% at (1.28 V, 0 C) and select16_a10 rising at +3.24% at (1.88 V, 110 C). At tt_025C_1v80
-select16_a01 rising is -6.19% and select16_a10 +2.49%.
+select16_a01 rising is -6.19% and select16_a10 +2.49%. The 47-pin lines, added after that run,
+miss on the committed tt_025C_1v80 library: select47_a01 rising -10.06% (OpenSTA 1.7350 ns,
+ngspice 1.9290 ns), select47_a10 rising +4.24% (``tests/test_select_lines.py``, a listed miss, and
+``plan:paths:select47`` in ``signoff/pending``).
 
 A pin with arcs of both senses (mux2_1 S, positive_unate with A0 A1 = 01 and negative_unate with
 10) is written like a pin with side states: a ``when`` arc with ``sdf_cond`` for each arc's state,

@@ -283,6 +283,15 @@ def test_wire_that_differs_from_the_spef_fails():
     found = path_sta.parse(sta_output().replace("wire n1 1.000000e-15", "wire n1 1.100000e-15"))
     with pytest.raises(PathError, match="n1 carries 1.1 fF"):
         path_sta.check_wires(found, {"n1": 1.0, "out": 1.0})
+    # just past the bound of 1e-4 on either side fails, just inside passes
+    for text, fails in (("1.000110e-15", True), ("9.998900e-16", True), ("1.000090e-15", False),
+                        ("9.999600e-16", False)):
+        found = path_sta.parse(sta_output().replace("wire n1 1.000000e-15", f"wire n1 {text}"))
+        if fails:
+            with pytest.raises(PathError, match="n1 carries"):
+                path_sta.check_wires(found, {"n1": 1.0, "out": 1.0})
+        else:
+            path_sta.check_wires(found, {"n1": 1.0, "out": 1.0})
     with pytest.raises(PathError, match="the SPEF"):
         path_sta.check_wires(path_sta.parse(sta_output()), {"n1": 1.0, "out": 1.0, "n2": 1.0})
 

@@ -14,6 +14,9 @@ from conftest import REPO, extract_cells
 LIBRARY = REPO / "lib" / "library" / "pavtfit_sky130hd__tt_025C_1v80.lib"   # six cells at 1.80 V, 25 C
 POINT = Point(1.80, 25.0)
 SELECT_CASES = ["select12_a01", "select12_a10", "select16_a01", "select16_a10"]
+# inv_1 into the most S pins inside its load axis (47 x 3.752 fF + 2 fF = 178 fF of 181.3 fF), a
+# 0.01 ns input and 10 fF at x0
+LONG_CASES = ["select47_a01", "select47_a10"]
 
 FANOUT = """module top(in, a0, a1, x0, x1);
   input in;
@@ -141,7 +144,7 @@ def test_case_named_twice_fails(config):
 
 def test_ci_sample_times_the_chain_alone(config):
     assert paths.cases(configuration.for_sample(copy.deepcopy(config), "ci")) == ["path_chain"]
-    assert paths.cases(config) == ["path_chain"] + SELECT_CASES
+    assert paths.cases(config) == ["path_chain"] + SELECT_CASES + LONG_CASES
 
 
 def test_missing_case_file_fails(config, tmp_path):
@@ -150,7 +153,7 @@ def test_missing_case_file_fails(config, tmp_path):
 
 
 # MAPPING
-@pytest.mark.parametrize("count", [12, 16])
+@pytest.mark.parametrize("count", [12, 16, 47])
 def test_select_line_maps_to_the_cells_of_its_spef(count, tmp_path):
     design = paths.files(name=f"select_line{count}")
     netlist, _ = mapping.map_design(LIBRARY, design["verilog"], f"select_line{count}", tmp_path)
@@ -234,3 +237,20 @@ def test_select_lines_against_ngspice_on_the_committed_library(select_cells, con
               if r["error_pct"] is None or abs(r["error_pct"]) > path_gate.BOUND_PCT]
     assert not misses, misses
     assert entries[POINT.tag]["passed"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:paths:select47): S of mux2_1 is written at the middle "
+                   "of its two states, 3.756 fF rising, and select47_a01 times its rising output -10.06% at "
+                   "tt_025C_1v80 on the committed library")
+def test_long_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
+    project = flow.Project(copy.deepcopy(config), root=select_cells)
+    library = flow.library_path(project, POINT)
+    library.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(LIBRARY, library)
+    monkeypatch.setattr(project, "model", lambda cell: ({}, "0" * 64))
+    rows, entries = path_gate.gate(project, [POINT], names=LONG_CASES)
+    assert len(rows) == 2 * len(LONG_CASES)
+    assert all(r["error_pct"] is not None for r in rows), [r.get("failed") for r in rows]
+    misses = [f"{r['case']} {r['edge']} {r['error_pct']:+.2f}%" for r in rows
+              if abs(r["error_pct"]) > path_gate.BOUND_PCT]
+    assert not misses, misses

@@ -128,11 +128,14 @@ fastest state of a21oi_1 B1, so OpenSTA must time a `when` arc that is not the d
 
 Each timed-path case is a file `designs/NAME.toml` (`[paths] cases` in `pavtfit.toml`), whose
 `design` key names the Verilog and SPEF it times (by default its own name). Besides the chain,
-the library sample times four select lines: an inv_1 driving the S pins of 12 or 16 mux2_1
+the library sample times six select lines: an inv_1 driving the S pins of 12 or 16 mux2_1
 (`designs/select_line12.v` and `select_line16.v`), with A0 A1 = 01 on every mux, so that X
 follows S (`select12_a01`, `select16_a01`), or 10, so that X inverts S (`select12_a10`,
 `select16_a10`). The path runs from `in` to the first mux's X with 5 fF there, the other X pins
-carry only their wire, and every net has 2 fF. The cells are placed by name, because abc maps a
+carry only their wire, and every net has 2 fF. Two longer lines drive 47 S pins, the most that
+stay inside inv_1's load axis, with a 0.01 ns input and 10 fF at the first X (`select47_a01`,
+`select47_a10`, `designs/select_line47.v`). `designs/select_lines.py` writes the three select-line
+netlists and their SPEF. The cells are placed by name, because abc maps a
 2:1 mux to nand2_1 and inv_1. The CI sample holds no mux2_1, so CI times the chain alone
 (`[ci] paths`). A case may have branches off its path, instances whose inputs are nets of the
 path or held inputs and whose outputs load nothing, but exactly one route of instances may lead
