@@ -58,9 +58,24 @@ several threads still records each run's own time.
   1 pF), because ngspice's ``integ`` over the stored points was 5% off at 1.20 V and -40 C. It
   is measured in the transient of the first load of the middle slew row, in the run of every
   arc and side state of the pin. The middle of the least and largest value of each edge is
-  written. mux2_1 S draws 22% more with A0 A1 = 01 than with 10 (4.123 against 3.389 fF rising
-  at 1.80 V and 25 C), and a select line that fans out to its S pins takes either state, so
-  the middle leaves each state within half the spread.
+  written, except for a pin with arcs of both senses (below).
+- mux2_1 S draws 22% more with A0 A1 = 01 than with 10 (4.123 against 3.389 fF rising at
+  1.80 V and 25 C), and a net that fans out to S pins takes either state. Its slow edge at a
+  heavy fanout also draws its Miller charge at another time than the table's ramp, and the
+  mux's own S arc sees a slew past its axis. So no charge rule holds both states: at the middle,
+  an inv_1 into 47 S pins timed -10% with 01. Such a pin is written from reference lines
+  (``pavtfit/reference_line.py``, ``[capacitance]`` in ``pavtfit.toml``). At every nominal point
+  inv_1 drives 12, 24 and 47 instances of the cell (a quarter, a half and the whole of its last
+  load), the pin of each on one net with 1 fF of wire and the other inputs held in one state,
+  from the middle slew row of inv_1, with the first output at the cell's first load. One
+  ngspice run per fanout and state holds both edges, in the deck form of the timed paths. The
+  same line is predicted from the direct tables at that point as OpenSTA does it (inv_1's delay
+  and slew at the net's load, then the state's own arc at that slew, linear past the axes). Each
+  edge is written at the value, among 2001 from half the least to 1.5 times the largest charge,
+  whose largest |predicted/direct - 1| over every fanout and state is least. An optimum at an
+  end of that span, or one past the timed-path bound of 10%, fails the point. Other pins with
+  side states (mux2_1 A0 and A1, a21oi_1 B1) differ by under 0.5% between their states and
+  keep the middle.
 
 Until this form, one run held one slew row, with an instance, source and load for each of the
 13 loads in a single transient (14 runs per arc and state). ngspice time grows faster than the

@@ -1577,3 +1577,86 @@ the runs that the requirements quote.
      - medium
      - The select lines place inv_1 and mux2_1 by name.
      - ``tests/test_select_lines.py::test_select_line_maps_to_the_cells_of_its_spef``
+
+Review of the reference lines of a pin with arcs of both senses
+---------------------------------------------------------------
+
+The plan that writes mux2_1 S from reference lines went to one review with only the
+requirements and the plan. The reviewer ran nothing. The plan then held one line of 47 pins,
+and rows 1, 3, 6 and 7 changed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The balanced value is not held to the path bound.
+     - At a cold, low-voltage point both states could cross at 11%, and the rule would write
+       that value with no case to see it.
+     - high
+     - The rule fails the point when the least largest error over the lines passes 10%.
+     - ``tests/test_reference_line.py::test_balance_past_the_path_bound_fails``
+   * - 2
+     - The held-out check cannot catch a wrong rule, and 5% is loose for this pin.
+     - Both sides of the held-out check share the predictor and the lines. A fit 4.9% off
+       moves a 47-pin path by about 3.5 points, and the balanced value can kink over voltage
+       and temperature where the binding line changes.
+     - high
+     - None in the held-out check, whose bound is the specification's. The 47-pin select
+       lines in both states run on the fitted libraries at every corner of the library
+       command. No timed path runs at the 21 held-out points.
+     - The timed-path gate in ``./run library``
+   * - 3
+     - One fanout of 47 fills the axis only near tt and says nothing about lighter lines.
+     - At (1.20 V, -40 C) the 47-pin balance wrote S rising at 3.36 fF, where a 16-pin line
+       timed -10.0% in the rule's own prediction.
+     - high
+     - Lines of 12, 24 and 47 pins (a quarter, a half and the whole of inv_1's last load)
+       are balanced together. The counts stay fixed over the points, because the jobs are
+       listed before any run.
+     - ``tests/test_reference_line.py::test_balanced_takes_each_edge_from_its_own_lines``
+   * - 4
+     - Pins with side states of one sense keep the middle unguarded.
+     - A spread like that of S on mux2_1 A0 or a21oi_1 B1 would leave about 10% per state.
+     - medium
+     - None. Their states differ by at most 0.19% (mux2_1 A1 rising at (1.88 V, 110 C)) over
+       the training and held-out points, and rise and fall come from separate readings of
+       the integrator.
+     - ``tests/test_capacitance.py::test_mux2_1_s_over_its_two_arcs``
+   * - 5
+     - The gate lines are not independent of the reference lines.
+     - The 47-pin gate cases repeat the driver, the net and the pin count. Other drivers and
+       nets with S pins in mixed states are not timed.
+     - medium
+     - None. The gate cases differ in input slew, first load and wire, and the documents say
+       that their passing does not show the rule on an unseen line.
+     - ``doc/design.rst``
+   * - 6
+     - A garbled measure could pass as an optimum.
+     - A NaN from one state dropped by max() would leave a one-state optimum inside the span.
+     - medium
+     - The balance fails on a missing or non-finite error. Each line must cross every path
+       net at a positive time and settle within 2% before the next edge.
+     - ``tests/test_reference_line.py::test_balance_with_a_garbled_error_fails``,
+       ``tests/test_reference_line.py::test_missing_or_failed_line_run_fails``
+   * - 7
+     - The second calculation does not reach extrapolation or a swapped edge.
+     - On the committed library the 47-pin net lies inside inv_1's axis.
+     - medium
+     - The prediction is compared with OpenSTA's path delay within 2e-6, both states and
+       edges, also on a copy with S at 3 fF rising and 6 fF falling, whose net lies past the
+       axis.
+     - ``tests/test_reference_line.py::test_prediction_is_opensta_path_delay``
+   * - 8
+     - CI cost is not estimated.
+     - Each nominal point adds runs of 47 mux2_1.
+     - low
+     - CI holds no mux2_1, so it runs no line. In the library build the lines of one point (six
+       runs) took under a minute of CPU. The instances are repeated, with no ``m=``.
+     - ``taskset -c 0,1 bash .ci/run``

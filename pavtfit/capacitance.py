@@ -2,13 +2,10 @@ from .flow import arc_key
 from .measure import MeasureError, pin_capacitance
 
 
-def written(values, cell, grid, point):
-    """Rise and fall capacitance in pF of every input pin, the middle of its least and largest
-    charge over swing per edge, over every arc and side state of the pin.
+def charges(values, cell, grid, point):
+    """Rise and fall charge over swing in pF of every input pin, one pair per arc and side state.
 
-    values holds the measures of each run by arc key. A net that fans out to the pin then sees
-    every sensitising state within half the spread of the pin's states (mux2_1 S draws 22% more
-    with A0 A1 = 01 than with 10), which splits a select line's error between its two data states.
+    values holds the measures of each run by arc key.
     """
     found = {}
     for arc in cell.arcs:
@@ -21,9 +18,17 @@ def written(values, cell, grid, point):
     unmeasured = [pin for pin in cell.inputs if pin not in found]
     if unmeasured:
         raise MeasureError(f"{cell.name} {', '.join(unmeasured)}: no arc switches the pin")
+    return found
 
+
+def written(values, cell, grid, point):
+    """Rise and fall capacitance in pF of every input pin, the middle of its least and largest
+    charge over swing per edge, over every arc and side state of the pin.
+
+    A pin with arcs of both senses is then written from its reference lines (reference_line.py).
+    """
     caps = {}
-    for pin in cell.inputs:
-        rises, falls = zip(*found[pin])
+    for pin, pairs in charges(values, cell, grid, point).items():
+        rises, falls = zip(*pairs)
         caps[pin] = ((min(rises) + max(rises)) / 2, (min(falls) + max(falls)) / 2)
-    return caps
+    return {pin: caps[pin] for pin in cell.inputs}

@@ -1,6 +1,6 @@
 import sys
 
-from . import cluster, inversion, plan, pool, proof
+from . import cluster, inversion, plan, pool, proof, reference_line
 from .flow import FlowError
 from .samples import Sampling
 
@@ -55,7 +55,7 @@ def job_list(project, args):
     sampling = Sampling(project)
     sigma_cells = cheapest_first([c for c in sampling.cells() if args.cells is None or c in cells],
                                  plan.Estimate([], plan.budget_figures()))
-    jobs = [job for c in cells for p in nominal for job in project.jobs(c, p)]
+    jobs = [job for c in cells for p in nominal for job in project.jobs(c, p) + reference_line.jobs(project, c, p)]
     for c in sigma_cells:
         jobs += [job for p in sampled for job in sampling.jobs(c, p)]
         if SAMPLING_SET in names:

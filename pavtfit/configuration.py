@@ -88,6 +88,10 @@ CORNERS = Kind("a list of corner names such as tt_025C_1v80", lambda v: is_list(
 CELL = Kind(f"a cell name, one of {KNOWN_CELLS}", is_cell)
 CELL_LIST = Kind(f"a list of cell names, each one of {KNOWN_CELLS}", lambda v: is_list(v, is_cell, 1))
 SOME_CELLS = Kind(f"a list of cell names, each one of {KNOWN_CELLS}", lambda v: is_list(v, is_cell))
+FANOUT = Kind('a table of "CELL/PIN" = rising list of instance counts (whole numbers of at least 1)',
+              lambda v: isinstance(v, dict) and len(v) > 0 and all(
+                  isinstance(k, str) and k.count("/") == 1 and is_list(n, lambda c: is_whole(c, 1), 1)
+                  and all(a < b for a, b in zip(n, n[1:])) for k, n in v.items()))
 
 # SCHEMA
 # every key of a section as (kind, required); a section of None is optional
@@ -154,6 +158,10 @@ SECTIONS = {
     }),
     "paths": (False, {
         "cases": (CASES, True),
+    }),
+    "capacitance": (False, {
+        "driver": (CELL, True),
+        "fanout": (FANOUT, True),
     }),
     "simulation": (True, {
         "half_window_ns": (POSITIVE, True),

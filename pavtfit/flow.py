@@ -153,8 +153,8 @@ class Project:
     # MEASURE
     def measured(self, cell, point):
         """Tables by arc key, and pin capacitance, from the stored runs of this point."""
-        # imported here because capacitance imports this module
-        from . import capacitance
+        # imported here because capacitance and reference_line import this module
+        from . import capacitance, reference_line
 
         values = {job.meta["arc"]: stored_values(self, job, job.label) for job in self.jobs(cell, point)}
         grid = self.grid(cell)
@@ -167,6 +167,8 @@ class Project:
                     tables[key] = measure.entry_tables(values[key], cell, arc, state, point,
                                                        grid, self.header, sim)
             caps = capacitance.written(values, cell, grid, point)
+            caps.update(reference_line.balanced(self, cell, point, tables,
+                                                capacitance.charges(values, cell, grid, point)))
         except measure.MeasureError as error:
             raise RunFailed(f"{cell.name} {point.tag}: {error}")
         return tables, caps

@@ -137,26 +137,29 @@ def test_pin_without_an_arc_fails():
 
 # PROJECT
 def test_measured_writes_the_middle_of_the_states(config, tmp_path, monkeypatch):
+    # a21oi_1, because S of mux2_1 is then written from its reference lines (test_reference_line.py)
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
-    (extracted / f"{MUX.full_name}.spice").write_text(stub(MUX) + "\n")
+    (extracted / f"{A21OI.full_name}.spice").write_text(stub(A21OI) + "\n")
     project = flow.Project(copy.deepcopy(config), root=tmp_path)
     monkeypatch.setattr(project, "grid", lambda cell: GRID)
 
-    measured = charges(MUX, {key(S_POSITIVE): S_A01A10, key(S_NEGATIVE): S_A00A11})
-    jobs = project.jobs(MUX, POINT)
+    pairs = [(0.0020, 0.0015), (0.0018, 0.0022), (0.0016, 0.0017)]
+    measured = charges(A21OI, {key(B1, state): pair for state, pair in zip(B1.states, pairs)})
+    jobs = project.jobs(A21OI, POINT)
     for job in jobs:
-        write_result(project, job, dict(synthetic_values(project, MUX, POINT, job), **measured[job.meta["arc"]]))
-    _, caps = project.measured(MUX, POINT)
-    assert caps["S"] == pytest.approx(S_MIDDLE, rel=1e-9)
+        write_result(project, job, dict(synthetic_values(project, A21OI, POINT, job), **measured[job.meta["arc"]]))
+    _, caps = project.measured(A21OI, POINT)
+    assert caps["B1"] == pytest.approx((0.0018, 0.00185), rel=1e-9)
 
     # a run stored without its charge fails the point, with the state named
-    job, = [job for job in jobs if job.meta["arc"] == key(S_NEGATIVE)]
-    values = synthetic_values(project, MUX, POINT, job)
-    del values[f"q2_{deck.entry_name(S_NEGATIVE, S_NEGATIVE.states[0], ROW, 0)}"]
+    state = B1.states[2]
+    job, = [job for job in jobs if job.meta["arc"] == key(B1, state)]
+    values = synthetic_values(project, A21OI, POINT, job)
+    del values[f"q2_{deck.entry_name(B1, state, ROW, 0)}"]
     write_result(project, job, values)
-    with pytest.raises(RunFailed, match="mux2_1 tt_025C_1v80: mux2_1 S a01a10: charge measure 'q2_"):
-        project.measured(MUX, POINT)
+    with pytest.raises(RunFailed, match=f"a21oi_1 tt_025C_1v80: a21oi_1 B1 {state.tag}: charge measure 'q2_"):
+        project.measured(A21OI, POINT)
 
 
 # DECKS

@@ -13,6 +13,10 @@ capacitance for inv_1, inv_4, nand2_1, nor2_1, a21oi_1 and mux2_1, and LVF ocv_s
 whose sample decks are all stored and whose held-out sigma gate passed. A sigma cell whose
 sample decks are not all stored yet is written with nominal tables only, its header says how
 many are stored and the CPU hours left, and it stands in `signoff/pending` as `plan:lvf:CELL`.
+Pin capacitance is charge over swing, the middle of a pin's side states. mux2_1 S, whose
+arcs have both senses, is written instead at the value that best balances OpenSTA's path
+delay against ngspice over lines of inv_1 into 12, 24 and 47 S pins in both states, run at
+every nominal point (`[capacitance]` in `pavtfit.toml`).
 Sigma comes from 50 mismatch samples a point, one deck per sample holding every arc, side
 state and grid entry, run at every point of the 8 by 6 sigma training grid. A cell with side
 states has one instance in its sample deck, with its inputs stepped by `alter`. Each sample is
