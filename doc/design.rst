@@ -62,8 +62,9 @@ several threads still records each run's own time.
 - mux2_1 S draws 22% more with A0 A1 = 01 than with 10 (4.123 against 3.389 fF rising at
   1.80 V and 25 C), and a net that fans out to S pins takes either state. Its slow edge at a
   heavy fanout also draws its Miller charge at another time than the table's ramp, and the
-  mux's own S arc sees a slew past its axis. So no charge rule holds both states: at the middle,
-  an inv_1 into 47 S pins timed -10% with 01. Such a pin is written from reference lines
+  mux's own S arc sees a slew past its axis. So no charge rule holds both states. Written at the
+  middle, as in the library of ``./run library --limit 0`` at commit 0659d06, select47_a01 timed
+  -10.06% at tt_025C_1v80. Such a pin is written from reference lines
   (``pavtfit/reference_line.py``, ``[capacitance]`` in ``pavtfit.toml``). At every nominal point
   inv_1 drives 12, 24 and 47 instances of the cell (a quarter, a half and the whole of its last
   load), the pin of each on one net with 1 fF of wire and the other inputs held in one state,
@@ -73,9 +74,13 @@ several threads still records each run's own time.
   and slew at the net's load, then the state's own arc at that slew, linear past the axes). Each
   edge is written at the value, among 2001 from half the least to 1.5 times the largest charge,
   whose largest |predicted/direct - 1| over every fanout and state is least. An optimum at an
-  end of that span, or one past the timed-path bound of 10%, fails the point. Other pins with
-  side states (mux2_1 A0 and A1, a21oi_1 B1) differ by under 0.5% between their states and
-  keep the middle.
+  end of that span, or one past the timed-path bound of 10%, fails the point. The 47-pin select
+  lines of the timed-path gate repeat the driver and a count of the reference lines and differ
+  only in input slew, first load and wire, so their passing does not show the rule on an unseen
+  line. Other pins with side states (mux2_1 A0 and A1, a21oi_1 B1) keep the middle. Over the
+  training and held-out
+  points of the library build their states differ by at most 0.19% (mux2_1 A1 rising at
+  (1.88 V, 110 C)).
 
 Until this form, one run held one slew row, with an instance, source and load for each of the
 13 loads in a single transient (14 runs per arc and state). ngspice time grows faster than the
@@ -564,7 +569,7 @@ five points on every default and ``when`` arc, with a worst share of 0.39 (13.4%
 (1.42 V, 55 C)), and the four other cells passed with the shares above. Every library of that
 build carries LVF for the five cells and ends SIGNOFF PASS. mux2_1 is written with nominal
 tables only (``plan:lvf:sky130_fd_sc_hd__mux2_1``). ``lib/library/`` holds the library at
-tt_025C_1v80 of ``./run library --limit 0`` at commit 0659d06, which carries LVF for inv_1 and
+tt_025C_1v80 of ``./run library --limit 0`` at commit f7ac122, which carries LVF for inv_1 and
 nand2_1 only (``plan:library_build``). The library command rebuilds it and signoff compares.
 
 Sigma between entries
@@ -712,14 +717,12 @@ or held inputs and whose outputs load nothing, and it still requires exactly one
 instances from input to output and one driver a net. The cells of every instance, branches
 included, count as the case's cells when a miss leaves cells out.
 
-In ``./run library --limit 0`` at commit 0659d06 (``doc/results/paths.md``) the four lines
-passed at all eight corners. Lines with A0 A1 = 01 time fast and lines with 10 slow, because
-S is written at the middle of its two states: the worst rows were select16_a01 rising at
--7.61% at (1.28 V, 0 C) and select16_a10 rising at +3.24% at (1.88 V, 110 C). At tt_025C_1v80
-select16_a01 rising is -6.19% and select16_a10 +2.49%. The 47-pin lines, added after that run,
-miss on the committed tt_025C_1v80 library: select47_a01 rising -10.06% (OpenSTA 1.7350 ns,
-ngspice 1.9290 ns), select47_a10 rising +4.24% (``tests/test_select_lines.py``, a listed miss, and
-``plan:paths:select47`` in ``signoff/pending``).
+In ``./run library --limit 0`` at commit f7ac122 (``doc/results/paths.md``) the six lines
+passed at all eight corners, with S written from its reference lines. Lines with A0 A1 = 01
+still time fast and lines with 10 slow on the edge where S rises. The worst rows were
+select16_a01 rising at -6.86% at (1.24 V, 40 C) and select47_a10 falling (S rising) at +6.78%
+at (1.28 V, 0 C). At tt_025C_1v80 select47_a01 rising is -6.16% and select47_a10 falling
++5.02%.
 
 A pin with arcs of both senses (mux2_1 S, positive_unate with A0 A1 = 01 and negative_unate with
 10) is written like a pin with side states: a ``when`` arc with ``sdf_cond`` for each arc's state,

@@ -1657,6 +1657,7 @@ and rows 1, 3, 6 and 7 changed it.
      - CI cost is not estimated.
      - Each nominal point adds runs of 47 mux2_1.
      - low
-     - CI holds no mux2_1, so it runs no line. In the library build the lines of one point (six
-       runs) took under a minute of CPU. The instances are repeated, with no ``m=``.
+     - CI holds no mux2_1, so it runs no line. In ``./run library --limit 0`` at commit f7ac122
+       the six lines of a point took 28 to 46 CPU seconds, 42 CPU minutes over the 68 nominal
+       points. The instances are repeated, with no ``m=``.
      - ``taskset -c 0,1 bash .ci/run``

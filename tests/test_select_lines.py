@@ -239,9 +239,6 @@ def test_select_lines_against_ngspice_on_the_committed_library(select_cells, con
     assert entries[POINT.tag]["passed"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (plan:paths:select47): S of mux2_1 is written at the middle "
-                   "of its two states, 3.756 fF rising, and select47_a01 times its rising output -10.06% at "
-                   "tt_025C_1v80 on the committed library")
 def test_long_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
     project = flow.Project(copy.deepcopy(config), root=select_cells)
     library = flow.library_path(project, POINT)
