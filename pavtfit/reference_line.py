@@ -191,7 +191,7 @@ def balanced(project, cell, point, tables, charges):
                         for count, arc, state, line, ns in found]
             try:
                 value, _ = balance(errors, min(values), max(values))
-            except CheckError as error:
+            except (CheckError, LineError) as error:
                 raise LineError(f"{cell.name} {pin} {edge}: {error}") from None
             written.append(value)
         out[pin] = tuple(written)

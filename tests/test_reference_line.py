@@ -288,3 +288,13 @@ def test_prediction_is_opensta_path_delay(tmp_path, rise, fall):
             assert ns == pytest.approx(entry["delay_ns"], rel=2e-6), (case, output_edge)
             compared += 1
     assert compared == 4
+
+
+def test_balanced_names_the_pin_and_edge_that_fails(config, tmp_path, monkeypatch):
+    project = flow.Project(copy.deepcopy(config), root=tmp_path)
+    directs = {(47, "rise", S_POSITIVE): 2.0, (47, "rise", S_NEGATIVE): 1.2,
+               (47, "fall", S_POSITIVE): 0.80, (47, "fall", S_NEGATIVE): 0.86}
+    tables, runs = made_up(project, directs, False)
+    monkeypatch.setattr(reference_line, "direct", lambda project, cell, point: runs)
+    with pytest.raises(LineError, match="^mux2_1 S rise: the least largest error over the states is .* past the bound"):
+        reference_line.balanced(project, MUX, POINT, tables, {"S": [(0.0041, 0.0041), (0.0034, 0.0034)]})

@@ -225,29 +225,16 @@ def select_cells(tmp_path_factory):
                          ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1"])
 
 
-def test_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
+@pytest.mark.parametrize("names", [SELECT_CASES, LONG_CASES])
+def test_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch, names):
     project = flow.Project(copy.deepcopy(config), root=select_cells)
     library = flow.library_path(project, POINT)
     library.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(LIBRARY, library)
     monkeypatch.setattr(project, "model", lambda cell: ({}, "0" * 64))
-    rows, entries = path_gate.gate(project, [POINT], names=SELECT_CASES)
-    assert len(rows) == 2 * len(SELECT_CASES)
+    rows, entries = path_gate.gate(project, [POINT], names=names)
+    assert len(rows) == 2 * len(names)
     misses = [f"{r['case']} {r['edge']} {r.get('error_pct')} {r.get('failed') or ''}" for r in rows
               if r["error_pct"] is None or abs(r["error_pct"]) > path_gate.BOUND_PCT]
     assert not misses, misses
     assert entries[POINT.tag]["passed"]
-
-
-def test_long_select_lines_against_ngspice_on_the_committed_library(select_cells, config, monkeypatch):
-    project = flow.Project(copy.deepcopy(config), root=select_cells)
-    library = flow.library_path(project, POINT)
-    library.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(LIBRARY, library)
-    monkeypatch.setattr(project, "model", lambda cell: ({}, "0" * 64))
-    rows, entries = path_gate.gate(project, [POINT], names=LONG_CASES)
-    assert len(rows) == 2 * len(LONG_CASES)
-    assert all(r["error_pct"] is not None for r in rows), [r.get("failed") for r in rows]
-    misses = [f"{r['case']} {r['edge']} {r['error_pct']:+.2f}%" for r in rows
-              if abs(r["error_pct"]) > path_gate.BOUND_PCT]
-    assert not misses, misses
