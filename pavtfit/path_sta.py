@@ -8,9 +8,9 @@ from pathlib import Path
 from .paths import PathError, net_edges
 
 SCRIPT = Path(__file__).with_name("sta") / "path.tcl"
-# annotated wire capacitance against the SPEF. OpenSTA 3.1.0 reduces a net in single precision:
-# a 2 fF wire read back as 2.000007 fF on the 13- and 17-pin select nets and 1.99996 fF on the
-# 48-pin one (2e-5). A wire dropped or counted twice is 100% off.
+# annotated wire capacitance against the SPEF. OpenSTA 3.1.0 gave a 2 fF wire as 2.000007 fF on
+# the 13- and 17-pin select nets and 1.99996 fF on the 48-pin one (2e-5), and a wire dropped or
+# counted twice is 100% off
 WIRE_REL = 1e-4
 KINDS = ("max", "min")
 EDGES = ("rise", "fall")
